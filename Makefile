@@ -1,0 +1,47 @@
+# scamp -- fully differential switched-capacitor gain stage, IHP SG13G2.
+# Tools the project needs, already on the machine: ngspice, signoff.
+# `make main` and `make test` each do all the set-up they need.
+
+VENV   := build/venv
+PY     := $(VENV)/bin/python3
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
+CONFIG := signoff/scamp.toml
+
+.PHONY: main test signoff setup tools block clean
+
+# the measurement code's Python, in a venv of the project's own
+$(VENV)/.done: requirements.txt
+	python3 -m venv $(VENV)
+	$(VENV)/bin/pip install --no-cache-dir --disable-pip-version-check -q -r requirements.txt
+	touch $@
+
+setup: tools $(VENV)/.done
+
+# the machine's tools that no registry provides: fail clearly when one is missing
+tools:
+	@for t in ngspice signoff; do command -v $$t >/dev/null || { echo "missing tool: $$t (see README)"; exit 1; }; done
+	@test -d "$$PDK_ROOT/ihp-sg13g2" || { echo "missing kit: \$$PDK_ROOT/ihp-sg13g2"; exit 1; }
+
+# the main job: the whole stage, every block as transistors, at the typical
+# corner, over the main level sequence; prints the figures
+main: setup
+	signoff sim $(CONFIG) main --corner tt --samples 0
+
+# the measurement code's tests
+test: setup
+	$(PY) -m pytest -q tests
+
+# the project's sign-off, whole (CI runs this)
+signoff: setup
+	signoff run $(CONFIG)
+
+# one block bench at one corner, outside signoff (design work):
+#   make block BENCH=ota_ac CORNER=ss_cold
+# corners: tt ss_cold ff_hot, and the crossings ff_hot_lowv ss_cold_bcs
+BENCH  ?= tg_ron
+CORNER ?= tt
+block: tools
+	bash tools/blockbench.sh $(CORNER) bench/blocks/$(BENCH).sp
+
+clean:
+	rm -rf build

@@ -1,0 +1,59 @@
+* ota_tran -- full-scale differential output step (-0.5 V -> +0.5 V, input 10 ns edge at 10 us) of
+* ota_fc + bias_gen in the Phi2 capacitive loop: Cs 4.8 pF, Cf 0.6 pF (gain 8) or 2.4 pF (gain 2,
+* set .param cf=2.4p), loads 2 pF + 0.3 pF per output, 0.2 pF on each X.  Prints sr_side (mean
+* slope of one output between 20% and 80% of the step, slewing and linear parts together), tset
+* (time until vd(out) stays within 0.5 mV = 0.05% of its 18 us value), and the output CM extremes.
+* X held at VICM by 10 GOhm bench resistors (time constant 56 ms); CM by a bench-only ideal servo
+* with the SC-CMFB's DC law CMC = VBCM + (Vocm - 0.55), so the CM figures are not those of the stage.
+* Run time at tt: about 2 s per gain.
+.include ../../netlist/ota_fc.sp
+.include ../../netlist/bias_gen.sp
+.param cf=0.6p
+VDD VDD 0 {vdd}
+VDDB VDDB 0 {vdd}
+Iref VDDB IREF 1u
+XB VDDB 0 IREF VBP VBPC VBN VBNC VBCM VICM bias_gen
+XO VDD 0 GN GP OUTP OUTN CMC VBP VBPC VBN VBNC ota_fc
+ECA CA VBCM OUTP 0 0.5
+ECB CB CA OUTN 0 0.5
+VCM CB CMC 0.55
+* Cs bottoms: shorted node at 0.55 V (Phi2), AC input for the closed-loop response
+VB BOT 0 0.55
+EBP BP BOT VIN 0 0.5
+EBN BN BOT VIN 0 -0.5
+* first step (0.5 us) takes Vod to -0.5 V; the measured full-scale step (-0.5 -> +0.5 V) starts at 10 us
+VIN VIN 0 PWL(0 0 0.5u 0 0.51u {0.5*cf/4.8p} 10u {0.5*cf/4.8p} 10.01u {-0.5*cf/4.8p})
+CSP BP XP 4.8p
+CSN BN XN 4.8p
+CFP XP OUTP {cf}
+CFN XN OUTN {cf}
+CXP XP 0 0.2p
+CXN XN 0 0.2p
+* DC path of X to VICM: 10 GOhm bench resistors (time constant 56 ms, far longer than the run;
+* gate leakage offset below 1 mV)
+RXP XP VICM 10G
+RXN XN VICM 10G
+* loop break: XP drives the inverting input INN (=GP), XN the non-inverting INP (=GN)
+VTP GP XP 0
+VTN GN XN 0
+CLP OUTP 0 2.3p
+CLN OUTN 0 2.3p
+.option method=gear reltol=1e-4
+.control
+tran 2n 18u 0 10n
+let vod = v(OUTP)-v(OUTN)
+let vocm = 0.5*(v(OUTP)+v(OUTN))
+meas tran vi find vod at=9.99u
+meas tran vf find vod at=18u
+meas tran t20 when vod=-0.3 rise=1 from=10u
+meas tran t80 when vod=0.3 rise=1 from=10u
+let sr_side = 0.5*0.6/(t80-t20)
+print sr_side
+let err = abs(vod - vf)
+meas tran tlast when err=0.0005 cross=LAST
+let tset = tlast - 10u
+print tset
+meas tran vocm_max max vocm from=10u to=18u
+meas tran vocm_min min vocm from=10u to=18u
+.endc
+.end

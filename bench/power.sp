@@ -1,0 +1,23 @@
+* power -- total supply power in steady clocked operation
+* Row power (typical corner). Three warm-up cycles with a full-scale input
+* alternating sign every sample, then the mean power drawn from VDD, which
+* also feeds the 1 uA reference, over three whole cycles (60 us to 120 us).
+* Phase generator, bias, OTA and switch-driving all included.
+* Run time at tt: see README (bench table).
+.include bench/scamp_env.sp
+.include bench/preset_tran.sp
+.param fsin = 0.0625
+VDD vdd 0 {vdd}
+VCLK clksrc 0 pulse(0 {vdd} 10u 10n 10n 9.99u 20u)
+VGSEL gselsrc 0 {vdd}
+VSINP sinp 0 pulse({0.55-fsin/2} {0.55+fsin/2} 15u 10n 10n 19.99u 40u)
+VSINN sinn 0 pulse({0.55+fsin/2} {0.55-fsin/2} 15u 10n 10n 19.99u 40u)
+.tran 20n 120u
+.control
+save i(vdd) v(vdd)
+run
+meas tran idd avg i(vdd) from=60u to=120u
+meas tran vsup avg v(vdd) from=60u to=120u
+let total_uw = -idd*vsup*1e6
+echo "total_uw = $&total_uw"
+.endc

@@ -1,0 +1,23 @@
+* scamp_env -- the surroundings of scamp shared by the whole-stage benches
+* (included by the decks; not a cell). The deck adds the supply VDD, CLK,
+* GSEL and the input sources VSINP/VSINN at nodes SINP/SINN.
+.include netlist/sc_net.sp
+.include netlist/scamp.sp
+* The 1 uA reference, drawn from the supply (the bench supplies IREF), with
+* 1 pF on the line for its pad and wiring: with 20 fF alone the kit's models
+* stopped some transients with a time step too small at node iref.
+IREF vdd iref 1u
+CIREF iref 0 1p
+* Common-mode reference: 0.55 V through 100 Ohm.
+VVCM vcmsrc 0 0.55
+RVCM vcmsrc vcm 100
+* Inputs through 5 kOhm per side (the preamplifier's source impedance).
+RSINP sinp inp 5k
+RSINN sinn inn 5k
+* Clock and gain pin through 200 Ohm (the driving buffers' output resistance).
+RCLK clksrc clk 200
+RGSEL gselsrc gsel 200
+* Loads: 2 pF per output, the converter's sampling capacitor.
+CLP outp 0 2p
+CLN outn 0 2p
+XDUT vdd 0 inp inn outp outn vcm iref clk gsel scamp

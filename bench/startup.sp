@@ -1,0 +1,22 @@
+* startup -- from a supply ramp to a settled full-scale sample
+* Row startup. VDD ramps from 0 to vdd in 10 us with the clock and the 1 uA
+* reference present; no preset: every capacitor starts empty and the gain
+* flip-flop starts from the ramp. Gain 8, input held at +FS (62.5 mV).
+* scampmeas.startup: the time from the ramp's end until the output common
+* mode stays within 15 mV of 0.55 V and every later full-scale sample, read
+* 8 us into phase 2, lies within 0.05% of the last one.
+* Run time at tt: see README (bench table).
+.include bench/scamp_env.sp
+VDD vdd 0 pwl(0 0 10u {vdd})
+VCLK clksrc 0 pulse(0 {vdd} 10u 10n 10n 9.99u 20u)
+VGSEL gselsrc 0 {vdd}
+VSINP sinp 0 {0.55+0.03125}
+VSINN sinn 0 {0.55-0.03125}
+.tran 20n 400u
+.control
+save v(clk) v(outp) v(outn)
+run
+set wr_singlescale
+set wr_vecnames
+wrdata startup.dat v(clk) v(outp) v(outn)
+.endc

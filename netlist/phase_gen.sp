@@ -1,0 +1,124 @@
+* phase_gen -- two-phase non-overlapping clock generator with early phase 1
+* and gain-select master-slave flip-flop for scamp (IHP SG13G2, sg13_lv MOS).
+*
+* CLK low = phase 1 (P1, sample), CLK high = phase 2 (P2, amplify).
+* Core: cross-coupled NAND pair. Each branch NAND (x1, x2) is inverted into an
+* early phase (e1, e2) and delayed by an inverter delay line (dline) into the
+* late phase (p1i, p2i). Each branch NAND takes the other phase's complement
+* from the output port (P1B, P2B), so the non-overlap holds at the ports.
+*   P1  = p1i            (rises a delay line after P2B rises)
+*   P1E = e1 AND p1i     (rises with P1, falls a delay line before P1)
+*   P2  = p2i            (rises a delay line after P1B rises)
+* Every output pair is made by one NAND2 (nd2) and one complementary driver
+* (drv); P1 and P2 use a NAND with an input tied high so that their delay
+* matches the gated phases P1G2 and P2G2.
+* Gain select: master latch transparent while P2 is high (captures GSEL),
+* slave latch transparent while P1 is high (applies it: G8 only moves while
+* P1 is high). GSEL = VDD means gain 8.
+*   P2G2 = P2 AND (slave G2)  : the slave is closed during phase 2.
+*   P1G2 = P1 AND (master G2) : the master is closed during phase 1 and holds
+*          the value the slave applies, so P1G2 shows no runt pulse when the
+*          gain changes at the start of phase 1.
+* Delay line (dline): simulated stand-alone at tt, ss_cold and ff_hot, 21-24 ns
+* for a rising input and 31-42 ns for a falling input, nearly flat over the
+* corners. Its rising delay sets both non-overlaps, its falling delay the P1E
+* lead (P1E falls from e1, P1 from p1i, through equal NAND + driver paths).
+* Both edges of each phase follow the CLK edge through a delay line: P2 rises
+* 58 ns (tt) / 75 ns (ss_cold) after CLK rises and falls 35 / 47 ns after CLK
+* falls (simulated, 0.3 pF loads).
+
+* ---------------------------------------------------------------- gates
+* small logic inverter
+.subckt pg_inv a y vdd vss
+xmp y a vdd vdd sg13_lv_pmos w=0.3u l=0.13u  ; 2x the NMOS width: near-equal rise and fall
+xmn y a vss vss sg13_lv_nmos w=0.15u l=0.13u ; minimum width: light internal loads only
+.ends pg_inv
+
+* small logic NAND2 (input a next to the output)
+.subckt pg_nd2 a b y vdd vss
+xmpa y a vdd vdd sg13_lv_pmos w=0.3u l=0.13u   ; parallel pull-up, as the inverter
+xmpb y b vdd vdd sg13_lv_pmos w=0.3u l=0.13u   ; parallel pull-up, as the inverter
+xmna y a m vss sg13_lv_nmos w=0.3u l=0.13u     ; 2-stack: twice the inverter width for the same pull-down
+xmnb m b vss vss sg13_lv_nmos w=0.3u l=0.13u   ; 2-stack: twice the inverter width for the same pull-down
+.ends pg_nd2
+
+* slow inverter of the delay line: long-L devices starve the current
+.subckt pg_dinv a y vdd vss
+xmp y a vdd vdd sg13_lv_pmos w=0.15u l=4u    ; long L: two such pull-ups give the line's 31-42 ns falling delay
+xmn y a vss vss sg13_lv_nmos w=0.15u l=10u   ; long L: two such pull-downs give the line's 21-24 ns rising delay; low leakage
+.ends pg_dinv
+
+* MOS load capacitor on a delay node (NMOS and PMOS gate caps in parallel so
+* the load stays large over the whole swing)
+.subckt pg_mcap a vdd vss
+xmn vss a vss vss sg13_lv_nmos w=1u l=1u     ; 1 um2 of gate: main load of the slow node while it is high
+xmp vdd a vdd vdd sg13_lv_pmos w=1u l=1u     ; 1 um2 of gate: main load of the slow node while it is low
+.ends pg_mcap
+
+* delay line, non-inverting: two slow stages, each restored by a small
+* inverter (whose crowbar current is limited by its minimum width)
+.subckt pg_dline a y vdd vss
+xd1 a  n1 vdd vss pg_dinv
+xc1 n1 vdd vss pg_mcap
+xi1 n1 n2 vdd vss pg_inv
+xd2 n2 n3 vdd vss pg_dinv
+xc2 n3 vdd vss pg_mcap
+xi2 n3 y  vdd vss pg_inv
+.ends pg_dline
+
+* output inverter for 0.3 pF of switch gates
+.subckt pg_oinv a y vdd vss
+xmp y a vdd vdd sg13_lv_pmos w=0.8u l=0.13u  ; 2x NMOS: rise time about equal to the fall time
+xmn y a vss vss sg13_lv_nmos w=0.4u l=0.13u  ; 10-90% edges into 0.3 pF: 2.5 ns tt, 3.9 ns ss_cold (limit 20 ns)
+.ends pg_oinv
+
+* complementary driver: input ab (active-low logic, the PB polarity);
+* P and PB come from equal output inverters driven one small-inverter delay
+* apart, so they cross near mid-supply with sub-ns skew
+.subckt pg_drv ab p pb vdd vss
+xi1 ab a1 vdd vss pg_inv
+xi2 a1 a2 vdd vss pg_inv
+xop a2 p  vdd vss pg_oinv
+xob a1 pb vdd vss pg_oinv
+.ends pg_drv
+
+* ---------------------------------------------------------------- block
+.subckt phase_gen VDD VSS CLK GSEL P1 P1B P1E P1EB P2 P2B P1G2 P1G2B P2G2 P2G2B G8 G8B
+* clock input: complement for branch 1, buffered true clock for branch 2
+xck1 CLK clkb VDD VSS pg_inv
+xck2 clkb clkd VDD VSS pg_inv
+* branch 1 (phase 1): may start only after P2B is high (P2 off)
+xn1 clkb P2B x1 VDD VSS pg_nd2
+xe1 x1 e1 VDD VSS pg_inv
+xdl1 e1 p1i VDD VSS pg_dline
+* branch 2 (phase 2): may start only after P1B is high (P1 off)
+xn2 clkd P1B x2 VDD VSS pg_nd2
+xe2 x2 e2 VDD VSS pg_inv
+xdl2 e2 p2i VDD VSS pg_dline
+* output pairs
+xo1  p1i VDD  a1  VDD VSS pg_nd2     ; P1: input b tied high to match the gated paths
+xd1  a1  P1  P1B  VDD VSS pg_drv
+xo1e p1i e1   a1e VDD VSS pg_nd2     ; P1E = p1i AND e1
+xd1e a1e P1E P1EB VDD VSS pg_drv
+xo2  p2i VDD  a2  VDD VSS pg_nd2     ; P2: input b tied high to match the gated paths
+xd2  a2  P2  P2B  VDD VSS pg_drv
+xo1g p1i mb   a1g VDD VSS pg_nd2     ; P1G2 = P1 AND master G2
+xd1g a1g P1G2 P1G2B VDD VSS pg_drv
+xo2g p2i sb   a2g VDD VSS pg_nd2     ; P2G2 = P2 AND slave G2 (G8B)
+xd2g a2g P2G2 P2G2B VDD VSS pg_drv
+* gain select: master (transparent while P2 is high)
+xgi  GSEL gselb VDD VSS pg_inv
+xms  GSEL  P2 msn VDD VSS pg_nd2
+xmr  gselb P2 mrn VDD VSS pg_nd2
+xmq  msn mb m  VDD VSS pg_nd2        ; m  = captured GSEL (gain 8)
+xmqb mrn m  mb VDD VSS pg_nd2        ; mb = its complement (gain 2)
+* slave (transparent while P1 is high)
+xss  m  P1 ssn VDD VSS pg_nd2
+xsr  mb P1 srn VDD VSS pg_nd2
+xsq  ssn sb s  VDD VSS pg_nd2        ; s  = applied gain 8
+xsqb srn s  sb VDD VSS pg_nd2        ; sb = applied gain 2
+xdg  sb G8 G8B VDD VSS pg_drv        ; static G8 / G8B levels
+* estimated wire loads of the feedback runs from the output drivers back to the core NANDs
+xw1 P1B VSS cparasitic c=5f
+xw2 P2B VSS cparasitic c=5f
+.ends phase_gen

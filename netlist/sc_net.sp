@@ -1,0 +1,68 @@
+* sc_net -- the switched-capacitor network of scamp: cap_array and tg switches
+* Ports: VDD VSS, INP INN (the stage's inputs), XP XN (summing nodes, to the
+* OTA: XP to its inverting input INN, XN to INP), OUTP OUTN (OTA outputs),
+* VCM (0.55 V), VICM (the OTA's input common mode, about 0.3 V),
+* phases from phase_gen: P1 P1B (sample), P1E P1EB (early sample: the reset
+* of X opens first), P2 P2B (amplify), P1G2 P1G2B and P2G2 P2G2B (phase 1
+* and phase 2 at gain 2), G8 G8B (gain 8, a static level).
+* Polarity (DR3): Cs on XP samples INP, Cf joins XP to OUTP in phase 2, and
+* XP drives the OTA's inverting input, so V(OUTP) - V(OUTN) =
+* +(Cs/Cf,total) (V(INP) - V(INN)) with negative feedback.
+* Phase 1: Cs bottoms track the inputs (S1); X held at VICM (S3, opens first
+* on P1E: bottom-plate sampling); Cf and, at gain 2, Cg output plates at VCM
+* (S4, S6); OUTP shorted to OUTN (S5, output reset).
+* Phase 2: Cs bottoms shorted to each other (S2: no input common mode is
+* passed on); Cf, and at gain 2 Cg, joined to the outputs (S4b, S6b).
+* Gain 8: Cg's bottom plate is held on X (S7 on G8), so Cg holds no charge
+* and does not load X. Each Cg switch has its own gated phase (DR2): never
+* two switches in series.
+* Switch sizes: one tg unit where only settling within the phase counts;
+* four units in parallel (repeated instances, about 7 kOhm at ss_cold
+* mid-rail) inside the amplification loop, under the 10 kOhm of DR2.
+.subckt sc_net VDD VSS INP INN XP XN OUTP OUTN VCM VICM P1 P1B P1E P1EB P2 P2B
++ P1G2 P1G2B P2G2 P2G2B G8 G8B
+XCAP XP XN BSP BSN BFP BFN BGP BGN VSS cap_array
+* S1: input tracking, phase 1
+XS1P INP BSP P1 P1B VDD VSS tg
+XS1N INN BSN P1 P1B VDD VSS tg
+* S2: Cs bottoms shorted, phase 2 (in the loop: 4 units)
+XS2A BSP BSN P2 P2B VDD VSS tg
+XS2B BSP BSN P2 P2B VDD VSS tg
+XS2C BSP BSN P2 P2B VDD VSS tg
+XS2D BSP BSN P2 P2B VDD VSS tg
+* S3: summing nodes held at VICM, early phase 1
+XS3P XP VICM P1E P1EB VDD VSS tg
+XS3N XN VICM P1E P1EB VDD VSS tg
+* S4: Cf output plates to VCM in phase 1
+XS4P BFP VCM P1 P1B VDD VSS tg
+XS4N BFN VCM P1 P1B VDD VSS tg
+* S4b: Cf output plates to the outputs in phase 2 (in the loop: 4 units each)
+XS4PA BFP OUTP P2 P2B VDD VSS tg
+XS4PB BFP OUTP P2 P2B VDD VSS tg
+XS4PC BFP OUTP P2 P2B VDD VSS tg
+XS4PD BFP OUTP P2 P2B VDD VSS tg
+XS4NA BFN OUTN P2 P2B VDD VSS tg
+XS4NB BFN OUTN P2 P2B VDD VSS tg
+XS4NC BFN OUTN P2 P2B VDD VSS tg
+XS4ND BFN OUTN P2 P2B VDD VSS tg
+* S5: output reset, phase 1
+XS5 OUTP OUTN P1 P1B VDD VSS tg
+* S6: Cg output plates to VCM, phase 1 at gain 2
+XS6P BGP VCM P1G2 P1G2B VDD VSS tg
+XS6N BGN VCM P1G2 P1G2B VDD VSS tg
+* S6b: Cg output plates to the outputs, phase 2 at gain 2 (in the loop: 4 units each)
+XS6PA BGP OUTP P2G2 P2G2B VDD VSS tg
+XS6PB BGP OUTP P2G2 P2G2B VDD VSS tg
+XS6PC BGP OUTP P2G2 P2G2B VDD VSS tg
+XS6PD BGP OUTP P2G2 P2G2B VDD VSS tg
+XS6NA BGN OUTN P2G2 P2G2B VDD VSS tg
+XS6NB BGN OUTN P2G2 P2G2B VDD VSS tg
+XS6NC BGN OUTN P2G2 P2G2B VDD VSS tg
+XS6ND BGN OUTN P2G2 P2G2B VDD VSS tg
+* S7: Cg plates shorted (bottom to X) at gain 8
+XS7P BGP XP G8 G8B VDD VSS tg
+XS7N BGN XN G8 G8B VDD VSS tg
+* Estimated wire loads of the outputs' runs to the switches (10 fF each).
+XPOUTP OUTP VSS cparasitic c=10f
+XPOUTN OUTN VSS cparasitic c=10f
+.ends sc_net

@@ -1,0 +1,97 @@
+"""Sampled-output error of the main level sequence, from the main bench
+(DIR/main.dat: time, v(clk), v(gsel), v(inp), v(inn), v(outp), v(outn)).
+
+Sample k is amplified in the phase-2 window that starts at the rising CLK
+edge r_k. Its input vid_k = v(inp) - v(inn) is taken SAMPLE_LEAD before r_k,
+its output vod_k = v(outp) - v(outn) at r_k + tread. The gain is set by the
+GSEL level at the falling CLK edge f_k that began the phase 1 just before
+r_k (the flip-flop captures GSEL in phase 2 and applies it in the next
+phase 1). err_k = (vod_k - G_k vid_k) / fs * 100, % of full scale.
+
+    python3 -m scampmeas.mainseq [DIR] [--tread S] [--fs V] [--gains GH,GL]
+"""
+import sys
+
+import numpy as np
+
+from .settle import clock_edges
+from .wave import MeasError, check_record, figure, parser, read_table, run_cli, signoff_dir, value_at
+
+SAMPLE_LEAD = 100e-9   # the input is read this long before the rising CLK edge, s
+GSEL_UNDECIDED = 0.1   # GSEL within this fraction of the clock high level
+                       # around its threshold is neither high nor low
+
+
+def samples(tab, tread=8e-6, fs=1.0, gains=(8.0, 2.0)):
+    """List of (r_k, G_k, vid_k, vod_k, err_k), err in % of fs."""
+    if not (tread > 0 and fs > 0):
+        raise MeasError(f"tread and fs must be positive, got {tread} and {fs}")
+    if len(gains) != 2 or gains[0] == gains[1]:
+        raise MeasError(f"two different gains are needed (GSEL high, low), got {gains}")
+    t, clk, gsel = tab["time"], tab["v(clk)"], tab["v(gsel)"]
+    vid = tab["v(inp)"] - tab["v(inn)"]
+    vod = tab["v(outp)"] - tab["v(outn)"]
+    for v in (clk, gsel, vid, vod):
+        check_record(t, v)
+    _, rise, fall = clock_edges(t, clk)
+    vhigh = clk.max()
+    gthr = 0.5 * vhigh
+    out = []
+    for r in rise:
+        before, after = fall[fall < r], fall[fall > r]
+        if not len(before) or r + tread > t[-1]:
+            continue
+        if len(after) and r + tread >= after[0]:
+            raise MeasError(f"read instant {r + tread:.6g} s is past the end of the phase-2 "
+                            f"window at {after[0]:.6g} s")
+        g_level = float(value_at(t, gsel, before[-1]))
+        if abs(g_level - gthr) < GSEL_UNDECIDED * vhigh:
+            raise MeasError(f"GSEL is {g_level:.3g} V at the falling CLK edge {before[-1]:.6g} s: "
+                            f"neither high nor low")
+        g = gains[0] if g_level > gthr else gains[1]
+        vi = float(value_at(t, vid, r - SAMPLE_LEAD))
+        vo = float(value_at(t, vod, r + tread))
+        out.append((r, g, vi, vo, (vo - g * vi) / fs * 100.0))
+    if not out:
+        raise MeasError(f"{tab.path}: no sample (a rising CLK edge after a falling one, read "
+                        f"{tread:.3g} s later within the record)")
+    return out
+
+
+def measure(tab, tread=8e-6, fs=1.0, gains=(8.0, 2.0)):
+    """Per-sample lines and figures of a main table."""
+    s = samples(tab, tread, fs, gains)
+    lines = [f"sample {k + 1}: gain {g:g} vid {vi:.6g} V vod {vo:.6g} V err {e:+.4f}%"
+             for k, (r, g, vi, vo, e) in enumerate(s)]
+    return lines + [figure("err_pct_fs", max(abs(x[4]) for x in s)),
+                    figure("n_samples", len(s))] + \
+        [figure(f"n_g{g:g}", sum(1 for x in s if x[1] == g)) for g in gains]
+
+
+def parse_gains(text):
+    try:
+        g = tuple(float(x) for x in text.split(","))
+    except ValueError:
+        raise MeasError(f"--gains must be two numbers separated by a comma, got '{text}'") from None
+    if len(g) != 2 or not all(np.isfinite(x) and x > 0 for x in g):
+        raise MeasError(f"--gains must be two positive numbers separated by a comma, got '{text}'")
+    return g
+
+
+def _body(argv):
+    p = parser("scampmeas.mainseq", "Sampled-output error of the main level sequence.", "main.dat")
+    p.add_argument("--tread", type=float, default=8e-6, help="read instant after the rising CLK edge, s (default 8e-6)")
+    p.add_argument("--fs", type=float, default=1.0, help="full scale, V (default 1.0)")
+    p.add_argument("--gains", default="8,2", help="gains for GSEL high,low (default 8,2)")
+    a = p.parse_args(argv)
+    if not (np.isfinite(a.tread) and np.isfinite(a.fs)):
+        raise MeasError("--tread and --fs must be finite numbers")
+    return measure(read_table(f"{signoff_dir(a.dir)}/main.dat"), a.tread, a.fs, parse_gains(a.gains))
+
+
+def main(argv=None):
+    return run_cli("scampmeas.mainseq", _body, argv)
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,177 @@
+"""Tests of scampmeas.mainseq on synthetic main-bench records."""
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from scampmeas.mainseq import main
+
+ROOT = Path(__file__).resolve().parent.parent
+T = 20e-6          # clock period; CLK low (phase 1) in [kT, kT + T/2), high in [kT + T/2, (k+1)T)
+DT = 10e-9
+VDD = 1.2
+SAMPLE = re.compile(r"sample (\d+): gain (\S+) vid (\S+) V vod (\S+) V err (\S+)%")
+
+
+def write_table(path, names, cols):
+    np.savetxt(path, np.column_stack(cols), fmt="%.12e",
+               header=" " + " ".join([names[0]] + list(names)), comments="")
+
+
+def steps(t, level0, changes):
+    """A logic signal at level0 (0/1), toggled to each (time, level) with 2 ns edges."""
+    bt, bv, lv = [0.0], [level0 * VDD], level0
+    for tc, new in changes:
+        bt += [tc - 1e-9, tc + 1e-9]
+        bv += [lv * VDD, new * VDD]
+        lv = new
+    return np.interp(t, bt, bv)
+
+
+def main_record(path, vids, errs, gsel0=1, gsel_changes=(), capture="fall", sign=1.0,
+                gains=(8.0, 2.0), end=None):
+    """main.dat of n = len(vids) cycles. Input vids[k] is applied 60 ns after
+    the rising edge of cycle k-1 and held until 60 ns after that of cycle k
+    (the stage samples it at the end of phase 1); in phase 2 the output is
+    sign * G vids[k] + errs[k] % of 1 V, 0 in phase 1. G follows GSEL at
+    the falling edge k T ('fall', the stage as designed), at (k-1) T
+    ('late') or at the rising edge k T + T/2 ('early')."""
+    n = len(vids)
+    end = n * T + T / 4 if end is None else end
+    t = np.arange(int(round(end / DT)) + 1) * DT
+    clk = steps(t, 0, [c for k in range(n) for c in ((k * T + T / 2, 1), ((k + 1) * T, 0))])
+    gsel = steps(t, gsel0, gsel_changes)
+    vid = np.interp(t, [0] + [k * T - T / 2 + x for k in range(1, n) for x in (59e-9, 61e-9)],
+                    [vids[0]] + [v for k in range(1, n) for v in (vids[k - 1], vids[k])])
+    vod = np.zeros_like(t)
+    at = {"fall": 0.0, "late": -T, "early": T / 2}[capture]
+    for k in range(n):
+        g = gains[0] if np.interp(k * T + at, t, gsel) > VDD / 2 else gains[1]
+        on = (t >= k * T + T / 2) & (t < (k + 1) * T + 20e-9)
+        vod[on] = sign * g * vids[k] + errs[k] / 100
+    write_table(path / "main.dat", ["time", "v(clk)", "v(gsel)", "v(inp)", "v(inn)", "v(outp)", "v(outn)"],
+                [t, clk, gsel, 0.6 + vid / 2, 0.6 - vid / 2, 0.55 + vod / 2, 0.55 - vod / 2])
+    return path
+
+
+def run(argv, capsys):
+    rc = main([str(a) for a in argv])
+    out, err = capsys.readouterr()
+    figs = {a: float(b) for a, b in (s.split(" = ") for s in out.splitlines() if " = " in s)}
+    rows = [SAMPLE.fullmatch(s) for s in out.splitlines() if s.startswith("sample")]
+    assert all(rows)
+    return rc, figs, [(float(m[2]), float(m[3]), float(m[4]), float(m[5])) for m in rows], err
+
+
+VIDS = [0.05, 0.1, -0.08, 0.12, 0.3, -0.45, 0.4]
+MID2 = [(3 * T + T / 2 + 5e-6, 0)]   # GSEL falls in the middle of phase 2 of cycle 3
+
+
+@pytest.mark.parametrize("errs, worst", [
+    ([0, 0.1, -0.3, 0.2, 0.5, -0.7, 0.05], 0.7),     # worst at gain 2
+    ([0, -0.9, 0.3, 0.2, 0.5, -0.7, 0.05], 0.9)])    # worst at gain 8
+def test_known_errors_at_both_gains(tmp_path, capsys, errs, worst):
+    rc, f, rows, _ = run([main_record(tmp_path, VIDS, errs, 1, MID2)], capsys)
+    assert rc == 0 and f["err_pct_fs"] == pytest.approx(worst, abs=1e-6)
+    assert (f["n_samples"], f["n_g8"], f["n_g2"]) == (6, 3, 3)
+    assert [r[0] for r in rows] == [8, 8, 8, 2, 2, 2]      # cycle 0 has no falling edge before it
+    assert [r[1] for r in rows] == pytest.approx(VIDS[1:], abs=1e-9)
+    assert [r[3] for r in rows] == pytest.approx(errs[1:], abs=1e-4)
+
+
+def test_full_scale_halves_the_error(tmp_path, capsys):
+    rc, f, _, _ = run([main_record(tmp_path, VIDS, [0, 0.1, -0.3, 0.2, 0.5, -0.7, 0.05], 1, MID2), "--fs", 2], capsys)
+    assert rc == 0 and f["err_pct_fs"] == pytest.approx(0.35, abs=1e-6)
+
+
+def test_sign_flip_is_about_200_percent(tmp_path, capsys):
+    rc, f, _, _ = run([main_record(tmp_path, [0.125, 0.125, -0.125, 0.5], [0] * 4, 1, [(2 * T + 15e-6, 0)], sign=-1)], capsys)
+    assert rc == 0 and f["err_pct_fs"] == pytest.approx(200.0, rel=1e-6)
+
+
+@pytest.mark.parametrize("change, capture, bad", [
+    ((3 * T + T / 2 + 5e-6, 0), "fall", False),   # GSEL changes in phase 2: applies one sample later
+    ((3 * T + T / 2 + 5e-6, 0), "late", True),
+    ((3 * T + 50e-9, 0), "fall", False),          # just after a falling edge: captured at the next one
+    ((3 * T + 50e-9, 0), "early", True),
+    ((3 * T + 50e-9, 1), "early", True)])
+def test_gain_latency(tmp_path, capsys, change, capture, bad):
+    g0 = 1 - change[1]
+    rc, f, rows, _ = run([main_record(tmp_path, [0.1] * 6, [0] * 6, g0, [change], capture)], capsys)
+    assert rc == 0
+    if bad:
+        assert f["err_pct_fs"] == pytest.approx(60.0, rel=1e-6)
+    else:
+        assert f["err_pct_fs"] == pytest.approx(0.0, abs=1e-6)
+        old, new = (8, 2) if g0 else (2, 8)       # either change first applies to sample 4
+        assert [r[0] for r in rows] == [old] * 3 + [new] * 2
+
+
+def test_windows_that_are_not_samples(tmp_path, capsys):
+    rec = main_record(tmp_path, [0.1] * 5, [0, 0.2, 0.3, 0.4, 0.9], end=4 * T + T / 2 + 5e-6)
+    rc, f, rows, _ = run([rec], capsys)     # window 0: no falling edge before; window 4: read beyond the record
+    assert rc == 0 and f["n_samples"] == 3 and f["err_pct_fs"] == pytest.approx(0.4, abs=1e-6)
+
+
+def test_other_gains_name_their_counts(tmp_path, capsys):
+    rec = main_record(tmp_path, VIDS, [0, 0.1, -0.3, 0.2, 0.5, -0.25, 0.05], 1, MID2, gains=(4.0, 1.0))
+    rc, f, _, _ = run([rec, "--gains", "4,1"], capsys)
+    assert rc == 0 and f["err_pct_fs"] == pytest.approx(0.5, abs=1e-6) and (f["n_g4"], f["n_g1"]) == (3, 3)
+    rc, f, _, _ = run([rec], capsys)      # read with the default gains 8,2 it is far off
+    assert rc == 0 and f["err_pct_fs"] == pytest.approx(47.8, abs=1e-4)   # (4 - 8) * 0.12 V + 0.2%
+
+
+# ---- failures
+
+
+def check_fails(rc, figs, rows, err, what):
+    assert rc == 1 and not figs and not rows and len(err.strip().splitlines()) == 1 and what in err
+
+
+def test_no_samples(tmp_path, capsys):
+    check_fails(*run([main_record(tmp_path, [0.1], [0])], capsys), "no sample")
+
+
+def test_missing_file_and_column(tmp_path, capsys):
+    check_fails(*run([tmp_path], capsys), "cannot read")
+    t = np.linspace(0, 1e-5, 11)
+    write_table(tmp_path / "main.dat", ["time", "v(clk)", "v(inp)", "v(inn)", "v(outp)", "v(outn)"], [t] * 6)
+    check_fails(*run([tmp_path], capsys), "v(gsel)")
+
+
+def test_garbled_and_header_mismatch(tmp_path, capsys):
+    p = main_record(tmp_path, VIDS, [0] * 7) / "main.dat"
+    lines = p.read_text().splitlines()
+    p.write_text("\n".join(lines[:300] + [lines[300].replace("e-", "e-+", 1)] + lines[301:]) + "\n")
+    check_fails(*run([tmp_path], capsys), "main.dat:301")
+    p.write_text("\n".join([lines[0] + " v(extra)"] + lines[1:]) + "\n")
+    check_fails(*run([tmp_path], capsys), "header")
+
+
+def test_read_past_the_window(tmp_path, capsys):
+    check_fails(*run([main_record(tmp_path, VIDS, [0] * 7), "--tread", 12e-6], capsys), "past the end")
+
+
+def test_undecided_gsel(tmp_path, capsys):
+    rec = main_record(tmp_path, VIDS, [0] * 7, 1, [(2 * T - 5e-6, 0.5), (2 * T + 5e-6, 0)])
+    check_fails(*run([rec], capsys), "neither high nor low")
+
+
+@pytest.mark.parametrize("opt", [["--gains", "8"], ["--gains", "8,x"], ["--gains", "8,8"], ["--fs", "0"], ["--bogus"]])
+def test_bad_options(tmp_path, capsys, opt):
+    rc, f, rows, err = run([main_record(tmp_path, VIDS, [0] * 7)] + opt, capsys)
+    assert rc == 1 and not f and not rows and len(err.strip().splitlines()) == 1
+
+
+def test_module_entry_point(tmp_path):
+    env = dict(os.environ, PYTHONPATH=str(ROOT))
+    ok = subprocess.run([sys.executable, "-m", "scampmeas.mainseq", str(main_record(tmp_path, VIDS, [0, 0.1, -0.3, 0.2, 0.5, -0.7, 0.05], 1, MID2))],
+                        capture_output=True, text=True, env=env, cwd=ROOT)
+    assert ok.returncode == 0 and "err_pct_fs = 0.7\n" in ok.stdout and "n_samples = 6" in ok.stdout
+    bad = subprocess.run([sys.executable, "-m", "scampmeas.mainseq", str(tmp_path / "none")],
+                         capture_output=True, text=True, env=env, cwd=ROOT)
+    assert bad.returncode != 0 and bad.stdout == "" and len(bad.stderr.strip().splitlines()) == 1

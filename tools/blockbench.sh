@@ -1,0 +1,45 @@
+#!/usr/bin/env bash
+# blockbench.sh CORNER bench/blocks/NAME.sp
+# Runs one block bench (a plain ngspice deck with a title line and no models)
+# at a corner of the kit, in build/blocks/NAME/CORNER/, and prints its figures.
+# It puts the kit's corner libraries, .temp and .param vdd after the title, as
+# signoff does for the sign-off benches; the deck's .include lines of netlist/
+# are made absolute. The corners are the three of signoff/scamp.limits.toml
+# and the two crossings of the ranges that the specification asks for.
+set -euo pipefail
+corner=${1:?usage: blockbench.sh CORNER DECK}; deck=${2:?usage: blockbench.sh CORNER DECK}
+root=$(cd "$(dirname "$0")/.." && pwd)
+[ -f "$deck" ] || { echo "blockbench: no deck $deck" >&2; exit 2; }
+: "${PDK_ROOT:?blockbench: PDK_ROOT is not set}"
+models=$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models
+case $corner in
+  tt)          mos=tt; pas=typ; vdd=1.2;  temp=27 ;;
+  ss_cold)     mos=ss; pas=wcs; vdd=1.08; temp=0 ;;
+  ff_hot)      mos=ff; pas=bcs; vdd=1.32; temp=85 ;;
+  ff_hot_lowv) mos=ff; pas=bcs; vdd=1.08; temp=85 ;;   # crossing: fast and hot at low supply
+  ss_cold_bcs) mos=ss; pas=bcs; vdd=1.08; temp=0 ;;    # crossing: slow transistors, fast passives
+  *) echo "blockbench: unknown corner '$corner' (tt ss_cold ff_hot ff_hot_lowv ss_cold_bcs)" >&2; exit 2 ;;
+esac
+name=$(basename "$deck" .sp)
+out=$root/build/blocks/$name/$corner
+mkdir -p "$out"
+[ "$pas" = typ ] && dio=tt || dio=$mos
+{
+  head -n 1 "$deck"
+  echo ".lib $models/cornerMOSlv.lib mos_$mos"
+  echo ".lib $models/cornerRES.lib res_$pas"
+  echo ".lib $models/cornerCAP.lib cap_$pas"
+  echo ".lib $models/cornerDIO.lib dio_$dio"
+  echo ".temp $temp"
+  echo ".param vdd=$vdd"
+  tail -n +2 "$deck" | sed "s#^\.include \(\.\./\.\./\)\?netlist/#.include $root/netlist/#"
+} > "$out/run.sp"
+init=$out/init; mkdir -p "$init"
+{ echo "set num_threads=1"; for f in "$PDK_ROOT"/ihp-sg13g2/libs.tech/ngspice/osdi/*.osdi; do echo "osdi $f"; done; } > "$init/.spiceinit"
+cd "$out"
+SPICE_USERINIT_DIR=$init ngspice -b run.sp > run.log 2>&1 || { echo "blockbench: ngspice failed, see $out/run.log" >&2; exit 1; }
+if grep -qE "^(Error|ERROR)|Timestep too small|aborted" run.log; then
+  grep -E "^(Error|ERROR)|Timestep too small|aborted" run.log | head -5 >&2
+  echo "blockbench: the run had errors, see $out/run.log" >&2; exit 1
+fi
+grep -E "^[A-Za-z_][A-Za-z0-9_(),.]* *= " run.log || { echo "blockbench: no figure printed, see $out/run.log" >&2; exit 1; }
