@@ -9,7 +9,7 @@
 * Summing-node capacitance for kT/C: Cs + Cf + 0.2 pF, the 0.2 pF an upper
 * estimate of the OTA gate, switch junctions, Cg's bottom plate at gain 8 and
 * wiring on X (a larger value gives more kT/C noise).
-* Run time at tt: see README (bench table).
+* Run time at tt: about 2 s (one thread; signoff run of 2026-12-24).
 .include bench/scamp_env.sp
 .include bench/preset_held.sp
 * the gain flip-flop: its slave, which holds the applied gain while CLK is

@@ -12,7 +12,7 @@
 * carries q = IREF/6 = 167 nA = 4p.  Tail 100p = 4.2 uA, each output branch 62p = 2.6 uA (0.62 x tail,
 * DR1), each fold sink 112p = 28q = 4.7 uA, so that at the nominal CMC every sink finger, fixed or
 * CMFB, carries q at the same Vgs: VBCM is then one sink finger's Vgs at q, with no replica of the
-* branch to go wrong over the corners. Each booster 2p = 83 nA; about 9.6 uA in all at tt.
+* branch to go wrong over the corners. Each booster 2p = 83 nA; about 9.7 uA in all at tt (bench/blocks/ota_dc.sp).
 * The NMOS cascodes are regulated (gain-boosted): this kit's lv NMOS gives gm/gds of only 20-60 at
 * these currents, so a plain NMOS cascode limits A0 near 60 dB; the boosters lift the NMOS side
 * above the PMOS side.

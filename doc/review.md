@@ -13,7 +13,7 @@ signoff/scamp.toml` unless stated; figures are in the README's table.
 | DR4 | held-phase benches had no defined operating point | stab and noise rebuild the clocked DC state (bench/preset_held.sp and the same elements in stab: 100 TH inductors instead of 10 TOhm, see doc/failures.md; the gain flip-flop forced to {gsel}); both print the output common mode, CMC and G8 and give no figure when they are not the clocked operating point | in force; a run with the wrong gain state was caught this way (doc/failures.md) |
 | DR5 | a late gain change corrupts a sample | phase_gen: NAND master-slave flip-flop, captured in phase 2, applied in phase 1. Bench main changes GSEL mid-phase-2, just after the P1E edge that opens a sample, and inside a phase 1; scampmeas.mainseq takes each sample's gain by the latency rule; tests/test_mainseq.py checks a wrong latency | main met at every corner with all 13 samples |
 | DR6 | noise budget incomplete | bench noise with scampmeas.noise: prints kT/C, OTA, switches, CMFB, bias, phase generator, flicker and the sum, says "estimate"; noiseless bench elements | the row is not met (pending: flicker of the OTA) |
-| DR7 | CI time had no budget | every transient bench but startup starts from the preset CMFB state and a few warm-up cycles; each bench's run time is in the README's bench table; the CI log prints signoff's time per check | whole signoff run about 10 min on 8 cores, faults included |
+| DR7 | CI time had no budget | every transient bench but startup starts from the preset CMFB state and a few warm-up cycles; each bench's run time is in the README's bench table; the CI log prints signoff's time per check | whole signoff run about 7 min on 8 cores, faults included (2026-12-24) |
 | DR8 | the planted phase_gen fault would not be caught | [[fault]] f4_p1e_wrong_tap (tests/faults/f4_p1e_wrong_tap.patch): P1E from the wrong driver output, S3 holds X through phase 2; fails = spec:main_tt | caught in signoff run (faults check) |
 
 Second review of the plan (two cases): doc/design_review.rst.
