@@ -4,11 +4,12 @@
 * amplification phase (CLK high), from 0.5 Hz to 100 MHz, referred to the
 * input by the gain, plus the sampled kT/C of the summing node computed from
 * the capacitors (counted once). scampmeas.noise prints each part: kT/C, OTA,
-* switches, CMFB, bias, flicker, and their sum.
+* switches, CMFB, bias, phase generator, flicker, and their sum, and apart
+* the leakage shot noise that it leaves out (see scampmeas/noise.py).
 * Clocked DC state: bench/preset_held.sp (DR4); gain flip-flop forced to {gsel}.
-* Summing-node capacitance for kT/C: Cs + Cf + 0.2 pF, the 0.2 pF an upper
-* estimate of the OTA gate, switch junctions, Cg's bottom plate at gain 8 and
-* wiring on X (a larger value gives more kT/C noise).
+* Summing-node capacitance for kT/C: Cs + Cf (+ Cg at gain 2) + 0.2 pF, the
+* 0.2 pF an upper estimate of the OTA gate, switch junctions, Cg's bottom
+* plate at gain 8 and wiring on X (a larger value gives more kT/C noise).
 * Run time at tt: about 2 s (one thread; signoff run of 2026-12-24).
 .include bench/scamp_env.sp
 .include bench/preset_held.sp
@@ -29,7 +30,7 @@ BTEMP ntemp 0 V = temper
 RTEMP ntemp 0 1meg noisy=0
 BCS ncs 0 V = {8*cu*1e12}
 RCS ncs 0 1meg noisy=0
-BCX ncx 0 V = {(8*cu + cu + 0.2e-12)*1e12}
+BCX ncx 0 V = {(8*cu + cu + (gsel > 0.5 ? 0 : 3*cu) + 0.2e-12)*1e12}
 RCX ncx 0 1meg noisy=0
 BGAIN ngain 0 V = {gsel > 0.5 ? 8 : 2}
 RGAIN ngain 0 1meg noisy=0
