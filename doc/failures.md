@@ -8,7 +8,8 @@ are from schematic simulations (ngspice, the kit's models) unless stated.
 - **OTA gain capped near 60 dB (ota_fc).** Cause: the kit's lv NMOS has an
   intrinsic gain gm/gds of only 20 to 60, so a plain NMOS cascode under the
   fold limits A0. Fix: regulated NMOS cascodes, each with a small PMOS-pair
-  booster; A0 now 75 to 81 dB at 0.55 V output over the corners.
+  booster; A0 now 77 to 81 dB at 0.55 V output over the corners and the
+  crossings (bench/blocks/ota_dc.sp).
 - **Fold sinks out of saturation at ff_hot (ota_fc).** Cause: a
   one-transistor booster holds the fold node at its own Vgs, 0.07 to 0.25 V
   over the corners. Fix: a pair booster that compares the fold node with
@@ -16,7 +17,8 @@ are from schematic simulations (ngspice, the kit's models) unless stated.
 - **A0 of 64.7 dB at 0.8 V output in ff, 1.08 V, 85 C (ota_fc, bias_gen).**
   Cause: the first VBPC diode left 17 mV of saturation margin on the output
   branch sources. Fix: VBPC from a narrow long PMOS diode (0.35u/5.5u),
-  67 mV of margin, A0 at least 67.2 dB over 0.3 to 0.8 V.
+  67 mV of margin; with the final sizing A0 is at least 67.7 dB over 0.3 to
+  0.8 V there (bench/blocks/ota_dc.sp).
 - **Longer input devices raised flicker (ota_fc).** Cause: in this kit's
   model, L = 4 um at four times the area gave more flicker, not less. Fix:
   back to L = 1 um, wider. Flicker still dominates the noise row (pending).

@@ -21,7 +21,7 @@ Second review of the plan (two cases): doc/design_review.rst.
 Crossings run by hand, outside CI (block benches only): the OTA and bias
 generator's benches and the phase generator's bench at ff, 1.08 V, 85 C
 and at ss, 1.08 V, 0 C with bcs passives; tg_ron at both. No block stopped
-working there: the OTA's A0 stays at or above 67.2 dB over 0.3 to 0.8 V,
-the non-overlap 27 ns or more. The whole stage was not run at the
+working there: the OTA's A0 stays at or above 67.7 dB over 0.3 to 0.8 V
+(ota_dc, rerun with the final sizing), the non-overlap 27 ns or more. The whole stage was not run at the
 crossings; that and a recorded make target stand in signoff/pending
 (crossings).
