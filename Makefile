@@ -7,7 +7,7 @@ PY     := $(VENV)/bin/python3
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 CONFIG := signoff/scamp.toml
 
-.PHONY: main test signoff setup tools block clean
+.PHONY: main test signoff setup tools block layout clean
 
 # the measurement code's Python, in a venv of the project's own
 $(VENV)/.done: requirements.txt
@@ -42,6 +42,11 @@ BENCH  ?= tg_ron
 CORNER ?= tt
 block: tools
 	bash tools/blockbench.sh $(CORNER) bench/blocks/$(BENCH).sp
+
+# the drawn cells, ota_fc cmfb_sc cap_array, as build/gds/CELL.gds
+CELLS ?=
+layout: setup
+	$(PY) layout/draw.py $(CELLS) --out build/gds
 
 clean:
 	rm -rf build

@@ -1,44 +1,37 @@
 * noise -- input-referred noise at {gsel} (row noise: gain 8, 85 C)
-* An estimate: ngspice has no periodic noise analysis and its devices are
-* silent in transient, so the figure is .noise of the stage held in the
-* amplification phase (CLK high), from 0.5 Hz to 100 MHz, referred to the
-* input by the gain, plus the sampled kT/C of the summing node computed from
-* the capacitors (counted once). scampmeas.noise prints each part: kT/C, OTA,
-* switches, CMFB, bias, phase generator, flicker, and their sum, and apart
-* the leakage shot noise that it leaves out (see scampmeas/noise.py).
-* Clocked DC state: bench/preset_held.sp (DR4); gain flip-flop forced to {gsel}.
-* Summing-node capacitance for kT/C: Cs + Cf (+ Cg at gain 2) + 0.2 pF, the
-* 0.2 pF an upper estimate of the OTA gate, switch junctions, Cg's bottom
-* plate at gain 8 and wiring on X (a larger value gives more kT/C noise).
-* Run time at tt: about 2 s (one thread; signoff run of 2026-12-24).
-.include bench/scamp_env.sp
-.include bench/preset_held.sp
-* the gain flip-flop: its slave, which holds the applied gain while CLK is
-* high, forced to the {gsel} state by bench-only sources on its two outputs
-* (a .nodeset was not always honoured: doc/failures.md); the slave's gates
-* drive into them, and everything after sees the clocked levels
-VFFS xdut.xpg.s 0 {gsel*vdd}
-VFFSB xdut.xpg.sb 0 {(1-gsel)*vdd}
-.param cu = {cap_carea*400 + 40e-18*80}
-VDD vdd 0 {vdd}
-VCLK clksrc 0 {vdd}
-VGSEL gselsrc 0 {gsel*vdd}
-VSINP sinp 0 dc 0.55 ac 1
-VSINN sinn 0 dc 0.55
-* the temperature and the capacitors, as node voltages the deck can print
+* An estimate: .noise of the stage held in phase 2, with the held circuit's
+* low-frequency excess taken out, plus the sampled kT/C of X. Held, X keeps a
+* DC path only through off switches and junctions, so the noise gain rises
+* below some tens of Hz and currents into X integrate down to 0.5 Hz; the
+* clocked stage resets X every cycle. The deck therefore also measures the
+* noise gain from VBXP, a 0 V source in series with the OTA's inverting
+* input, and scampmeas.noise holds that gain at its 1 kHz value below 1 kHz
+* and weights every current into X (the off switches S3, S6, S6b and S7, the
+* input pair's gate sources) by its integral over one 10 us phase. It prints
+* the raw held figure beside the estimate.
+* For kT/C, X carries Cs + Cf (+ Cg at gain 2) and 1.0 pF more, an upper
+* estimate of the input pair's gate (Cgg 0.55 to 0.57 pF by op at 85 C),
+* the extracted wiring of X (XP 314 fF with the coupling to XN) and the
+* switch junctions.
+* Run time at tt: about 4 s (one thread).
+.include bench/stage_held.sp
+* one Cu is two 16.25 um half units
+.param cu = {2*(cap_carea*264.06 + 40e-18*65.0)}
+
+* ---- FIGURES AS NODE VOLTAGES
 BTEMP ntemp 0 V = temper
 RTEMP ntemp 0 1meg noisy=0
 BCS ncs 0 V = {8*cu*1e12}
 RCS ncs 0 1meg noisy=0
-BCX ncx 0 V = {(8*cu + cu + (gsel > 0.5 ? 0 : 3*cu) + 0.2e-12)*1e12}
+BCX ncx 0 V = {(8*cu + cu + (gsel > 0.5 ? 0 : 3*cu) + 1.0e-12)*1e12}
 RCX ncx 0 1meg noisy=0
 BGAIN ngain 0 V = {gsel > 0.5 ? 8 : 2}
 RGAIN ngain 0 1meg noisy=0
 .control
 op
 let vocm = (v(outp)+v(outn))/2
-let vcmc = v(xdut.cmc)
-let g8 = v(xdut.g8)/v(vdd)
+let vcmc = v(cmc)
+let g8 = v(g8)/v(vdd)
 echo "vocm = $&vocm"
 echo "cmc_v = $&vcmc"
 echo "g8_level = $&g8"
@@ -55,10 +48,17 @@ else
   echo "temp_c $&tc" >> noise_params.dat
   echo "cx_f $&cxf" >> noise_params.dat
   echo "cs_f $&csf" >> noise_params.dat
+  echo "phase_s 10e-6" >> noise_params.dat
+  alter @vsinp[acmag] = 1
   noise v(outp,outn) vsinp dec 20 0.5 100meg 1
   setplot noise1
   set wr_singlescale
   set wr_vecnames
   wrdata noise.dat all
+  alter @vsinp[acmag] = 0
+  alter @vbxp[acmag] = 1
+  ac dec 20 0.5 100meg
+  let noise_gain = mag(v(outp)-v(outn))
+  wrdata noise_gain.dat noise_gain
 end
 .endc

@@ -1,59 +1,10 @@
 * stab -- loop stability with the switches held in the amplification phase
-* Rows pm_dm, pm_cm at {gsel}. CLK is held high (phase 2). The stage's
-* blocks are wired as in netlist/scamp.sp, but with the loop opened at both
-* OTA outputs by Middlebrook's double injection (a series voltage source and
-* a shunt current source at each output; T = (Tv Ti - 1)/(Tv + Ti + 2)),
-* injected antisymmetrically (differential loop) and symmetrically
-* (common-mode loop through the SC-CMFB). The loads stay on the load side.
-* The clocked DC state is rebuilt by bench-only noiseless elements (DR4):
-* X to VICM, the shorted Cs bottoms to 0.55 V, each Cc shunted by the
-* CMFB's DC law (VCM - VBCM), each through a 100 TH inductor: a short at DC,
-* so junction and gate leakage cannot pull the state away as they do through
-* 10 TOhm (doc/failures.md), and over 3e14 Ohm from 0.5 Hz up; the gain
-* flip-flop is forced to {gsel}. The bench prints the output
-* common mode, CMC and G8, and gives no margin when they are not the clocked
-* operating point.
+* Rows pm_dm, pm_cm at {gsel}. Loop opened at both OTA outputs by
+* Middlebrook's double injection, T = (Tv Ti - 1)/(Tv + Ti + 2), injected
+* antisymmetrically (differential loop) and symmetrically (common-mode loop
+* through the SC-CMFB). No margin is printed off the clocked operating point.
 * Run time at tt: about 6 s per gain (one thread; signoff run of 2026-12-24).
-.include netlist/sc_net.sp
-VDD vdd 0 {vdd}
-IREF vdd iref 1u
-VVCM vcmsrc 0 0.55
-RVCM vcmsrc vcm 100
-VSINP sinp 0 0.55
-VSINN sinn 0 0.55
-RSINP sinp inp 5k
-RSINN sinn inn 5k
-VCLK clk 0 {vdd}
-VGSEL gsel 0 {gsel*vdd}
-CLP outp 0 2p
-CLN outn 0 2p
-* the blocks, as in scamp.sp
-XBIAS vdd 0 iref vbp vbpc vbn vbnc vbcm vicm bias_gen
-XPG vdd 0 clk gsel p1 p1b p1e p1eb p2 p2b p1g2 p1g2b p2g2 p2g2b g8 g8b phase_gen
-XSC vdd 0 inp inn xp xn outp outn vcm vicm p1 p1b p1e p1eb p2 p2b
-+ p1g2 p1g2b p2g2 p2g2b g8 g8b sc_net
-XOTA vdd 0 xn xp oap oan cmc vbp vbpc vbn vbnc ota_fc
-XCMFB vdd 0 outp outn cmc vcm vbcm p1 p1b p2 p2b cmfb_sc
-* the loop opened at the OTA outputs: V(outp) - V(oap) = vxp
-VXP outp oap dc 0 ac 0
-VXN outn oan dc 0 ac 0
-IXP 0 outp dc 0 ac 0
-IXN 0 outn dc 0 ac 0
-* DR4: the clocked DC state, bench only, noiseless
-LDXP xp vicm 100T
-LDXN xn vicm 100T
-VDB db 0 0.55
-LDBS xsc.bsp db 100T
-EPCP pcp cmc vcm vbcm 1
-LPCP outp pcp 100T
-EPCN pcn cmc vcm vbcm 1
-LPCN outn pcn 100T
-* the gain flip-flop: its slave, which holds the applied gain while CLK is
-* high, forced to the {gsel} state by bench-only sources on its two outputs
-* (a .nodeset was not always honoured: doc/failures.md); the slave's gates
-* drive into them, and everything after sees the clocked levels
-VFFS xpg.s 0 {gsel*vdd}
-VFFSB xpg.sb 0 {(1-gsel)*vdd}
+.include bench/stage_held.sp
 .control
 op
 let vocm = (v(outp)+v(outn))/2

@@ -1,52 +1,199 @@
-Second review of the plan: cases
-================================
+Design review
+=============
 
-Cases found by reading the plan and the specification (no simulation in the
-review), each checked here with the shortest run that shows it. Each case
-that held for the plan is entered below in our own words, with what was
-run and what was changed.
+The plan of the stage was reviewed before design work (DR1 to DR8) and read
+again for two cases. The first cut on schematic was reviewed (RV1 to RV5), and
+so was the plan for the layout, the model and power-down (LR1 to LR5).
 
-Case 1: a preset CMFB state can hide a settled common-mode error
-----------------------------------------------------------------
+Severity is high where a binding row fails or a figure is measured on a
+circuit that is not the stage. It is medium where a row loses its margin or a
+fault, test or time budget no longer shows what it claims, and low for the
+documents. The figures of a failing case are the review's own. A figure under
+the status comes from the first cut's ``signoff run signoff/scamp.toml`` on
+schematic netlists, worst over the corners, unless the cell names another run.
 
-The benches start the SC-CMFB from a preset (each Cc at VCM - VBCM, the DC
-law), which leaves out the shift that switch charge injection and the
-signal pattern give the settled output common mode. With the CMFB
-converging by only a fraction per cycle, a bench a few cycles long reads
-part of that shift, and row ocm can pass while the settled common mode is
-out of limit.
+.. list-table::
+   :header-rows: 1
+   :widths: 6 26 7 27 20 14
 
-Held for the plan. Run: settle at tt, gain 8, schematic. The first bench
-(two zero-input warm-up cycles, then -FS/+FS samples) showed a
-cycle-to-cycle drift of 0.62 mV; its cause was partly the preset (warm-up
-at zero input does not settle the CMFB to the state of the full-scale
-pattern) and mostly a slow limit cycle of VBCM in bias_gen (+-5 mV,
-4 kHz), which a short bench also hides.
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+     - Status
+   * - DR1
+     - Gain 2, a full-scale Φ2 kick steers the whole tail and a fold cascode
+       cuts off. Output common mode 20 to 45 mV off, slew on 1.2 uA.
+     - High
+     - Output branches at 0.6 of the tail or more, the CMFB's share of the
+       sinks above the worst imbalance, slew as (I_tail/2)/CL,eff.
+     - Row ocm (bench settle) at both gains.
+     - Met, 9.74 mV at ss_cold, gain 2.
+   * - DR2
+     - In-loop switches of 100 kOhm put a pole near the crossover. Row pm_dm
+       at gain 2, ss_cold, 1.08 V reads 45 to 50 deg.
+     - High
+     - S2 and the Cf and Cg switches to OUT are four tg units, under 10 kOhm.
+       Cg has its own gated phases.
+     - Rows ron_track, ron_loop (bench tg_ron) and pm_dm at both gains.
+     - Met, 6.7 kOhm at ss_cold, 88.4 deg at ff_hot.
+   * - DR3
+     - XP on the non-inverting input with Cf from XP to OUTP latches.
+     - High
+     - XP drives the inverting input and Cf joins XP to OUTP.
+     - Bench main compares signed values. tests/test_mainseq.py (sign flip).
+     - Met.
+   * - DR4
+     - Held in Φ2, CMC, X and the Cs bottoms float, the outputs go to a rail
+       and the GSEL latch is bistable.
+     - High
+     - bench/stage_held.sp rebuilds the clocked state through 100 TH
+       inductors and forces the flip-flop's slave. 10 TOhm lost it to leakage.
+     - Stab and noise print vocm, CMC and G8 and give no figure off the
+       clocked operating point.
+     - Met. It caught one run at the wrong gain.
+   * - DR5
+     - GSEL changed after Φ1e falls lifts X's common mode to 0.46 V for one
+       sample (ss_cold, 1.08 V).
+     - High
+     - A NAND master-slave flip-flop captures GSEL in Φ2 and applies it at the
+       start of Φ1.
+     - Bench main changes GSEL mid-Φ2, after a P1E edge and in Φ1.
+       tests/test_mainseq.py (latency).
+     - Met, all 13 samples.
+   * - DR6
+     - Noise at gain 8, 85 C, ff_hot near 75 of 80 uV without flicker or the
+       current sources. lv PMOS flicker is not lower than NMOS.
+     - Medium
+     - Cu 0.6 pF, every device's thermal and flicker noise budgeted, kT/C
+       counted once, noiseless bench elements.
+     - Bench noise with scampmeas.noise, which prints each part.
+       tests/test_noise.py.
+     - Not met, in signoff/pending. See RV1.
+   * - DR7
+     - About 46 stage transients, each converging the CMFB for 10 to 15
+       cycles, take 9 to 18 of the 30 minutes.
+     - Medium
+     - Benches but startup start from a preset CMFB state. Each is timed.
+     - The README's bench table, the CI log.
+     - Met, about 7 min on 8 cores.
+   * - DR8
+     - Lost non-overlap shorts nodes only after X is frozen. Main does not
+       move.
+     - Medium
+     - F4 takes P1E from the wrong tap, so S3 holds X while S2 shorts the Cs
+       bottoms.
+     - Fault tests/faults/f4_p1e_wrong_tap.patch, fails spec:main_tt.
+     - Caught by the faults check.
+   * - Case 1
+     - A preset CMFB state hides part of the settled output common mode.
+       Settle at tt drifted 0.62 mV a cycle, mostly from VBCM limit-cycling.
+     - Medium
+     - VBCM from a diode, no loop. Settle alternates -FS and +FS from the
+       first sample after four warm-up cycles.
+     - Project row ocm_drift (bench settle) at both gains.
+     - Met, 0.138 mV at ff_hot, gain 2.
+   * - Case 2
+     - Phase 1 shorts OUTP to OUTN soon after CLK falls. A converter that
+       samples later takes a collapsed sample that no bench reads.
+     - Medium
+     - The README's interface requires the converter's switch open by the
+       falling edge of CLK, with no hold time.
+     - bench/blocks/phase_gen_tran.sp, Φ2 ends 35 to 47 ns after the edge
+       (schematic). No row, as it is an interface rule.
+     - Closed by the interface.
+   * - RV1
+     - Held at 85 C, X's DC path lifts the noise gain below tens of Hz
+       (23 times at 0.5 Hz, tt). The OTA's current sources dominate.
+     - High
+     - Noise gain held at its 1 kHz value below 1 kHz, currents into X weighted
+       over one phase, raw figure beside. OTA resized for margin.
+     - A tests/test_noise.py case with a known held excess. Row noise with
+       10% margin at every corner.
+     - In progress. Row noise in signoff/pending.
+   * - RV2
+     - Settle at gain 8, ff, 85 C, 1.08 V takes 7.31 of 8 us, a slow tail
+       peaking at +0.083% at 5 us, as from a booster doublet.
+     - Medium
+     - Find and mend the cause. For a doublet, booster bandwidth between the
+       loop's crossover and its non-dominant pole.
+     - Project rows settling at gain 8 and 2, ff_hot with vdd 1.08.
+     - In progress, rows not in signoff/scamp.toml yet.
+   * - RV3
+     - Mismatch gives output offsets up to 25.6 mV (main at tt), which no row
+       sees, since gain_g8 takes a slope.
+     - Medium
+     - A project row on output offset at every corner, stated in the
+       datasheet, lowered with the noise sizing.
+     - Project row on the offset from the gain bench's samples.
+     - In progress. The datasheet is not written yet.
+   * - RV4
+     - A change of scamp.sp not carried to stab leaves the margins measured
+       on another circuit.
+     - Medium
+     - Stab and noise share bench/stage_held.sp, compared with scamp.sp with
+       the loop breaks mapped back to their nets.
+     - tests/test_stab_wiring.py.
+     - Met, no difference.
+   * - RV5
+     - Files open with port summaries. Review results in two files, no
+       severity.
+     - Low
+     - Comments cut to labels and short reasons. This one table.
+     - By reading.
+     - In progress, table done.
+   * - LR1
+     - At gain 8 Cg's leads are X nets beside BFP. Coupling adds to Cf, 1% of
+       gain per 6 fF, 4.2 fF of room a side.
+     - Medium
+     - At most 1 fF a side from X to output nets in the extracted cap_array.
+       The model counts it into Cf.
+     - scampmeas.coupling (tests/test_coupling.py) as a row of cap_array's
+       own configuration.
+     - In progress, cap_array being drawn. Model part open, not built.
+   * - LR2
+     - 1 fF from P2 to a Cr top plate shifts the output common mode by about
+       7 mV, and ocm fails.
+     - High
+     - Phases kept away from the Cr top plates and CMC, or shielded.
+     - Rows phase_rtp, phase_rtn, phase_cmc and cm_shift of
+       signoff/cmfb_sc.toml. Row ocm on the extracted cmfb_sc.
+     - In progress. cmfb_sc.toml passes. Ocm waits for cmfb_sc's layout key
+       in signoff/scamp.toml.
+   * - LR3
+     - A swapped centroid unit passes LVS and moves nothing. An OTA slip fails
+       no row, since model_agree models the faulted OTA.
+     - Medium
+     - F3 puts a plate on the wrong node, fails LVS. rules.py prints centroid
+       offsets. An A0 row from a short OTA bench, which F1 fails.
+     - tests/test_rules.py (centroid cases). F3 and F1 as fault entries.
+     - F3 and centroid row in progress. F1 and A0 row open, no model yet.
+   * - LR4
+     - PD retimed by the GSEL flip-flop never passes a frozen generator. A
+       wake-up from a short rest reads too few cycles.
+     - High
+     - PD retimed by a flip-flop on CLK, generator frozen in Φ1, wake-up from
+       the leaked state.
+     - A wake-up bench and its row.
+     - Open, power-down not built.
+   * - LR5
+     - Extracted fingers take the stage from 257 to about 600 devices, some
+       28 minutes on 8 cores.
+     - Medium
+     - Fewest fingers that matching allows, one extracted settle run timed
+       early, F1 and F3 on short checks, ``.ci/run`` within 6,000 CPU s.
+     - The timed extracted settle run, the CI log.
+     - Open, no stage bench runs extracted yet.
 
-Changed: bias_gen's VBCM now comes from a diode-connected replica (no loop
-of its own); settle alternates -FS and +FS from the first sample, runs four
-warm-up cycles and measures four; scampmeas.settle prints ocm_drift_mv, the
-largest change of the output common mode between successive cycles at the
-same point of the cycle (ends of phase 2 compared with each other, ends of
-phase 1 likewise), and the project's own row ocm_drift in
-signoff/scamp.toml fails it above 0.2 mV at both gains and every corner.
-After the change: 0.025 mV (gain 8) and 0.032 mV (gain 2) at tt.
+Crossings
+---------
 
-Case 2: the converter must not sample after CLK falls
------------------------------------------------------
-
-The SAR shares only CLK with the stage. Phase 2 ends a few gate delays after
-CLK falls; some 25 ns later phase 1 shorts OUTP to OUTN through the reset
-switch (a few kOhm), and with the two 2 pF loads in series the held
-difference collapses within tens of nanoseconds. A converter that opens its sampling switch some time
-after the falling edge of CLK takes a collapsed sample, and no bench of the
-stage, each of which reads the output before CLK falls, would show it.
-
-Held for the plan (by reading; the stage's own timing was measured in the
-phase generator's bench: phase 2 falls 35 ns (tt) to 47 ns (ss_cold) after
-CLK falls, and phase 1 rises 23 to 28 ns after that). Changed: the README's
-interface section states the converter's timing: its sampling switch must
-have finished opening between 8 us after the start of phase 2 and the
-falling edge of CLK, with no hold time after that edge; the stage keeps its
-output about 60 ns past the edge, a margin that is not part of the
-interface.
+We ran block benches by hand, outside CI, at ff, 1.08 V, 85 C and at ss,
+1.08 V, 0 C with bcs passives. These were the OTA's, the bias generator's and
+the phase generator's benches and tg_ron, all on the first cut's schematic.
+No block stopped working there. The OTA's A0 stays at 67.7 dB or more over
+0.3 to 0.8 V output (ota_dc) and the non-overlap is 27 ns or more. Apart from
+the settle run of RV2 the whole stage has not been run at the crossings. A
+make target that runs and records them is listed as crossings in
+signoff/pending.

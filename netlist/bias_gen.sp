@@ -13,34 +13,34 @@
 
 * ---- reference stack: IREF -> MA (diode) -> MN0 (diode) ----
 * MN0: 6 unit sink fingers carry 1 uA -> VBN (Vds = Vgs, close to the OTA fold-node level)
-XMN0  VBN VBN VSS VSS sg13_lv_nmos w=12u l=2u ng=6
+XMN0  VBN VBN VSS VSS sg13_lv_nmos w=12u l=4u ng=6
 * MA: 6 fingers 1u/1u, its gate (IREF) is the cascode gate of the NMOS mirrors below, which
 * then see the same Vds as MN0
 XMA   IREF IREF VBN VSS sg13_lv_nmos w=6u l=1u ng=6
 
 * ---- VBP: 4 q-fingers (0.67 uA) into 16 p-fingers, low-voltage-cascode PMOS diode ----
-XMN1  N1 VBN VSS VSS sg13_lv_nmos w=8u l=2u ng=4
-XMN1C VBP IREF N1 VSS sg13_lv_nmos w=4u l=1u ng=4
+XMN1  N1 VBN VSS VSS sg13_lv_nmos w=16u l=4u ng=8
+XMN1C VBP IREF N1 VSS sg13_lv_nmos w=8u l=1u ng=8
 * MP1: 16 unit fingers, Vds held by MP1C as in the OTA's output-branch sources
-XMP1  A1 VBP VDD VDD sg13_lv_pmos w=16u l=2u ng=16
-XMP1C VBP VBPC A1 VDD sg13_lv_pmos w=6u l=0.5u ng=3
+XMP1  A1 VBP VDD VDD sg13_lv_pmos w=32u l=4u ng=4
+XMP1C VBP VBPC A1 VDD sg13_lv_pmos w=12u l=0.5u ng=6
 
 * ---- VBPC: 1 q-finger (0.17 uA) into a narrow long PMOS diode ----
-XMN2  N2 VBN VSS VSS sg13_lv_nmos w=2u l=2u ng=1
+XMN2  N2 VBN VSS VSS sg13_lv_nmos w=2u l=4u ng=1
 XMN2C VBPC IREF N2 VSS sg13_lv_nmos w=1u l=1u ng=1
 * MP2: narrow and long so Vsg(MP2) = Vsg(cascode) + about 0.18 V (set by simulation over corners)
 XMP2  VBPC VBPC VDD VDD sg13_lv_pmos w=0.35u l=5.5u
 
 * ---- VBNC: difference of two NMOS Vgs (dense diode minus sparse follower), rises with T ----
 * MP3: 2 p-fingers (83 nA) into the dense diode MD1
-XMP3  V1 VBP VDD VDD sg13_lv_pmos w=2u l=2u ng=2
+XMP3  V1 VBP VDD VDD sg13_lv_pmos w=2u l=4u ng=1
 XMD1  V1 V1 VSS VSS sg13_lv_nmos w=0.3u l=8u
 * MD2: wide follower, biased by one q-finger (167 nA)
 XMD2  VDD V1 VBNC VSS sg13_lv_nmos w=20u l=1u ng=4
-XMN3  VBNC VBN VSS VSS sg13_lv_nmos w=2u l=2u ng=1
+XMN3  VBNC VBN VSS VSS sg13_lv_nmos w=2u l=4u ng=1
 
 * ---- VICM: 3 p-fingers (125 nA) into a narrow NMOS diode, decoupled ----
-XMP4  VICM VBP VDD VDD sg13_lv_pmos w=3u l=2u ng=3
+XMP4  VICM VBP VDD VDD sg13_lv_pmos w=3u l=4u ng=3
 XMV   VICM VICM VSS VSS sg13_lv_nmos w=0.3u l=4u
 * 40u x 40u cap_cmim, about 2.4 pF: holds VICM through the reset switch's charge kicks
 XCV   VICM VSS cap_cmim w=40u l=40u
@@ -53,9 +53,9 @@ XCV   VICM VSS cap_cmim w=40u l=40u
 * its own: an earlier servoed replica of the whole branch went into a 4 kHz limit cycle of
 * +-5 mV in the clocked stage, and a diode-connected branch replica erred by 10 to 20 mV at the
 * corners (doc/failures.md).
-XMRT  RS VBP VDD VDD sg13_lv_pmos w=4u l=2u ng=4
-XMRPC VBCM VBPC RS VDD sg13_lv_pmos w=1u l=0.5u ng=1
-XMRC  VBCM VBCM VSS VSS sg13_lv_nmos w=2u l=2u ng=1
+XMRT  RS VBP VDD VDD sg13_lv_pmos w=16u l=4u ng=2
+XMRPC VBCM VBPC RS VDD sg13_lv_pmos w=4u l=0.5u ng=1
+XMRC  VBCM VBCM VSS VSS sg13_lv_nmos w=8u l=4u ng=1
 * 40u x 40u cap_cmim, about 2.4 pF: holds VBCM against the CMFB's charge kicks (the diode's
 * 1/gm of some 200 kOhm restores it within about 1 us)
 XCB   VBCM VSS cap_cmim w=40u l=40u

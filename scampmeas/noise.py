@@ -1,22 +1,33 @@
-"""Input-referred noise: the .noise analysis of the amplification phase plus
-the sampled kT/C.
+"""Input-referred noise of the stage: the .noise analysis of the circuit held
+in the amplification phase, with the held circuit's low-frequency excess
+taken out, plus the sampled kT/C.
 
 DIR/noise.dat is the noise1 plot written by wrdata: the frequency scale,
-onoise_spectrum, and per-device output noise densities in V/sqrt(Hz):
-a device's total (onoise_<device path>) and its sources
-(onoise_<device path>_<source>, e.g. _flicker, _idid, _igig). A name that
-appears twice counts once with the squares of its columns added.
-inoise_* columns are not used. DIR/noise_params.dat holds "key value"
-lines: gain, temp_c, cx_f (total capacitance on one summing node, F),
-cs_f (one side's sampling capacitance, F).
+onoise_spectrum, and per-device output noise densities in V/sqrt(Hz): a
+device's total (onoise_<device path>) and its sources (onoise_<device
+path>_<source>, e.g. _flicker, _idid, _igig). A name that appears twice
+counts once with the squares of its columns added; inoise_* columns are not
+used. DIR/noise_gain.dat holds the frequency and the held circuit's noise
+gain, |V(OUTP) - V(OUTN)| per volt in series with the OTA's input.
+DIR/noise_params.dat holds "key value" lines: gain, temp_c, cx_f (all the
+capacitance on one summing node, F), cs_f (one side's Cs, F) and phase_s
+(the amplification phase, s).
 
-Shot noise of junction and gate leakage (the PSP sources _ibs, _ibd, _igs,
-_igd, _igig, _igb) is left out of the estimate and printed apart as
-excluded_uv. Held in the amplification phase, the summing nodes float, and
-these currents integrate on them down to the lowest frequency of the
-analysis; in the clocked stage the nodes are reset every cycle, and a leakage
-current of 1 pA adds about 0.3 uV over a 10 us phase. Their whole .noise
-figure is printed so that the reader sees what was left out.
+Held, the summing nodes X keep a DC path only through off switches and
+junctions, so the noise gain rises below some tens of Hz and noise currents
+into X integrate down to the lowest frequency of the analysis. The clocked
+stage resets X every cycle and keeps its charge for one phase. So:
+
+- every source is weighted by min(1, (NG0 / NG(f))^2), NG0 the noise gain at
+  HOLD_HZ, which holds the noise gain flat below the phase rate;
+- the sources that are currents into X (every source of the switches that
+  are off and touch X in the amplification phase, and the gate sources of
+  the input pair) are instead weighted by 4 sin^2(pi f T), the response of a
+  charge integrated over one phase T relative to the held integrator, and
+  by 1 above f T = 1/6 where that reaches 1.
+
+The raw held figure (every source, unweighted) is printed beside the
+estimate, with the noise gain at HOLD_HZ and its largest excess.
 
     python3 -m scampmeas.noise [DIR]
 """
@@ -30,6 +41,7 @@ from .wave import NUM_RE, MeasError, figure, parser, read_columns, run_cli, sign
 
 K_BOLTZMANN = 1.380649e-23  # J/K
 SUM_TOL = 0.02              # device totals against onoise_spectrum, relative
+HOLD_HZ = 1e3               # the noise gain is held at its value here below it
 PREFIX = "onoise_"
 FLICKER_SUFFIXES = ("_flicker", "_1overf")  # the kit's PSP models; ngspice's built-in models
 # (label, regex searched in the device path); the first match wins, "other" takes the rest
@@ -38,10 +50,14 @@ GROUPS = (("ota", r"\.xota\."),
           ("cmfb", r"\.xcmfb\."),
           ("bias", r"\.xbias\."),
           ("phase_gen", r"\.xpg\."))
-# leakage shot-noise sources of the kit's PSP models: left out, printed apart
-LEAKAGE_SUFFIXES = ("_ibs", "_ibd", "_igs", "_igd", "_igig", "_igb")
-PARAM_KEYS = ("gain", "temp_c", "cx_f", "cs_f")
-STATEMENT = "noise: estimate from .noise in the amplification phase plus the sampled kT/C"
+# switches off and touching X in the amplification phase: S3 and S7, and at
+# gain 8 S6 and S6b too (Cg's bottom plate is on X through S7)
+X_SWITCHES = {8: r"\.xsc\.xs[367][pn][a-d]?\.", 2: r"\.xsc\.xs[37][pn]\."}
+INPUT_PAIR = r"\.xota\.xm[12]\."
+GATE_SUFFIXES = ("_igs", "_igd", "_igb", "_igig")
+PARAM_KEYS = ("gain", "temp_c", "cx_f", "cs_f", "phase_s")
+STATEMENT = ("noise: estimate from .noise held in the amplification phase, noise gain held "
+             "below 1 kHz and currents into X over one phase, plus the sampled kT/C")
 
 
 def read_params(path):
@@ -66,8 +82,10 @@ def read_params(path):
     missing = [k for k in PARAM_KEYS if k not in p]
     if missing:
         raise MeasError(f"{path}: missing {', '.join(missing)}")
-    if not (p["gain"] > 0 and p["cx_f"] > 0 and p["cs_f"] > 0 and p["temp_c"] > -273.15):
-        raise MeasError(f"{path}: gain, cx_f and cs_f must be positive and temp_c above -273.15")
+    if not all(p[k] > 0 for k in ("gain", "cx_f", "cs_f", "phase_s")) or not p["temp_c"] > -273.15:
+        raise MeasError(f"{path}: gain, cx_f, cs_f and phase_s must be positive and temp_c above -273.15")
+    if p["gain"] not in X_SWITCHES:
+        raise MeasError(f"{path}: gain {p['gain']:g} is neither 8 nor 2")
     return p
 
 
@@ -77,13 +95,15 @@ def ktc_noise(temp_c, cx_f, cs_f):
     return float(np.sqrt(2.0 * K_BOLTZMANN * (temp_c + 273.15) * cx_f / cs_f ** 2))
 
 
-def output_powers(names, data):
-    """(onoise_spectrum V^2, device totals {path: V^2}, sources {path_source: V^2})
-    at the output, each density squared and integrated over frequency
-    (trapezoid on the given points). Duplicate names add their squares."""
+def output_densities(names, data):
+    """(frequency, onoise_spectrum^2, device totals {path: V^2/Hz}, sources
+    {path_source: V^2/Hz}), each an array over frequency. Duplicate names add
+    their squares."""
     if names[0] != "frequency":
         raise MeasError(f"noise table scale is '{names[0]}', not frequency")
     f = data[:, 0]
+    if len(f) < 2 or not np.all(np.diff(f) > 0) or not f[0] > 0:
+        raise MeasError("noise table frequencies are not positive and rising")
     dens = {}
     for n, col in zip(names[1:], data.T[1:]):
         if n.startswith("inoise_"):
@@ -95,89 +115,121 @@ def output_powers(names, data):
         dens[n] = dens.get(n, 0.0) + col ** 2
     if "onoise_spectrum" not in dens:
         raise MeasError("noise table has no onoise_spectrum column")
-    spec = trapezoid(dens.pop("onoise_spectrum"), f)
+    spec = dens.pop("onoise_spectrum")
     if not dens:
         raise MeasError("noise table has no per-device columns")
-    v2 = {n[len(PREFIX):]: trapezoid(p, f) for n, p in dens.items()}
+    d2 = {n[len(PREFIX):]: p for n, p in dens.items()}
 
     def is_source(n):
-        return any(n[:m.start()] in v2 for m in re.finditer("_", n))
+        return any(n[:m.start()] in d2 for m in re.finditer("_", n))
 
-    totals = {n: x for n, x in v2.items() if not is_source(n)}
-    sources = {n: x for n, x in v2.items() if is_source(n)}
-    orphans = [n for n in totals if n.endswith(FLICKER_SUFFIXES)]
+    totals = {n: x for n, x in d2.items() if not is_source(n)}
+    sources = {n: x for n, x in d2.items() if is_source(n)}
+    orphans = [n for n in totals if n.endswith(FLICKER_SUFFIXES + GATE_SUFFIXES)]
     if orphans:
-        raise MeasError(f"flicker column onoise_{orphans[0]} has no device total beside it")
-    return float(spec), totals, sources
+        raise MeasError(f"source column onoise_{orphans[0]} has no device total beside it")
+    return f, spec, totals, sources
 
 
-def check_sum(spec, totals, tol=SUM_TOL):
+def check_sum(f, spec, totals, tol=SUM_TOL):
     """Error unless the device totals add up to onoise_spectrum within tol."""
-    s = sum(totals.values())
-    if not spec > 0:
-        raise MeasError(f"integrated onoise_spectrum is {spec:.3g} V^2, not positive")
-    if abs(s - spec) > tol * spec:
+    s = trapezoid(sum(totals.values()), f)
+    p = trapezoid(spec, f)
+    if not p > 0:
+        raise MeasError(f"integrated onoise_spectrum is {p:.3g} V^2, not positive")
+    if abs(s - p) > tol * p:
         raise MeasError(f"device totals add to {s:.4g} V^2 but onoise_spectrum integrates to "
-                        f"{spec:.4g} V^2 ({(s / spec - 1) * 100:+.1f}%): a device is missing or unparsed")
+                        f"{p:.4g} V^2 ({(s / p - 1) * 100:+.1f}%): a device is missing or unparsed")
 
 
-def group_powers(totals, groups=GROUPS):
-    """{label: V^2} over the groups, the first matching regex winning, plus "other"."""
-    out = {label: 0.0 for label, _ in groups}
-    out["other"] = 0.0
-    for path, x in totals.items():
-        label = next((lab for lab, rx in groups if re.search(rx, path)), "other")
-        out[label] += x
-    return out
+def read_noise_gain(path, f):
+    """The held noise gain on the noise table's frequencies (log-log
+    interpolation); the gain table must span them."""
+    names, data = read_columns(path)
+    if names[0] != "frequency" or len(names) != 2:
+        raise MeasError(f"{path}: expected the columns frequency and noise_gain, got {' '.join(names)}")
+    fg, g = data[:, 0], data[:, 1]
+    if len(fg) < 2 or not np.all(np.diff(fg) > 0) or not fg[0] > 0:
+        raise MeasError(f"{path}: frequencies are not positive and rising")
+    if not np.all(g > 0):
+        raise MeasError(f"{path}: the noise gain is not positive everywhere")
+    if f[0] < fg[0] * (1 - 1e-9) or f[-1] > fg[-1] * (1 + 1e-9) or not fg[0] <= HOLD_HZ <= fg[-1]:
+        raise MeasError(f"{path}: spans {fg[0]:.3g} to {fg[-1]:.3g} Hz, not the noise table's "
+                        f"{f[0]:.3g} to {f[-1]:.3g} Hz and {HOLD_HZ:g} Hz")
+    lg = lambda x: np.interp(np.log(x), np.log(fg), np.log(g))
+    return np.exp(lg(f)), float(np.exp(lg(HOLD_HZ)))
 
 
-def without_leakage(totals, sources, suffixes=LEAKAGE_SUFFIXES):
-    """(device totals less their leakage shot-noise sources {path: V^2},
-    the leakage sources' sum V^2). A leakage source whose device total is
-    missing, or one larger than its device's total, is an error."""
-    kept = dict(totals)
-    left_out = 0.0
-    for n, x in sources.items():
-        if not n.endswith(suffixes):
+def hold_weight(ng, ng0):
+    """Weight of a source reaching the output through the noise gain."""
+    return np.minimum(1.0, (ng0 / ng) ** 2)
+
+
+def phase_weight(f, phase_s):
+    """Weight of a current into X: 4 sin^2(pi f T), and 1 from f T = 1/6 up."""
+    ft = f * phase_s
+    return np.where(ft < 1 / 6, 4 * np.sin(np.pi * ft) ** 2, 1.0)
+
+
+def split_x(totals, sources, gain):
+    """({path: V^2/Hz} of the currents into X, {path: V^2/Hz} of the rest)."""
+    x_switch = re.compile(X_SWITCHES[gain])
+    pair = re.compile(INPUT_PAIR)
+    into_x, rest = {}, {}
+    for dev, d2 in totals.items():
+        if x_switch.search(dev):
+            into_x[dev] = d2
             continue
-        dev = n[:n.rindex("_")]
-        if dev not in kept:
-            raise MeasError(f"leakage source onoise_{n} has no device total beside it")
-        kept[dev] -= x
-        left_out += x
-        if kept[dev] < -1e-9 * totals[dev]:
-            raise MeasError(f"leakage sources of onoise_{dev} exceed its total")
-    return {d: max(x, 0.0) for d, x in kept.items()}, left_out
+        if pair.search(dev):
+            gate = sum((sources[dev + s] for s in GATE_SUFFIXES if dev + s in sources), 0.0 * d2)
+            if np.any(gate > d2 * (1 + 1e-9)):
+                raise MeasError(f"gate sources of onoise_{dev} exceed its total")
+            into_x[dev] = gate
+            d2 = np.maximum(d2 - gate, 0.0)
+        rest[dev] = d2
+    return into_x, rest
 
 
-def flicker_power(sources):
-    """Sum of every flicker source, V^2."""
-    return sum(x for n, x in sources.items() if n.endswith(FLICKER_SUFFIXES))
-
-
-def measure(noise_path, params_path, groups=GROUPS):
-    """Figure lines: vin_uv, ktc_uv, one per group, flicker_uv, excluded_uv;
-    all in uV rms referred to the input."""
+def measure(noise_path, gain_path, params_path, groups=GROUPS):
+    """Figure lines in uV rms referred to the input: vin_uv (the estimate),
+    raw_uv (held, unweighted), ktc_uv, one per group, flicker_uv,
+    xcurrent_uv; and noise_gain_1k, ng_excess."""
     p = read_params(params_path)
     names, data = read_columns(noise_path)
-    spec, totals, sources = output_powers(names, data)
-    check_sum(spec, totals)
-    kept, left_out = without_leakage(totals, sources)
+    f, spec, totals, sources = output_densities(names, data)
+    check_sum(f, spec, totals)
+    ng, ng0 = read_noise_gain(gain_path, f)
+    gain = int(p["gain"])
+    into_x, rest = split_x(totals, sources, gain)
+    wh, wx = hold_weight(ng, ng0), phase_weight(f, p["phase_s"])
+    parts = {dev: trapezoid(rest.get(dev, 0.0 * f) * wh, f) + trapezoid(into_x.get(dev, 0.0 * f) * wx, f)
+             for dev in totals}
     g2 = p["gain"] ** 2
     ktc = ktc_noise(p["temp_c"], p["cx_f"], p["cs_f"])
     uv = lambda v2: float(np.sqrt(v2)) * 1e6
-    vin = uv(sum(kept.values()) / g2 + ktc ** 2)
-    lines = [STATEMENT, figure("vin_uv", vin), figure("ktc_uv", ktc * 1e6)]
-    lines += [figure(f"{label}_uv", uv(x / g2)) for label, x in group_powers(kept, groups).items()]
-    return lines + [figure("flicker_uv", uv(flicker_power(sources) / g2)),
-                    figure("excluded_uv", uv(left_out / g2))]
+    groups_v2 = {label: 0.0 for label, _ in groups}
+    groups_v2["other"] = 0.0
+    for dev, x in parts.items():
+        label = next((lab for lab, rx in groups if re.search(rx, dev)), "other")
+        groups_v2[label] += x
+    flicker = sum(trapezoid(x * wh, f) for n, x in sources.items() if n.endswith(FLICKER_SUFFIXES))
+    xcurrent = sum(trapezoid(x * wx, f) for x in into_x.values())
+    lines = [STATEMENT,
+             figure("vin_uv", uv(sum(parts.values()) / g2 + ktc ** 2)),
+             figure("raw_uv", uv(trapezoid(spec, f) / g2 + ktc ** 2)),
+             figure("ktc_uv", ktc * 1e6)]
+    lines += [figure(f"{label}_uv", uv(x / g2)) for label, x in groups_v2.items()]
+    return lines + [figure("flicker_uv", uv(flicker / g2)),
+                    figure("xcurrent_uv", uv(xcurrent / g2)),
+                    figure("noise_gain_1k", ng0),
+                    figure("ng_excess", float(np.max(ng) / ng0))]
 
 
 def _body(argv):
     p = parser("scampmeas.noise", "Input-referred noise from .noise plus the sampled kT/C.",
-               "noise.dat and noise_params.dat")
+               "noise.dat, noise_gain.dat and noise_params.dat")
     d = signoff_dir(p.parse_args(argv).dir)
-    return measure(f"{d}/noise.dat", f"{d}/noise_params.dat")
+    return measure(f"{d}/noise.dat", f"{d}/noise_gain.dat", f"{d}/noise_params.dat")
 
 
 def main(argv=None):

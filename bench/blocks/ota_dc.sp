@@ -23,8 +23,8 @@ EV1 VID1 0 OUTN OUTP 10
 EV2 VID VID1 TGT 0 10
 EINP INP VICM VID 0 0.5
 EINN INN VICM VID 0 -0.5
-.nodeset v(OUTP)=0.55 v(OUTN)=0.55 v(xo.FP)=0.18 v(xo.FN)=0.18 v(xo.GP)=0.45 v(xo.GN)=0.45 v(xo.TAIL)=0.65 v(xo.SP)=1.03 v(xo.SN)=1.03 v(VID)=0
-.option method=gear reltol=1e-5 abstol=1e-14 vntol=1e-7
+.nodeset v(OUTP)=0.55 v(OUTN)=0.55 v(xo.FP)=0.2 v(xo.FN)=0.2 v(xo.GP)=0.4 v(xo.GN)=0.4 v(xo.TAIL)={vdd-0.6} v(xo.SP)={vdd-0.2} v(xo.SN)={vdd-0.2} v(VID)=0
+.option method=gear reltol=1e-5 vntol=1e-7
 .control
 op
 echo "=== op (vod target 0) ==="

@@ -1,0 +1,67 @@
+cap_ratio: Cs/Cf and Cs/(Cf + Cg) of cap_array alone, from the charge into X
+.include netlist/cap_array.sp
+
+* ---- X HELD AT VCM
+* The sources stand for the OTA's virtual ground: their currents are the
+* charge the bottom plates move into X.
+VXP xp 0 dc 0.55
+VXN xn 0 dc 0.55
+
+* ---- BOTTOM PLATES
+* Differential drive, P side +0.5 and N side -0.5, one group at a time.
+VBSP bsp 0 dc 0.55 ac 0
+VBSN bsn 0 dc 0.55 ac 0
+VBFP bfp 0 dc 0.55 ac 0
+VBFN bfn 0 dc 0.55 ac 0
+VBGP bgp 0 dc 0.55 ac 0
+VBGN bgn 0 dc 0.55 ac 0
+
+* ---- CELL
+XDUT xp xn bsp bsn bfp bfn bgp bgn 0 cap_array
+
+.control
+* Cs
+alter vbsp acmag = 0.5
+alter vbsn acmag = -0.5
+ac lin 1 1k 1k
+let qsp = imag(i(vxp))
+let qsn = imag(i(vxn))
+
+* Cf, the feedback at gain 8
+alter vbsp acmag = 0
+alter vbsn acmag = 0
+alter vbfp acmag = 0.5
+alter vbfn acmag = -0.5
+ac lin 1 1k 1k
+let qfp = imag(i(vxp))
+let qfn = imag(i(vxn))
+
+* Cf and Cg together, the feedback at gain 2
+alter vbgp acmag = 0.5
+alter vbgn acmag = -0.5
+ac lin 1 1k 1k
+let qgp = imag(i(vxp))
+let qgn = imag(i(vxn))
+
+* each run leaves its figures in a plot of its own
+let cs_p_pf = abs(ac1.qsp)/(2*pi*1k*0.5)*1e12
+let g8_p = ac1.qsp/ac2.qfp
+let g8_n = ac1.qsn/ac2.qfn
+let g2_p = ac1.qsp/ac3.qgp
+let g2_n = ac1.qsn/ac3.qgn
+* the worse side, max(a, b) = (a + b + |a - b|)/2
+let e8p = abs(g8_p/8 - 1)
+let e8n = abs(g8_n/8 - 1)
+let e2p = abs(g2_p/2 - 1)
+let e2n = abs(g2_n/2 - 1)
+let g8_err_pct = 50*(e8p + e8n + abs(e8p - e8n))
+let g2_err_pct = 50*(e2p + e2n + abs(e2p - e2n))
+echo "cs_p_pf = $&cs_p_pf"
+echo "ratio_g8_p = $&g8_p"
+echo "ratio_g8_n = $&g8_n"
+echo "ratio_g2_p = $&g2_p"
+echo "ratio_g2_n = $&g2_n"
+echo "ratio_g8_err_pct = $&g8_err_pct"
+echo "ratio_g2_err_pct = $&g2_err_pct"
+.endc
+.end

@@ -1,0 +1,54 @@
+* stage_held -- the stage held in phase 2, for the benches that hold it
+* Included by stab and noise. The blocks are wired as in netlist/scamp.sp,
+* with bench-only breaks: a 0 V source in series with each OTA input (VBXP,
+* VBXN) and a Middlebrook pair at each OTA output (VXP and IXP, VXN and
+* IXN). All are 0 V, 0 A and AC 0 unless a bench sets an AC magnitude.
+.include netlist/sc_net.sp
+VDD vdd 0 {vdd}
+IREF vdd iref 1u
+VVCM vcmsrc 0 0.55
+RVCM vcmsrc vcm 100
+VSINP sinp 0 dc 0.55 ac 0
+VSINN sinn 0 dc 0.55 ac 0
+RSINP sinp inp 5k
+RSINN sinn inn 5k
+VCLK clk 0 {vdd}
+VGSEL gsel 0 {gsel*vdd}
+CLP outp 0 2p
+CLN outn 0 2p
+
+* ---- BLOCKS, AS IN SCAMP.SP
+XBIAS vdd 0 iref vbp vbpc vbn vbnc vbcm vicm bias_gen
+XPG vdd 0 clk gsel p1 p1b p1e p1eb p2 p2b p1g2 p1g2b p2g2 p2g2b g8 g8b phase_gen
+XSC vdd 0 inp inn xp xn outp outn vcm vicm p1 p1b p1e p1eb p2 p2b
++ p1g2 p1g2b p2g2 p2g2b g8 g8b sc_net
+XOTA vdd 0 oxn oxp oap oan cmc vbp vbpc vbn vbnc ota_fc
+XCMFB vdd 0 outp outn cmc vcm vbcm p1 p1b p2 p2b cmfb_sc
+
+* ---- BENCH-ONLY BREAKS
+* in series with the OTA inputs: XP drives the inverting input (DR3)
+VBXP xp oxp dc 0 ac 0
+VBXN xn oxn dc 0 ac 0
+* at the OTA outputs: V(outp) - V(oap) = vxp
+VXP outp oap dc 0 ac 0
+VXN outn oan dc 0 ac 0
+IXP 0 outp dc 0 ac 0
+IXN 0 outn dc 0 ac 0
+
+* ---- CLOCKED DC STATE (DR4)
+* X to VICM, the shorted Cs bottoms to 0.55 V, each Cc shunted by the
+* CMFB's DC law (VCM - VBCM), each through a 100 TH inductor: a short at DC,
+* so leakage cannot pull the state away as it does through 10 TOhm
+* (doc/failures.md), and noiseless, over 3e14 Ohm from 0.5 Hz up.
+LDXP xp vicm 100T
+LDXN xn vicm 100T
+VDB db 0 0.55
+LDBS xsc.bsp db 100T
+EPCP pcp cmc vcm vbcm 1
+LPCP outp pcp 100T
+EPCN pcn cmc vcm vbcm 1
+LPCN outn pcn 100T
+* The slave of the gain flip-flop is forced to {gsel} by bench-only
+* sources, since a .nodeset was not always honoured (doc/failures.md).
+VFFS xpg.s 0 {gsel*vdd}
+VFFSB xpg.sb 0 {(1-gsel)*vdd}

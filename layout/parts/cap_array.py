@@ -1,0 +1,170 @@
+from draw import *  # noqa: F401,F403
+
+# ---- PLACEMENT
+# Top row first. Upper case is the P side (top plate on XP), lower case the
+# N side: S Cs, F Cf, G Cg, D a dummy with both plates on VSS. Each group is
+# point-symmetric about the array's centre, and the sides alternate as on a
+# checkerboard, so the mirror image top to bottom swaps P and N.
+MAP = """
+DDDDDDDDDD
+DGsGgGgSgD
+DsSsSsSsSD
+DSsSfFsSsD
+DsSsFfSsSD
+DSsSsSsSsD
+DgSgGgGsGD
+DDDDDDDDDD
+"""
+BOTTOM = {"S": "BSP", "s": "BSN", "F": "BFP", "f": "BFN", "G": "BGP", "g": "BGN"}
+
+# ---- FLOORPLAN (um)
+UNIT = 16.25            # MIM side of a half unit
+RIM = 0.6               # Metal5 beyond the MIM (MIM.c)
+COLUMN_GAP = 3.0        # a VSS strip 0.6 clear of both plates (Mn.f)
+TRUNK_GAP = 5.4         # beside the dummy columns, for the X trunks
+CHANNEL = 8.2           # between rows: two X tracks over a VSS shield
+EDGE = 3.0              # Metal5 frame beyond the dummies
+X_WIDTH = 1.7
+X_CLEAR = 1.5           # X track to MIM, 1.64 to the next top plate (TM1.b)
+TAB = 3.0
+TRACK = 1.4             # Metal4 bottom-plate track under a row
+SLOT_PITCH = 2.4
+TRUNK = 1.5             # Metal3 trunks under the dummy columns
+TRUNK_PITCH = 3.0
+
+# Each bottom net has a track slot in every row it appears in (the order is
+# its own mirror with P and N swapped) and a trunk under a dummy column,
+# numbered from the array outwards, that leaves at one edge. Cf's trunks
+# are alone on the left, away from Cg's.
+SLOTS = ["BSP", "BGP", "BFP", "BFN", "BGN", "BSN"]
+TRUNKS = {"BFP": ("left", 0, "bottom"), "BFN": ("left", 1, "top"),
+          "BSP": ("right", 0, "bottom"), "BSN": ("right", 1, "top"),
+          "BGP": ("right", 2, "bottom"), "BGN": ("right", 3, "top")}
+
+
+def grid():
+    rows = MAP.split()[::-1]
+    gaps = [TRUNK_GAP] + [COLUMN_GAP] * (len(rows[0]) - 3) + [TRUNK_GAP]
+    xs = [0.0]
+    for gap in gaps:
+        xs.append(xs[-1] + UNIT + gap)
+    ys = [j * (UNIT + CHANNEL) for j in range(len(rows))]
+    return rows, xs, ys
+
+
+def cuts(cell, spec, xc, yc, nx, ny, size=0.19, pitch=0.5):
+    """An nx by ny array of vias centred on (xc, yc)."""
+    for a in range(nx):
+        for b in range(ny):
+            x = xc + (a - (nx - 1) / 2) * pitch
+            y = yc + (b - (ny - 1) / 2) * pitch
+            box(cell, spec, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
+
+
+def dummy_tie(top, x, y, outward):
+    """Top plate to the VSS frame: a TopMetal1 tab out of the MIM and three
+    TopVia1 on the frame's Metal5 beyond it."""
+    dx, dy = outward
+    cx, cy = x + UNIT / 2, y + UNIT / 2
+    reach = UNIT / 2 + 2.1
+    if dy:
+        y1, y2 = sorted((cy + dy * (UNIT / 2 - 1.0), cy + dy * reach))
+        box(top, TOPMETAL1, cx - TAB / 2, y1, cx + TAB / 2, y2)
+        vy = cy + dy * (UNIT / 2 + 1.41)
+        cuts(top, TOPVIA1, cx, vy, 3, 1, 0.42, 0.84)
+    else:
+        x1, x2 = sorted((cx + dx * (UNIT / 2 - 1.0), cx + dx * reach))
+        box(top, TOPMETAL1, x1, cy - TAB / 2, x2, cy + TAB / 2)
+        vx = cx + dx * (UNIT / 2 + 1.41)
+        cuts(top, TOPVIA1, vx, cy, 1, 3, 0.42, 0.84)
+
+
+def draw(ly, top, lib):
+    unit = pcell(ly, "cmim", w=f"{UNIT}u", l=f"{UNIT}u")
+    rows, xs, ys = grid()
+    last_col, last_row = len(xs) - 1, len(ys) - 1
+    left, right = xs[0] - EDGE, xs[-1] + UNIT + EDGE
+    bottom, top_edge = ys[0] - EDGE, ys[-1] + UNIT + EDGE
+
+    def slot_y(j, net):
+        return ys[j] + UNIT / 2 + (SLOTS.index(net) - 2.5) * SLOT_PITCH
+
+    def trunk_x(net):
+        side, k, _ = TRUNKS[net]
+        if side == "left":
+            return xs[0] + UNIT - 2.0 - TRUNK_PITCH * k
+        return xs[-1] + 2.0 + TRUNK_PITCH * k
+
+    # units, dummy ties, X tabs and bottom-plate vias
+    xp_reach, xn_reach, tracks = {}, {}, {}
+    for j, row in enumerate(rows):
+        for i, code in enumerate(row):
+            x, y = xs[i], ys[j]
+            place(top, unit, x, y)
+            if code == "D":
+                if j in (0, last_row):
+                    dummy_tie(top, x, y, (0, -1 if j == 0 else 1))
+                else:
+                    dummy_tie(top, x, y, (-1 if i == 0 else 1, 0))
+                continue
+            cx = x + UNIT / 2
+            if code.isupper():
+                # P units reach down to the XP track of the channel below
+                box(top, TOPMETAL1, cx - TAB / 2, y - X_CLEAR - X_WIDTH, cx + TAB / 2, y + 1.0)
+                xp_reach[j] = max(xp_reach.get(j, cx), cx + TAB / 2)
+            else:
+                # N units reach up to the XN track of the channel above
+                box(top, TOPMETAL1, cx - TAB / 2, y + UNIT - 1.0, cx + TAB / 2, y + UNIT + X_CLEAR + X_WIDTH)
+                xn_reach[j] = min(xn_reach.get(j, cx), cx - TAB / 2)
+            net = BOTTOM[code]
+            yc = slot_y(j, net)
+            for vx in (x - 0.405, x + UNIT + 0.405):
+                cuts(top, VIA4, vx, yc, 1, 2)
+            span = tracks.setdefault((j, net), [x - 0.65, x + UNIT + 0.65])
+            span[0], span[1] = min(span[0], x - 0.65), max(span[1], x + UNIT + 0.65)
+
+    # VSS frame and channel shields on Metal5, 0.6 clear of the active plates
+    inner_left, inner_right = xs[1] - 2 * RIM, xs[last_col - 1] + UNIT + 2 * RIM
+    box(top, METAL5, left, bottom, right, ys[1] - 2 * RIM)
+    box(top, METAL5, left, ys[last_row - 1] + UNIT + 2 * RIM, right, top_edge)
+    box(top, METAL5, left, bottom, inner_left, top_edge)
+    box(top, METAL5, inner_right, bottom, right, top_edge)
+    for j in range(1, last_row - 1):
+        box(top, METAL5, left, ys[j] + UNIT + 2 * RIM, right, ys[j + 1] - 2 * RIM)
+    for i in range(1, last_col - 1):
+        box(top, METAL5, xs[i] + UNIT + 2 * RIM, bottom, xs[i + 1] - 2 * RIM, top_edge)
+
+    # X tracks and trunks on TopMetal1: XP enters from the left, XN from the right
+    xp_trunk = (xs[1] - TRUNK_GAP / 2 - 1.0, xs[1] - TRUNK_GAP / 2 + 1.0)
+    xn_trunk = (xs[-1] - TRUNK_GAP / 2 - 1.0, xs[-1] - TRUNK_GAP / 2 + 1.0)
+    for j, reach in xp_reach.items():
+        box(top, TOPMETAL1, xp_trunk[0], ys[j] - X_CLEAR - X_WIDTH, reach, ys[j] - X_CLEAR)
+    for j, reach in xn_reach.items():
+        box(top, TOPMETAL1, reach, ys[j] + UNIT + X_CLEAR, xn_trunk[1], ys[j] + UNIT + X_CLEAR + X_WIDTH)
+    box(top, TOPMETAL1, xp_trunk[0], bottom, xp_trunk[1], ys[max(xp_reach)] - X_CLEAR)
+    box(top, TOPMETAL1, xn_trunk[0], ys[min(xn_reach)] + UNIT + X_CLEAR, xn_trunk[1], top_edge)
+    label(top, TOPMETAL1, "XP", sum(xp_trunk) / 2, bottom + 1.0)
+    label(top, TOPMETAL1, "XN", sum(xn_trunk) / 2, top_edge - 1.0)
+
+    # bottom-plate tracks on Metal4 to trunks on Metal3
+    ends = {}
+    for (j, net), (x1, x2) in tracks.items():
+        xt = trunk_x(net)
+        if TRUNKS[net][0] == "left":
+            x1 = xt - TRUNK / 2
+        else:
+            x2 = xt + TRUNK / 2
+        yc = slot_y(j, net)
+        box(top, METAL4, x1, yc - TRACK / 2, x2, yc + TRACK / 2)
+        cuts(top, VIA3, xt, yc, 2, 2)
+        ends.setdefault(net, []).append(yc)
+    for net, levels in ends.items():
+        xt = trunk_x(net)
+        if TRUNKS[net][2] == "bottom":
+            y1, y2, ylabel = bottom, max(levels) + TRACK / 2, bottom + 1.0
+        else:
+            y1, y2, ylabel = min(levels) - TRACK / 2, top_edge, top_edge - 1.0
+        box(top, METAL3, xt - TRUNK / 2, y1, xt + TRUNK / 2, y2)
+        label(top, METAL3, net, xt, ylabel)
+
+    label(top, METAL5, "VSS", left + 1.0, (bottom + top_edge) / 2)

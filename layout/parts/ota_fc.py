@@ -1,0 +1,5 @@
+from draw import *  # noqa: F401,F403
+
+
+def draw(ly, top, lib):
+    raise SystemExit("draw: ota_fc is not drawn yet")
