@@ -7,7 +7,7 @@ PY     := $(VENV)/bin/python3
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 CONFIG := signoff/scamp.toml
 
-.PHONY: main test signoff setup tools block layout clean
+.PHONY: main test signoff setup tools block layout rules crossings clean
 
 # the measurement code's Python, in a venv of the project's own
 $(VENV)/.done: requirements.txt
@@ -32,7 +32,7 @@ test: setup
 	$(PY) -m pytest -q tests
 
 # the project's sign-off, whole (CI runs this)
-signoff: setup
+signoff: setup layout
 	signoff run $(CONFIG)
 
 # one block bench at one corner, outside signoff (design work):
@@ -47,6 +47,16 @@ block: tools
 CELLS ?=
 layout: setup
 	$(PY) layout/draw.py $(CELLS) --out build/gds
+
+# each block bench at the crossings of the ranges and the whole stage at
+# ff, 1.08 V, 85 C, recorded in doc/crossings.md (outside CI, about 15 min)
+crossings: setup layout
+	bash tools/crossings.sh doc/crossings.md
+
+# the project's own layout rules on the drawn cells: LU.b strictly, the
+# spaces beside wide lines, the capacitor groups' centroids
+rules: layout
+	$(PY) layout/rules.py --check --gds-dir build/gds
 
 clean:
 	rm -rf build

@@ -2,7 +2,8 @@
 * Row gain_g8 (fixed-seed mismatch, 10 samples a corner).
 * One warm-up cycle, then samples at +0.8 and -0.8 of the full-scale input
 * (+-50 mV differential); the slope of the output read 8 us into phase 2
-* against the sampled input, compared with 8 (8 units of Cs over 1 of Cf).
+* against the sampled input, compared with 8 (8 units of Cs over 1 of Cf),
+* and the output offset, the intercept of the line through the two levels.
 * Run time at tt: about 24 s per sample (one thread; signoff run of 2026-12-24).
 .include bench/scamp_env.sp
 .include bench/preset_tran.sp
@@ -27,5 +28,9 @@ meas tran vi2n find v(inn) at=49.9u
 let slope = ((vo1p-vo1n)-(vo2p-vo2n))/((vi1p-vi1n)-(vi2p-vi2n))
 let err_pct = abs(slope/8-1)*100
 echo "slope = $&slope"
+let vos_mv = ((vo1p-vo1n) - slope*(vi1p-vi1n))*1000
+let vos_abs_mv = abs(vos_mv)
 echo "err_pct = $&err_pct"
+echo "vos_mv = $&vos_mv"
+echo "vos_abs_mv = $&vos_abs_mv"
 .endc

@@ -3,10 +3,10 @@
 * project's own row ocm_drift (scampmeas.settle).
 * The input alternates between -FS and +FS from the first sample on (input
 * +-62.5 mV at gain 8, +-250 mV at gain 2: a 1.0 V differential output step
-* each sample), changing in the middle of each phase 2. Four warm-up cycles
+* each sample), changing in the middle of each phase 2. Eight warm-up cycles
 * (the CMFB starts from its preset and settles to the periodic steady state
 * of this pattern, the gain flip-flop from its first capture), then four
-* measured cycles from 80 us: settling time of each phase-2 window to 0.05%
+* measured cycles from 160 us: settling time of each phase-2 window to 0.05%
 * of its final value, measured from the rising CLK edge (the phase
 * generator's own delay, some 60 ns, counts against the stage); the largest
 * output common-mode departure from 0.55 V over both phases and their edges;
@@ -20,7 +20,7 @@ VCLK clksrc 0 pulse(0 {vdd} 10u 10n 10n 9.99u 20u)
 VGSEL gselsrc 0 {gsel*vdd}
 VSINP sinp 0 pulse({0.55-fsin/2} {0.55+fsin/2} 15u 10n 10n 19.99u 40u)
 VSINN sinn 0 pulse({0.55+fsin/2} {0.55-fsin/2} 15u 10n 10n 19.99u 40u)
-.tran 20n 160.5u
+.tran 20n 240.5u
 .control
 save v(clk) v(outp) v(outn)
 run

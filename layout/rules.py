@@ -49,6 +49,9 @@ CAP_GROUPS = {("XP", "BSP"): "cs_p", ("XP", "BFP"): "cf_p", ("XP", "BGP"): "cg_p
               ("XN", "BSN"): "cs_n", ("XN", "BFN"): "cf_n", ("XN", "BGN"): "cg_n"}
 DUMMY = ("VSS", "VSS")
 DEFAULT_CELLS = ["ota_fc", "cmfb_sc", "cap_array"]
+# --check: (figure suffix, bound, "max" or "min")
+LIMITS = (("_lub_um", 20.0, "max"), ("_wide_space_margin_um", 0.0, "min"),
+          ("_centroid_max_um", 0.5, "max"))
 
 
 class RuleError(Exception):
@@ -352,6 +355,19 @@ def measure(path, name, netlist=None):
     return lines
 
 
+def over_limits(name, lines):
+    """Messages for each figure of the cell beyond its bound in LIMITS."""
+    figs = {k: float(v) for k, v in (ln.split(" = ") for ln in lines if " = " in ln)}
+    out = []
+    for suffix, bound, kind in LIMITS:
+        value = figs.get(name + suffix)
+        if value is None:
+            continue
+        if (value > bound) if kind == "max" else (value < bound):
+            out.append(f"rules: {name}: {name}{suffix} = {value:g}, {kind} {bound:g}")
+    return out
+
+
 def main(argv=None):
     ap = argparse.ArgumentParser(prog="layout/rules.py",
                                  description="LU.b tie distance, wide-line spacing and the capacitor "
@@ -360,6 +376,9 @@ def main(argv=None):
                     help=f"cells to measure (default: {' '.join(DEFAULT_CELLS)})")
     ap.add_argument("--gds-dir", default="build/gds", help="folder of CELL.gds")
     ap.add_argument("--netlist", help="extracted netlist whose cap_cmim units the array's groups must match")
+    ap.add_argument("--check", action="store_true",
+                    help="exit 1 when LU.b exceeds 20 um, a wide-line space margin is negative "
+                         "or a centroid is off by more than 0.5 um")
     a = ap.parse_args(argv)
 
     failed = []
@@ -371,6 +390,8 @@ def main(argv=None):
             failed.append(f"rules: {name}: {e}")
             continue
         print("\n".join(lines), flush=True)
+        if a.check:
+            failed += over_limits(name, lines)
 
     # errors last, so that a log's final line names the cause
     for message in failed:

@@ -45,14 +45,4 @@ XMBDN BDN BDN VSS VSS sg13_lv_nmos w=10u l=10u ng=2
 XMBON GN BDN VSS VSS sg13_lv_nmos w=10u l=10u ng=2
 XCBN  GN VSS cap_cmim w=14u l=14u
 
-* ---- ESTIMATED WIRE LOADS
-XCWOP OUTP VSS cparasitic c=10f
-XCWON OUTN VSS cparasitic c=10f
-XCWFP FP VSS cparasitic c=5f
-XCWFN FN VSS cparasitic c=5f
-XCWT  TAIL VSS cparasitic c=5f
-XCWIP INP VSS cparasitic c=3f
-XCWIN INN VSS cparasitic c=3f
-XCWGP GP VSS cparasitic c=2f
-XCWGN GN VSS cparasitic c=2f
 .ends ota_fc

@@ -388,3 +388,25 @@ def test_netlist_units_garbled_fails(tmp_path, text, message):
 def test_netlist_units_missing_file_fails(tmp_path):
     with pytest.raises(rules.RuleError, match="cannot read"):
         rules.netlist_units(str(tmp_path / "none.spice"), "cap_array")
+
+
+@pytest.mark.parametrize("far, rc", [(16.0, 0), (26.0, 1)])
+def test_cli_check_gates_lub(tmp_path, far, rc):
+    d = Drawing("ota_fc")
+    d.tie(0, 0, 1, 10)
+    d.box(ACTIV, 14, 4, far, 6)
+    d.write(tmp_path)
+    code, out, err = run("--gds-dir", tmp_path, "--check", "ota_fc")
+    assert code == rc and "ota_fc_lub_um" in out
+    assert ("ota_fc_lub_um = 25, max 20" in err) == (rc == 1)
+
+
+@pytest.mark.parametrize("space, rc", [(0.25, 0), (0.20, 1)])
+def test_cli_check_gates_wide_space(tmp_path, space, rc):
+    d = Drawing("ota_fc")
+    d.tie(0, 0, 1, 10)
+    pair(d, METAL1, 20, 1.0, space)
+    d.write(tmp_path)
+    code, out, err = run("--gds-dir", tmp_path, "--check", "ota_fc")
+    assert code == rc, err
+    assert ("wide_space_margin_um" in err) == (rc == 1)

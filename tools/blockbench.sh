@@ -18,7 +18,8 @@ case $corner in
   ff_hot)      mos=ff; pas=bcs; vdd=1.32; temp=85 ;;
   ff_hot_lowv) mos=ff; pas=bcs; vdd=1.08; temp=85 ;;   # crossing: fast and hot at low supply
   ss_cold_bcs) mos=ss; pas=bcs; vdd=1.08; temp=0 ;;    # crossing: slow transistors, fast passives
-  *) echo "blockbench: unknown corner '$corner' (tt ss_cold ff_hot ff_hot_lowv ss_cold_bcs)" >&2; exit 2 ;;
+  ff_hot_wcs)  mos=ff; pas=wcs; vdd=1.32; temp=85 ;;   # crossing: fast transistors, slow passives
+  *) echo "blockbench: unknown corner '$corner' (tt ss_cold ff_hot ff_hot_lowv ss_cold_bcs ff_hot_wcs)" >&2; exit 2 ;;
 esac
 name=$(basename "$deck" .sp)
 out=$root/build/blocks/$name/$corner

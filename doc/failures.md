@@ -98,3 +98,45 @@ are from schematic simulations (ngspice, the kit's models) unless stated.
 - **Row regex hang (scampmeas.wave).** Cause: the first pattern for a row of
   numbers backtracked exponentially on a garbled line of long integers.
   Fix: a linear pattern, with a regression test.
+- **Noise estimate read leakage out instead of the held excess (RV1).**
+  Cause: the first fix left every leakage source out, also the input pair's
+  induced gate noise, which is real, and kept the held noise gain's rise
+  below some tens of Hz. Fix: the bench measures the held noise gain in the
+  same deck (VBXP in series with the OTA's input), scampmeas.noise holds it
+  at its 1 kHz value below 1 kHz and integrates the currents into X over one
+  phase; the raw held figure is printed beside it.
+- **Noise row missed at every corner after the fix (82 uV at tt, 85 C).**
+  Cause: the OTA's branch sources, fold sinks and boosters (thermal and
+  flicker) and a sampled kT/C of 49 uV. Doubling the OTA's currents and
+  areas did not help: the integrated thermal noise depends on the load, not
+  on gm, and the fourfold booster then peaked near 10 MHz (125 uV). Fix:
+  L = 4 um on sources and sinks (less gm per current, four times the area),
+  0.3 pF on each booster output, and Cu = 0.8 pF (kT/C 42 to 47 uV): 65 to
+  71 uV over the corners on the schematic.
+- **OTA currents off by narrow fingers.** Cause: output-branch sources drawn
+  with 2 um fingers against bias_gen's 1 um diode fingers (vocm_err -13 mV
+  at ff, 85 C, 1.08 V), and fixed sinks with 8 um fingers against VBN's
+  2 um diode (-19 mV). Fix: each OTA device uses the finger width of the
+  bias_gen device that sets its gate.
+- **ota_dc found no operating point after the resizing.** Cause: nodesets
+  for the old levels and abstol = 1e-14. Fix: nodesets that follow vdd and
+  the default abstol.
+- **Gain flip-flop's slave flipped on a rising P2 (gain_g8, tt, sample 3).**
+  Cause: the slave latch's state node drove the P2G2 gate and the G8 driver
+  directly; with that sample's mismatch the edge of P2 tipped it to gain 2
+  for one cycle. Fix: two inverters buffer the state node from its loads.
+- **cap_array: X tracks too close to the top plates.** Cause: TopMetal1 X
+  tracks 0.6 um from the MIM left 0.74 um to the next top plate (126 TM1.b
+  errors), and with 16.33 um units the kit's cmim draws its top plate
+  beyond the MIM. Fix: tracks 1.5 um from the MIM, 8.2 um channels, and a
+  16.25 um unit, whose top plate stays inside the MIM.
+- **cap_array: X to the Cf plates read as wiring.** Cause: the extraction
+  lists each unit's own top-plate fringe onto its Metal5 rim as a capacitor
+  (1.05 fF a unit), 2.1 fF of the 3.5 fF from X to BFP and BFN per side;
+  it scales with every unit and leaves the ratio alone. Fix: VSS Metal5
+  strips between the columns; rows x_to_out_p/n count what exceeds Cf's
+  share (0.12 fF), and the literal sums stay printed and pending.
+- **Settle's common-mode drift above 0.2 mV with the drawn CMFB.** Cause:
+  the extracted CMFB and the resized OTA settle the output common mode from
+  the preset more slowly (0.51 mV a cycle at ff, 1.08 V). Fix: eight
+  warm-up cycles.
