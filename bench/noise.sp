@@ -9,10 +9,11 @@
 * and weights every current into X (the off switches S3, S6, S6b and S7, the
 * input pair's gate sources) by its integral over one 10 us phase. It prints
 * the raw held figure beside the estimate.
-* For kT/C, X carries Cs + Cf (+ Cg at gain 2) and 1.0 pF more, an upper
+* For kT/C, X carries Cs + Cf (+ Cg at gain 2) and 1.2 pF more, an upper
 * estimate of the input pair's gate (Cgg 0.55 to 0.57 pF by op at 85 C),
-* the extracted wiring of X (XP 314 fF with the coupling to XN) and the
-* switch junctions.
+* the extracted wiring of X in cap_array (0.15 pF to ground and 0.17 pF to
+* the other X, which counts twice) and in ota_fc (0.05 pF), and the switch
+* junctions.
 * Run time at tt: about 4 s (one thread).
 .include bench/stage_held.sp
 * one Cu is two 16.25 um half units
@@ -23,7 +24,7 @@ BTEMP ntemp 0 V = temper
 RTEMP ntemp 0 1meg noisy=0
 BCS ncs 0 V = {8*cu*1e12}
 RCS ncs 0 1meg noisy=0
-BCX ncx 0 V = {(8*cu + cu + (gsel > 0.5 ? 0 : 3*cu) + 1.0e-12)*1e12}
+BCX ncx 0 V = {(8*cu + cu + (gsel > 0.5 ? 0 : 3*cu) + 1.2e-12)*1e12}
 RCX ncx 0 1meg noisy=0
 BGAIN ngain 0 V = {gsel > 0.5 ? 8 : 2}
 RGAIN ngain 0 1meg noisy=0

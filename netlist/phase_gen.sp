@@ -104,7 +104,7 @@ xo2  p2i VDD  a2  VDD VSS pg_nd2     ; P2: input b tied high to match the gated 
 xd2  a2  P2  P2B  VDD VSS pg_drv
 xo1g p1i mb   a1g VDD VSS pg_nd2     ; P1G2 = P1 AND master G2
 xd1g a1g P1G2 P1G2B VDD VSS pg_drv
-xo2g p2i sbd  a2g VDD VSS pg_nd2     ; P2G2 = P2 AND slave G2 (G8B)
+xo2g p2i sb   a2g VDD VSS pg_nd2     ; P2G2 = P2 AND slave G2 (G8B)
 xd2g a2g P2G2 P2G2B VDD VSS pg_drv
 * gain select: master (transparent while P2 is high)
 xgi  GSEL gselb VDD VSS pg_inv
@@ -117,11 +117,7 @@ xss  m  P1 ssn VDD VSS pg_nd2
 xsr  mb P1 srn VDD VSS pg_nd2
 xsq  ssn sb s  VDD VSS pg_nd2        ; s  = applied gain 8
 xsqb srn s  sb VDD VSS pg_nd2        ; sb = applied gain 2
-* The slave's state reaches its loads through two inverters: loaded directly,
-* a mismatch sample flipped it on the rising edge of P2 (doc/failures.md).
-xsb1 sb  sbn VDD VSS pg_inv
-xsb2 sbn sbd VDD VSS pg_inv
-xdg  sbd G8 G8B VDD VSS pg_drv       ; static G8 / G8B levels
+xdg  sb G8 G8B VDD VSS pg_drv        ; static G8 / G8B levels
 * estimated wire loads of the feedback runs from the output drivers back to the core NANDs
 xw1 P1B VSS cparasitic c=5f
 xw2 P2B VSS cparasitic c=5f

@@ -1,6 +1,4 @@
 * tg -- transmission gate, the unit switch of the scamp switch network
-* Ports: A B (the switched nodes), EN (NMOS gate, high = on), ENB (PMOS gate,
-* low = on), VDD VSS (bodies).
 * Ron of one unit, from bench/blocks/tg_ron.sp (schematic, kit corners):
 *   tt 1.2 V 27 C:     0.7 / 2.4 / 1.2 kOhm at 0.30 / 0.55 / 0.80 V
 *   ss 1.08 V 0 C:     1.5 / 27  / 1.5 kOhm  (worst point mid-rail)

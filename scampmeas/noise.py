@@ -11,7 +11,9 @@ used. DIR/noise_gain.dat holds the frequency and the held circuit's noise
 gain, |V(OUTP) - V(OUTN)| per volt in series with the OTA's input.
 DIR/noise_params.dat holds "key value" lines: gain, temp_c, cx_f (all the
 capacitance on one summing node, F), cs_f (one side's Cs, F) and phase_s
-(the amplification phase, s).
+(the amplification phase, s). DIR/cells.spice is the run's netlist of the
+cells: the input pair is every MOS of ota_fc whose gate is INP or INN, so
+that an extracted OTA, with its devices renamed, is read alike.
 
 Held, the summing nodes X keep a DC path only through off switches and
 junctions, so the noise gain rises below some tens of Hz and noise currents
@@ -53,7 +55,7 @@ GROUPS = (("ota", r"\.xota\."),
 # switches off and touching X in the amplification phase: S3 and S7, and at
 # gain 8 S6 and S6b too (Cg's bottom plate is on X through S7)
 X_SWITCHES = {8: r"\.xsc\.xs[367][pn][a-d]?\.", 2: r"\.xsc\.xs[37][pn]\."}
-INPUT_PAIR = r"\.xota\.xm[12]\."
+OTA_CELL, OTA_INSTANCE, OTA_INPUTS = "ota_fc", "xota", ("inp", "inn")
 GATE_SUFFIXES = ("_igs", "_igd", "_igb", "_igig")
 PARAM_KEYS = ("gain", "temp_c", "cx_f", "cs_f", "phase_s")
 STATEMENT = ("noise: estimate from .noise held in the amplification phase, noise gain held "
@@ -171,10 +173,45 @@ def phase_weight(f, phase_s):
     return np.where(ft < 1 / 6, 4 * np.sin(np.pi * ft) ** 2, 1.0)
 
 
-def split_x(totals, sources, gain):
-    """({path: V^2/Hz} of the currents into X, {path: V^2/Hz} of the rest)."""
+def input_pair(path, cell=OTA_CELL, gates=OTA_INPUTS):
+    """Instance names (lower case) of the MOS in subcircuit cell of a SPICE
+    netlist whose gate, the second node, is one of gates."""
+    try:
+        with open(path) as f:
+            text = f.read()
+    except OSError as e:
+        raise MeasError(f"cannot read {path}: {e.strerror or e}") from None
+    lines = []
+    for raw in text.splitlines():
+        if raw.startswith("+") and lines:
+            lines[-1] += " " + raw[1:]
+        else:
+            lines.append(raw)
+    names, inside, found = set(), False, False
+    for line in lines:
+        w = line.split()
+        if not w:
+            continue
+        key = w[0].lower()
+        if key == ".subckt" and len(w) > 1 and w[1].lower() == cell:
+            inside = found = True
+        elif key == ".ends" and inside:
+            inside = False
+        elif inside and key[0] in "xm" and len(w) > 5 and "mos" in w[5].lower():
+            if w[2].lower() in gates:
+                names.add(key)
+    if not found:
+        raise MeasError(f"{path}: no subcircuit {cell}")
+    if not names:
+        raise MeasError(f"{path}: no MOS of {cell} has its gate on {' or '.join(gates)}")
+    return names
+
+
+def split_x(totals, sources, gain, pair_names):
+    """({path: V^2/Hz} of the currents into X, {path: V^2/Hz} of the rest);
+    pair_names are the input pair's instances in the OTA."""
     x_switch = re.compile(X_SWITCHES[gain])
-    pair = re.compile(INPUT_PAIR)
+    pair = re.compile(rf"\.{OTA_INSTANCE}\.({'|'.join(map(re.escape, sorted(pair_names)))})\.")
     into_x, rest = {}, {}
     for dev, d2 in totals.items():
         if x_switch.search(dev):
@@ -190,7 +227,7 @@ def split_x(totals, sources, gain):
     return into_x, rest
 
 
-def measure(noise_path, gain_path, params_path, groups=GROUPS):
+def measure(noise_path, gain_path, params_path, cells_path, groups=GROUPS):
     """Figure lines in uV rms referred to the input: vin_uv (the estimate),
     raw_uv (held, unweighted), ktc_uv, one per group, flicker_uv,
     xcurrent_uv; and noise_gain_1k, ng_excess."""
@@ -200,7 +237,7 @@ def measure(noise_path, gain_path, params_path, groups=GROUPS):
     check_sum(f, spec, totals)
     ng, ng0 = read_noise_gain(gain_path, f)
     gain = int(p["gain"])
-    into_x, rest = split_x(totals, sources, gain)
+    into_x, rest = split_x(totals, sources, gain, input_pair(cells_path))
     wh, wx = hold_weight(ng, ng0), phase_weight(f, p["phase_s"])
     parts = {dev: trapezoid(rest.get(dev, 0.0 * f) * wh, f) + trapezoid(into_x.get(dev, 0.0 * f) * wx, f)
              for dev in totals}
@@ -227,9 +264,9 @@ def measure(noise_path, gain_path, params_path, groups=GROUPS):
 
 def _body(argv):
     p = parser("scampmeas.noise", "Input-referred noise from .noise plus the sampled kT/C.",
-               "noise.dat, noise_gain.dat and noise_params.dat")
+               "noise.dat, noise_gain.dat, noise_params.dat and cells.spice")
     d = signoff_dir(p.parse_args(argv).dir)
-    return measure(f"{d}/noise.dat", f"{d}/noise_gain.dat", f"{d}/noise_params.dat")
+    return measure(f"{d}/noise.dat", f"{d}/noise_gain.dat", f"{d}/noise_params.dat", f"{d}/cells.spice")
 
 
 def main(argv=None):

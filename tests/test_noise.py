@@ -8,8 +8,8 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from scampmeas.noise import (hold_weight, ktc_noise, main, output_densities, phase_weight,
-                             read_params, split_x)
+from scampmeas.noise import (hold_weight, input_pair, ktc_noise, main, output_densities,
+                             phase_weight, read_params, split_x)
 from scampmeas.wave import MeasError, read_columns
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -43,6 +43,19 @@ DEVICES = {
 }
 
 
+# the run's cells: the input pair is found by its gates, whatever its names
+CELLS = """.subckt tg A B EN ENB VDD VSS
+xmn A EN B VSS sg13_lv_nmos w=0.3u l=0.13u
+.ends tg
+.subckt ota_fc VDD VSS INP INN OUTP OUTN CMC VBP VBPC VBN VBNC
+XM1 FN INP TAIL TAIL sg13_lv_pmos w=200u l=1u ng=10
+XMTP SP VBP VDD VDD
++ sg13_lv_pmos w=128u l=4u ng=16
+XCWIP INP VSS cparasitic c=3f
+.ends ota_fc
+"""
+
+
 def noise_table(path, drop=(), extra=(), gain_table=None, params=PARAMS):
     """noise.dat, noise_gain.dat and noise_params.dat in path. Every density
     carries the held excess (the noise gain's rise below FC); devices in drop
@@ -71,6 +84,7 @@ def noise_table(path, drop=(), extra=(), gain_table=None, params=PARAMS):
     (path / "noise_gain.dat").write_text(gain_table if gain_table is not None else
                                          " frequency noise_gain\n" + "".join(f" {a:.12e} {b:.12e}\n" for a, b in zip(fg, ng)))
     (path / "noise_params.dat").write_text(params)
+    (path / "cells.spice").write_text(CELLS)
     return path
 
 
@@ -132,18 +146,47 @@ def test_weights():
     assert list(hold_weight(np.array([18.0, 9.0, 4.5]), 9.0)) == [0.25, 1.0, 1.0]
 
 
+def test_input_pair_by_its_gates(tmp_path):
+    (tmp_path / "a.spice").write_text(CELLS)
+    assert input_pair(tmp_path / "a.spice") == {"xm1"}
+    extracted = CELLS.replace("XM1 FN INP", "X82 FN INP").replace("XMTP SP", "X7 fn INN tail tail sg13_lv_pmos w=20u l=1u\nX9 SP")
+    (tmp_path / "b.spice").write_text(extracted)
+    assert input_pair(tmp_path / "b.spice") == {"x82", "x7"}
+    (tmp_path / "c.spice").write_text(CELLS.replace("INP TAIL", "VBP TAIL"))
+    with pytest.raises(MeasError, match="gate on inp or inn"):
+        input_pair(tmp_path / "c.spice")
+    (tmp_path / "d.spice").write_text(CELLS.replace("ota_fc", "ota"))
+    with pytest.raises(MeasError, match="no subcircuit ota_fc"):
+        input_pair(tmp_path / "d.spice")
+    with pytest.raises(MeasError, match="cannot read"):
+        input_pair(tmp_path / "e.spice")
+
+
+def test_extracted_pair_names_keep_the_estimate(tmp_path, capsys):
+    rc, f, _, _ = run([noise_table(tmp_path)], capsys)
+    p = tmp_path / "x"
+    p.mkdir()
+    noise_table(p)
+    for name in ("noise.dat",):
+        (p / name).write_text((p / name).read_text().replace(".xota.xm1.", ".xota.x82."))
+    (p / "cells.spice").write_text(CELLS.replace("XM1 FN INP", "X82 FN INP"))
+    rc2, f2, _, _ = run([p], capsys)
+    assert rc == rc2 == 0 and f2["xcurrent_uv"] == pytest.approx(f["xcurrent_uv"], rel=1e-9)
+    assert f2["vin_uv"] == pytest.approx(f["vin_uv"], rel=1e-9)
+
+
 def test_split_x_gate_sources():
     f = np.ones(3)
     totals = {"n.xota.xm2.nsg13_lv_pmos": 5.0 * f, "n.xsc.xs7n.xmn.nsg13_lv_nmos": 2.0 * f}
     sources = {"n.xota.xm2.nsg13_lv_pmos_igd": 1.0 * f, "n.xota.xm2.nsg13_lv_pmos_igig": 0.5 * f,
                "n.xota.xm2.nsg13_lv_pmos_idid": 3.5 * f}
-    into_x, rest = split_x(totals, sources, 8)
+    into_x, rest = split_x(totals, sources, 8, {"xm2"})
     assert list(into_x["n.xota.xm2.nsg13_lv_pmos"]) == [1.5] * 3
     assert list(rest["n.xota.xm2.nsg13_lv_pmos"]) == [3.5] * 3
     assert list(into_x["n.xsc.xs7n.xmn.nsg13_lv_nmos"]) == [2.0] * 3
     assert "n.xsc.xs7n.xmn.nsg13_lv_nmos" not in rest
     with pytest.raises(MeasError, match="exceed"):
-        split_x(totals, {"n.xota.xm2.nsg13_lv_pmos_igs": 6.0 * f}, 8)
+        split_x(totals, {"n.xota.xm2.nsg13_lv_pmos_igs": 6.0 * f}, 8, {"xm2"})
 
 
 def test_ktc_hand_value():

@@ -110,12 +110,12 @@ margin is not part of the interface.)
 | path | what |
 |---|---|
 | netlist/ | one block a file: ota_fc, cmfb_sc, cap_array, tg, phase_gen, bias_gen (the leaf cells), sc_net and scamp (the levels above) |
-| bench/ | the sign-off benches (plain ngspice decks), their shared surroundings (scamp_env.sp, preset_tran.sp, preset_held.sp) |
+| bench/ | the sign-off benches (plain ngspice decks), their shared surroundings (scamp_env.sp, preset_tran.sp) |
 | bench/blocks/ | block benches used while designing (run with `make block`); tg_ron is also a sign-off bench |
 | scampmeas/ | measurement code (numpy, scipy): settling, common mode, main sequence, noise sum, start-up |
 | tests/ | pytest tests of scampmeas; tests/cases/ inputs written here; tests/faults/ the planted faults |
 | signoff/ | scamp.toml (the configuration), scamp.limits.toml (equal copy of the locked limits), pending |
-| doc/ | failures.md (design failures, cause and fix), review.md (DR1 to DR8), design_review.rst (the second review's cases) |
+| doc/ | failures.md (design failures, cause and fix), design_review.rst (every finding of the design reviews, its fix and its test or run), crossings.md (block benches at the crossings), layout_*.png (drawn cells, by tools/cell_png.py) |
 | tools/blockbench.sh | runs a block bench at a corner |
 
 ## Benches
