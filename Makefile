@@ -37,7 +37,7 @@ signoff: setup layout
 
 # one block bench at one corner, outside signoff (design work):
 #   make block BENCH=ota_ac CORNER=ss_cold
-# corners: tt ss_cold ff_hot, and the crossings ff_hot_lowv ss_cold_bcs
+# corners: tt ss_cold ff_hot, and the crossings ff_hot_lowv ss_cold_bcs ff_hot_wcs
 BENCH  ?= tg_ron
 CORNER ?= tt
 block: tools

@@ -8,7 +8,8 @@
 * scale input of their gain (+-62.5 mV at gain 8, +-250 mV at gain 2).
 * Timeline: CLK rises at 10 us + 20k us (phase 2 of cycle k), falls at 20k us;
 * the level of sample k is set at 20k - 5 us, mid-phase-2 of cycle k-1.
-* Run time at tt: about 120 s (one thread; signoff run of 2026-12-24).
+* Run time at tt: about 170 s with the drawn blocks extracted (one thread,
+* signoff sim of 2026-12-24).
 .include bench/scamp_env.sp
 .include bench/preset_tran.sp
 .param fs8 = 0.0625 fs2 = 0.25
@@ -34,6 +35,10 @@ VSINN sinn 0 pwl(0 0.55 15u 0.55 15.01u {0.55-d1/2} 35u {0.55-d1/2} 35.01u {0.55
 + 175u {0.55-d8/2} 175.01u {0.55-d9/2} 195u {0.55-d9/2} 195.01u {0.55-d10/2}
 + 215u {0.55-d10/2} 215.01u {0.55-d11/2} 235u {0.55-d11/2} 235.01u {0.55-d12/2}
 + 255u {0.55-d12/2} 255.01u {0.55-d13/2})
+* abstol 10 pA, against ngspice's 1 pA: the stage with P1E inverted (fault F4)
+* stopped at 230 us with "timestep too small" at node iref; with 10 pA it runs
+* to the end, and the product's figure at tt moved by less than 1e-6 % FS.
+.option abstol=1e-11
 .tran 20n 279u
 .control
 save v(clk) v(gsel) v(inp) v(inn) v(outp) v(outn)

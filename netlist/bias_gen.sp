@@ -1,55 +1,47 @@
 * bias_gen -- reference-fed cascode bias generator of scamp (IHP SG13G2, sg13_lv MOS, cap_cmim)
-* Ports: VDD VSS IREF VBP VBPC VBN VBNC VBCM VICM
-*   IREF  1 uA from an outside source at VDD, into an NMOS diode stack (pin at 0.27-0.60 V)
-*   VBN   NMOS sink gate: unit sink finger 2u/2u carries q = IREF/6
-*   VBP   PMOS source gate: unit finger 1u/2u carries p = 4q/16 = 42 nA
-*   VBPC  PMOS cascode gate (output-branch sources held about 0.18 V below VDD, 0.07 V above Vdsat)
-*   VBNC  fold-node level 0.18-0.21 V (ss_cold-ff_hot), rises with temperature like the sinks' Vdsat
-*   VBCM  nominal CMC: the Vgs of one OTA sink finger at q (every sink finger of ota_fc carries
-*         q when its common-mode currents balance)
-*   VICM  about 0.3 V (0.21-0.37 V over corners) for the input reset switch, decoupled by 2.4 pF
-* No self-biased loop: every branch is a mirror of IREF.  About 2.4 uA in all, IREF included.
+* Units: q = IREF/6 = 167 nA in 2 um of NMOS at L 4 um (VBN); p = 42 nA in 1 um of PMOS at
+* L 4 um (VBP). Every branch is a mirror of IREF, with no self-biased loop; about 2.4 uA in all.
 .subckt bias_gen VDD VSS IREF VBP VBPC VBN VBNC VBCM VICM
 
 * ---- reference stack: IREF -> MA (diode) -> MN0 (diode) ----
-* MN0: 6 unit sink fingers carry 1 uA -> VBN (Vds = Vgs, close to the OTA fold-node level)
+* MN0: 6 q in 2 um fingers carry 1 uA -> VBN (Vds = Vgs, close to the OTA fold-node level)
 XMN0  VBN VBN VSS VSS sg13_lv_nmos w=12u l=4u ng=6
 * MA: 6 fingers 1u/1u, its gate (IREF) is the cascode gate of the NMOS mirrors below, which
 * then see the same Vds as MN0
 XMA   IREF IREF VBN VSS sg13_lv_nmos w=6u l=1u ng=6
 
-* ---- VBP: 4 q-fingers (0.67 uA) into 16 p-fingers, low-voltage-cascode PMOS diode ----
+* ---- VBP: 8 q (1.33 uA) into 32 p, low-voltage-cascode PMOS diode ----
 XMN1  N1 VBN VSS VSS sg13_lv_nmos w=16u l=4u ng=8
 XMN1C VBP IREF N1 VSS sg13_lv_nmos w=8u l=1u ng=8
-* MP1: 16 unit fingers, Vds held by MP1C as in the OTA's output-branch sources
+* MP1: 32 um in 8 um fingers like the OTA's sources; Vds held by MP1C as in their branches
 XMP1  A1 VBP VDD VDD sg13_lv_pmos w=32u l=4u ng=4
 XMP1C VBP VBPC A1 VDD sg13_lv_pmos w=12u l=0.5u ng=6
 
-* ---- VBPC: 1 q-finger (0.17 uA) into a narrow long PMOS diode ----
+* ---- VBPC: 1 q (0.17 uA) into a narrow long PMOS diode ----
 XMN2  N2 VBN VSS VSS sg13_lv_nmos w=2u l=4u ng=1
 XMN2C VBPC IREF N2 VSS sg13_lv_nmos w=1u l=1u ng=1
 * MP2: narrow and long so Vsg(MP2) = Vsg(cascode) + about 0.18 V (set by simulation over corners)
 XMP2  VBPC VBPC VDD VDD sg13_lv_pmos w=0.35u l=5.5u
 
 * ---- VBNC: difference of two NMOS Vgs (dense diode minus sparse follower), rises with T ----
-* MP3: 2 p-fingers (83 nA) into the dense diode MD1
+* MP3: 2 p (83 nA) into the dense diode MD1
 XMP3  V1 VBP VDD VDD sg13_lv_pmos w=2u l=4u ng=1
 XMD1  V1 V1 VSS VSS sg13_lv_nmos w=0.3u l=8u
-* MD2: wide follower, biased by one q-finger (167 nA)
+* MD2: wide follower, biased by one q (167 nA)
 XMD2  VDD V1 VBNC VSS sg13_lv_nmos w=20u l=1u ng=4
 XMN3  VBNC VBN VSS VSS sg13_lv_nmos w=2u l=4u ng=1
 
-* ---- VICM: 3 p-fingers (125 nA) into a narrow NMOS diode, decoupled ----
+* ---- VICM: 3 p (125 nA) into a narrow NMOS diode, decoupled ----
 XMP4  VICM VBP VDD VDD sg13_lv_pmos w=3u l=4u ng=3
 XMV   VICM VICM VSS VSS sg13_lv_nmos w=0.3u l=4u
 * 40u x 40u cap_cmim, about 2.4 pF: holds VICM through the reset switch's charge kicks
 XCV   VICM VSS cap_cmim w=40u l=40u
 
-* ---- VBCM: one OTA sink finger at q ----
-* In ota_fc every fold-sink finger, fixed (VBN) or CMFB (CMC), carries q when the common-mode
-* currents balance (sources 62p + half tail 50p = 28q per side). VBCM is therefore the Vgs of one
-* sink finger at q: 4 p-fingers (q, cascoded at VBPC like the OTA's sources) into one diode
-* finger, whose Vds = Vgs sits near the OTA's fold level as MN0's does. A diode has no loop of
+* ---- VBCM: the Vgs of an OTA fold sink at q per 2 um ----
+* In ota_fc the fold sinks, fixed (VBN) and CMFB (CMC), carry q per 2 um when the common-mode
+* currents balance (sources 128 p + half the tail 96 p = 9.33 uA = 56 q in 112 um a side).
+* VBCM is the Vgs of a sink at that density: 16 p (4 q, cascoded at VBPC like the OTA's
+* sources) into 8 um of diode, whose Vds = Vgs sits near the fold level as MN0's does. A diode has no loop of
 * its own: an earlier servoed replica of the whole branch went into a 4 kHz limit cycle of
 * +-5 mV in the clocked stage, and a diode-connected branch replica erred by 10 to 20 mV at the
 * corners (doc/failures.md).

@@ -1,31 +1,13 @@
-* phase_gen -- two-phase non-overlapping clock generator with early phase 1
-* and gain-select master-slave flip-flop for scamp (IHP SG13G2, sg13_lv MOS).
-*
-* CLK low = phase 1 (P1, sample), CLK high = phase 2 (P2, amplify).
-* Core: cross-coupled NAND pair. Each branch NAND (x1, x2) is inverted into an
-* early phase (e1, e2) and delayed by an inverter delay line (dline) into the
-* late phase (p1i, p2i). Each branch NAND takes the other phase's complement
-* from the output port (P1B, P2B), so the non-overlap holds at the ports.
-*   P1  = p1i            (rises a delay line after P2B rises)
-*   P1E = e1 AND p1i     (rises with P1, falls a delay line before P1)
-*   P2  = p2i            (rises a delay line after P1B rises)
-* Every output pair is made by one NAND2 (nd2) and one complementary driver
-* (drv); P1 and P2 use a NAND with an input tied high so that their delay
-* matches the gated phases P1G2 and P2G2.
-* Gain select: master latch transparent while P2 is high (captures GSEL),
-* slave latch transparent while P1 is high (applies it: G8 only moves while
-* P1 is high). GSEL = VDD means gain 8.
-*   P2G2 = P2 AND (slave G2)  : the slave is closed during phase 2.
-*   P1G2 = P1 AND (master G2) : the master is closed during phase 1 and holds
-*          the value the slave applies, so P1G2 shows no runt pulse when the
-*          gain changes at the start of phase 1.
-* Delay line (dline): simulated stand-alone at tt, ss_cold and ff_hot, 21-24 ns
-* for a rising input and 31-42 ns for a falling input, nearly flat over the
-* corners. Its rising delay sets both non-overlaps, its falling delay the P1E
-* lead (P1E falls from e1, P1 from p1i, through equal NAND + driver paths).
-* Both edges of each phase follow the CLK edge through a delay line: P2 rises
-* 58 ns (tt) / 75 ns (ss_cold) after CLK rises and falls 35 / 47 ns after CLK
-* falls (simulated, 0.3 pF loads).
+* phase_gen -- two-phase non-overlapping clock with early phase 1 and the gain-select
+* flip-flop of scamp (IHP SG13G2, sg13_lv MOS); CLK low = phase 1 (sample).
+* Cross-coupled NAND pair: each branch NAND takes the other phase's complement from the
+* output port, so the non-overlap holds at the ports; a delay line after each branch makes
+* the late phase, and P1E = e1 AND p1i falls a delay line before P1. Every output pair is
+* one NAND2 and one driver (P1, P2 with an input tied high to match the gated phases).
+* Gain select: the master is transparent in phase 2, the slave in phase 1, so G8 moves
+* only in phase 1; P1G2 is gated by the master, which holds then, so it has no runt pulse.
+* Delay line (stand-alone at tt, ss_cold, ff_hot): 21-24 ns rising (both non-overlaps),
+* 31-42 ns falling (the P1E lead).
 
 * ---------------------------------------------------------------- gates
 * small logic inverter

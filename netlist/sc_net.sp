@@ -1,24 +1,11 @@
 * sc_net -- the switched-capacitor network of scamp: cap_array and tg switches
-* Ports: VDD VSS, INP INN (the stage's inputs), XP XN (summing nodes, to the
-* OTA: XP to its inverting input INN, XN to INP), OUTP OUTN (OTA outputs),
-* VCM (0.55 V), VICM (the OTA's input common mode, about 0.3 V),
-* phases from phase_gen: P1 P1B (sample), P1E P1EB (early sample: the reset
-* of X opens first), P2 P2B (amplify), P1G2 P1G2B and P2G2 P2G2B (phase 1
-* and phase 2 at gain 2), G8 G8B (gain 8, a static level).
-* Polarity (DR3): Cs on XP samples INP, Cf joins XP to OUTP in phase 2, and
-* XP drives the OTA's inverting input, so V(OUTP) - V(OUTN) =
-* +(Cs/Cf,total) (V(INP) - V(INN)) with negative feedback.
-* Phase 1: Cs bottoms track the inputs (S1); X held at VICM (S3, opens first
-* on P1E: bottom-plate sampling); Cf and, at gain 2, Cg output plates at VCM
-* (S4, S6); OUTP shorted to OUTN (S5, output reset).
-* Phase 2: Cs bottoms shorted to each other (S2: no input common mode is
-* passed on); Cf, and at gain 2 Cg, joined to the outputs (S4b, S6b).
-* Gain 8: Cg's bottom plate is held on X (S7 on G8), so Cg holds no charge
-* and does not load X. Each Cg switch has its own gated phase (DR2): never
-* two switches in series.
-* Switch sizes: one tg unit where only settling within the phase counts;
-* four units in parallel (repeated instances, about 7 kOhm at ss_cold
-* mid-rail) inside the amplification loop, under the 10 kOhm of DR2.
+* Polarity (DR3): Cs on XP samples INP, Cf joins XP to OUTP in phase 2, and XP drives the
+* OTA's inverting input, so V(OUTP) - V(OUTN) = +(Cs/Cf,total) (V(INP) - V(INN)).
+* Gain 8: S7 holds Cg's bottom plate on X, so Cg holds no charge and does not load X. Each
+* Cg switch has its own gated phase (DR2): never two switches in series.
+* Switch sizes: one tg unit where only settling within the phase counts; four units in
+* parallel (repeated instances, about 7 kOhm at ss_cold mid-rail) inside the amplification
+* loop, under the 10 kOhm of DR2.
 .subckt sc_net VDD VSS INP INN XP XN OUTP OUTN VCM VICM P1 P1B P1E P1EB P2 P2B
 + P1G2 P1G2B P2G2 P2G2B G8 G8B
 XCAP XP XN BSP BSN BFP BFN BGP BGN VSS cap_array
@@ -30,7 +17,7 @@ XS2A BSP BSN P2 P2B VDD VSS tg
 XS2B BSP BSN P2 P2B VDD VSS tg
 XS2C BSP BSN P2 P2B VDD VSS tg
 XS2D BSP BSN P2 P2B VDD VSS tg
-* S3: summing nodes held at VICM, early phase 1
+* S3: summing nodes held at VICM, early phase 1 (opens first: bottom-plate sampling)
 XS3P XP VICM P1E P1EB VDD VSS tg
 XS3N XN VICM P1E P1EB VDD VSS tg
 * S4: Cf output plates to VCM in phase 1

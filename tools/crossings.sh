@@ -9,6 +9,17 @@ root=$(cd "$(dirname "$0")/.." && pwd)
 cd "$root"
 corners="ss_cold ff_hot_lowv ss_cold_bcs ff_hot_wcs"
 benches="tg_ron bias_op phase_gen_tran ota_dc cmfb_shift cap_ratio"
+# the figures recorded for each bench (each bench prints more)
+keep() {
+  case "$1" in
+    tg_ron) echo "ron_track_max ron_loop_max" ;;
+    bias_op) echo "v(vbp) v(vbpc) v(vbn) v(vbnc) v(vbcm) v(vicm) i(vddb)" ;;
+    phase_gen_tran) echo "nov12min nov21min leadmin code latency_ok span2max g8_p1g2_overlap" ;;
+    ota_dc) echo "vocm_err a0_030 a0_055 a0_080 idd_ota" ;;
+    cmfb_shift) echo "cm_shift_abs_mv" ;;
+    cap_ratio) echo "ratio_g8_err_pct ratio_g2_err_pct" ;;
+  esac
+}
 tmp=$(mktemp)
 {
   echo "# Crossings"
@@ -27,7 +38,12 @@ tmp=$(mktemp)
 for b in $benches; do
   for c in $corners; do
     if bash tools/blockbench.sh "$c" "bench/blocks/$b.sp" > "$tmp" 2>&1; then r=ran; else r="**failed**"; fi
-    figs=$(grep -E "^[A-Za-z_][A-Za-z0-9_]* *= *[-+0-9.eE]+ *$" "$tmp" | sed 's/ *= */=/' | tr '\n' ' ')
+    figs=""
+    for f in $(keep "$b"); do
+      v=$(grep -F "$f" "$tmp" | grep -E "^[[:space:]]*$(printf '%s' "$f" | sed 's/[()]/\\&/g') *= *[-+0-9.eE]+ *$" | tail -1 | sed 's/.*= *//')
+      figs="$figs $f=${v:-**missing**}"
+      [ -n "$v" ] || r="**failed**"
+    done
     [ "$r" = ran ] || figs="$figs $(grep -E 'blockbench|Error' "$tmp" | head -2 | tr '\n' ' ')"
     echo "| $b | $c | $r | $figs |" >> "$out"
   done

@@ -144,3 +144,21 @@ are from schematic simulations (ngspice, the kit's models) unless stated.
   the extracted CMFB and the resized OTA settle the output common mode from
   the preset more slowly (0.51 mV a cycle at ff, 1.08 V). Fix: eight
   warm-up cycles.
+- **ota_fc layout: LVS, DRC and latch-up on the first drawing.** Causes:
+  VBPC and VBNC of the N half floated (their gate straps reached only the P
+  half); Metal2 and Metal3 line ends short of their vias (M2.c1, M3.d); and
+  NMOS areas farther from a substrate tie than LU.a allows. Fixes: Metal2
+  lines join both halves' VBPC and VBNC straps; the lines extend past the
+  vias; ntap and ptap strips between the device rows.
+- **Noise found no input pair in the extracted stage.** Cause: the bench's
+  post script took the pair by its schematic instance names (XM1, XM2);
+  extraction names devices x82 and so on. Fix: scampmeas.noise finds the
+  pair in cells.spice as the MOS of ota_fc whose gates are INP and INN.
+- **F4's faulted main run stopped at 230 us ("timestep too small", node
+  iref).** Cause: with P1E inverted the stage rails, and at a clock edge
+  ngspice could not meet the 1 pA absolute current tolerance at the
+  reference pin; the fault went uncaught because the run gave no figure.
+  Fix: bench main sets abstol to 10 pA; the faulted run then ends with
+  46.9 % FS of error, and the product's figure at tt reads 0.02342 % FS
+  either way (signoff sim, tt, drawn blocks extracted). A step limit of
+  10 ns also cured it but cost 40 % more run time.
