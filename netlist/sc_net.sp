@@ -37,15 +37,45 @@ XS5 OUTP OUTN P1 P1B VDD VSS tg
 * S6: Cg output plates to VCM, phase 1 at gain 2
 XS6P BGP VCM P1G2 P1G2B VDD VSS tg
 XS6N BGN VCM P1G2 P1G2B VDD VSS tg
-* S6b: Cg output plates to the outputs, phase 2 at gain 2 (in the loop: 4 units each)
-XS6PA BGP OUTP P2G2 P2G2B VDD VSS tg
-XS6PB BGP OUTP P2G2 P2G2B VDD VSS tg
-XS6PC BGP OUTP P2G2 P2G2B VDD VSS tg
-XS6PD BGP OUTP P2G2 P2G2B VDD VSS tg
-XS6NA BGN OUTN P2G2 P2G2B VDD VSS tg
-XS6NB BGN OUTN P2G2 P2G2B VDD VSS tg
-XS6NC BGN OUTN P2G2 P2G2B VDD VSS tg
-XS6ND BGN OUTN P2G2 P2G2B VDD VSS tg
+* S6b: Cg output plates to the outputs, phase 2 at gain 2
+* Two halves of eight units in series give the loop the resistance of four units. At
+* gain 8 S8 holds their middle at VICM, because S7 ties BG to X and a plain off switch
+* leaked from OUT into X (0.013% of the step a us at ff, 85 C, 1.08 V).
+XS6PA OUTP MGP P2G2 P2G2B VDD VSS tg
+XS6PB OUTP MGP P2G2 P2G2B VDD VSS tg
+XS6PC OUTP MGP P2G2 P2G2B VDD VSS tg
+XS6PD OUTP MGP P2G2 P2G2B VDD VSS tg
+XS6PE OUTP MGP P2G2 P2G2B VDD VSS tg
+XS6PF OUTP MGP P2G2 P2G2B VDD VSS tg
+XS6PG OUTP MGP P2G2 P2G2B VDD VSS tg
+XS6PH OUTP MGP P2G2 P2G2B VDD VSS tg
+XS6PI MGP BGP P2G2 P2G2B VDD VSS tg
+XS6PJ MGP BGP P2G2 P2G2B VDD VSS tg
+XS6PK MGP BGP P2G2 P2G2B VDD VSS tg
+XS6PL MGP BGP P2G2 P2G2B VDD VSS tg
+XS6PM MGP BGP P2G2 P2G2B VDD VSS tg
+XS6PN MGP BGP P2G2 P2G2B VDD VSS tg
+XS6PO MGP BGP P2G2 P2G2B VDD VSS tg
+XS6PP MGP BGP P2G2 P2G2B VDD VSS tg
+XS6NA OUTN MGN P2G2 P2G2B VDD VSS tg
+XS6NB OUTN MGN P2G2 P2G2B VDD VSS tg
+XS6NC OUTN MGN P2G2 P2G2B VDD VSS tg
+XS6ND OUTN MGN P2G2 P2G2B VDD VSS tg
+XS6NE OUTN MGN P2G2 P2G2B VDD VSS tg
+XS6NF OUTN MGN P2G2 P2G2B VDD VSS tg
+XS6NG OUTN MGN P2G2 P2G2B VDD VSS tg
+XS6NH OUTN MGN P2G2 P2G2B VDD VSS tg
+XS6NI MGN BGN P2G2 P2G2B VDD VSS tg
+XS6NJ MGN BGN P2G2 P2G2B VDD VSS tg
+XS6NK MGN BGN P2G2 P2G2B VDD VSS tg
+XS6NL MGN BGN P2G2 P2G2B VDD VSS tg
+XS6NM MGN BGN P2G2 P2G2B VDD VSS tg
+XS6NN MGN BGN P2G2 P2G2B VDD VSS tg
+XS6NO MGN BGN P2G2 P2G2B VDD VSS tg
+XS6NP MGN BGN P2G2 P2G2B VDD VSS tg
+* S8: the T's middle to VICM at gain 8 (one unit: it carries leakage only)
+XS8P MGP VICM G8 G8B VDD VSS tg
+XS8N MGN VICM G8 G8B VDD VSS tg
 * S7: Cg plates shorted (bottom to X) at gain 8
 XS7P BGP XP G8 G8B VDD VSS tg
 XS7N BGN XN G8 G8B VDD VSS tg

@@ -162,3 +162,14 @@ are from schematic simulations (ngspice, the kit's models) unless stated.
   46.9 % FS of error, and the product's figure at tt reads 0.02342 % FS
   either way (signoff sim, tt, drawn blocks extracted). A step limit of
   10 ns also cured it but cost 40 % more run time.
+- **Slow tail of settle at gain 8, ff, 85 C, 1.08 V (RV2).** Cause: not a
+  booster doublet. At gain 8 S7 ties Cg's bottom plate BG to X, and the off
+  S6b (four units from OUT to BG) leaked into X: the output ramped by about
+  0.013 % of its step a us through all of phase 2, so that against the
+  value at the end of the phase it overshot by 0.08 % at 3.5 us and drifted
+  back (settle_g8_lowv 6.28 us, extracted blocks). Without S6b the same run
+  read 2.72 us. Fix: S6b as a T, two halves of eight units in series, whose
+  middle S8 holds at VICM at gain 8; the loop sees the resistance of four
+  units as before.
+  With the T, the same run reads 2.76 us at gain 8 and 1.43 us at gain 2;
+  at gain 2 the off S7 leaves a ramp of 0.0004 % a us, far inside the band.
