@@ -53,8 +53,8 @@ GROUPS = (("ota", r"\.xota\."),
           ("bias", r"\.xbias\."),
           ("phase_gen", r"\.xpg\."))
 # switches off and touching X in the amplification phase: S3 and S7, and at
-# gain 8 S6 and S6b too (Cg's bottom plate is on X through S7)
-X_SWITCHES = {8: r"\.xsc\.xs[367][pn][a-d]?\.", 2: r"\.xsc\.xs[37][pn]\."}
+# gain 8 (Cg's bottom plate on X through S7) S6 and the BG half of S6b, units I to P
+X_SWITCHES = {8: r"\.xsc\.xs(?:[37][pn]|6[pn][i-p]?)\.", 2: r"\.xsc\.xs[37][pn]\."}
 OTA_CELL, OTA_INSTANCE, OTA_INPUTS = "ota_fc", "xota", ("inp", "inn")
 GATE_SUFFIXES = ("_igs", "_igd", "_igb", "_igig")
 PARAM_KEYS = ("gain", "temp_c", "cx_f", "cs_f", "phase_s")

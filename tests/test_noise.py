@@ -36,7 +36,7 @@ DEVICES = {
     "n.xota.xmtp.nsg13_lv_pmos": {"flicker": 30 * N, "idid": 40 * N, "igig": 10 * N},
     "n.xsc.xs2a.xmn.nsg13_lv_nmos": {"idid": 30 * N, "ibd": 25 * N},
     "n.xsc.xs3p.xmn.nsg13_lv_nmos": {"idid": 50 * N, "ibd": 40 * N},
-    "n.xsc.xs6pa.xmp.nsg13_lv_pmos": {"idid": 35 * N},
+    "n.xsc.xs6pi.xmp.nsg13_lv_pmos": {"idid": 35 * N},
     "n.xcmfb.xn4p.nsg13_lv_nmos": {"flicker": 20 * N},
     "n.xbias.xmn0.nsg13_lv_nmos": {"idid": 10 * N},
     "n.xpg.xo1.xn.nsg13_lv_nmos": {"idid": 5 * N},
@@ -112,7 +112,7 @@ def test_held_excess_divided_out(tmp_path, capsys):
     ota_rest = flat(60 * N, 80 * N, 30 * N, 40 * N, 10 * N) * (F2 - F1)
     ota_x = flat(20 * N) * PHASE_INT
     assert f["ota_uv"] == pytest.approx(uv(ota_rest + ota_x), rel=1e-3)
-    # S3 and, at gain 8, S6b are currents into X: integrated over one phase
+    # S3 and, at gain 8, the BG half of S6b are currents into X: integrated over one phase
     sw = flat(30 * N, 25 * N) * (F2 - F1) + flat(50 * N, 40 * N, 35 * N) * PHASE_INT
     assert f["switches_uv"] == pytest.approx(uv(sw), rel=1e-3)
     assert f["xcurrent_uv"] == pytest.approx(uv(flat(20 * N, 50 * N, 40 * N, 35 * N) * PHASE_INT), rel=1e-3)
@@ -187,6 +187,20 @@ def test_split_x_gate_sources():
     assert "n.xsc.xs7n.xmn.nsg13_lv_nmos" not in rest
     with pytest.raises(MeasError, match="exceed"):
         split_x(totals, {"n.xota.xm2.nsg13_lv_pmos_igs": 6.0 * f}, 8, {"xm2"})
+
+
+def test_split_x_t_switch():
+    f = np.ones(2)
+    names = ("n.xsc.xs6pa.xmn.nsg13_lv_nmos", "n.xsc.xs6ph.xmp.nsg13_lv_pmos",
+             "n.xsc.xs6pi.xmn.nsg13_lv_nmos", "n.xsc.xs6np.xmp.nsg13_lv_pmos",
+             "n.xsc.xs6p.xmn.nsg13_lv_nmos", "n.xsc.xs8p.xmn.nsg13_lv_nmos")
+    totals = {n: 1.0 * f for n in names}
+    into_x, rest = split_x(totals, {}, 8, {"xm1"})
+    # at gain 8 the OUT half of S6b and S8 see no X; the BG half and S6 do
+    assert sorted(into_x) == sorted(names[2:5])
+    assert sorted(rest) == sorted(names[:2] + names[5:])
+    into_x, rest = split_x(totals, {}, 2, {"xm1"})
+    assert into_x == {} and sorted(rest) == sorted(names)
 
 
 def test_ktc_hand_value():
