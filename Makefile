@@ -24,7 +24,7 @@ tools:
 
 # the main job: the whole stage, every block as transistors, at the typical
 # corner, over the main level sequence; prints the figures
-main: setup
+main: setup layout
 	signoff sim $(CONFIG) main --corner tt --samples 0
 
 # the measurement code's tests

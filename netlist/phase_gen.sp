@@ -100,6 +100,12 @@ xsr  mb P1 srn VDD VSS pg_nd2
 xsq  ssn sb s  VDD VSS pg_nd2        ; s  = applied gain 8
 xsqb srn s  sb VDD VSS pg_nd2        ; sb = applied gain 2
 xdg  sb G8 G8B VDD VSS pg_drv        ; static G8 / G8B levels
+* Each latch node carries 1 um2 of NMOS and PMOS gate. Without it ngspice's default steps
+* flipped the closed slave at a phase edge (settle, ss_cold) and set gain 2 for a phase.
+xcm  m  VDD VSS pg_mcap
+xcmb mb VDD VSS pg_mcap
+xcs  s  VDD VSS pg_mcap
+xcsb sb VDD VSS pg_mcap
 * estimated wire loads of the feedback runs from the output drivers back to the core NANDs
 xw1 P1B VSS cparasitic c=5f
 xw2 P2B VSS cparasitic c=5f

@@ -5,10 +5,10 @@ between the chopper preamplifier and the 50 kS/s SAR converter of a wearable
 EEG acquisition chip. IHP SG13G2, sg13_lv MOS and cap_cmim, 1.08 to 1.32 V,
 0 to 85 C, 50 kHz clock, 1.0 Vpp differential full scale at the output,
 2 pF load per output. Every block is a hand-written SPICE subcircuit on the
-kit's devices; the phase generator is transistors too. This is the first
-cut: the whole stage as schematic, over the three sign-off corners; the
-layout, the real-number model and the datasheet are not built yet
-(`signoff/pending`).
+kit's devices, the phase generator included. The core (ota_fc, cmfb_sc,
+cap_array) is drawn, DRC-clean and LVS-matched, and the stage is signed off
+with those three cells extracted. The real-number model, power-down and the
+datasheet are not built yet (`signoff/pending`).
 
 ```
               sc_net (cap_array + tg switches)                     ota_fc
@@ -23,47 +23,55 @@ layout, the real-number model and the datasheet are not built yet
 
 V(OUTP) - V(OUTN) = +G (V(INP) - V(INN)) of the sample taken at the end of
 the preceding phase 1 (CLK low = phase 1, sample; CLK high = phase 2,
-amplify). Cu = 0.6 pF (20 um square cap_cmim); gain 8 = Cs/Cf, gain 2 =
-Cs/(Cf + Cg).
+amplify). Cu = 0.8 pF (two 16.25 um cap_cmim half units); gain 8 = Cs/Cf,
+gain 2 = Cs/(Cf + Cg). At gain 8 S7 ties Cg's bottom plate to X, and the
+switch S6b that joins Cg to the output at gain 2 is a T whose middle is
+held at VICM, so that no leakage reaches X.
 
 ## Results
 
-From `signoff run signoff/scamp.toml` on 2026-12-24 (the run of this
-commit's netlists), **schematic** netlists (ngspice 45, the kit's models,
-the kit's junction areas, estimated wire loads with cparasitic; nothing is
-extracted yet). Worst value over the corners tt (1.2 V, 27 C), ss_cold (ss,
-1.08 V, 0 C, wcs passives) and ff_hot (ff, 1.32 V, 85 C, bcs passives), and
-over the gains where the row asks.
+@RESULTS@
 
-| row | limit | worst (corner) | state |
+## Noise estimate
+
+ngspice has no periodic noise analysis, so row noise is an estimate. Bench
+noise holds the stage in phase 2 (CLK high, switches in their phase-2
+states) and runs .noise from 0.5 Hz to 100 MHz. Held, the summing nodes X
+keep a DC path only through off switches and junctions, and their noise gain
+rises below some tens of Hz, while the clocked stage resets X every cycle.
+The same deck therefore measures the held noise gain from a bench-only 0 V
+source in series with the OTA's inverting input. scampmeas.noise holds every
+source's gain at its 1 kHz value below 1 kHz, and weights each current into
+X (the off switches that touch X, the input pair's gate sources) by
+4 sin^2(pi f T), its charge over one 10 us phase. The sampled kT/C of X is
+added once. The raw held figure, every source unweighted, is printed beside
+the estimate (`raw_uv`); it reads several hundred uV, nearly all of it below
+10 Hz.
+
+## Layout
+
+`make layout` runs `layout/draw.py`, one klayout.db script with the kit's
+PCells and a part for each drawn cell, and writes `build/gds/CELL.gds`
+(never committed). Each drawn cell has its own configuration of kind
+analog, with DRC, LVS, the extracted netlist (capacitance only) and rows
+from a block bench of its own.
+
+| cell | size (um) | matching | own rows (extracted) |
 |---|---|---|---|
-| main_tt: worst sample error, 13 samples at gain 8 and 2, GSEL changed mid-run | <= 1 % FS | 0.052 % FS (tt) | met |
-| main: the same at every corner | <= 1 % FS | 0.124 % FS (ff_hot) | met |
-| settle_g8: full-scale step to 0.05% | <= 8 us | 3.81 us (ff_hot) | met |
-| settle_g2 | <= 8 us | 2.01 us (ff_hot) | met |
-| ocm: output common mode from 0.55 V, both phases and edges | <= 15 mV | 9.74 mV (ss_cold, gain 2) | met |
-| gain_g8: gain against 8, 10 fixed-seed mismatch samples a corner | <= 1 % | 0.30 % (ff_hot, sample 9) | met |
-| pm_dm: differential loop, switches held in phase 2 | >= 60 deg | 88.4 deg (ff_hot, gain 2) | met |
-| pm_cm: common-mode loop through the SC-CMFB | >= 55 deg | 68.7 deg (ss_cold, gain 8) | met |
-| noise: input-referred, gain 8, 85 C (an estimate: .noise held in phase 2 plus the sampled kT/C) | <= 80 uV rms | 179 uV (tt) | **not met**, pending |
-| power: total, phase generator and reference included (tt) | <= 40 uW | 14.6 uW | met |
-| startup: supply ramp to a settled sample and common mode | <= 500 us | 180 us (ss_cold) | met |
-| model_agree, thd (stretch): the real-number model | | | not built |
-| ocm_drift (the project's own): common-mode drift between cycles | <= 0.2 mV | 0.138 mV (ff_hot, gain 2) | met |
-| ron_track (own): one tg unit, 0.3 to 0.8 V | <= 100 kOhm | 26.8 kOhm (ss_cold) | met |
-| ron_loop (own): four tg units, the in-loop switches (DR2) | <= 10 kOhm | 6.7 kOhm (ss_cold) | met |
+| ota_fc | 87.9 x 199.7 | input pair interdigitated with dummies, fold sinks and branch sources interdigitated, the two halves mirrored | @OTAROWS@ |
+| cmfb_sc | 28.6 x 31.7 | Cc and Cr of both sides mirrored about the CMC line | @CMFBROWS@ |
+| cap_array | 200.3 x 193.4 | 48 half units in a checkerboard common centroid inside a ring of 32 dummies tied to VSS | @CAPROWS@ |
 
-The noise row: 101 uV at ss_cold, 156 uV at ff_hot, 179 uV at tt (all at
-85 C). The OTA's flicker integrated from 0.5 Hz is 76 to 162 uV of it, the
-sampled kT/C 47 to 52 uV; the estimate leaves out, and prints apart, the
-shot noise of junction and gate leakage that integrates on the floating
-summing nodes when phase 2 is held (a held-phase artefact: the clocked stage
-resets those nodes every cycle). Reaching 80 uV needs offset storage or
-chopping, not more area (`signoff/pending`).
+`layout/rules.py` measures two rules of the kit on each drawn cell: the
+largest distance from an N+ area outside a well to a substrate tie (LU.b,
+20 um) and the spaces beside wide lines on Metal1 to Metal5 and TopMetal2.
+For cap_array it also prints each capacitor group's centroid offset. CI
+runs it as `make rules` (it fails on a violation): @RULES@.
 
-The last line of that run is `SIGNOFF OPEN`: every failing item is on the
-pending list. Only a last line of `SIGNOFF PASS` is signed off; this first
-cut is not.
+![ota_fc](doc/layout_ota_fc.png) ![cmfb_sc](doc/layout_cmfb_sc.png)
+![cap_array](doc/layout_cap_array.png)
+
+The pictures are made by `tools/cell_png.py` from the GDS of `make layout`.
 
 ## Commands
 
@@ -73,17 +81,26 @@ Python venv in `build/venv` with the packages of `requirements.txt`):
     make main     # the main job: the whole stage at the typical corner, main sequence; prints the figures
     make test     # the measurement code's tests (pytest)
 
-Also: `make signoff` (the whole sign-off, as CI runs it, about 7 minutes on
-8 cores), `make block BENCH=ota_ac CORNER=ss_cold` (one block bench at a
-corner; corners tt, ss_cold, ff_hot and the crossings ff_hot_lowv,
-ss_cold_bcs). CI is `.ci/run`: `make test`, then `signoff run` on each
-configuration in `signoff/`, then the pending list; it fails on SIGNOFF FAIL
-or ERROR.
+Also:
+
+- `make layout` draws the three cells, and `make rules` measures them.
+- `make signoff` runs the whole sign-off of the stage.
+- `make block BENCH=ota_ac CORNER=ss_cold` runs one block bench at a corner
+  (corners tt, ss_cold, ff_hot and the crossings ff_hot_lowv, ss_cold_bcs,
+  ff_hot_wcs).
+- `make crossings` runs each block's shortest bench at the crossings of the
+  ranges and the stage's settle and main at ff, 1.08 V, 85 C, and writes
+  `doc/crossings.md` (about 15 minutes).
+
+CI is `.ci/run`: `make test`, `make rules`, then `signoff run` on each
+configuration in `signoff/`, then the pending list. It fails on a test
+failure, SIGNOFF FAIL or SIGNOFF ERROR. @CITIME@
 
 Tools the project needs, on the machine and not installable from a
 registry: `signoff` (the project's sign-off command; `signoff help`),
-ngspice 45, and the IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2`. Only a last
-line of `SIGNOFF PASS` from `signoff run` is signed off.
+ngspice 45, KLayout and Magic as signoff uses them, and the IHP SG13G2 kit
+under `$PDK_ROOT/ihp-sg13g2`. Only a last line of `SIGNOFF PASS` from
+`signoff run` is signed off.
 
 ## Interface
 
@@ -97,46 +114,50 @@ line of `SIGNOFF PASS` from `signoff run` is signed off.
 | CLK | 50 kHz; low = phase 1 (sample), high = phase 2 (amplify) |
 | GSEL | high = gain 8; captured during phase 2, applied from the next phase 1: a change in phase 2 takes effect from the next sample, a change in phase 1 one sample later |
 
-Converter timing: the output is valid from 8 us after the start of phase 2
-until the falling edge of CLK. The SAR must have finished opening its
-sampling switch by the falling edge of CLK, with no hold time after that
-edge: shortly after it the stage ends phase 2 and shorts OUTP to OUTN for
-the next sample. (The phase generator's block bench shows phase 2 ending 35 ns (tt) and
-47 ns (ss_cold) after the edge and phase 1 starting some 25 ns later; that
-margin is not part of the interface.)
+The output is valid from 8 us after the start of phase 2 until the falling
+edge of CLK. The SAR must have finished opening its sampling switch by the
+falling edge of CLK, with no hold time after that edge, since shortly after
+it the stage ends phase 2 and shorts OUTP to OUTN for the next sample. The
+phase generator's block bench shows phase 2 ending 35 ns (tt) and 47 ns
+(ss_cold) after the edge, and phase 1 starting some 25 ns later. That margin
+is not part of the interface.
 
 ## Files
 
 | path | what |
 |---|---|
 | netlist/ | one block a file: ota_fc, cmfb_sc, cap_array, tg, phase_gen, bias_gen (the leaf cells), sc_net and scamp (the levels above) |
-| bench/ | the sign-off benches (plain ngspice decks), their shared surroundings (scamp_env.sp, preset_tran.sp) |
-| bench/blocks/ | block benches used while designing (run with `make block`); tg_ron is also a sign-off bench |
-| scampmeas/ | measurement code (numpy, scipy): settling, common mode, main sequence, noise sum, start-up |
-| tests/ | pytest tests of scampmeas; tests/cases/ inputs written here; tests/faults/ the planted faults |
-| signoff/ | scamp.toml (the configuration), scamp.limits.toml (equal copy of the locked limits), pending |
-| doc/ | failures.md (design failures, cause and fix), design_review.rst (every finding of the design reviews, its fix and its test or run), crossings.md (block benches at the crossings), layout_*.png (drawn cells, by tools/cell_png.py) |
-| tools/blockbench.sh | runs a block bench at a corner |
+| bench/ | the sign-off benches (plain ngspice decks) and their shared surroundings (scamp_env.sp, preset_tran.sp, stage_held.sp) |
+| bench/blocks/ | block benches, run with `make block`; tg_ron, ota_gain, cmfb_shift and cap_ratio are also sign-off benches |
+| layout/ | draw.py with a part for each drawn cell, rules.py (LU.b, wide-line spaces, centroids) |
+| scampmeas/ | measurement code (numpy, scipy): settling, common mode, main sequence, noise sum, start-up, coupling |
+| tests/ | pytest tests of scampmeas and layout/rules.py; tests/cases/ inputs; tests/faults/ the planted faults |
+| signoff/ | scamp.toml and a configuration for each drawn cell, scamp.limits.toml (equal copy of the locked limits), pending |
+| doc/ | failures.md (design failures, cause and fix), design_review.rst (every finding of the design reviews with its fix and its test or run), crossings.md (generated by `make crossings`), layout_*.png (generated by tools/cell_png.py) |
+| tools/ | blockbench.sh (a block bench at a corner), crossings.sh, cell_png.py |
 
 ## Benches
 
-Each bench's run time at tt, one thread, from that run (files' times).
+Run times from the CI run above, on 8 cores with every job on one thread,
+with the drawn cells extracted.
 
-| bench | rows | what | time at tt |
+| bench | rows | what | time a run |
 |---|---|---|---|
-| main | main_tt, main | 13 samples over +-0.95 FS at gain 8 and 2, GSEL changed mid-phase-2, just after the P1E edge and inside a phase 1; scampmeas.mainseq | 119 s |
-| settle | settle_g8, settle_g2, ocm, ocm_drift | -FS/+FS alternating, 4 warm-up and 4 measured cycles; scampmeas.settle | 66 s |
-| gain | gain_g8 | +-0.8 FS at gain 8, slope against 8; 10 mismatch samples | 24 s each |
-| stab | pm_dm, pm_cm | CLK held high, loop opened at the OTA outputs (Middlebrook double injection), DM and CM | 6 s |
-| noise | noise | CLK held high, .noise from 0.5 Hz to 100 MHz; scampmeas.noise | 2 s |
-| power | power | three cycles after three warm-up cycles | 41 s |
-| startup | startup | supply ramp 0 to vdd in 10 us, 400 us; scampmeas.startup | 129 s |
-| tg_ron | ron_track, ron_loop | switch on-resistance at 0.3, 0.55, 0.8 V | < 1 s |
+@BENCHES@
 
-The transient benches but startup start from a preset of the CMFB (each Cc
-at its DC law, released 1 to 2 ns into the run) and run warm-up cycles;
-the held-phase benches rebuild the clocked operating point with bench-only
-noiseless elements (DR4). The planted faults (`tests/faults/`, run by
-signoff's faults check): F2, the CMFB's Cr charged to the wrong bias
-(fails ocm), and F4, the phase generator's P1E taken from the wrong driver
-output (fails main_tt).
+The transient benches except startup start from a preset of the CMFB (each
+Cc at its DC law, released 1 to 2 ns into the run) and run warm-up cycles.
+The held-phase benches rebuild the clocked operating point with bench-only
+noiseless elements (DR4).
+
+## Planted faults
+
+Each is a patch in `tests/faults/` that signoff applies to a copy.
+
+| fault | slip | configuration | caught by |
+|---|---|---|---|
+| F2 | the RT switch of cmfb_sc drops its via onto the VCM line instead of VBCM | signoff/cmfb_sc.toml | row cm_shift |
+| F3 | a unit plate of cap_array on the wrong node | signoff/cap_array.toml | LVS |
+| F4 | P1E taken from the wrong output of its driver in phase_gen | signoff/scamp.toml | row main_tt |
+
+F1, an OTA slip that the model's A0 row must catch, waits for the model.

@@ -121,14 +121,16 @@ are from schematic simulations (ngspice, the kit's models) unless stated.
 - **ota_dc found no operating point after the resizing.** Cause: nodesets
   for the old levels and abstol = 1e-14. Fix: nodesets that follow vdd and
   the default abstol.
-- **Gain flip-flop's slave flipped on a phase edge (gain_g8, tt, sample 3).**
-  Cause: numerical. With ngspice's default steps of up to 20 ns the slave
-  latch jumped to its other state on the rising edge of P2 with both inputs
-  held, and set gain 2 for one cycle; runs of the same sample with steps of
-  at most 1, 2 and 5 ns kept it, and 10 ns did not. Two inverters between
-  the latch and its loads moved the artefact to another edge at ff_hot
-  (phase_gen_tran's G8 span). Fix: the circuit is unchanged and the gain
-  bench, the one with mismatch, steps at most 5 ns.
+- **Gain flip-flop's slave flipped on a phase edge (gain_g8 at tt, sample
+  3; settle at ss_cold, gain 8).** Cause: numerical. With ngspice's default
+  steps of up to 20 ns the closed slave latch jumped to its other state as
+  p2i fell at the end of phase 2, with both inputs held, and set gain 2 for
+  the rest of the phase (ocm 26.8 mV, settle at ss_cold). Runs of the same
+  deck with steps of at most 5 ns kept the state; two inverters between the
+  latch and its loads only moved the jump to another edge. Fix: each latch
+  node of both flip-flops carries a pg_mcap (1 um2 of NMOS and PMOS gate),
+  which holds the state with the default steps; the gain bench's 5 ns step
+  limit is gone with it.
 - **cap_array: X tracks too close to the top plates.** Cause: TopMetal1 X
   tracks 0.6 um from the MIM left 0.74 um to the next top plate (126 TM1.b
   errors), and with 16.33 um units the kit's cmim draws its top plate
