@@ -30,7 +30,38 @@ held at VICM, so that no leakage reaches X.
 
 ## Results
 
-@RESULTS@
+Figures from the sign-off run of 2026-12-24 on a clean clone (`.ci/run`,
+commit 2c7197d, which added the S6b T), with ota_fc, cmfb_sc and cap_array
+extracted (capacitance only) and bias_gen, phase_gen and tg as schematic
+(signoff prints "on the schematic" for such a mixed stage). Three rows were
+mended after that run and are given from `signoff sim` runs of the final
+netlists, as marked. The CI run of the final commit was started and had not
+finished when this table was written. Worst value over tt (1.2 V, 27 C),
+ss_cold (ss, 1.08 V, 0 C, wcs passives) and ff_hot (ff, 1.32 V, 85 C, bcs
+passives).
+
+| row | limit | worst (corner) | run | state |
+|---|---|---|---|---|
+| main_tt | <= 1 % FS | 0.024 % FS (tt) | CI | met |
+| main | <= 1 % FS | 0.054 % FS (ff_hot) | CI | met |
+| settle_g8 | <= 8 us | 2.75 us (ff_hot) | CI | met |
+| settle_g2 | <= 8 us | 1.42 us (ff_hot) | CI | met |
+| ocm | <= 15 mV | 9.93 mV (ss_cold, gain 2) | signoff sim after the latch fix; CI read 26.8 mV at ss_cold, gain 8, from the latch flip of doc/failures.md | met |
+| gain_g8 (10 mismatch samples a corner) | <= 1 % | 0.19 % (ff_hot) | signoff sim, final netlists | met |
+| pm_dm | >= 60 deg | 86.4 deg (ff_hot, gain 2) | CI | met |
+| pm_cm | >= 55 deg | 82.5 deg (ss_cold, gain 8) | CI | met |
+| noise (estimate, gain 8, 85 C) | <= 80 uV rms | 71.4 uV (ff_hot); 66.0 ss_cold, 68.7 tt | CI's noise tables, measured with the final scampmeas.noise | met |
+| power (tt) | <= 40 uW | 27.9 uW | CI | met |
+| startup | <= 500 us | 220 us (ss_cold) | CI | met |
+| model_agree, thd (stretch) | | | | not built |
+| ocm_drift (own) | <= 0.2 mV | 0.102 mV (ff_hot, gain 8) | CI | met |
+| ron_track (own) | <= 100 kOhm | 26.8 kOhm (ss_cold) | CI | met |
+| ron_loop (own) | <= 10 kOhm | 6.7 kOhm (ss_cold) | CI | met |
+| settle_g8_lowv (own, ff_hot at 1.08 V) | <= 8 us | 2.76 us | CI | met |
+| settle_g2_lowv (own) | <= 8 us | 1.43 us | CI | met |
+| offset (own, 10 mismatch samples a corner) | <= 20 mV | 13.4 mV (ff_hot) | signoff sim, final netlists | met |
+
+The offset limit is 2% of the converter's 1.0 Vpp input range.
 
 ## Noise estimate
 
@@ -58,15 +89,15 @@ from a block bench of its own.
 
 | cell | size (um) | matching | own rows (extracted) |
 |---|---|---|---|
-| ota_fc | 87.9 x 199.7 | input pair interdigitated with dummies, fold sinks and branch sources interdigitated, the two halves mirrored | @OTAROWS@ |
-| cmfb_sc | 28.6 x 31.7 | Cc and Cr of both sides mirrored about the CMC line | @CMFBROWS@ |
-| cap_array | 200.3 x 193.4 | 48 half units in a checkerboard common centroid inside a ring of 32 dummies tied to VSS | @CAPROWS@ |
+| ota_fc | 87.9 x 199.7 | input pair interdigitated with dummies, fold sinks and branch sources interdigitated, the two halves mirrored | A0 79.9 to 82.0 dB, OUT to IN 0 fF; SIGNOFF PASS |
+| cmfb_sc | 28.6 x 31.7 | Cc and Cr of both sides mirrored about the CMC line | cm_shift 0.56 mV, phases to Cr plates 0.030 fF and to CMC 0.021 fF; SIGNOFF PASS |
+| cap_array | 200.3 x 193.4 | 48 half units in a checkerboard common centroid inside a ring of 32 dummies tied to VSS | ratio errors 0.008 %, X to output nets 0.11 and 0.08 fF beyond Cf's share, centroids 0 um; SIGNOFF OPEN on the literal X-to-output sums, 3.15 and 3.13 fF against 1 fF (signoff/pending) |
 
 `layout/rules.py` measures two rules of the kit on each drawn cell: the
 largest distance from an N+ area outside a well to a substrate tie (LU.b,
 20 um) and the spaces beside wide lines on Metal1 to Metal5 and TopMetal2.
 For cap_array it also prints each capacitor group's centroid offset. CI
-runs it as `make rules` (it fails on a violation): @RULES@.
+runs it as `make rules` (it fails on a violation): LU.b 13.98 um in ota_fc and 1.83 um in cmfb_sc, the smallest wide-line space margin 0.68 um and 0.10 um.
 
 ![ota_fc](doc/layout_ota_fc.png) ![cmfb_sc](doc/layout_cmfb_sc.png)
 ![cap_array](doc/layout_cap_array.png)
@@ -94,7 +125,7 @@ Also:
 
 CI is `.ci/run`: `make test`, `make rules`, then `signoff run` on each
 configuration in `signoff/`, then the pending list. It fails on a test
-failure, SIGNOFF FAIL or SIGNOFF ERROR. @CITIME@
+failure, SIGNOFF FAIL or SIGNOFF ERROR. The CI run of commit 2c7197d took 975 s on 8 cores and 5,455 CPU s; the gain bench has since dropped its 5 ns step limit, which cost some 1,500 of those CPU s.
 
 Tools the project needs, on the machine and not installable from a
 registry: `signoff` (the project's sign-off command; `signoff help`),
@@ -138,12 +169,19 @@ is not part of the interface.
 
 ## Benches
 
-Run times from the CI run above, on 8 cores with every job on one thread,
-with the drawn cells extracted.
+Run times of one run at tt from the CI run of commit 2c7197d (8 cores, every
+job on one thread, the drawn cells extracted).
 
 | bench | rows | what | time a run |
 |---|---|---|---|
-@BENCHES@
+| main | main_tt, main | 13 samples over +-0.95 FS at gain 8 and 2, GSEL changed mid-phase-2, after the P1E edge and inside a phase 1 | 178 s |
+| settle | settle_g8, settle_g2, ocm, ocm_drift, settle_*_lowv | -FS/+FS alternating, 8 warm-up and 4 measured cycles | 155 s |
+| gain | gain_g8, offset | +-0.8 FS at gain 8, slope and intercept; 10 mismatch samples | about 30 s (signoff sim, default steps) |
+| stab | pm_dm, pm_cm | held in phase 2, loop opened at the OTA outputs, DM and CM | 6 s |
+| noise | noise | held in phase 2, .noise from 0.5 Hz to 100 MHz | 6 s |
+| power | power | three cycles after three warm-up cycles | 72 s |
+| startup | startup | supply ramp 0 to vdd in 10 us, 400 us | 246 s |
+| tg_ron | ron_track, ron_loop | switch on-resistance at 0.3, 0.55, 0.8 V | < 1 s |
 
 The transient benches except startup start from a preset of the CMFB (each
 Cc at its DC law, released 1 to 2 ns into the run) and run warm-up cycles.
