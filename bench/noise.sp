@@ -6,8 +6,9 @@
 * clocked stage resets X every cycle. The deck therefore also measures the
 * noise gain from VBXP, a 0 V source in series with the OTA's inverting
 * input, and scampmeas.noise holds that gain at its 1 kHz value below 1 kHz
-* and weights every current into X (the off switches S3, S6, S7 and the BG half of S6b, the
-* input pair's gate sources) by its integral over one 10 us phase. It prints
+* and weights every current into X (the switches of sc_net on XP or XN, and
+* at gain 8 on BGP or BGN, found in the run's netlist; the input pair's gate
+* sources) by its integral over one 10 us phase. It prints
 * the raw held figure beside the estimate.
 * For kT/C, X carries Cs + Cf (+ Cg at gain 2) and 1.2 pF more, an upper
 * estimate of the input pair's gate (Cgg 0.55 to 0.57 pF by op at 85 C),

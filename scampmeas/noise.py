@@ -11,9 +11,11 @@ used. DIR/noise_gain.dat holds the frequency and the held circuit's noise
 gain, |V(OUTP) - V(OUTN)| per volt in series with the OTA's input.
 DIR/noise_params.dat holds "key value" lines: gain, temp_c, cx_f (all the
 capacitance on one summing node, F), cs_f (one side's Cs, F) and phase_s
-(the amplification phase, s). DIR/cells.spice is the run's netlist of the
-cells: the input pair is every MOS of ota_fc whose gate is INP or INN, so
-that an extracted OTA, with its devices renamed, is read alike.
+(the amplification phase, s). DIR/cells.spice and DIR/run.sp are the run's
+netlists: the input pair is every MOS of ota_fc whose gate is INP or INN, so
+that an extracted OTA, with its devices renamed, is read alike, and the
+switches into X are the tg instances of sc_net with a terminal on XP or XN,
+or at gain 8 (Cg's bottom plates tied to X by S7) on BGP or BGN.
 
 Held, the summing nodes X keep a DC path only through off switches and
 junctions, so the noise gain rises below some tens of Hz and noise currents
@@ -52,10 +54,11 @@ GROUPS = (("ota", r"\.xota\."),
           ("cmfb", r"\.xcmfb\."),
           ("bias", r"\.xbias\."),
           ("phase_gen", r"\.xpg\."))
-# switches off and touching X in the amplification phase: S3 and S7, and at
-# gain 8 (Cg's bottom plate on X through S7) S6 and the BG half of S6b, units I to P
-X_SWITCHES = {8: r"\.xsc\.xs(?:[37][pn]|6[pn][i-p]?)\.", 2: r"\.xsc\.xs[37][pn]\."}
+# nets of sc_net that are X in the amplification phase: at gain 8 S7 ties Cg's
+# bottom plates to X, so S6 and the BG half of S6b also carry currents into X
+X_NETS = {8: ("xp", "xn", "bgp", "bgn"), 2: ("xp", "xn")}
 OTA_CELL, OTA_INSTANCE, OTA_INPUTS = "ota_fc", "xota", ("inp", "inn")
+SC_CELL, SC_INSTANCE, SWITCH_CELL = "sc_net", "xsc", "tg"
 GATE_SUFFIXES = ("_igs", "_igd", "_igb", "_igig")
 PARAM_KEYS = ("gain", "temp_c", "cx_f", "cs_f", "phase_s")
 STATEMENT = ("noise: estimate from .noise held in the amplification phase, noise gain held "
@@ -86,7 +89,7 @@ def read_params(path):
         raise MeasError(f"{path}: missing {', '.join(missing)}")
     if not all(p[k] > 0 for k in ("gain", "cx_f", "cs_f", "phase_s")) or not p["temp_c"] > -273.15:
         raise MeasError(f"{path}: gain, cx_f, cs_f and phase_s must be positive and temp_c above -273.15")
-    if p["gain"] not in X_SWITCHES:
+    if p["gain"] not in X_NETS:
         raise MeasError(f"{path}: gain {p['gain']:g} is neither 8 nor 2")
     return p
 
@@ -173,44 +176,71 @@ def phase_weight(f, phase_s):
     return np.where(ft < 1 / 6, 4 * np.sin(np.pi * ft) ** 2, 1.0)
 
 
-def input_pair(path, cell=OTA_CELL, gates=OTA_INPUTS):
-    """Instance names (lower case) of the MOS in subcircuit cell of a SPICE
-    netlist whose gate, the second node, is one of gates."""
-    try:
-        with open(path) as f:
-            text = f.read()
-    except OSError as e:
-        raise MeasError(f"cannot read {path}: {e.strerror or e}") from None
+def read_netlists(paths):
+    """Lines of SPICE netlists, continuation lines joined, in the order given."""
     lines = []
-    for raw in text.splitlines():
-        if raw.startswith("+") and lines:
-            lines[-1] += " " + raw[1:]
-        else:
-            lines.append(raw)
-    names, inside, found = set(), False, False
+    for path in paths:
+        try:
+            with open(path) as f:
+                text = f.read()
+        except OSError as e:
+            raise MeasError(f"cannot read {path}: {e.strerror or e}") from None
+        for raw in text.splitlines():
+            if raw.startswith("+") and lines:
+                lines[-1] += " " + raw[1:]
+            else:
+                lines.append(raw)
+    return lines
+
+
+def instances(lines, cell, where):
+    """Instance lines of subcircuit cell, split into lower-case words."""
+    out, inside, found = [], False, False
     for line in lines:
-        w = line.split()
+        w = line.lower().split()
         if not w:
             continue
-        key = w[0].lower()
-        if key == ".subckt" and len(w) > 1 and w[1].lower() == cell:
+        if w[0] == ".subckt" and len(w) > 1 and w[1] == cell:
+            if found:
+                raise MeasError(f"{where}: subcircuit {cell} defined twice")
             inside = found = True
-        elif key == ".ends" and inside:
+        elif w[0] == ".ends" and inside:
             inside = False
-        elif inside and key[0] in "xm" and len(w) > 5 and "mos" in w[5].lower():
-            if w[2].lower() in gates:
-                names.add(key)
+        elif inside and w[0][0] in "xm":
+            out.append(w)
     if not found:
-        raise MeasError(f"{path}: no subcircuit {cell}")
+        raise MeasError(f"{where}: no subcircuit {cell}")
+    return out
+
+
+def input_pair(paths, cell=OTA_CELL, gates=OTA_INPUTS):
+    """Instance names (lower case) of the MOS in subcircuit cell whose gate,
+    the second node, is one of gates."""
+    where = " and ".join(map(str, paths))
+    names = {w[0] for w in instances(read_netlists(paths), cell, where)
+             if len(w) > 5 and "mos" in w[5] and w[2] in gates}
     if not names:
-        raise MeasError(f"{path}: no MOS of {cell} has its gate on {' or '.join(gates)}")
+        raise MeasError(f"{where}: no MOS of {cell} has its gate on {' or '.join(gates)}")
     return names
 
 
-def split_x(totals, sources, gain, pair_names):
+def x_switches(paths, gain, cell=SC_CELL):
+    """Instance names (lower case) of the switches (SWITCH_CELL) in cell with
+    a terminal, one of the first two nodes, on a net of X_NETS[gain]."""
+    where = " and ".join(map(str, paths))
+    nets = X_NETS[gain]
+    names = {w[0] for w in instances(read_netlists(paths), cell, where)
+             if len(w) > 3 and w[-1] == SWITCH_CELL and (w[1] in nets or w[2] in nets)}
+    if not names:
+        raise MeasError(f"{where}: no {SWITCH_CELL} of {cell} touches {' or '.join(nets)}")
+    return names
+
+
+def split_x(totals, sources, switch_names, pair_names):
     """({path: V^2/Hz} of the currents into X, {path: V^2/Hz} of the rest);
-    pair_names are the input pair's instances in the OTA."""
-    x_switch = re.compile(X_SWITCHES[gain])
+    switch_names are the switches into X in sc_net, pair_names the input
+    pair's instances in the OTA."""
+    x_switch = re.compile(rf"\.{SC_INSTANCE}\.({'|'.join(map(re.escape, sorted(switch_names)))})\.")
     pair = re.compile(rf"\.{OTA_INSTANCE}\.({'|'.join(map(re.escape, sorted(pair_names)))})\.")
     into_x, rest = {}, {}
     for dev, d2 in totals.items():
@@ -227,7 +257,7 @@ def split_x(totals, sources, gain, pair_names):
     return into_x, rest
 
 
-def measure(noise_path, gain_path, params_path, cells_path, groups=GROUPS):
+def measure(noise_path, gain_path, params_path, netlist_paths, groups=GROUPS):
     """Figure lines in uV rms referred to the input: vin_uv (the estimate),
     raw_uv (held, unweighted), ktc_uv, one per group, flicker_uv,
     xcurrent_uv; and noise_gain_1k, ng_excess."""
@@ -237,7 +267,7 @@ def measure(noise_path, gain_path, params_path, cells_path, groups=GROUPS):
     check_sum(f, spec, totals)
     ng, ng0 = read_noise_gain(gain_path, f)
     gain = int(p["gain"])
-    into_x, rest = split_x(totals, sources, gain, input_pair(cells_path))
+    into_x, rest = split_x(totals, sources, x_switches(netlist_paths, gain), input_pair(netlist_paths))
     wh, wx = hold_weight(ng, ng0), phase_weight(f, p["phase_s"])
     parts = {dev: trapezoid(rest.get(dev, 0.0 * f) * wh, f) + trapezoid(into_x.get(dev, 0.0 * f) * wx, f)
              for dev in totals}
@@ -264,9 +294,10 @@ def measure(noise_path, gain_path, params_path, cells_path, groups=GROUPS):
 
 def _body(argv):
     p = parser("scampmeas.noise", "Input-referred noise from .noise plus the sampled kT/C.",
-               "noise.dat, noise_gain.dat, noise_params.dat and cells.spice")
+               "noise.dat, noise_gain.dat, noise_params.dat, cells.spice and run.sp")
     d = signoff_dir(p.parse_args(argv).dir)
-    return measure(f"{d}/noise.dat", f"{d}/noise_gain.dat", f"{d}/noise_params.dat", f"{d}/cells.spice")
+    return measure(f"{d}/noise.dat", f"{d}/noise_gain.dat", f"{d}/noise_params.dat",
+                   (f"{d}/cells.spice", f"{d}/run.sp"))
 
 
 def main(argv=None):

@@ -9,7 +9,7 @@ import numpy as np
 import pytest
 
 from scampmeas.noise import (hold_weight, input_pair, ktc_noise, main, output_densities,
-                             phase_weight, read_params, split_x)
+                             phase_weight, read_params, split_x, x_switches)
 from scampmeas.wave import MeasError, read_columns
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -54,6 +54,22 @@ XMTP SP VBP VDD VDD
 XCWIP INP VSS cparasitic c=3f
 .ends ota_fc
 """
+# the rest of the run's deck: the switches into X are found by their nets
+RUN_SP = """* run
+.include cells.spice
+.subckt sc_net VDD VSS INP INN XP XN OUTP OUTN VCM VICM P1 P1B P1E P1EB P2 P2B P1G2 P1G2B P2G2 P2G2B G8 G8B
+XS2A BSP BSN P2 P2B VDD VSS tg
+XS3P XP VICM P1E P1EB VDD VSS tg
+XS3N VICM XN
++ P1E P1EB VDD VSS tg
+XS6P BGP VCM P1G2 P1G2B VDD VSS tg
+XS6PA OUTP MGP P2G2 P2G2B VDD VSS tg
+XS6PI MGP BGP P2G2 P2G2B VDD VSS tg
+XS8P MGP VICM G8 G8B VDD VSS tg
+XS7N BGN XN G8 G8B VDD VSS tg
+XPX XP VSS cparasitic c=10f
+.ends sc_net
+"""
 
 
 def noise_table(path, drop=(), extra=(), gain_table=None, params=PARAMS):
@@ -85,6 +101,7 @@ def noise_table(path, drop=(), extra=(), gain_table=None, params=PARAMS):
                                          " frequency noise_gain\n" + "".join(f" {a:.12e} {b:.12e}\n" for a, b in zip(fg, ng)))
     (path / "noise_params.dat").write_text(params)
     (path / "cells.spice").write_text(CELLS)
+    (path / "run.sp").write_text(RUN_SP)
     return path
 
 
@@ -148,18 +165,36 @@ def test_weights():
 
 def test_input_pair_by_its_gates(tmp_path):
     (tmp_path / "a.spice").write_text(CELLS)
-    assert input_pair(tmp_path / "a.spice") == {"xm1"}
+    assert input_pair([tmp_path / "a.spice"]) == {"xm1"}
     extracted = CELLS.replace("XM1 FN INP", "X82 FN INP").replace("XMTP SP", "X7 fn INN tail tail sg13_lv_pmos w=20u l=1u\nX9 SP")
     (tmp_path / "b.spice").write_text(extracted)
-    assert input_pair(tmp_path / "b.spice") == {"x82", "x7"}
+    assert input_pair([tmp_path / "b.spice"]) == {"x82", "x7"}
     (tmp_path / "c.spice").write_text(CELLS.replace("INP TAIL", "VBP TAIL"))
     with pytest.raises(MeasError, match="gate on inp or inn"):
-        input_pair(tmp_path / "c.spice")
+        input_pair([tmp_path / "c.spice"])
     (tmp_path / "d.spice").write_text(CELLS.replace("ota_fc", "ota"))
     with pytest.raises(MeasError, match="no subcircuit ota_fc"):
-        input_pair(tmp_path / "d.spice")
+        input_pair([tmp_path / "d.spice"])
     with pytest.raises(MeasError, match="cannot read"):
-        input_pair(tmp_path / "e.spice")
+        input_pair([tmp_path / "a.spice", tmp_path / "e.spice"])
+    with pytest.raises(MeasError, match="defined twice"):
+        input_pair([tmp_path / "a.spice", tmp_path / "a.spice"])
+
+
+def test_x_switches_by_their_nets(tmp_path):
+    (tmp_path / "cells.spice").write_text(CELLS)
+    (tmp_path / "run.sp").write_text(RUN_SP)
+    paths = [tmp_path / "cells.spice", tmp_path / "run.sp"]
+    # gain 2: S3 on X (either terminal, one on a continuation line) and S7
+    assert x_switches(paths, 2) == {"xs3p", "xs3n", "xs7n"}
+    # gain 8: also S6 and the BG half of S6b; not the OUT half, S8 or S2
+    assert x_switches(paths, 8) == {"xs3p", "xs3n", "xs7n", "xs6p", "xs6pi"}
+    (tmp_path / "run.sp").write_text(RUN_SP.replace("sc_net", "sc"))
+    with pytest.raises(MeasError, match="no subcircuit sc_net"):
+        x_switches(paths, 8)
+    (tmp_path / "run.sp").write_text(RUN_SP.replace(" tg\n", " tgx\n"))
+    with pytest.raises(MeasError, match="no tg of sc_net touches"):
+        x_switches(paths, 2)
 
 
 def test_extracted_pair_names_keep_the_estimate(tmp_path, capsys):
@@ -180,26 +215,29 @@ def test_split_x_gate_sources():
     totals = {"n.xota.xm2.nsg13_lv_pmos": 5.0 * f, "n.xsc.xs7n.xmn.nsg13_lv_nmos": 2.0 * f}
     sources = {"n.xota.xm2.nsg13_lv_pmos_igd": 1.0 * f, "n.xota.xm2.nsg13_lv_pmos_igig": 0.5 * f,
                "n.xota.xm2.nsg13_lv_pmos_idid": 3.5 * f}
-    into_x, rest = split_x(totals, sources, 8, {"xm2"})
+    into_x, rest = split_x(totals, sources, {"xs7n"}, {"xm2"})
     assert list(into_x["n.xota.xm2.nsg13_lv_pmos"]) == [1.5] * 3
     assert list(rest["n.xota.xm2.nsg13_lv_pmos"]) == [3.5] * 3
     assert list(into_x["n.xsc.xs7n.xmn.nsg13_lv_nmos"]) == [2.0] * 3
     assert "n.xsc.xs7n.xmn.nsg13_lv_nmos" not in rest
     with pytest.raises(MeasError, match="exceed"):
-        split_x(totals, {"n.xota.xm2.nsg13_lv_pmos_igs": 6.0 * f}, 8, {"xm2"})
+        split_x(totals, {"n.xota.xm2.nsg13_lv_pmos_igs": 6.0 * f}, {"xs7n"}, {"xm2"})
 
 
-def test_split_x_t_switch():
+def test_split_x_t_switch(tmp_path):
+    (tmp_path / "run.sp").write_text(CELLS + RUN_SP)
+    paths = [tmp_path / "run.sp"]
     f = np.ones(2)
     names = ("n.xsc.xs6pa.xmn.nsg13_lv_nmos", "n.xsc.xs6ph.xmp.nsg13_lv_pmos",
-             "n.xsc.xs6pi.xmn.nsg13_lv_nmos", "n.xsc.xs6np.xmp.nsg13_lv_pmos",
-             "n.xsc.xs6p.xmn.nsg13_lv_nmos", "n.xsc.xs8p.xmn.nsg13_lv_nmos")
+             "n.xsc.xs6pi.xmn.nsg13_lv_nmos", "n.xsc.xs6p.xmn.nsg13_lv_nmos",
+             "n.xsc.xs8p.xmn.nsg13_lv_nmos", "n.xsc.xs6pi2.xmn.nsg13_lv_nmos")
     totals = {n: 1.0 * f for n in names}
-    into_x, rest = split_x(totals, {}, 8, {"xm1"})
-    # at gain 8 the OUT half of S6b and S8 see no X; the BG half and S6 do
-    assert sorted(into_x) == sorted(names[2:5])
-    assert sorted(rest) == sorted(names[:2] + names[5:])
-    into_x, rest = split_x(totals, {}, 2, {"xm1"})
+    into_x, rest = split_x(totals, {}, x_switches(paths, 8), {"xm1"})
+    # at gain 8 the OUT half of S6b and S8 see no X; the BG half and S6 do,
+    # and a name that only begins like a switch's is not taken for it
+    assert sorted(into_x) == sorted(names[2:4])
+    assert sorted(rest) == sorted(names[:2] + names[4:])
+    into_x, rest = split_x(totals, {}, x_switches(paths, 2), {"xm1"})
     assert into_x == {} and sorted(rest) == sorted(names)
 
 

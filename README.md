@@ -73,7 +73,9 @@ rises below some tens of Hz, while the clocked stage resets X every cycle.
 The same deck therefore measures the held noise gain from a bench-only 0 V
 source in series with the OTA's inverting input. scampmeas.noise holds every
 source's gain at its 1 kHz value below 1 kHz, and weights each current into
-X (the off switches that touch X, the input pair's gate sources) by
+X (the switches of sc_net with a terminal on X, or at gain 8 on Cg's bottom
+plates, found by their nets in the run's netlist; the input pair's gate
+sources) by
 4 sin^2(pi f T), its charge over one 10 us phase. The sampled kT/C of X is
 added once. The raw held figure, every source unweighted, is printed beside
 the estimate (`raw_uv`); it reads several hundred uV, nearly all of it below
