@@ -9,8 +9,9 @@ Severity is high where a binding row fails or a figure is measured on a
 circuit that is not the stage. It is medium where a row loses its margin or a
 fault, test or time budget no longer shows what it claims, and low for the
 documents. The figures of a failing case are the review's own. A figure under
-the status comes from the first cut's ``signoff run signoff/scamp.toml`` on
-schematic netlists, worst over the corners, unless the cell names another run.
+the status comes from ``.ci/run`` on a clean clone of commit 71c2fb8, with
+ota_fc, cmfb_sc and cap_array extracted and the other cells as schematic,
+worst over the corners, unless the cell names another run.
 
 .. list-table::
    :header-rows: 1
@@ -29,7 +30,7 @@ schematic netlists, worst over the corners, unless the cell names another run.
      - Output branches at 0.6 of the tail or more, the CMFB's share of the
        sinks above the worst imbalance, slew as (I_tail/2)/CL,eff.
      - Row ocm (bench settle) at both gains.
-     - Met, 9.74 mV at ss_cold, gain 2.
+     - Met, 9.92 mV at ss_cold, gain 2.
    * - DR2
      - In-loop switches of 100 kOhm put a pole near the crossover. Row pm_dm
        at gain 2, ss_cold, 1.08 V reads 45 to 50 deg.
@@ -37,7 +38,7 @@ schematic netlists, worst over the corners, unless the cell names another run.
      - S2 and the Cf and Cg switches to OUT are four tg units, under 10 kOhm.
        Cg has its own gated phases.
      - Rows ron_track, ron_loop (bench tg_ron) and pm_dm at both gains.
-     - Met, 6.7 kOhm at ss_cold, 88.4 deg at ff_hot.
+     - Met, 6.7 kOhm at ss_cold, pm_dm 86.4 deg at ff_hot, gain 2.
    * - DR3
      - XP on the non-inverting input with Cf from XP to OUTP latches.
      - High
@@ -70,14 +71,14 @@ schematic netlists, worst over the corners, unless the cell names another run.
        counted once, noiseless bench elements.
      - Bench noise with scampmeas.noise, which prints each part.
        tests/test_noise.py.
-     - Not met, in signoff/pending. See RV1.
+     - Met, 71.4 uV at ff_hot (estimate). See RV1.
    * - DR7
      - About 46 stage transients, each converging the CMFB for 10 to 15
        cycles, take 9 to 18 of the 30 minutes.
      - Medium
      - Benches but startup start from a preset CMFB state. Each is timed.
      - The README's bench table, the CI log.
-     - Met, about 7 min on 8 cores.
+     - Met. The whole ``.ci/run`` took 925 s on 8 cores and 4,553 CPU s.
    * - DR8
      - Lost non-overlap shorts nodes only after X is frozen. Main does not
        move.
@@ -85,7 +86,9 @@ schematic netlists, worst over the corners, unless the cell names another run.
      - F4 takes P1E from the wrong tap, so S3 holds X while S2 shorts the Cs
        bottoms.
      - Fault tests/faults/f4_p1e_wrong_tap.patch, fails spec:main_tt.
-     - Caught by the faults check.
+       Bench main runs at abstol 10 pA, since at 1 pA the faulted run
+       stopped with a time step too small and gave no figure.
+     - Caught, main_tt 46.9 % FS under the fault.
    * - Case 1
      - A preset CMFB state hides part of the settled output common mode.
        Settle at tt drifted 0.62 mV a cycle, mostly from VBCM limit-cycling.
@@ -93,7 +96,7 @@ schematic netlists, worst over the corners, unless the cell names another run.
      - VBCM from a diode, no loop. Settle alternates -FS and +FS from the
        first sample after four warm-up cycles.
      - Project row ocm_drift (bench settle) at both gains.
-     - Met, 0.138 mV at ff_hot, gain 2.
+     - Met, 0.103 mV at ff_hot, gain 8.
    * - Case 2
      - Phase 1 shorts OUTP to OUTN soon after CLK falls. A converter that
        samples later takes a collapsed sample that no bench reads.
@@ -109,25 +112,27 @@ schematic netlists, worst over the corners, unless the cell names another run.
      - High
      - Noise gain held at its 1 kHz value below 1 kHz, currents into X weighted
        over one phase, raw figure beside. OTA resized for margin.
-     - A tests/test_noise.py case with a known held excess. Row noise with
-       10% margin at every corner.
-     - In progress. Row noise in signoff/pending.
+     - tests/test_noise.py (a known held excess). Row noise, 72 uV or less
+       wanted for 10% margin.
+     - Met, 66.0, 68.7 and 71.4 uV at ss_cold, tt and ff_hot.
    * - RV2
      - Settle at gain 8, ff, 85 C, 1.08 V takes 7.31 of 8 us, a slow tail
        peaking at +0.083% at 5 us, as from a booster doublet.
      - Medium
-     - Find and mend the cause. For a doublet, booster bandwidth between the
-       loop's crossover and its non-dominant pole.
-     - Project rows settling at gain 8 and 2, ff_hot with vdd 1.08.
-     - In progress, rows not in signoff/scamp.toml yet.
+     - The cause was no doublet. At gain 8 the off S6b leaked from OUT into
+       Cg's bottom plate, which S7 ties to X. S6b is now a T whose middle S8
+       holds at VICM at gain 8 (doc/failures.md).
+     - Project rows settle_g8_lowv and settle_g2_lowv.
+     - Met, 2.76 us and 1.43 us.
    * - RV3
      - Mismatch gives output offsets up to 25.6 mV (main at tt), which no row
        sees, since gain_g8 takes a slope.
      - Medium
      - A project row on output offset at every corner, stated in the
        datasheet, lowered with the noise sizing.
-     - Project row on the offset from the gain bench's samples.
-     - In progress. The datasheet is not written yet.
+     - Project row offset from the gain bench's samples, limit 20 mV (2% of
+       the converter's 1.0 Vpp range).
+     - Row met, 13.4 mV at ff_hot. Datasheet part open, not written yet.
    * - RV4
      - A change of scamp.sp not carried to stab leaves the margins measured
        on another circuit.
@@ -142,16 +147,18 @@ schematic netlists, worst over the corners, unless the cell names another run.
      - Low
      - Comments cut to labels and short reasons. This one table.
      - By reading.
-     - In progress, table done.
+     - Done for the netlists, the benches and this table.
    * - LR1
      - At gain 8 Cg's leads are X nets beside BFP. Coupling adds to Cf, 1% of
        gain per 6 fF, 4.2 fF of room a side.
      - Medium
      - At most 1 fF a side from X to output nets in the extracted cap_array.
        The model counts it into Cf.
-     - scampmeas.coupling (tests/test_coupling.py) as a row of cap_array's
-       own configuration.
-     - In progress, cap_array being drawn. Model part open, not built.
+     - scampmeas.coupling (tests/test_coupling.py) as rows of
+       signoff/cap_array.toml.
+     - Beyond Cf's share met, 0.11 and 0.08 fF (x_to_out_p, _n). The literal
+       sums, 3.15 and 3.13 fF (x_to_out_p_all, _n_all), are unmet and in
+       signoff/pending. Model part open, not built.
    * - LR2
      - 1 fF from P2 to a Cr top plate shifts the output common mode by about
        7 mV, and ocm fails.
@@ -159,8 +166,8 @@ schematic netlists, worst over the corners, unless the cell names another run.
      - Phases kept away from the Cr top plates and CMC, or shielded.
      - Rows phase_rtp, phase_rtn, phase_cmc and cm_shift of
        signoff/cmfb_sc.toml. Row ocm on the extracted cmfb_sc.
-     - In progress. cmfb_sc.toml passes. Ocm waits for cmfb_sc's layout key
-       in signoff/scamp.toml.
+     - Met, 0.030 fF to each Cr plate and 0.021 fF to CMC, ocm 9.92 mV with
+       cmfb_sc extracted. F2, the RT via on the wrong line, fails cm_shift.
    * - LR3
      - A swapped centroid unit passes LVS and moves nothing. An OTA slip fails
        no row, since model_agree models the faulted OTA.
@@ -168,7 +175,8 @@ schematic netlists, worst over the corners, unless the cell names another run.
      - F3 puts a plate on the wrong node, fails LVS. rules.py prints centroid
        offsets. An A0 row from a short OTA bench, which F1 fails.
      - tests/test_rules.py (centroid cases). F3 and F1 as fault entries.
-     - F3 and centroid row in progress. F1 and A0 row open, no model yet.
+     - F3 caught by LVS. Centroid row met, 0 um. F1 and the model's A0 row
+       open, no model yet.
    * - LR4
      - PD retimed by the GSEL flip-flop never passes a frozen generator. A
        wake-up from a short rest reads too few cycles.
@@ -184,16 +192,15 @@ schematic netlists, worst over the corners, unless the cell names another run.
      - Fewest fingers that matching allows, one extracted settle run timed
        early, F1 and F3 on short checks, ``.ci/run`` within 6,000 CPU s.
      - The timed extracted settle run, the CI log.
-     - Open, no stage bench runs extracted yet.
+     - Met for the core. The slowest stage run, startup, took 280 s at tt
+       extracted, and the whole ``.ci/run`` 4,553 CPU s.
 
 Crossings
 ---------
 
-We ran block benches by hand, outside CI, at ff, 1.08 V, 85 C and at ss,
-1.08 V, 0 C with bcs passives. These were the OTA's, the bias generator's and
-the phase generator's benches and tg_ron, all on the first cut's schematic.
-No block stopped working there. The OTA's A0 stays at 67.7 dB or more over
-0.3 to 0.8 V output (ota_dc) and the non-overlap is 27 ns or more. Apart from
-the settle run of RV2 the whole stage has not been run at the crossings. A
-make target that runs and records them is listed as crossings in
-signoff/pending.
+``make crossings`` runs each block's shortest bench at the crossings of the
+ranges and the whole stage's settle and main at ff, 1.08 V, 85 C, and
+records the figures in ``doc/crossings.md`` with the commit that made them.
+In the run of commit 16f69ff no block stopped working and no row was
+missed. The slow tail of RV2 showed at ff, 1.08 V, 85 C, and that case is
+kept as rows settle_g8_lowv and settle_g2_lowv.

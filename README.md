@@ -31,35 +31,32 @@ held at VICM, so that no leakage reaches X.
 ## Results
 
 Figures from the sign-off run of 2026-12-24 on a clean clone (`.ci/run`,
-commit 2c7197d, which added the S6b T), with ota_fc, cmfb_sc and cap_array
-extracted (capacitance only) and bias_gen, phase_gen and tg as schematic
-(signoff prints "on the schematic" for such a mixed stage). Three rows were
-mended after that run and are given from `signoff sim` runs of the final
-netlists, as marked. The CI run of the final commit was started and had not
-finished when this table was written. Worst value over tt (1.2 V, 27 C),
+commit 71c2fb8), with ota_fc, cmfb_sc and cap_array extracted (capacitance
+only) and bias_gen, phase_gen and tg as schematic (signoff prints "on the
+schematic" for such a mixed stage). Worst value over tt (1.2 V, 27 C),
 ss_cold (ss, 1.08 V, 0 C, wcs passives) and ff_hot (ff, 1.32 V, 85 C, bcs
 passives).
 
-| row | limit | worst (corner) | run | state |
-|---|---|---|---|---|
-| main_tt | <= 1 % FS | 0.024 % FS (tt) | CI | met |
-| main | <= 1 % FS | 0.054 % FS (ff_hot) | CI | met |
-| settle_g8 | <= 8 us | 2.75 us (ff_hot) | CI | met |
-| settle_g2 | <= 8 us | 1.42 us (ff_hot) | CI | met |
-| ocm | <= 15 mV | 9.93 mV (ss_cold, gain 2) | signoff sim after the latch fix; CI read 26.8 mV at ss_cold, gain 8, from the latch flip of doc/failures.md | met |
-| gain_g8 (10 mismatch samples a corner) | <= 1 % | 0.19 % (ff_hot) | signoff sim, final netlists | met |
-| pm_dm | >= 60 deg | 86.4 deg (ff_hot, gain 2) | CI | met |
-| pm_cm | >= 55 deg | 82.5 deg (ss_cold, gain 8) | CI | met |
-| noise (estimate, gain 8, 85 C) | <= 80 uV rms | 71.4 uV (ff_hot); 66.0 ss_cold, 68.7 tt | CI's noise tables, measured with the final scampmeas.noise | met |
-| power (tt) | <= 40 uW | 27.9 uW | CI | met |
-| startup | <= 500 us | 220 us (ss_cold) | CI | met |
-| model_agree, thd (stretch) | | | | not built |
-| ocm_drift (own) | <= 0.2 mV | 0.102 mV (ff_hot, gain 8) | CI | met |
-| ron_track (own) | <= 100 kOhm | 26.8 kOhm (ss_cold) | CI | met |
-| ron_loop (own) | <= 10 kOhm | 6.7 kOhm (ss_cold) | CI | met |
-| settle_g8_lowv (own, ff_hot at 1.08 V) | <= 8 us | 2.76 us | CI | met |
-| settle_g2_lowv (own) | <= 8 us | 1.43 us | CI | met |
-| offset (own, 10 mismatch samples a corner) | <= 20 mV | 13.4 mV (ff_hot) | signoff sim, final netlists | met |
+| row | limit | worst (corner) | state |
+|---|---|---|---|
+| main_tt | <= 1 % FS | 0.024 % FS (tt) | met |
+| main | <= 1 % FS | 0.054 % FS (ff_hot) | met |
+| settle_g8 | <= 8 us | 2.75 us (ff_hot) | met |
+| settle_g2 | <= 8 us | 1.42 us (ff_hot) | met |
+| ocm | <= 15 mV | 9.92 mV (ss_cold, gain 2) | met |
+| gain_g8 (10 mismatch samples a corner) | <= 1 % | 0.19 % (ff_hot) | met |
+| pm_dm | >= 60 deg | 86.4 deg (ff_hot, gain 2) | met |
+| pm_cm | >= 55 deg | 82.5 deg (ss_cold, gain 8) | met |
+| noise (estimate, gain 8, 85 C) | <= 80 uV rms | 71.4 uV (ff_hot); 66.0 ss_cold, 68.7 tt | met |
+| power (tt) | <= 40 uW | 27.9 uW | met |
+| startup | <= 500 us | 220 us (ss_cold) | met |
+| model_agree, thd (stretch) | | | not built |
+| ocm_drift (own) | <= 0.2 mV | 0.103 mV (ff_hot, gain 8) | met |
+| ron_track (own) | <= 100 kOhm | 26.8 kOhm (ss_cold) | met |
+| ron_loop (own) | <= 10 kOhm | 6.7 kOhm (ss_cold) | met |
+| settle_g8_lowv (own, ff_hot at 1.08 V) | <= 8 us | 2.76 us | met |
+| settle_g2_lowv (own) | <= 8 us | 1.43 us | met |
+| offset (own, 10 mismatch samples a corner) | <= 20 mV | 13.4 mV (ff_hot) | met |
 
 The offset limit is 2% of the converter's 1.0 Vpp input range.
 
@@ -127,7 +124,8 @@ Also:
 
 CI is `.ci/run`: `make test`, `make rules`, then `signoff run` on each
 configuration in `signoff/`, then the pending list. It fails on a test
-failure, SIGNOFF FAIL or SIGNOFF ERROR. The CI run of commit 2c7197d took 975 s on 8 cores and 5,455 CPU s; the gain bench has since dropped its 5 ns step limit, which cost some 1,500 of those CPU s.
+failure, SIGNOFF FAIL or SIGNOFF ERROR. The CI run of commit 71c2fb8 on a
+clean clone took 925 s on 8 cores and 4,553 CPU s.
 
 Tools the project needs, on the machine and not installable from a
 registry: `signoff` (the project's sign-off command; `signoff help`),
@@ -171,18 +169,18 @@ is not part of the interface.
 
 ## Benches
 
-Run times of one run at tt from the CI run of commit 2c7197d (8 cores, every
+Run times of one run at tt from the CI run of commit 71c2fb8 (8 cores, every
 job on one thread, the drawn cells extracted).
 
 | bench | rows | what | time a run |
 |---|---|---|---|
-| main | main_tt, main | 13 samples over +-0.95 FS at gain 8 and 2, GSEL changed mid-phase-2, after the P1E edge and inside a phase 1 | 178 s |
-| settle | settle_g8, settle_g2, ocm, ocm_drift, settle_*_lowv | -FS/+FS alternating, 8 warm-up and 4 measured cycles | 155 s |
-| gain | gain_g8, offset | +-0.8 FS at gain 8, slope and intercept; 10 mismatch samples | about 30 s (signoff sim, default steps) |
-| stab | pm_dm, pm_cm | held in phase 2, loop opened at the OTA outputs, DM and CM | 6 s |
+| main | main_tt, main | 13 samples over +-0.95 FS at gain 8 and 2, GSEL changed mid-phase-2, after the P1E edge and inside a phase 1 | 197 s |
+| settle | settle_g8, settle_g2, ocm, ocm_drift, settle_*_lowv | -FS/+FS alternating, 8 warm-up and 4 measured cycles | 175 s |
+| gain | gain_g8, offset | +-0.8 FS at gain 8, slope and intercept; 10 mismatch samples | 41 s |
+| stab | pm_dm, pm_cm | held in phase 2, loop opened at the OTA outputs, DM and CM | 7 s |
 | noise | noise | held in phase 2, .noise from 0.5 Hz to 100 MHz | 6 s |
-| power | power | three cycles after three warm-up cycles | 72 s |
-| startup | startup | supply ramp 0 to vdd in 10 us, 400 us | 246 s |
+| power | power | three cycles after three warm-up cycles | 86 s |
+| startup | startup | supply ramp 0 to vdd in 10 us, 400 us | 280 s |
 | tg_ron | ron_track, ron_loop | switch on-resistance at 0.3, 0.55, 0.8 V | < 1 s |
 
 The transient benches except startup start from a preset of the CMFB (each
