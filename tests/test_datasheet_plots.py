@@ -1,0 +1,31 @@
+"""The datasheet's plot script fails on a run it can't read."""
+import importlib.util
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+spec = importlib.util.spec_from_file_location("datasheet_plots", ROOT / "tools" / "datasheet_plots.py")
+plots = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(plots)
+
+
+def test_missing_run_fails(tmp_path, capsys):
+    assert plots.main(["settle", "--run", str(tmp_path / "none"), "--out", str(tmp_path)]) == 1
+    assert "no run folder" in capsys.readouterr().err
+    assert not list(tmp_path.glob("*.png"))
+
+
+def test_unknown_plot_fails(tmp_path, capsys):
+    assert plots.main(["bode", "--run", str(tmp_path), "--out", str(tmp_path)]) == 1
+    assert "unknown plot bode" in capsys.readouterr().err
+
+
+def test_offset_without_its_figure_fails(tmp_path, capsys):
+    for c in plots.CORNERS:
+        for k in range(1, 11):
+            d = tmp_path / "spec" / "gain" / f"{c}_gsel_1_sample_{k}"
+            d.mkdir(parents=True)
+            (d / "run.log").write_text("slope = 7.99\nvos_mv = 1.5\n" if k != 4 else "slope = 7.99\n")
+    assert plots.main(["offset", "--run", str(tmp_path), "--out", str(tmp_path)]) == 1
+    err = capsys.readouterr().err
+    assert "sample_4" in err and "no vos_mv" in err
+    assert not (tmp_path / "ds_offset.png").exists()

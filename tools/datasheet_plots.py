@@ -1,0 +1,148 @@
+"""The datasheet's plots, from the run folders of one `signoff run
+signoff/scamp.toml` (build/signoff/scamp/spec/BENCH/WHERE/).
+
+    python3 tools/datasheet_plots.py --run build/signoff/scamp --out doc
+"""
+import argparse
+import os
+import re
+import sys
+
+import matplotlib
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt
+import numpy as np
+from scipy.integrate import trapezoid
+
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
+from scampmeas import noise, settle  # noqa: E402
+from scampmeas.wave import MeasError, read_columns, read_table, value_at  # noqa: E402
+
+CORNERS = ("tt", "ss_cold", "ff_hot")
+COLOURS = {"tt": "tab:green", "ss_cold": "tab:blue", "ff_hot": "tab:red"}
+SIZE = (6.4, 4.0)
+DPI = 90
+TMEAS = 160e-6   # as the settle bench's post script
+FS = 1.0         # differential full scale, V
+
+
+def folder(run, bench, where):
+    d = os.path.join(run, "spec", bench, where)
+    if not os.path.isdir(d):
+        raise MeasError(f"no run folder {d}")
+    return d
+
+
+def settle_plot(run, out):
+    """The last measured +-FS step at gain 8 at each corner: the output and its
+    error against the end of phase 2."""
+    fig, (top, bottom) = plt.subplots(2, 1, figsize=(SIZE[0], SIZE[1] * 1.3), sharex=True)
+    for c in CORNERS:
+        tab = read_table(os.path.join(folder(run, "settle", f"{c}_gsel_1"), "settle.dat"))
+        t, clk, vod = tab["time"], tab["v(clk)"], tab["v(outp)"] - tab["v(outn)"]
+        _, rise, fall = settle.clock_edges(t, clk)
+        windows = settle.phase2_windows(rise, fall, TMEAS)
+        if not windows:
+            raise MeasError(f"settle at {c}: no phase-2 window after {TMEAS * 1e6:g} us")
+        t0, t1 = windows[-1]
+        keep = (t >= t0) & (t <= t1)
+        final = float(value_at(t, vod, t1))
+        x = (t[keep] - t0) * 1e6
+        top.plot(x, vod[keep], color=COLOURS[c], label=c)
+        bottom.plot(x, (vod[keep] - final) / FS * 100, color=COLOURS[c], label=c)
+    for y in (-0.05, 0.05):
+        bottom.axhline(y, color="k", lw=0.8, ls="--")
+    top.set_ylabel("V(OUTP) - V(OUTN) (V)")
+    top.legend(loc="lower right")
+    top.set_title("Full-scale step at gain 8, phase 2")
+    bottom.set_ylim(-0.2, 0.2)
+    bottom.set_ylabel("error (% FS)")
+    bottom.set_xlabel("time from the start of phase 2 (us)")
+    fig.tight_layout()
+    fig.savefig(os.path.join(out, "ds_settle.png"), dpi=DPI)
+    plt.close(fig)
+
+
+def noise_plot(run, out, corner="ff_hot"):
+    """Input-referred density of each group as the estimate weights it, and the
+    raw held total."""
+    d = folder(run, "noise", f"{corner}_gsel_1_temp_85")
+    p = noise.read_params(os.path.join(d, "noise_params.dat"))
+    names, data = read_columns(os.path.join(d, "noise.dat"))
+    f, spec, totals, sources = noise.output_densities(names, data)
+    ng, ng0 = noise.read_noise_gain(os.path.join(d, "noise_gain.dat"), f)
+    gain = int(p["gain"])
+    paths = (os.path.join(d, "cells.spice"), os.path.join(d, "run.sp"))
+    into_x, rest = noise.split_x(totals, sources, noise.x_switches(paths, gain), noise.input_pair(paths))
+    wh, wx = noise.hold_weight(ng, ng0), noise.phase_weight(f, p["phase_s"])
+    groups = {label: 0.0 * f for label, _ in noise.GROUPS}
+    for dev in totals:
+        label = next((lab for lab, rx in noise.GROUPS if re.search(rx, dev)), None)
+        if label is None:
+            continue
+        groups[label] = groups[label] + rest.get(dev, 0.0 * f) * wh + into_x.get(dev, 0.0 * f) * wx
+    fig, ax = plt.subplots(figsize=SIZE)
+    ax.loglog(f, np.sqrt(spec) / gain * 1e9, color="0.6", label="held, unweighted")
+    total = sum(groups.values())
+    ax.loglog(f, np.sqrt(total) / gain * 1e9, color="k", lw=1.6, label="estimate, total")
+    for label, d2 in groups.items():
+        if trapezoid(d2, f) > 0.01 * trapezoid(total, f):
+            ax.loglog(f, np.sqrt(d2) / gain * 1e9, label=label)
+    ax.set_xlabel("frequency (Hz)")
+    ax.set_ylabel("input-referred density (nV/sqrt(Hz))")
+    ax.set_title(f"Noise at gain 8, {corner}, 85 C (estimate, kT/C not shown)")
+    ax.grid(True, which="major", lw=0.4)
+    ax.legend(fontsize=8)
+    fig.tight_layout()
+    fig.savefig(os.path.join(out, "ds_noise.png"), dpi=DPI)
+    plt.close(fig)
+
+
+def offset_plot(run, out):
+    """Signed output offset of every mismatch sample of the gain bench."""
+    fig, ax = plt.subplots(figsize=SIZE)
+    for i, c in enumerate(CORNERS):
+        vals = []
+        for k in range(1, 11):
+            log = os.path.join(folder(run, "gain", f"{c}_gsel_1_sample_{k}"), "run.log")
+            with open(log) as fh:
+                m = re.findall(r"^vos_mv = ([-+0-9.eE]+)\s*$", fh.read(), re.M)
+            if not m:
+                raise MeasError(f"{log}: no vos_mv")
+            vals.append(float(m[-1]))
+        ax.plot(np.arange(1, 11) + (i - 1) * 0.15, vals, "o", color=COLOURS[c], label=c)
+    for y in (-20, 20):
+        ax.axhline(y, color="k", lw=0.8, ls="--")
+    ax.axhline(0, color="0.7", lw=0.6)
+    ax.set_xlabel("mismatch sample")
+    ax.set_ylabel("output offset at gain 8 (mV)")
+    ax.set_title("Output offset, fixed-seed mismatch (limit +-20 mV)")
+    ax.legend()
+    fig.tight_layout()
+    fig.savefig(os.path.join(out, "ds_offset.png"), dpi=DPI)
+    plt.close(fig)
+
+
+PLOTS = {"settle": settle_plot, "noise": noise_plot, "offset": offset_plot}
+
+
+def main(argv=None):
+    ap = argparse.ArgumentParser(prog="tools/datasheet_plots.py", description="The datasheet's plots.")
+    ap.add_argument("plots", nargs="*", default=list(PLOTS), help=", ".join(PLOTS))
+    ap.add_argument("--run", default="build/signoff/scamp", help="signoff's folder of one run of scamp.toml")
+    ap.add_argument("--out", default="doc")
+    a = ap.parse_args(argv)
+    try:
+        for name in a.plots:
+            if name not in PLOTS:
+                raise MeasError(f"unknown plot {name}; one of {', '.join(PLOTS)}")
+            PLOTS[name](a.run, a.out)
+            print(f"datasheet_plots: {name}")
+    except (MeasError, OSError, KeyError) as e:
+        print(f"datasheet_plots: {e}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
