@@ -1,0 +1,55 @@
+// Testbench of the scamp model: plays a list of pin events and records every pin change.
+`timescale 1ns / 1ps
+
+module tb_scamp #(
+  parameter PARAM_FILE = "scamp.par",
+  parameter STIM_FILE = "stim.txt",     // lines 'time_s clk gsel inp_v inn_v', time rising
+  parameter OUT_FILE = "model.dat",
+  parameter real STEP_NS = 20.0
+);
+
+  logic clk = 1'b0;
+  logic gsel = 1'b0;
+  real inp = 0.0;
+  real inn = 0.0;
+  real outp, outn;
+
+  scamp #(.PARAM_FILE(PARAM_FILE), .STEP_NS(STEP_NS)) dut (
+    .clk(clk), .gsel(gsel), .inp(inp), .inn(inn), .outp(outp), .outn(outn)
+  );
+
+  initial begin : play
+    int fd_in, fd_out, line_no, count, clk_in, gsel_in;
+    string line;
+    real t, vp, vn;
+    fd_in = $fopen(STIM_FILE, "r");
+    if (fd_in == 0) $fatal(1, "tb_scamp: cannot open stimulus '%s'", STIM_FILE);
+    fd_out = $fopen(OUT_FILE, "w");
+    if (fd_out == 0) $fatal(1, "tb_scamp: cannot write '%s'", OUT_FILE);
+    $fdisplay(fd_out, "time_ns clk gsel inp inn outp outn");
+    $fmonitor(fd_out, "%.3f %0d %0d %.12e %.12e %.12e %.12e", $realtime, clk, gsel, inp, inn, outp, outn);
+    line_no = 0;
+    while (!$feof(fd_in)) begin
+      line = "";
+      void'($fgets(line, fd_in));
+      line_no++;
+      count = $sscanf(line, "%f %d %d %f %f", t, clk_in, gsel_in, vp, vn);
+      if (count <= 0) continue;
+      if (count != 5 || clk_in > 1 || clk_in < 0 || gsel_in > 1 || gsel_in < 0)
+        $fatal(1, "tb_scamp: %s:%0d: not 'time clk gsel inp inn': %s", STIM_FILE, line_no, line);
+      if (t * 1e9 < $realtime)
+        $fatal(1, "tb_scamp: %s:%0d: time goes back", STIM_FILE, line_no);
+      #(t * 1e9 - $realtime);
+      clk = clk_in[0];
+      gsel = gsel_in[0];
+      inp = vp;
+      inn = vn;
+    end
+    // the record runs to the last event even when the pins rest before it
+    #1;
+    $fdisplay(fd_out, "%.3f %0d %0d %.12e %.12e %.12e %.12e", $realtime, clk, gsel, inp, inn, outp, outn);
+    $fclose(fd_out);
+    $finish;
+  end
+
+endmodule
