@@ -1,5 +1,6 @@
 # scamp -- fully differential switched-capacitor gain stage, IHP SG13G2.
-# Tools the project needs, already on the machine: ngspice, signoff.
+# Tools the project needs, already on the machine: ngspice, signoff, and
+# Icarus Verilog (iverilog, vvp) for the model.
 # `make main` and `make test` each do all the set-up they need.
 
 VENV   := build/venv
@@ -7,7 +8,7 @@ PY     := $(VENV)/bin/python3
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 CONFIG := signoff/scamp.toml
 
-.PHONY: main test signoff setup tools block layout rules crossings clean
+.PHONY: main test signoff setup tools block layout rules crossings model clean
 
 # the measurement code's Python, in a venv of the project's own
 $(VENV)/.done: requirements.txt
@@ -19,13 +20,19 @@ setup: tools $(VENV)/.done
 
 # the machine's tools that no registry provides: fail clearly when one is missing
 tools:
-	@for t in ngspice signoff; do command -v $$t >/dev/null || { echo "missing tool: $$t (see README)"; exit 1; }; done
+	@for t in ngspice signoff iverilog vvp; do command -v $$t >/dev/null || { echo "missing tool: $$t (see README)"; exit 1; }; done
 	@test -d "$$PDK_ROOT/ihp-sg13g2" || { echo "missing kit: \$$PDK_ROOT/ihp-sg13g2"; exit 1; }
 
 # the main job: the whole stage, every block as transistors, at the typical
 # corner, over the main level sequence; prints the figures
 main: setup layout
 	signoff sim $(CONFIG) main --corner tt --samples 0
+
+# the real-number model against the transistors at one corner, and the
+# model's OTA rows: make model CORNER=ss_cold
+model: setup layout
+	signoff sim $(CONFIG) ota_model --corner $(CORNER) --samples 0 --out build/sim_ota_model_$(CORNER)
+	signoff sim $(CONFIG) model --corner $(CORNER) --samples 0 --out build/sim_model_$(CORNER)
 
 # the measurement code's tests
 test: setup

@@ -129,59 +129,62 @@ module scamp #(
   task automatic read_params(input string path);
     int fd, line_no, count;
     string line, name, eq, word1, word2, extra;
+    reg [8*1024-1:0] raw;               // Icarus 12 reads a line into a vector only
     real value;
     bit seen_cs, seen_cf, seen_cg, seen_cp, seen_gbw, seen_slew, seen_vos, seen_vocm;
+    {seen_cs, seen_cf, seen_cg, seen_cp, seen_gbw, seen_slew, seen_vos, seen_vocm} = '0;
     fd = $fopen(path, "r");
     if (fd == 0) $fatal(1, "scamp: cannot open parameter file '%s'", path);
     points = 0;
     line_no = 0;
     while (!$feof(fd)) begin
-      line = "";
-      void'($fgets(line, fd));
+      raw = 0;
+      void'($fgets(raw, fd));
       line_no++;
-      line = uncomment(line);
+      line = uncomment($sformatf("%0s", raw));
       name = ""; eq = ""; word1 = ""; word2 = ""; extra = "";
       count = $sscanf(line, "%s %s %s %s %s", name, eq, word1, word2, extra);
-      if (count <= 0) continue;
-      if (eq != "=" || count < 3)
-        $fatal(1, "scamp: %s:%0d: not 'name = value': %s", path, line_no, line);
-      if (!is_number(word1) || (count >= 4 && !is_number(word2)))
-        $fatal(1, "scamp: %s:%0d: not a number: %s", path, line_no, line);
-      value = to_real(word1);
-      if (name == "gain") begin
-        if (count != 4)
-          $fatal(1, "scamp: %s:%0d: a gain point is 'gain = vod a': %s", path, line_no, line);
-        if (points == MAX_POINTS)
-          $fatal(1, "scamp: %s:%0d: more than %0d gain points", path, line_no, MAX_POINTS);
-        if (points > 0 && value <= table_v[points-1])
-          $fatal(1, "scamp: %s:%0d: gain points must rise in vod", path, line_no);
-        table_v[points] = value;
-        table_a[points] = to_real(word2);
-        if (!(table_a[points] > 0.0))
-          $fatal(1, "scamp: %s:%0d: the gain must be positive", path, line_no);
-        points++;
-        continue;
+      if (count > 0) begin
+        if (eq != "=" || count < 3)
+          $fatal(1, "scamp: %s:%0d: not 'name = value': %s", path, line_no, line);
+        if (!is_number(word1) || (count >= 4 && !is_number(word2)))
+          $fatal(1, "scamp: %s:%0d: not a number: %s", path, line_no, line);
+        value = to_real(word1);
+        if (name == "gain") begin
+          if (count != 4)
+            $fatal(1, "scamp: %s:%0d: a gain point is 'gain = vod a': %s", path, line_no, line);
+          if (points == MAX_POINTS)
+            $fatal(1, "scamp: %s:%0d: more than %0d gain points", path, line_no, MAX_POINTS);
+          if (points > 0 && value <= table_v[points-1])
+            $fatal(1, "scamp: %s:%0d: gain points must rise in vod", path, line_no);
+          table_v[points] = value;
+          table_a[points] = to_real(word2);
+          if (!(table_a[points] > 0.0))
+            $fatal(1, "scamp: %s:%0d: the gain must be positive", path, line_no);
+          points++;
+        end else begin
+          if (count != 3)
+            $fatal(1, "scamp: %s:%0d: one value expected: %s", path, line_no, line);
+          if (name == "cs_pf") begin
+            check_once(seen_cs, path, line_no, name); cs = positive(value, name) * 1e-12;
+          end else if (name == "cf_pf") begin
+            check_once(seen_cf, path, line_no, name); cf = positive(value, name) * 1e-12;
+          end else if (name == "cg_pf") begin
+            check_once(seen_cg, path, line_no, name); cg = positive(value, name) * 1e-12;
+          end else if (name == "cp_pf") begin
+            check_once(seen_cp, path, line_no, name); cp = value * 1e-12;
+          end else if (name == "gbw_hz") begin
+            check_once(seen_gbw, path, line_no, name); gbw = positive(value, name);
+          end else if (name == "slew_v_per_us") begin
+            check_once(seen_slew, path, line_no, name); slew = positive(value, name) * 1e6;
+          end else if (name == "vos_v") begin
+            check_once(seen_vos, path, line_no, name); vos = value;
+          end else if (name == "vocm_v") begin
+            check_once(seen_vocm, path, line_no, name); vocm = positive(value, name);
+          end else
+            $fatal(1, "scamp: %s:%0d: unknown parameter '%s'", path, line_no, name);
+        end
       end
-      if (count != 3)
-        $fatal(1, "scamp: %s:%0d: one value expected: %s", path, line_no, line);
-      if (name == "cs_pf") begin
-        check_once(seen_cs, path, line_no, name); cs = positive(value, name) * 1e-12;
-      end else if (name == "cf_pf") begin
-        check_once(seen_cf, path, line_no, name); cf = positive(value, name) * 1e-12;
-      end else if (name == "cg_pf") begin
-        check_once(seen_cg, path, line_no, name); cg = positive(value, name) * 1e-12;
-      end else if (name == "cp_pf") begin
-        check_once(seen_cp, path, line_no, name); cp = value * 1e-12;
-      end else if (name == "gbw_hz") begin
-        check_once(seen_gbw, path, line_no, name); gbw = positive(value, name);
-      end else if (name == "slew_v_per_us") begin
-        check_once(seen_slew, path, line_no, name); slew = positive(value, name) * 1e6;
-      end else if (name == "vos_v") begin
-        check_once(seen_vos, path, line_no, name); vos = value;
-      end else if (name == "vocm_v") begin
-        check_once(seen_vocm, path, line_no, name); vocm = positive(value, name);
-      end else
-        $fatal(1, "scamp: %s:%0d: unknown parameter '%s'", path, line_no, name);
     end
     $fclose(fd);
     if (!seen_cs)   $fatal(1, "scamp: %s: parameter cs_pf missing", path);

@@ -13,13 +13,23 @@ module tb_scamp #(
   real inp = 0.0;
   real inn = 0.0;
   real outp, outn;
+  int fd_out;
+  real written = -1.0;                  // time of the last record line, ns
 
   scamp #(.PARAM_FILE(PARAM_FILE), .STEP_NS(STEP_NS)) dut (
     .clk(clk), .gsel(gsel), .inp(inp), .inn(inn), .outp(outp), .outn(outn)
   );
 
+  // one line a time step with the pins as they end it ($fmonitor is not in Icarus 12)
+  always @(clk or gsel or inp or inn or outp or outn)
+    if (fd_out != 0 && written != $realtime) begin
+      written = $realtime;
+      $fstrobe(fd_out, "%.3f %0d %0d %.12e %.12e %.12e %.12e", $realtime, clk, gsel, inp, inn, outp, outn);
+    end
+
   initial begin : play
-    int fd_in, fd_out, line_no, count, clk_in, gsel_in;
+    int fd_in, line_no, count, clk_in, gsel_in;
+    reg [8*1024-1:0] raw;
     string line;
     real t, vp, vn;
     fd_in = $fopen(STIM_FILE, "r");
@@ -27,23 +37,26 @@ module tb_scamp #(
     fd_out = $fopen(OUT_FILE, "w");
     if (fd_out == 0) $fatal(1, "tb_scamp: cannot write '%s'", OUT_FILE);
     $fdisplay(fd_out, "time_ns clk gsel inp inn outp outn");
-    $fmonitor(fd_out, "%.3f %0d %0d %.12e %.12e %.12e %.12e", $realtime, clk, gsel, inp, inn, outp, outn);
+    written = 0.0;
+    $fstrobe(fd_out, "%.3f %0d %0d %.12e %.12e %.12e %.12e", $realtime, clk, gsel, inp, inn, outp, outn);
     line_no = 0;
     while (!$feof(fd_in)) begin
-      line = "";
-      void'($fgets(line, fd_in));
+      raw = 0;
+      void'($fgets(raw, fd_in));
+      line = $sformatf("%0s", raw);
       line_no++;
       count = $sscanf(line, "%f %d %d %f %f", t, clk_in, gsel_in, vp, vn);
-      if (count <= 0) continue;
-      if (count != 5 || clk_in > 1 || clk_in < 0 || gsel_in > 1 || gsel_in < 0)
-        $fatal(1, "tb_scamp: %s:%0d: not 'time clk gsel inp inn': %s", STIM_FILE, line_no, line);
-      if (t * 1e9 < $realtime)
-        $fatal(1, "tb_scamp: %s:%0d: time goes back", STIM_FILE, line_no);
-      #(t * 1e9 - $realtime);
-      clk = clk_in[0];
-      gsel = gsel_in[0];
-      inp = vp;
-      inn = vn;
+      if (count > 0) begin
+        if (count != 5 || clk_in > 1 || clk_in < 0 || gsel_in > 1 || gsel_in < 0)
+          $fatal(1, "tb_scamp: %s:%0d: not 'time clk gsel inp inn': %s", STIM_FILE, line_no, line);
+        if (t * 1e9 < $realtime)
+          $fatal(1, "tb_scamp: %s:%0d: time goes back", STIM_FILE, line_no);
+        #(t * 1e9 - $realtime);
+        clk = clk_in[0];
+        gsel = gsel_in[0];
+        inp = vp;
+        inn = vn;
+      end
     end
     // the record runs to the last event even when the pins rest before it
     #1;

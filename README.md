@@ -7,8 +7,9 @@ EEG acquisition chip. IHP SG13G2, sg13_lv MOS and cap_cmim, 1.08 to 1.32 V,
 2 pF load per output. Every block is a hand-written SPICE subcircuit on the
 kit's devices, the phase generator included. The core (ota_fc, cmfb_sc,
 cap_array) is drawn, DRC-clean and LVS-matched, and the stage is signed off
-with those three cells extracted. The real-number model, power-down and the
-datasheet are not built yet (`signoff/pending`).
+with those three cells extracted. A real-number model in SystemVerilog
+(`model/scamp.sv`) is run beside the transistors at every corner.
+Power-down and the datasheet are not built yet (`signoff/pending`).
 
 ```
               sc_net (cap_array + tg switches)                     ota_fc
@@ -53,7 +54,10 @@ passives).
 | noise (estimate, gain 8, 85 C) | <= 80 uV rms | 71.4 uV (ff_hot); 66.0 ss_cold, 68.7 tt | CI's noise tables, measured with the final scampmeas.noise | met |
 | power (tt) | <= 40 uW | 27.9 uW | CI | met |
 | startup | <= 500 us | 220 us (ss_cold) | CI | met |
-| model_agree, thd (stretch) | | | | not built |
+| model_agree | <= 0.1 % FS | 0.040 % FS (ff_hot); 0.026 tt, 0.020 ss_cold | signoff sim, bench model | met |
+| thd (stretch, model) | <= -70 dBc | -88.3 dBc (ss_cold); -98.5 tt, -90.0 ff_hot | signoff sim, bench model | met |
+| model_a0 (own) | >= 66 dB | 79.9 dB (ff_hot); 82.0 tt and ss_cold | signoff sim, bench ota_model | met |
+| model_gbw (own) | >= 3 MHz | 4.84 MHz (ff_hot); 5.75 tt, 6.26 ss_cold | signoff sim, bench ota_model | met |
 | ocm_drift (own) | <= 0.2 mV | 0.102 mV (ff_hot, gain 8) | CI | met |
 | ron_track (own) | <= 100 kOhm | 26.8 kOhm (ss_cold) | CI | met |
 | ron_loop (own) | <= 10 kOhm | 6.7 kOhm (ss_cold) | CI | met |
@@ -61,7 +65,46 @@ passives).
 | settle_g2_lowv (own) | <= 8 us | 1.43 us | CI | met |
 | offset (own, 10 mismatch samples a corner) | <= 20 mV | 13.4 mV (ff_hot) | signoff sim, final netlists | met |
 
-The offset limit is 2% of the converter's 1.0 Vpp input range.
+The offset limit is 2% of the converter's 1.0 Vpp input range. The
+model's rows were run with `signoff sim` on the drawn cells extracted
+(ota_fc, cmfb_sc, cap_array) and were not in the CI run above.
+
+## Model
+
+`model/scamp.sv` solves the stage's charge equation once a phase. The
+sample is the differential input at the rising CLK edge. In phase 2 the
+output settles from zero towards
+
+    vod = ((Cs/Cfb) vin - vos/beta) / (1 + 1/(A(vod) beta)),  beta = Cfb/(Cs + Cfb + Cp)
+
+with Cfb = Cf at gain 8 and Cf + Cg at gain 2, and A(vod) the OTA's
+large-signal gain at that output, vod / (vid(vod) - vos), from its DC sweep.
+A few fixed-point steps find vod. The output follows a single pole,
+tau = 1/(2 pi gbw beta), and slews first where the step exceeds slew times
+tau. In phase 1 the outputs are shorted. A negative-edge flip-flop holds
+GSEL, so a change in phase 2 takes effect from the next sample and a change
+in phase 1 one sample later. The outputs sit on vocm.
+
+The model reads a parameter file of `name = value` lines and stops with a
+message on any missing, repeated, unknown or garbled entry.
+
+| parameter | source (bench model, at the corner) |
+|---|---|
+| cs_pf, cf_pf, cg_pf | AC charge of the extracted cap_array; every extracted capacitor from X (and at gain 8 from BG, tied to X) to BF counts into Cf, one to the other side's plate against it, and the OTA's extracted output-to-input capacitance likewise |
+| cp_pf | the rest of the capacitance on X, with the OTA's input capacitance |
+| gain (a table over +-0.6 V), vos_v, vocm_v | DC sweep of the extracted ota_fc biased by bias_gen, output common mode held by a servo with the CMFB's DC law |
+| gbw_hz, slew_v_per_us | ota_fc in the gain-8 loop: unity-gain frequency of the open-loop gain (AC), largest slope of a full-scale output step |
+
+Bench model then runs the main sequence of `bench/main.sp` on the
+transistors, plays its clock, gain pin and source levels to the model in
+Icarus Verilog, and samples both as `scampmeas.mainseq` does. The model
+reads high against the transistors by 0.007 % of the output at gain 8 and
+0.055 % at gain 2 at tt, and by 0.04 % and 0.085 % at ff_hot. The output
+does not drift in phase 2 at tt, so it is no leakage; at gain 2 it is as if
+some 1.7 fF more stood on the feedback side. We have not found its cause.
+The worst sample is then 0.040 % FS at ff_hot, gain 2, against 0.1 %.
+Row thd takes 1024 samples of a full-scale sine at gain 8, 31 periods, from
+the model alone, and sums harmonics 2 to 10.
 
 ## Noise estimate
 
@@ -121,16 +164,19 @@ Also:
 - `make block BENCH=ota_ac CORNER=ss_cold` runs one block bench at a corner
   (corners tt, ss_cold, ff_hot and the crossings ff_hot_lowv, ss_cold_bcs,
   ff_hot_wcs).
+- `make model CORNER=tt` runs the model's OTA rows and the model against
+  the transistors at one corner (about 4 minutes).
 - `make crossings` runs each block's shortest bench at the crossings of the
   ranges and the stage's settle and main at ff, 1.08 V, 85 C, and writes
   `doc/crossings.md` (about 15 minutes).
 
 CI is `.ci/run`: `make test`, `make rules`, then `signoff run` on each
-configuration in `signoff/`, then the pending list. It fails on a test
+configuration in `signoff/`, then the pending list. It installs Icarus
+Verilog from the distribution where the machine lacks it. It fails on a test
 failure, SIGNOFF FAIL or SIGNOFF ERROR. The CI run of commit 2c7197d took 975 s on 8 cores and 5,455 CPU s; the gain bench has since dropped its 5 ns step limit, which cost some 1,500 of those CPU s.
 
 Tools the project needs, on the machine and not installable from a
-registry: `signoff` (the project's sign-off command; `signoff help`),
+Python registry: Icarus Verilog 12 or later (`iverilog`, `vvp`), `signoff` (the project's sign-off command; `signoff help`),
 ngspice 45, KLayout and Magic as signoff uses them, and the IHP SG13G2 kit
 under `$PDK_ROOT/ihp-sg13g2`. Only a last line of `SIGNOFF PASS` from
 `signoff run` is signed off.
@@ -163,7 +209,8 @@ is not part of the interface.
 | bench/ | the sign-off benches (plain ngspice decks) and their shared surroundings (scamp_env.sp, preset_tran.sp, stage_held.sp) |
 | bench/blocks/ | block benches, run with `make block`; tg_ron, ota_gain, cmfb_shift and cap_ratio are also sign-off benches |
 | layout/ | draw.py with a part for each drawn cell, rules.py (LU.b, wide-line spaces, centroids) |
-| scampmeas/ | measurement code (numpy, scipy): settling, common mode, main sequence, noise sum, start-up, coupling |
+| model/ | scamp.sv, the real-number model, and tb_scamp.sv, its testbench, which plays pin events from a file |
+| scampmeas/ | measurement code (numpy, scipy): settling, common mode, main sequence, noise sum, start-up, coupling; the model's benches (ota, caps, model, spectrum, spice) |
 | tests/ | pytest tests of scampmeas and layout/rules.py; tests/cases/ inputs; tests/faults/ the planted faults |
 | signoff/ | scamp.toml and a configuration for each drawn cell, scamp.limits.toml (equal copy of the locked limits), pending |
 | doc/ | failures.md (design failures, cause and fix), design_review.rst (every finding of the design reviews with its fix and its test or run), crossings.md (generated by `make crossings`), layout_*.png (generated by tools/cell_png.py) |
@@ -184,6 +231,8 @@ job on one thread, the drawn cells extracted).
 | power | power | three cycles after three warm-up cycles | 72 s |
 | startup | startup | supply ramp 0 to vdd in 10 us, 400 us | 246 s |
 | tg_ron | ron_track, ron_loop | switch on-resistance at 0.3, 0.55, 0.8 V | < 1 s |
+| model | model_agree, thd | the model's parameters, the main sequence on the transistors, the model beside it, a sine on the model | 210 to 240 CPU s at tt (signoff sim, one thread) |
+| ota_model | model_a0, model_gbw | the OTA's DC sweep, AC and step in the gain-8 loop | about 15 s |
 
 The transient benches except startup start from a preset of the CMFB (each
 Cc at its DC law, released 1 to 2 ns into the run) and run warm-up cycles.
@@ -199,5 +248,4 @@ Each is a patch in `tests/faults/` that signoff applies to a copy.
 | F2 | the RT switch of cmfb_sc drops its via onto the VCM line instead of VBCM | signoff/cmfb_sc.toml | row cm_shift |
 | F3 | a unit plate of cap_array on the wrong node | signoff/cap_array.toml | LVS |
 | F4 | P1E taken from the wrong output of its driver in phase_gen | signoff/scamp.toml | row main_tt |
-
-F1, an OTA slip that the model's A0 row must catch, waits for the model.
+| F1 | the gate line of the OTA's PMOS cascodes drops its via onto the VBP trunk instead of VBPC | signoff/scamp.toml | row model_a0 (61 dB tt, 59 dB ss_cold, 62 dB ff_hot, extracted) |

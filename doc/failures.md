@@ -175,3 +175,22 @@ are from schematic simulations (ngspice, the kit's models) unless stated.
   units as before.
   With the T, the same run reads 2.76 us at gain 8 and 1.43 us at gain 2;
   at gain 2 the off S7 leaves a ramp of 0.0004 % a us, far inside the band.
+- **The OTA's step in the model's loop run stopped or stuck
+  (scampmeas.ota).** Cause: with the summing nodes held at VICM by 1e12 H,
+  as in the AC run, the transient stopped on a time step too small at node
+  iref (tt and ff_hot, with or without 1 pF on the reference line); with
+  10 GOhm to VICM alone, nothing held the open loop at DC, and the extracted
+  cell's operating point at tt came out at vod = 0.19 V with the output
+  stuck. Fix: the step run ties X through 10 GOhm to VICM plus half the
+  differential output, a DC servo acting over some 90 ms.
+- **The model's slew rate read on the input edge (scampmeas.ota).** Cause:
+  the 10 ns input edge couples through Cs and Cf to the output against the
+  step, and the largest |slope| was that bump (2.57 V/us at tt). Fix: only
+  slopes in the direction of the step count (2.43 V/us at tt).
+- **The model's testbench in Icarus 12.** Cause: Icarus 12 (Debian's
+  package, which CI installs on a machine without it) has no `continue`,
+  reads a line with $fgets only into a vector, has no $fmonitor, and leaves
+  a `bit` of an automatic task unknown, so a missing parameter passed. Fix:
+  nested blocks, $fgets into a vector and $sformatf, one $fstrobe a time
+  step, every flag cleared at the start; tests/test_model.py passes in
+  Icarus 12 and 13.
