@@ -1,14 +1,11 @@
 """Known answers of the real-number model (model/scamp.sv) in Icarus Verilog."""
 import math
-import shutil
 
 import numpy as np
 import pytest
 
 from scampmeas.model import PERIOD, params_text, read_model, run_model, write_events
 from scampmeas.wave import MeasError
-
-pytestmark = pytest.mark.skipif(shutil.which("iverilog") is None, reason="iverilog is not installed")
 
 CS, CF, CG, CP = 6.0e-12, 0.8e-12, 2.2e-12, 0.5e-12   # gain 7.5 and 2.0
 VICM = 0.55
