@@ -15,7 +15,8 @@ import numpy as np
 from scipy.integrate import trapezoid
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
-from scampmeas import noise, settle  # noqa: E402
+from scampmeas import model, noise, settle  # noqa: E402
+from scampmeas.mainseq import samples  # noqa: E402
 from scampmeas.wave import MeasError, read_columns, read_table, value_at  # noqa: E402
 
 CORNERS = ("tt", "ss_cold", "ff_hot")
@@ -123,7 +124,33 @@ def offset_plot(run, out):
     plt.close(fig)
 
 
-PLOTS = {"settle": settle_plot, "noise": noise_plot, "offset": offset_plot}
+def transfer_plot(run, out):
+    """The model's output against its input over the full-scale sine of row
+    thd (gain 8), and the residual from the best straight line."""
+    fig, (top, bottom) = plt.subplots(2, 1, figsize=(SIZE[0], SIZE[1] * 1.3), sharex=True)
+    for c in CORNERS:
+        tab = model.read_model(os.path.join(folder(run, "model", c), "model_sine.dat"))
+        s = samples(tab, model.TREAD, model.FS)[model.THD_WARMUP:]
+        if len(s) < model.THD_SAMPLES:
+            raise MeasError(f"model at {c}: {len(s)} samples of the sine, not {model.THD_SAMPLES}")
+        vid = np.array([x[2] for x in s])
+        vod = np.array([x[3] for x in s])
+        order = np.argsort(vid)
+        vid, vod = vid[order], vod[order]
+        line = np.polyval(np.polyfit(vid, vod, 1), vid)
+        top.plot(vid * 1e3, vod, color=COLOURS[c], label=c)
+        bottom.plot(vid * 1e3, (vod - line) / model.FS * 1e6, color=COLOURS[c], label=c)
+    top.set_ylabel("V(OUTP) - V(OUTN) (V)")
+    top.set_title("Model at gain 8: output against input, full-scale sine")
+    top.legend(loc="lower right")
+    bottom.set_ylabel("residual (ppm of FS)")
+    bottom.set_xlabel("V(INP) - V(INN) (mV)")
+    fig.tight_layout()
+    fig.savefig(os.path.join(out, "ds_transfer.png"), dpi=DPI)
+    plt.close(fig)
+
+
+PLOTS = {"settle": settle_plot, "noise": noise_plot, "offset": offset_plot, "transfer": transfer_plot}
 
 
 def main(argv=None):
