@@ -11,6 +11,7 @@
 VDD vdd 0 {vdd}
 VCLK clksrc 0 pulse(0 {vdd} 10u 10n 10n 9.99u 20u)
 VGSEL gselsrc 0 {gsel*vdd}
+VPD pdsrc 0 0
 VSINP sinp 0 pwl(0 0.55 15u 0.55 15.01u {0.55+vin1/2} 35u {0.55+vin1/2} 35.01u {0.55+vin2/2})
 VSINN sinn 0 pwl(0 0.55 15u 0.55 15.01u {0.55-vin1/2} 35u {0.55-vin1/2} 35.01u {0.55-vin2/2})
 .tran 20n 58.5u

@@ -21,6 +21,7 @@ VDD vdd 0 {vdd}
 VCLK clksrc 0 pulse(0 {vdd} 10u 10n 10n 9.99u 20u)
 VGSEL gselsrc 0 pwl(0 {vdd} 114u {vdd} 114.01u 0 190.3u 0 190.31u {vdd}
 + 223u {vdd} 223.01u 0)
+VPD pdsrc 0 0
 VSINP sinp 0 pwl(0 0.55 15u 0.55 15.01u {0.55+d1/2} 35u {0.55+d1/2} 35.01u {0.55+d2/2}
 + 55u {0.55+d2/2} 55.01u {0.55+d3/2} 75u {0.55+d3/2} 75.01u {0.55+d4/2}
 + 95u {0.55+d4/2} 95.01u {0.55+d5/2} 115u {0.55+d5/2} 115.01u {0.55+d6/2}

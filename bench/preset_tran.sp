@@ -29,3 +29,6 @@ SPXN xdut.xn xdut.vicm pre 0 swpreset
 * state of the bistable master and sometimes finds none.
 .nodeset v(xdut.xpg.m)={vdd} v(xdut.xpg.mb)=0 v(xdut.xpg.s)={vdd} v(xdut.xpg.sb)=0
 + v(xdut.xpg.ssn)=0 v(xdut.xpg.srn)={vdd}
+* The wake latch of the power-down retiming holds while CLK is low: set to its running
+* state. Either state is cleared by the first rising CLK edge.
+.nodeset v(xdut.xpg.pw)=0 v(xdut.xpg.pwb)={vdd}

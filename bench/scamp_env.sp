@@ -1,6 +1,6 @@
 * scamp_env -- the surroundings of scamp shared by the whole-stage benches
 * (included by the decks; not a cell). The deck adds the supply VDD, CLK,
-* GSEL and the input sources VSINP/VSINN at nodes SINP/SINN.
+* GSEL, PD and the input sources VSINP/VSINN at nodes SINP/SINN.
 .include netlist/sc_net.sp
 .include netlist/scamp.sp
 * The 1 uA reference, drawn from the supply (the bench supplies IREF), with
@@ -14,10 +14,11 @@ RVCM vcmsrc vcm 100
 * Inputs through 5 kOhm per side (the preamplifier's source impedance).
 RSINP sinp inp 5k
 RSINN sinn inn 5k
-* Clock and gain pin through 200 Ohm (the driving buffers' output resistance).
+* Clock, gain and power-down pins through 200 Ohm (the driving buffers' output resistance).
 RCLK clksrc clk 200
 RGSEL gselsrc gsel 200
+RPD pdsrc pd 200
 * Loads: 2 pF per output, the converter's sampling capacitor.
 CLP outp 0 2p
 CLN outn 0 2p
-XDUT vdd 0 inp inn outp outn vcm iref clk gsel scamp
+XDUT vdd 0 inp inn outp outn vcm iref clk gsel pd scamp

@@ -14,16 +14,27 @@ RSINP sinp inp 5k
 RSINN sinn inn 5k
 VCLK clk 0 {vdd}
 VGSEL gsel 0 {gsel*vdd}
+VPD pdsrc 0 0
+RPD pdsrc pd 200
 CLP outp 0 2p
 CLN outn 0 2p
 
 * ---- BLOCKS, AS IN SCAMP.SP
-XBIAS vdd 0 iref vbp vbpc vbn vbnc vbcm vicm bias_gen
-XPG vdd 0 clk gsel p1 p1b p1e p1eb p2 p2b p1g2 p1g2b p2g2 p2g2b g8 g8b phase_gen
+XBIAS vdd 0 iref vbp vbpc vbn vbnc vbcm vicm off bias_gen
+XPG vdd 0 clk gsel pd p1 p1b p1e p1eb p2 p2b p1g2 p1g2b p2g2 p2g2b g8 g8b off park parkb phase_gen
 XSC vdd 0 inp inn xp xn outp outn vcm vicm p1 p1b p1e p1eb p2 p2b
 + p1g2 p1g2b p2g2 p2g2b g8 g8b sc_net
 XOTA vdd 0 oxn oxp oap oan cmc vbp vbpc vbn vbnc ota_fc
 XCMFB vdd 0 outp outn cmc vcm vbcm p1 p1b p2 p2b cmfb_sc
+XPKPA outp vcm park parkb vdd 0 tg
+XPKPB outp vcm park parkb vdd 0 tg
+XPKPC outp vcm park parkb vdd 0 tg
+XPKPD outp vcm park parkb vdd 0 tg
+XPKNA outn vcm park parkb vdd 0 tg
+XPKNB outn vcm park parkb vdd 0 tg
+XPKNC outn vcm park parkb vdd 0 tg
+XPKND outn vcm park parkb vdd 0 tg
+XMPKC cmc park vbcm 0 sg13_lv_nmos w=0.15u l=0.13u
 
 * ---- BENCH-ONLY BREAKS
 * in series with the OTA inputs: XP drives the inverting input (DR3)
@@ -52,3 +63,6 @@ LPCN outn pcn 100T
 * sources, since a .nodeset was not always honoured (doc/failures.md).
 VFFS xpg.s 0 {gsel*vdd}
 VFFSB xpg.sb 0 {(1-gsel)*vdd}
+* The power-down slave holds while CLK is high: forced to its running state the same way.
+VPDS xpg.ps 0 0
+VPDSB xpg.psb 0 {vdd}

@@ -10,6 +10,7 @@
 VDD vdd 0 pwl(0 0 10u {vdd})
 VCLK clksrc 0 pulse(0 {vdd} 10u 10n 10n 9.99u 20u)
 VGSEL gselsrc 0 {vdd}
+VPD pdsrc 0 0
 VSINP sinp 0 {0.55+0.03125}
 VSINN sinn 0 {0.55-0.03125}
 .tran 20n 400u

@@ -1,7 +1,7 @@
 * bias_gen -- reference-fed cascode bias generator of scamp (IHP SG13G2, sg13_lv MOS, cap_cmim)
 * Units: q = IREF/6 = 167 nA in 2 um of NMOS at L 4 um (VBN); p = 42 nA in 1 um of PMOS at
 * L 4 um (VBP). Every branch is a mirror of IREF, with no self-biased loop; about 2.4 uA in all.
-.subckt bias_gen VDD VSS IREF VBP VBPC VBN VBNC VBCM VICM
+.subckt bias_gen VDD VSS IREF VBP VBPC VBN VBNC VBCM VICM OFF
 
 * ---- reference stack: IREF -> MA (diode) -> MN0 (diode) ----
 * MN0: 6 q in 2 um fingers carry 1 uA -> VBN (Vds = Vgs, close to the OTA fold-node level)
@@ -51,6 +51,18 @@ XMRC  VBCM VBCM VSS VSS sg13_lv_nmos w=8u l=4u ng=1
 * 40u x 40u cap_cmim, about 2.4 pF: holds VBCM against the CMFB's charge kicks (the diode's
 * 1/gm of some 200 kOhm restores it within about 1 us)
 XCB   VBCM VSS cap_cmim w=40u l=40u
+
+* ---- POWER-DOWN (OFF high) ----
+* Each bias line is pulled to the rail that turns its devices off. VBCM and VICM are left to
+* discharge through their diodes, so no clamp leaks into them in operation.
+XMFP  OFFB OFF VDD VDD sg13_lv_pmos w=0.3u l=0.13u
+XMFN  OFFB OFF VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+* L 0.5 um: in operation their leakage stays far below each line's current
+XMOI  IREF OFF VSS VSS sg13_lv_nmos w=0.3u l=0.5u     ; a reference left running goes to VSS
+XMON  VBN OFF VSS VSS sg13_lv_nmos w=0.3u l=0.5u
+XMONC VBNC OFF VSS VSS sg13_lv_nmos w=0.3u l=0.5u
+XMOP  VBP OFFB VDD VDD sg13_lv_pmos w=0.3u l=0.5u
+XMOPC VBPC OFFB VDD VDD sg13_lv_pmos w=0.3u l=0.5u
 
 * ---- estimated wire loads ----
 XCW1  VBP VSS cparasitic c=20f

@@ -8,6 +8,10 @@
 * only in phase 1; P1G2 is gated by the master, which holds then, so it has no runt pulse.
 * Delay line (stand-alone at tt, ss_cold, ff_hot): 21-24 ns rising (both non-overlaps),
 * 31-42 ns falling (the P1E lead).
+* Power-down: PD is retimed on the falling CLK edge, so a phase 2 under way always ends
+* whole, and PD low clears the master at once, so a release is seen while the phases are
+* frozen. OFF holds the clock in phase 1; PARK stays high until the first rising CLK edge
+* after OFF falls, so the stage keeps its outputs and the CMFB preset through that phase 1.
 
 * ---------------------------------------------------------------- gates
 * small logic inverter
@@ -65,9 +69,10 @@ xob a1 pb vdd vss pg_oinv
 .ends pg_drv
 
 * ---------------------------------------------------------------- block
-.subckt phase_gen VDD VSS CLK GSEL P1 P1B P1E P1EB P2 P2B P1G2 P1G2B P2G2 P2G2B G8 G8B
-* clock input: complement for branch 1, buffered true clock for branch 2
-xck1 CLK clkb VDD VSS pg_inv
+.subckt phase_gen VDD VSS CLK GSEL PD P1 P1B P1E P1EB P2 P2B P1G2 P1G2B P2G2 P2G2B G8 G8B
++ OFF PARK PARKB
+* clock input: complement for branch 1 (held high, phase 1, while off), buffered true clock for branch 2
+xck1 CLK psb clkb VDD VSS pg_nd2
 xck2 clkb clkd VDD VSS pg_inv
 * branch 1 (phase 1): may start only after P2B is high (P2 off)
 xn1 clkb P2B x1 VDD VSS pg_nd2
@@ -106,6 +111,35 @@ xcm  m  VDD VSS pg_mcap
 xcmb mb VDD VSS pg_mcap
 xcs  s  VDD VSS pg_mcap
 xcsb sb VDD VSS pg_mcap
+* POWER-DOWN RETIMING
+xpc  CLK ckb VDD VSS pg_inv
+xpcd ckb ckd VDD VSS pg_inv           ; the master opens only after the slave has closed
+* master: set by PD while CLK is high, cleared while PD is low
+xpms PD  ckd pmsn VDD VSS pg_nd2
+xpmq pmsn pmb pm VDD VSS pg_nd2
+xpmr PD  pm  pmb VDD VSS pg_nd2
+* slave: transparent while CLK is low; ps is the retimed PD
+xpss pm  ckb pssn VDD VSS pg_nd2
+xpsr pmb ckb psrn VDD VSS pg_nd2
+xpsq pssn psb ps VDD VSS pg_nd2
+xpsb psrn ps  psb VDD VSS pg_nd2
+* wake latch: transparent while CLK is high, so it still holds ps high through the
+* phase 1 in which ps falls
+xpws ps  CLK pwsn VDD VSS pg_nd2
+xpwr psb CLK pwrn VDD VSS pg_nd2
+xpwq pwsn pwb pw VDD VSS pg_nd2
+xpwb pwrn pw  pwb VDD VSS pg_nd2
+xpcm  pm  VDD VSS pg_mcap
+xpcmb pmb VDD VSS pg_mcap
+xpcs  ps  VDD VSS pg_mcap
+xpcsb psb VDD VSS pg_mcap
+xpcw  pw  VDD VSS pg_mcap
+xpcwb pwb VDD VSS pg_mcap
+* OFF = ps, PARK = ps OR pw
+xoff psb OFF VDD VSS pg_inv
+xpk  psb pwb pk VDD VSS pg_nd2
+xpki pk  pkn VDD VSS pg_inv
+xdpk pkn PARK PARKB VDD VSS pg_drv
 * estimated wire loads of the feedback runs from the output drivers back to the core NANDs
 xw1 P1B VSS cparasitic c=5f
 xw2 P2B VSS cparasitic c=5f

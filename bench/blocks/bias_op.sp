@@ -3,7 +3,7 @@
 .include ../../netlist/bias_gen.sp
 VDDB VDDB 0 {vdd}
 Iref VDDB IREF 1u
-XB VDDB 0 IREF VBP VBPC VBN VBNC VBCM VICM bias_gen
+XB VDDB 0 IREF VBP VBPC VBN VBNC VBCM VICM 0 bias_gen
 .option method=gear
 .control
 op

@@ -13,7 +13,7 @@
 VDD VDD 0 {vdd}
 VDDB VDDB 0 {vdd}
 Iref VDDB IREF 1u
-XB VDDB 0 IREF VBP VBPC VBN VBNC VBCM VICM bias_gen
+XB VDDB 0 IREF VBP VBPC VBN VBNC VBCM VICM 0 bias_gen
 XO VDD 0 GN GP OUTP OUTN CMC VBP VBPC VBN VBNC ota_fc
 ECA CA VBCM OUTP 0 0.5
 ECB CB CA OUTN 0 0.5

@@ -12,7 +12,7 @@ VDD VDD 0 {vdd}
 VDDB VDDB 0 {vdd}
 VSS VSS 0 0
 Iref VDDB IREF 1u
-XB VDDB VSS IREF VBP VBPC VBN VBNC VBCM VICM bias_gen
+XB VDDB VSS IREF VBP VBPC VBN VBNC VBCM VICM VSS bias_gen
 XO VDD VSS INP INN OUTP OUTN CMC VBP VBPC VBN VBNC ota_fc
 * bench-only servos (linear controlled sources)
 ECA CA VBCM OUTP 0 0.5

@@ -8,7 +8,7 @@ ota_gain: DC gain of ota_fc alone at the mid output, bias from bias_gen
 VDD vdd 0 {vdd}
 VDDB vddb 0 {vdd}
 IREF vddb iref 1u
-XB vddb 0 iref vbp vbpc vbn vbnc vbcm vicm bias_gen
+XB vddb 0 iref vbp vbpc vbn vbnc vbcm vicm 0 bias_gen
 
 * ---- CELL
 XDUT vdd 0 inp inn outp outn cmc vbp vbpc vbn vbnc ota_fc

@@ -21,7 +21,7 @@ vdd vdd 0 pwl(0 0 10u {vdd})
 vclk clk 0 pulse(0 {vdd} 20u 10n 10n 9.99u 20u)
 vgsel gsel 0 pwl(0 0 65u 0 65.01u {vdd} 80.02u {vdd} 80.03u 0 95u 0 95.01u {vdd})
 
-xpg vdd 0 clk gsel p1 p1b p1e p1eb p2 p2b p1g2 p1g2b p2g2 p2g2b g8 g8b phase_gen
+xpg vdd 0 clk gsel 0 p1 p1b p1e p1eb p2 p2b p1g2 p1g2b p2g2 p2g2b g8 g8b off park parkb phase_gen
 
 cl1   p1    0 0.3p
 cl1b  p1b   0 0.3p

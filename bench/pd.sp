@@ -1,0 +1,53 @@
+* pd -- power-down supply current and the wake-up from a long power-down
+* Rows pd_current and wake_up (scampmeas.wakeup). The run starts in
+* power-down with every node at the level that a long power-down leaves (the
+* operating point with PD high, and the .ic below), the clock running, gain 8,
+* the input at +FS (62.5 mV). The supply current is averaged over the whole
+* cycle 5 to 25 us. PD falls at 30.5 us, just after a rising CLK edge, the
+* latest point of a cycle: the retiming waits the rest of that phase 2 and
+* the stage spends a whole phase 1 parked before its first phase 2 at 50 us.
+* Wake-up is the time from PD falling until the output common mode stays
+* within 15 mV of 0.55 V and every later sample, read 8 us into phase 2, lies
+* within 0.05% of the last one.
+.include bench/scamp_env.sp
+VDD vdd 0 {vdd}
+VCLK clksrc 0 pulse(0 {vdd} 10u 10n 10n 9.99u 20u)
+VGSEL gselsrc 0 {vdd}
+VPD pdsrc 0 pwl(0 {vdd} 30.5u {vdd} 30.51u 0)
+VSINP sinp 0 {0.55+0.03125}
+VSINN sinn 0 {0.55-0.03125}
+* The reference that feeds IREF stops with the stage: this source returns
+* scamp_env's 1 uA until PD falls, so the current read in power-down is the
+* stage's own.
+IREFOFF iref vdd pwl(0 1u 30.5u 1u 30.51u 0)
+
+* ---- STATE OF A LONG POWER-DOWN
+* Flip-flops at the operating point: the power-down retiming and its wake
+* latch set (powered down), the gain flip-flop at gain 8. CLK is low, so the
+* power-down master and the gain master hold and would otherwise be left to
+* the operating point.
+.ic v(xdut.xpg.pm)={vdd} v(xdut.xpg.pmb)=0 v(xdut.xpg.ps)={vdd} v(xdut.xpg.psb)=0
++ v(xdut.xpg.pw)={vdd} v(xdut.xpg.pwb)=0
++ v(xdut.xpg.m)={vdd} v(xdut.xpg.mb)=0 v(xdut.xpg.s)={vdd} v(xdut.xpg.sb)=0
+* VBCM: its diode's source is off and only the diode's own subthreshold
+* current meets the off source's leakage, a few mV above VSS (0.2 to 4 mV
+* at the operating point in power-down). CMC is parked on VBCM and the Cr top
+* plates sit on it through the phase-1 switches, so all go to VSS. VICM: the
+* narrow diode meets the leakage of its off source and of the X junctions
+* at 74 to 104 mV (same operating point); 0.1 V. The Cr bottom plates stay
+* on VCM through their phase-1 switches, the outputs on VCM through the park
+* switches.
+.ic v(xdut.vbcm)=0 v(xdut.cmc)=0 v(xdut.xcmfb.rtp)=0 v(xdut.xcmfb.rtn)=0
++ v(xdut.vicm)=0.1 v(xdut.xp)=0.1 v(xdut.xn)=0.1
+
+.tran 50n 160u
+.control
+save i(vdd) v(clk) v(pd) v(outp) v(outn)
+run
+meas tran idd_pd avg i(vdd) from=5u to=25u
+let ipd_na = -idd_pd*1e9
+echo "ipd_na = $&ipd_na"
+set wr_singlescale
+set wr_vecnames
+wrdata pd.dat v(clk) v(pd) v(outp) v(outn)
+.endc
