@@ -8,7 +8,8 @@
 * the stage spends a whole phase 1 parked before its first phase 2 at 50 us.
 * Wake-up is the time from PD falling until the output common mode stays
 * within 15 mV of 0.55 V and every later sample, read 8 us into phase 2, lies
-* within 0.05% of the last one.
+* within 0.05% of the last one. The record decides wake-up times up to 79.5 us.
+* Run time at tt: about 115 s (one thread, signoff sim, drawn blocks extracted).
 .include bench/scamp_env.sp
 VDD vdd 0 {vdd}
 VCLK clksrc 0 pulse(0 {vdd} 10u 10n 10n 9.99u 20u)
@@ -29,17 +30,19 @@ IREFOFF iref vdd pwl(0 1u 30.5u 1u 30.51u 0)
 .ic v(xdut.xpg.pm)={vdd} v(xdut.xpg.pmb)=0 v(xdut.xpg.ps)={vdd} v(xdut.xpg.psb)=0
 + v(xdut.xpg.pw)={vdd} v(xdut.xpg.pwb)=0
 + v(xdut.xpg.m)={vdd} v(xdut.xpg.mb)=0 v(xdut.xpg.s)={vdd} v(xdut.xpg.sb)=0
-* VBCM: its diode's source is off and only the diode's own subthreshold
-* current meets the off source's leakage, a few mV above VSS (0.2 to 4 mV
-* at the operating point in power-down). CMC is parked on VBCM and the Cr top
-* plates sit on it through the phase-1 switches, so all go to VSS. VICM: the
-* narrow diode meets the leakage of its off source and of the X junctions
-* at 74 to 104 mV (same operating point); 0.1 V. The Cr bottom plates stay
-* on VCM through their phase-1 switches, the outputs on VCM through the park
-* switches.
+* VBCM: its diode's source is off, and the diode's own subthreshold current
+* meets the leakage into it within a mV of VSS (0.2 to 0.4 mV at the
+* operating point in power-down, from the transient's start with these lines
+* left out). CMC is parked on VBCM and the Cr top plates sit on it through
+* the phase-1 switches: all at VSS. VICM: its diode fingers meet the
+* leakage of the off source and of the X junctions at 46 to 68 mV (same
+* operating point); 50 mV, and X with it through S3. The Cr bottom plates
+* stay on VCM through their phase-1 switches, the outputs on VCM through the
+* park switches.
 .ic v(xdut.vbcm)=0 v(xdut.cmc)=0 v(xdut.xcmfb.rtp)=0 v(xdut.xcmfb.rtn)=0
-+ v(xdut.vicm)=0.1 v(xdut.xp)=0.1 v(xdut.xn)=0.1
++ v(xdut.vicm)=0.05 v(xdut.xp)=0.05 v(xdut.xn)=0.05
 
+* 50 ns steps at most: with 20 ns the run took 510 CPU s at ss_cold (doc/failures.md).
 .tran 50n 160u
 .control
 save i(vdd) v(clk) v(pd) v(outp) v(outn)

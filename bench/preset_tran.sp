@@ -29,6 +29,8 @@ SPXN xdut.xn xdut.vicm pre 0 swpreset
 * state of the bistable master and sometimes finds none.
 .nodeset v(xdut.xpg.m)={vdd} v(xdut.xpg.mb)=0 v(xdut.xpg.s)={vdd} v(xdut.xpg.sb)=0
 + v(xdut.xpg.ssn)=0 v(xdut.xpg.srn)={vdd}
-* The wake latch of the power-down retiming holds while CLK is low: set to its running
-* state. Either state is cleared by the first rising CLK edge.
-.nodeset v(xdut.xpg.pw)=0 v(xdut.xpg.pwb)={vdd}
+* The wake latch of the power-down retiming holds while CLK is low: held clear at the
+* operating point by .ic. A .nodeset was not honoured; the latch came up set and parked
+* the stage through the first phase 1, which left the CMFB 16 mV off its steady state
+* (settle at ss_cold, doc/failures.md).
+.ic v(xdut.xpg.pw)=0 v(xdut.xpg.pwb)={vdd}

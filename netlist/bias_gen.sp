@@ -1,6 +1,6 @@
 * bias_gen -- reference-fed cascode bias generator of scamp (IHP SG13G2, sg13_lv MOS, cap_cmim)
 * Units: q = IREF/6 = 167 nA in 2 um of NMOS at L 4 um (VBN); p = 42 nA in 1 um of PMOS at
-* L 4 um (VBP). Every branch is a mirror of IREF, with no self-biased loop; about 2.4 uA in all.
+* L 4 um (VBP). Every branch is a mirror of IREF, with no self-biased loop; about 2.8 uA in all.
 .subckt bias_gen VDD VSS IREF VBP VBPC VBN VBNC VBCM VICM OFF
 
 * ---- reference stack: IREF -> MA (diode) -> MN0 (diode) ----
@@ -31,9 +31,12 @@ XMD1  V1 V1 VSS VSS sg13_lv_nmos w=0.3u l=8u
 XMD2  VDD V1 VBNC VSS sg13_lv_nmos w=20u l=1u ng=4
 XMN3  VBNC VBN VSS VSS sg13_lv_nmos w=2u l=4u ng=1
 
-* ---- VICM: 3 p (125 nA) into a narrow NMOS diode, decoupled ----
-XMP4  VICM VBP VDD VDD sg13_lv_pmos w=3u l=4u ng=3
-XMV   VICM VICM VSS VSS sg13_lv_nmos w=0.3u l=4u
+* ---- VICM: 12 p (0.5 uA) into narrow NMOS diode fingers, decoupled ----
+* 12 p rather than 3 p: after a power-down VICM starts near VSS and recharges the summing
+* nodes' 20 pF within about 12 us, where 125 nA took some 100 us and the first samples
+* read up to 0.7 % low at ss_cold. Four fingers of the 0.3 um diode keep its level.
+XMP4  VICM VBP VDD VDD sg13_lv_pmos w=12u l=4u ng=12
+XMV   VICM VICM VSS VSS sg13_lv_nmos w=1.2u l=4u ng=4
 * 40u x 40u cap_cmim, about 2.4 pF: holds VICM through the reset switch's charge kicks
 XCV   VICM VSS cap_cmim w=40u l=40u
 

@@ -123,11 +123,10 @@ xpss pm  ckb pssn VDD VSS pg_nd2
 xpsr pmb ckb psrn VDD VSS pg_nd2
 xpsq pssn psb ps VDD VSS pg_nd2
 xpsb psrn ps  psb VDD VSS pg_nd2
-* wake latch: transparent while CLK is high, so it still holds ps high through the
-* phase 1 in which ps falls
-xpws ps  CLK pwsn VDD VSS pg_nd2
+* wake latch: set while ps is high, cleared while CLK is high and ps low, so it holds
+* through the phase 1 in which ps falls however short the power-down was
 xpwr psb CLK pwrn VDD VSS pg_nd2
-xpwq pwsn pwb pw VDD VSS pg_nd2
+xpwq psb pwb pw VDD VSS pg_nd2
 xpwb pwrn pw  pwb VDD VSS pg_nd2
 xpcm  pm  VDD VSS pg_mcap
 xpcmb pmb VDD VSS pg_mcap

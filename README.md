@@ -7,8 +7,8 @@ EEG acquisition chip. IHP SG13G2, sg13_lv MOS and cap_cmim, 1.08 to 1.32 V,
 2 pF load per output. Every block is a hand-written SPICE subcircuit on the
 kit's devices, the phase generator included. The core (ota_fc, cmfb_sc,
 cap_array) is drawn, DRC-clean and LVS-matched, and the stage is signed off
-with those three cells extracted. The real-number model, power-down and the
-datasheet are not built yet (`signoff/pending`).
+with those three cells extracted. The real-number model and the datasheet
+are not built yet (`signoff/pending`).
 
 ```
               sc_net (cap_array + tg switches)                     ota_fc
@@ -16,7 +16,8 @@ datasheet are not built yet (`signoff/pending`).
           S2 (P2) shorts │   S3 (P1E): XP, XN to VICM                   │ cascode │       │
  INN ─5k─ S1 ─┴─ Cs 8Cu ─┼─ XN ──────────────────────── INP             ┘         └ OUTN ─┼─ 2 pF
                          └─ Cf 1Cu (+ Cg 3Cu at gain 2): XP to OUTP, XN to OUTN in P2 ──┘
- CLK, GSEL ──► phase_gen ──► P1 P1E P2 (+ complements), P1G2 P2G2 G8 ──► switches
+ CLK, GSEL, PD ──► phase_gen ──► P1 P1E P2 (+ complements), P1G2 P2G2 G8 ──► switches
+                   phase_gen ──► OFF ──► bias_gen;  PARK ──► OUTP, OUTN to VCM, CMC to VBCM
  OUTP, OUTN ──► cmfb_sc (Cc 0.2 pF, Cr 0.1 pF; VCM, VBCM) ──► CMC ──► ota_fc
  IREF ──► bias_gen ──► VBP VBPC VBN VBNC ──► ota_fc;  VBCM ──► cmfb_sc;  VICM ──► S3
 ```
@@ -146,6 +147,7 @@ under `$PDK_ROOT/ihp-sg13g2`. Only a last line of `SIGNOFF PASS` from
 | IREF | 1 uA into the chip |
 | CLK | 50 kHz; low = phase 1 (sample), high = phase 2 (amplify) |
 | GSEL | high = gain 8; captured during phase 2, applied from the next phase 1: a change in phase 2 takes effect from the next sample, a change in phase 1 one sample later |
+| PD | high = power-down; taken on the falling CLK edge, so the phase 2 under way ends whole; a release is taken at once in phase 1 and on the next falling edge in phase 2 |
 
 The output is valid from 8 us after the start of phase 2 until the falling
 edge of CLK. The SAR must have finished opening its sampling switch by the
@@ -155,6 +157,36 @@ phase generator's block bench shows phase 2 ending 35 ns (tt) and 47 ns
 (ss_cold) after the edge, and phase 1 starting some 25 ns later. That margin
 is not part of the interface.
 
+## Power-down and wake-up
+
+A flip-flop on CLK retimes PD ahead of the phase gating. It takes PD high on
+a falling edge, so a sample under way is still delivered whole, and PD low
+clears its master at once, so the release is seen while the phases are
+frozen. Powered down, bias_gen pulls VBP and VBPC to VDD and VBN, VBNC and
+the IREF pin to VSS, the phase generator rests static in phase 1, and four
+switches a side park the outputs at VCM, with CMC on VBCM. We park the
+outputs at VCM because the converter's input then sits at its own common
+mode with no differential signal, and the output common mode starts at its
+target on wake-up. VCM must therefore stay present through a power-down.
+The reference that feeds IREF is expected to stop with PD; a reference that
+runs on sends its 1 uA to VSS.
+
+After PD falls the stage stays parked, with its bias on, until the next
+rising CLK edge, so the first phase 2 starts with Cc at the CMFB's DC law.
+VICM and VBCM recharge in that phase 1 from the levels leakage leaves. The
+OTA's common-mode balance sits a fraction of a mV from VBCM, and CMC carries
+some twenty times Cc in gate capacitance, so the first phase 2 still starts
+with a common-mode error of +8 mV (tt), -20 mV (ff_hot) and +16 mV
+(ss_cold) at full-scale output, which the CMFB removes by about a third each
+cycle. Wake-up therefore takes one sample at tt and two to three at the
+other corners (rows pd_current and wake_up).
+
+The block bench pd_retime (`make block BENCH=pd_retime CORNER=tt`) changes
+PD in both phases on the schematic phase generator. At tt, OFF rises 7 ns
+after the falling edge, PARK falls 6 ns after the next rising edge and
+0.8 ns before P1E, and P2 stays within 7 uV of VSS while the stage is parked; a
+release in phase 1 takes 3 ns. ss_cold and ff_hot read within 2 ns of these.
+
 ## Files
 
 | path | what |
@@ -163,7 +195,7 @@ is not part of the interface.
 | bench/ | the sign-off benches (plain ngspice decks) and their shared surroundings (scamp_env.sp, preset_tran.sp, stage_held.sp) |
 | bench/blocks/ | block benches, run with `make block`; tg_ron, ota_gain, cmfb_shift and cap_ratio are also sign-off benches |
 | layout/ | draw.py with a part for each drawn cell, rules.py (LU.b, wide-line spaces, centroids) |
-| scampmeas/ | measurement code (numpy, scipy): settling, common mode, main sequence, noise sum, start-up, coupling |
+| scampmeas/ | measurement code (numpy, scipy): settling, common mode, main sequence, noise sum, start-up, wake-up, coupling |
 | tests/ | pytest tests of scampmeas and layout/rules.py; tests/cases/ inputs; tests/faults/ the planted faults |
 | signoff/ | scamp.toml and a configuration for each drawn cell, scamp.limits.toml (equal copy of the locked limits), pending |
 | doc/ | failures.md (design failures, cause and fix), design_review.rst (every finding of the design reviews with its fix and its test or run), crossings.md (generated by `make crossings`), layout_*.png (generated by tools/cell_png.py) |
@@ -182,6 +214,7 @@ job on one thread, the drawn cells extracted).
 | stab | pm_dm, pm_cm | held in phase 2, loop opened at the OTA outputs, DM and CM | 6 s |
 | noise | noise | held in phase 2, .noise from 0.5 Hz to 100 MHz | 6 s |
 | power | power | three cycles after three warm-up cycles | 72 s |
+| pd | pd_current, wake_up | starts in a long power-down (.ic at the levels leakage leaves), PD falls at 30.5 us, +FS at gain 8, 160 us | 113 s (signoff sim of this branch) |
 | startup | startup | supply ramp 0 to vdd in 10 us, 400 us | 246 s |
 | tg_ron | ron_track, ron_loop | switch on-resistance at 0.3, 0.55, 0.8 V | < 1 s |
 

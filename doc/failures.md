@@ -49,6 +49,24 @@ are from schematic simulations (ngspice, the kit's models) unless stated.
   stages (L 2 and 1 um) gave 3.5 to 8 ns, too little margin for the
   non-overlap. Fix: L 10 and 4 um with 1 um2 MOS capacitors; non-overlap 22
   to 28 ns at every corner.
+- **Park too weak for the wake-up (scamp).** Cause: with one tg unit a
+  side on the outputs, the waking OTA's common-mode error current held the
+  outputs 15 to 30 mV above VCM through the parked phase 1 at ss_cold, so Cc
+  started the first phase 2 that far off. Fix: four units a side (about
+  7 kOhm at ss_cold mid-rail).
+- **Wake latch missed a short power-down (phase_gen).** Cause: the first
+  wake latch was transparent while CLK is high with the retimed PD as its
+  input, so a power-down whose retimed PD saw no CLK-high time left it
+  clear, and the stage dropped its park at once (pd_retime, PD falling 5 us
+  after OFF rose). Fix: the latch is set by the retimed PD itself and
+  cleared while CLK is high.
+- **Slow VICM after a power-down (bias_gen).** Cause: 125 nA recharged VICM
+  and, through S3, the summing nodes (some 20 pF in phase 1) from the 50 to
+  100 mV that leakage leaves, over some 100 us. The first samples read 0.7 % low at
+  ss_cold and the wake-up ran past the end of the record. Fix: 0.5 uA into
+  four fingers of the same diode, whose level is unchanged to 1 uV at the
+  three corners (bias_op). Wake-up at ss_cold is 59.6 us, limited by the
+  common mode, with samples within 0.05 % from the second.
 
 ## Benches and measurement
 
@@ -175,3 +193,20 @@ are from schematic simulations (ngspice, the kit's models) unless stated.
   units as before.
   With the T, the same run reads 2.76 us at gain 8 and 1.43 us at gain 2;
   at gain 2 the off S7 leaves a ramp of 0.0004 % a us, far inside the band.
+- **Wake latch set at the transient benches' operating point.** Cause: a
+  .nodeset on the latch was not honoured, so it came up set and parked the
+  stage through the first phase 1. Released, the CMC node carried the charge
+  of CMC at VBCM, and the output common mode started 16 mV high at ss_cold
+  and was still drifting at the end of settle (ocm_drift 0.30 mV at gain 8,
+  0.022 mV before the power-down was added). Fix: .ic in preset_tran.sp
+  holds the latch clear at the operating point.
+- **`op` in .control does not honour .ic.** Cause: a first look at the
+  power-down operating point with `op` left the retiming flip-flop clear at
+  ss_cold (OFF low, VBP at 0.95 V), since .ic applies only to a transient's
+  own operating point. Fix: bench pd reads the power-down state from the
+  transient, whose operating point takes the .ic.
+- **Bench pd took 510 to 640 CPU s at ss_cold.** Cause: with .tran 20n the
+  maximum step is 20 ns, and at ss_cold the run took more and shorter steps
+  through the power-down. Fix: .tran 50n; at tt and ff_hot the figures
+  moved by less than 0.01 us and 0.1 nA, and the three corners take some
+  400 CPU s together.
