@@ -8,8 +8,8 @@
 * the stage spends a whole phase 1 parked before its first phase 2 at 50 us.
 * Wake-up is the time from PD falling until the output common mode stays
 * within 15 mV of 0.55 V and every later sample, read 8 us into phase 2, lies
-* within 0.05% of the last one. The record decides wake-up times up to 79.5 us.
-* Run time at tt: about 115 s (one thread, signoff sim, drawn blocks extracted).
+* within 0.05% of the last one. The record decides wake-up times up to 99.5 us.
+* Run time at tt: about 145 s (one thread, signoff sim, drawn blocks extracted).
 .include bench/scamp_env.sp
 VDD vdd 0 {vdd}
 VCLK clksrc 0 pulse(0 {vdd} 10u 10n 10n 9.99u 20u)
@@ -43,7 +43,7 @@ IREFOFF iref vdd pwl(0 1u 30.5u 1u 30.51u 0)
 + v(xdut.vicm)=0.05 v(xdut.xp)=0.05 v(xdut.xn)=0.05
 
 * 50 ns steps at most: with 20 ns the run took 510 CPU s at ss_cold (doc/failures.md).
-.tran 50n 160u
+.tran 50n 181u
 .control
 save i(vdd) v(clk) v(pd) v(outp) v(outn)
 run

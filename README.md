@@ -60,6 +60,8 @@ passives).
 | ron_loop (own) | <= 10 kOhm | 6.7 kOhm (ss_cold) | CI | met |
 | settle_g8_lowv (own, ff_hot at 1.08 V) | <= 8 us | 2.76 us | CI | met |
 | settle_g2_lowv (own) | <= 8 us | 1.43 us | CI | met |
+| pd_current (own) | <= 1000 nA | 608 nA (ff_hot); 28.3 tt, 3.0 ss_cold | signoff sim of the power-down | met |
+| wake_up (own) | <= 90 us | 67.5 us (ss_cold); 47.5 tt, 39.6 ff_hot | signoff sim of the power-down | met |
 | offset (own, 10 mismatch samples a corner) | <= 20 mV | 13.4 mV (ff_hot) | signoff sim, final netlists | met |
 
 The offset limit is 2% of the converter's 1.0 Vpp input range.
@@ -176,10 +178,10 @@ rising CLK edge, so the first phase 2 starts with Cc at the CMFB's DC law.
 VICM and VBCM recharge in that phase 1 from the levels leakage leaves. The
 OTA's common-mode balance sits a fraction of a mV from VBCM, and CMC carries
 some twenty times Cc in gate capacitance, so the first phase 2 still starts
-with a common-mode error of +8 mV (tt), -20 mV (ff_hot) and +16 mV
+with a common-mode error of +8 mV (tt), -20 mV (ff_hot) and +21 mV
 (ss_cold) at full-scale output, which the CMFB removes by about a third each
-cycle. Wake-up therefore takes one sample at tt and two to three at the
-other corners (rows pd_current and wake_up).
+cycle. Wake-up therefore takes two samples at tt and ff_hot and three at
+ss_cold (rows pd_current and wake_up).
 
 The block bench pd_retime (`make block BENCH=pd_retime CORNER=tt`) changes
 PD in both phases on the schematic phase generator. At tt, OFF rises 7 ns
@@ -214,7 +216,7 @@ job on one thread, the drawn cells extracted).
 | stab | pm_dm, pm_cm | held in phase 2, loop opened at the OTA outputs, DM and CM | 6 s |
 | noise | noise | held in phase 2, .noise from 0.5 Hz to 100 MHz | 6 s |
 | power | power | three cycles after three warm-up cycles | 72 s |
-| pd | pd_current, wake_up | starts in a long power-down (.ic at the levels leakage leaves), PD falls at 30.5 us, +FS at gain 8, 160 us | 113 s (signoff sim of this branch) |
+| pd | pd_current, wake_up | starts in a long power-down (.ic at the levels leakage leaves), PD falls at 30.5 us, +FS at gain 8, 181 us at steps of at most 50 ns | 144 s (signoff sim, commit of the power-down) |
 | startup | startup | supply ramp 0 to vdd in 10 us, 400 us | 246 s |
 | tg_ron | ron_track, ron_loop | switch on-resistance at 0.3, 0.55, 0.8 V | < 1 s |
 

@@ -65,8 +65,8 @@ are from schematic simulations (ngspice, the kit's models) unless stated.
   100 mV that leakage leaves, over some 100 us. The first samples read 0.7 % low at
   ss_cold and the wake-up ran past the end of the record. Fix: 0.5 uA into
   four fingers of the same diode, whose level is unchanged to 1 uV at the
-  three corners (bias_op). Wake-up at ss_cold is 59.6 us, limited by the
-  common mode, with samples within 0.05 % from the second.
+  three corners (bias_op). Wake-up at ss_cold is now 67.5 us, the third
+  sample after PD falls.
 
 ## Benches and measurement
 
@@ -209,4 +209,4 @@ are from schematic simulations (ngspice, the kit's models) unless stated.
   maximum step is 20 ns, and at ss_cold the run took more and shorter steps
   through the power-down. Fix: .tran 50n; at tt and ff_hot the figures
   moved by less than 0.01 us and 0.1 nA, and the three corners take some
-  400 CPU s together.
+  440 CPU s together.
