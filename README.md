@@ -71,8 +71,8 @@ The rows above pd_current come from before the power-down was added. With it
 main at tt 0.0237 % FS; settle at tt 2.35 us (gain 8) and 1.30 us (gain 2),
 ocm 9.40 mV, ocm_drift 0.044 mV; settle at ss_cold, gain 8, 2.35 us, ocm
 6.33 mV, ocm_drift 0.020 mV; power at tt 28.5 uW; pm_dm 86.6 deg and pm_cm
-85.2 deg at tt; noise at tt, 85 C, 68.6 uV; startup at ss_cold 40.1 us, where the
-CI run read 220 us before VICM went to 0.5 uA.
+85.2 deg at tt; noise at tt, 85 C, 68.6 uV; startup at ss_cold 40.1 us (the CI
+run before the power-down read 220 us; we have not traced the difference).
 
 ## Noise estimate
 
