@@ -1,7 +1,7 @@
 * bias_gen -- reference-fed cascode bias generator of scamp (IHP SG13G2, sg13_lv MOS, cap_cmim)
 * Units: q = IREF/6 = 167 nA in 2 um of NMOS at L 4 um (VBN); p = 42 nA in 1 um of PMOS at
-* L 4 um (VBP). Every branch is a mirror of IREF, with no self-biased loop; about 2.4 uA in all.
-.subckt bias_gen VDD VSS IREF VBP VBPC VBN VBNC VBCM VICM
+* L 4 um (VBP). Every branch is a mirror of IREF, with no self-biased loop; about 2.8 uA in all.
+.subckt bias_gen VDD VSS IREF VBP VBPC VBN VBNC VBCM VICM OFF
 
 * ---- reference stack: IREF -> MA (diode) -> MN0 (diode) ----
 * MN0: 6 q in 2 um fingers carry 1 uA -> VBN (Vds = Vgs, close to the OTA fold-node level)
@@ -31,9 +31,12 @@ XMD1  V1 V1 VSS VSS sg13_lv_nmos w=0.3u l=8u
 XMD2  VDD V1 VBNC VSS sg13_lv_nmos w=20u l=1u ng=4
 XMN3  VBNC VBN VSS VSS sg13_lv_nmos w=2u l=4u ng=1
 
-* ---- VICM: 3 p (125 nA) into a narrow NMOS diode, decoupled ----
-XMP4  VICM VBP VDD VDD sg13_lv_pmos w=3u l=4u ng=3
-XMV   VICM VICM VSS VSS sg13_lv_nmos w=0.3u l=4u
+* ---- VICM: 12 p (0.5 uA) into narrow NMOS diode fingers, decoupled ----
+* 12 p rather than 3 p: after a power-down VICM starts near VSS and recharges the summing
+* nodes' 20 pF within about 12 us, where 125 nA took some 100 us and the first samples
+* read up to 0.7 % low at ss_cold. Four fingers of the 0.3 um diode keep its level.
+XMP4  VICM VBP VDD VDD sg13_lv_pmos w=12u l=4u ng=12
+XMV   VICM VICM VSS VSS sg13_lv_nmos w=1.2u l=4u ng=4
 * 40u x 40u cap_cmim, about 2.4 pF: holds VICM through the reset switch's charge kicks
 XCV   VICM VSS cap_cmim w=40u l=40u
 
@@ -51,6 +54,18 @@ XMRC  VBCM VBCM VSS VSS sg13_lv_nmos w=8u l=4u ng=1
 * 40u x 40u cap_cmim, about 2.4 pF: holds VBCM against the CMFB's charge kicks (the diode's
 * 1/gm of some 200 kOhm restores it within about 1 us)
 XCB   VBCM VSS cap_cmim w=40u l=40u
+
+* ---- POWER-DOWN (OFF high) ----
+* Each bias line is pulled to the rail that turns its devices off. VBCM and VICM are left to
+* discharge through their diodes, so no clamp leaks into them in operation.
+XMFP  OFFB OFF VDD VDD sg13_lv_pmos w=0.3u l=0.13u
+XMFN  OFFB OFF VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+* L 0.5 um: in operation their leakage stays far below each line's current
+XMOI  IREF OFF VSS VSS sg13_lv_nmos w=0.3u l=0.5u     ; a reference left running goes to VSS
+XMON  VBN OFF VSS VSS sg13_lv_nmos w=0.3u l=0.5u
+XMONC VBNC OFF VSS VSS sg13_lv_nmos w=0.3u l=0.5u
+XMOP  VBP OFFB VDD VDD sg13_lv_pmos w=0.3u l=0.5u
+XMOPC VBPC OFFB VDD VDD sg13_lv_pmos w=0.3u l=0.5u
 
 * ---- estimated wire loads ----
 XCW1  VBP VSS cparasitic c=20f
