@@ -9,7 +9,7 @@ Severity is high where a binding row fails or a figure is measured on a
 circuit that is not the stage. It is medium where a row loses its margin or a
 fault, test or time budget no longer shows what it claims, and low for the
 documents. The figures of a failing case are the review's own. A figure under
-the status comes from ``.ci/run`` on a clean clone of commit 71c2fb8, with
+the status comes from ``.ci/run`` on a clean clone of commit 5aeb2eb, with
 ota_fc, cmfb_sc and cap_array extracted and the other cells as schematic,
 worst over the corners, unless the cell names another run.
 
@@ -30,7 +30,7 @@ worst over the corners, unless the cell names another run.
      - Output branches at 0.6 of the tail or more, the CMFB's share of the
        sinks above the worst imbalance, slew as (I_tail/2)/CL,eff.
      - Row ocm (bench settle) at both gains.
-     - Met, 9.92 mV at ss_cold, gain 2.
+     - Met, 9.89 mV at ss_cold, gain 2.
    * - DR2
      - In-loop switches of 100 kOhm put a pole near the crossover. Row pm_dm
        at gain 2, ss_cold, 1.08 V reads 45 to 50 deg.
@@ -71,14 +71,15 @@ worst over the corners, unless the cell names another run.
        counted once, noiseless bench elements.
      - Bench noise with scampmeas.noise, which prints each part.
        tests/test_noise.py.
-     - Met, 71.4 uV at ff_hot (estimate). See RV1.
+     - Met, 71.3 uV at ff_hot (estimate). See RV1.
    * - DR7
      - About 46 stage transients, each converging the CMFB for 10 to 15
        cycles, take 9 to 18 of the 30 minutes.
      - Medium
      - Benches but startup start from a preset CMFB state. Each is timed.
      - The README's bench table, the CI log.
-     - Met. The whole ``.ci/run`` took 925 s on 8 cores and 4,553 CPU s.
+     - Met for the stage's benches. The whole ``.ci/run`` took 1,378 s on
+       8 cores and 8,222 CPU s, over budget (LR5).
    * - DR8
      - Lost non-overlap shorts nodes only after X is frozen. Main does not
        move.
@@ -96,7 +97,7 @@ worst over the corners, unless the cell names another run.
      - VBCM from a diode, no loop. Settle alternates -FS and +FS from the
        first sample after four warm-up cycles.
      - Project row ocm_drift (bench settle) at both gains.
-     - Met, 0.103 mV at ff_hot, gain 8.
+     - Met, 0.100 mV at ff_hot, gain 2.
    * - Case 2
      - Phase 1 shorts OUTP to OUTN soon after CLK falls. A converter that
        samples later takes a collapsed sample that no bench reads.
@@ -114,7 +115,7 @@ worst over the corners, unless the cell names another run.
        over one phase, raw figure beside. OTA resized for margin.
      - tests/test_noise.py (a known held excess). Row noise, 72 uV or less
        wanted for 10% margin.
-     - Met, 66.0, 68.7 and 71.4 uV at ss_cold, tt and ff_hot.
+     - Met, 65.9, 68.6 and 71.3 uV at ss_cold, tt and ff_hot.
    * - RV2
      - Settle at gain 8, ff, 85 C, 1.08 V takes 7.31 of 8 us, a slow tail
        peaking at +0.083% at 5 us, as from a booster doublet.
@@ -123,7 +124,7 @@ worst over the corners, unless the cell names another run.
        Cg's bottom plate, which S7 ties to X. S6b is now a T whose middle S8
        holds at VICM at gain 8 (doc/failures.md).
      - Project rows settle_g8_lowv and settle_g2_lowv.
-     - Met, 2.76 us and 1.43 us.
+     - Met, 2.79 us and 1.44 us.
    * - RV3
      - Mismatch gives output offsets up to 25.6 mV (main at tt), which no row
        sees, since gain_g8 takes a slope.
@@ -132,7 +133,8 @@ worst over the corners, unless the cell names another run.
        datasheet, lowered with the noise sizing.
      - Project row offset from the gain bench's samples, limit 20 mV (2% of
        the converter's 1.0 Vpp range).
-     - Row met, 13.4 mV at ff_hot. Datasheet part open, not written yet.
+     - Met, 11.4 mV at ff_hot. The datasheet states the offset and its
+       limit and plots every sample.
    * - RV4
      - A change of scamp.sp not carried to stab leaves the margins measured
        on another circuit.
@@ -158,7 +160,8 @@ worst over the corners, unless the cell names another run.
        signoff/cap_array.toml.
      - Beyond Cf's share met, 0.11 and 0.08 fF (x_to_out_p, _n). The literal
        sums, 3.15 and 3.13 fF (x_to_out_p_all, _n_all), are unmet and in
-       signoff/pending. Model part open, not built.
+       signoff/pending. The model counts 1.75 fF a side into Cf, and model_agree
+       reads 0.041 % FS at ff_hot.
    * - LR2
      - 1 fF from P2 to a Cr top plate shifts the output common mode by about
        7 mV, and ocm fails.
@@ -166,7 +169,7 @@ worst over the corners, unless the cell names another run.
      - Phases kept away from the Cr top plates and CMC, or shielded.
      - Rows phase_rtp, phase_rtn, phase_cmc and cm_shift of
        signoff/cmfb_sc.toml. Row ocm on the extracted cmfb_sc.
-     - Met, 0.030 fF to each Cr plate and 0.021 fF to CMC, ocm 9.92 mV with
+     - Met, 0.030 fF to each Cr plate and 0.021 fF to CMC, ocm 9.89 mV with
        cmfb_sc extracted. F2, the RT via on the wrong line, fails cm_shift.
    * - LR3
      - A swapped centroid unit passes LVS and moves nothing. An OTA slip fails
@@ -175,16 +178,18 @@ worst over the corners, unless the cell names another run.
      - F3 puts a plate on the wrong node, fails LVS. rules.py prints centroid
        offsets. An A0 row from a short OTA bench, which F1 fails.
      - tests/test_rules.py (centroid cases). F3 and F1 as fault entries.
-     - F3 caught by LVS. Centroid row met, 0 um. F1 and the model's A0 row
-       open, no model yet.
+     - F3 caught by LVS. Centroid row met, 0 um. F1 (the PMOS cascodes'
+       gate line on VBP) caught by model_a0, 59.2 dB at ss_cold under the
+       fault against 79.9 dB or more without it.
    * - LR4
      - PD retimed by the GSEL flip-flop never passes a frozen generator. A
        wake-up from a short rest reads too few cycles.
      - High
      - PD retimed by a flip-flop on CLK, generator frozen in Φ1, wake-up from
        the leaked state.
-     - A wake-up bench and its row.
-     - Open, power-down not built.
+     - Bench pd with rows pd_current and wake_up, and the block bench
+       pd_retime, which changes PD in both phases.
+     - Met, 608 nA at ff_hot and 67.5 us (three samples) at ss_cold.
    * - LR5
      - Extracted fingers take the stage from 257 to about 600 devices, some
        28 minutes on 8 cores.
@@ -192,8 +197,10 @@ worst over the corners, unless the cell names another run.
      - Fewest fingers that matching allows, one extracted settle run timed
        early, F1 and F3 on short checks, ``.ci/run`` within 6,000 CPU s.
      - The timed extracted settle run, the CI log.
-     - Met for the core. The slowest stage run, startup, took 280 s at tt
-       extracted, and the whole ``.ci/run`` 4,553 CPU s.
+     - Open. With the core extracted the whole ``.ci/run`` took 4,553 CPU s
+       at 71c2fb8. The power-down's retiming logic made every stage run some
+       37 % slower and the model and pd benches came on top, so 5aeb2eb took
+       8,222 CPU s (doc/failures.md).
 
 Crossings
 ---------

@@ -19,7 +19,7 @@ END = "<!-- end of results -->"
 VIEW = {"scamp": "stage, core extracted", "ota_fc": "ota_fc extracted",
         "cmfb_sc": "cmfb_sc extracted", "cap_array": "cap_array extracted"}
 # benches whose rows come from another view than their configuration's
-BENCH_VIEW = {"model": "model", "tg_ron": "tg schematic"}
+BENCH_VIEW = {"model": "model", "tg_ron": "tg schematic", "ota_model": "ota_fc extracted"}
 
 
 class ResultError(Exception):
@@ -82,7 +82,9 @@ def worst(values, lo, hi):
 
 
 def fmt(v):
-    return f"{v:.3g}" if abs(v) < 1e4 else f"{v / 1e3:.3g}k"
+    if abs(v) < 1e3:
+        return f"{v:.3g}"
+    return f"{v:.0f}" if abs(v) < 1e4 else f"{v / 1e3:.3g}k"
 
 
 def limit_text(lo, hi, unit):

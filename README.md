@@ -10,7 +10,7 @@ cap_array) is drawn, DRC-clean and LVS-matched, and the stage is signed off
 with those three cells extracted. A real-number model in SystemVerilog
 (`model/scamp.sv`) is run beside the transistors at every corner.
 A PD pin powers the stage down, with a defined wake-up. The datasheet is
-not written yet (`signoff/pending`).
+`doc/datasheet.md`.
 
 ```
               sc_net (cap_array + tg switches)                     ota_fc
@@ -33,42 +33,43 @@ held at VICM, so that no leakage reaches X.
 
 ## Results
 
-Figures from the sign-off run of 2026-12-24 on a clean clone (`.ci/run`,
-commit 71c2fb8), with ota_fc, cmfb_sc and cap_array extracted (capacitance
-only) and bias_gen, phase_gen and tg as schematic (signoff prints "on the
-schematic" for such a mixed stage). Worst value over tt (1.2 V, 27 C),
-ss_cold (ss, 1.08 V, 0 C, wcs passives) and ff_hot (ff, 1.32 V, 85 C, bcs
-passives).
+The datasheet (`doc/datasheet.md`) holds every row of the sign-off per
+corner, with its view, the definitions and the main curves. Figures from
+`.ci/run` on a clean clone of commit 5aeb2eb (2026-12-24), with ota_fc,
+cmfb_sc and cap_array extracted (capacitance only) and bias_gen, phase_gen
+and tg as schematic (signoff prints "on the schematic" for such a mixed
+stage). Worst value over tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, 0 C, wcs
+passives) and ff_hot (ff, 1.32 V, 85 C, bcs passives).
 
 | row | limit | worst (corner) | state |
 |---|---|---|---|
 | main_tt | <= 1 % FS | 0.024 % FS (tt) | met |
-| main | <= 1 % FS | 0.054 % FS (ff_hot) | met |
-| settle_g8 | <= 8 us | 2.75 us (ff_hot) | met |
-| settle_g2 | <= 8 us | 1.42 us (ff_hot) | met |
-| ocm | <= 15 mV | 9.92 mV (ss_cold, gain 2) | met |
-| gain_g8 (10 mismatch samples a corner) | <= 1 % | 0.19 % (ff_hot) | met |
+| main | <= 1 % FS | 0.056 % FS (ff_hot) | 318 s |
+| settle_g8 | <= 8 us | 2.77 us (ff_hot) | met |
+| settle_g2 | <= 8 us | 1.43 us (ff_hot) | met |
+| ocm | <= 15 mV | 9.89 mV (ss_cold, gain 2) | met |
+| gain_g8 (10 mismatch samples a corner) | <= 1 % | 0.18 % (ff_hot) | met |
 | pm_dm | >= 60 deg | 86.4 deg (ff_hot, gain 2) | met |
 | pm_cm | >= 55 deg | 82.5 deg (ss_cold, gain 8) | met |
-| noise (estimate, gain 8, 85 C) | <= 80 uV rms | 71.4 uV (ff_hot); 66.0 ss_cold, 68.7 tt | met |
-| power (tt) | <= 40 uW | 27.9 uW | met |
-| startup | <= 500 us | 220 us (ss_cold) | met |
-| model_agree | <= 0.1 % FS | 0.040 % FS (ff_hot); 0.026 tt, 0.020 ss_cold | met (signoff sim, bench model) |
-| thd (stretch, model) | <= -70 dBc | -88.3 dBc (ss_cold); -98.5 tt, -90.0 ff_hot | met (signoff sim, bench model) |
-| model_a0 (own) | >= 66 dB | 79.9 dB (ff_hot); 82.0 tt and ss_cold | met (signoff sim, bench ota_model) |
-| model_gbw (own) | >= 3 MHz | 4.84 MHz (ff_hot); 5.75 tt, 6.26 ss_cold | met (signoff sim, bench ota_model) |
-| ocm_drift (own) | <= 0.2 mV | 0.103 mV (ff_hot, gain 8) | met |
-| ron_track (own) | <= 100 kOhm | 26.8 kOhm (ss_cold) | met |
-| ron_loop (own) | <= 10 kOhm | 6.7 kOhm (ss_cold) | met |
-| settle_g8_lowv (own, ff_hot at 1.08 V) | <= 8 us | 2.76 us | met |
-| settle_g2_lowv (own) | <= 8 us | 1.43 us | met |
-| pd_current (own) | <= 1000 nA | 608 nA (ff_hot); 28.3 tt, 3.0 ss_cold | met (signoff sim, bench pd) |
-| wake_up (own) | <= 90 us | 67.5 us (ss_cold); 47.5 tt, 39.6 ff_hot | met (signoff sim, bench pd) |
-| offset (own, 10 mismatch samples a corner) | <= 20 mV | 13.4 mV (ff_hot) | met |
+| noise (estimate, gain 8, 85 C) | <= 80 uV rms | 71.3 uV (ff_hot) | met |
+| power (tt) | <= 40 uW | 28.5 uW | met |
+| startup | <= 500 us | 40.1 us (ss_cold) | 440 s |
+| model_agree (model against transistors) | <= 0.1 % FS | 0.041 % FS (ff_hot) | met |
+| thd (stretch, model) | <= -70 dBc | -88.3 dBc (ss_cold) | met |
+| model_a0 (own) | >= 66 dB | 79.9 dB (ff_hot) | met |
+| model_gbw (own) | >= 3 MHz | 4.82 MHz (ff_hot) | met |
+| ocm_drift (own) | <= 0.2 mV | 0.100 mV (ff_hot, gain 2) | met |
+| ron_track (own, tg schematic) | <= 100 kOhm | 26.8 kOhm (ss_cold) | met |
+| ron_loop (own, tg schematic) | <= 10 kOhm | 6.7 kOhm (ss_cold) | met |
+| settle_g8_lowv (own, ff_hot at 1.08 V) | <= 8 us | 2.79 us | met |
+| settle_g2_lowv (own) | <= 8 us | 1.44 us | met |
+| offset (own, 10 mismatch samples a corner) | <= 20 mV | 11.4 mV (ff_hot) | met |
+| pd_current (own) | <= 1000 nA | 608 nA (ff_hot) | met |
+| wake_up (own) | <= 90 us | 67.5 us (ss_cold) | met |
 
-The offset limit is 2% of the converter's 1.0 Vpp input range. The
-model's rows were run with `signoff sim` on the drawn cells extracted
-(ota_fc, cmfb_sc, cap_array) and were not in the CI run above.
+The offset limit is 2% of the converter's 1.0 Vpp input range. Start-up
+read 180 to 220 us before the power-down was added (CI run of 71c2fb8) and
+8 to 40 us after it; we have not traced the difference.
 
 ## Model
 
@@ -174,8 +175,11 @@ Also:
 CI is `.ci/run`: `make test`, `make rules`, then `signoff run` on each
 configuration in `signoff/`, then the pending list. It installs Icarus
 Verilog from the distribution where the machine lacks it. It fails on a test
-failure, SIGNOFF FAIL or SIGNOFF ERROR. The CI run of commit 71c2fb8 on a
-clean clone took 925 s on 8 cores and 4,553 CPU s.
+failure, SIGNOFF FAIL or SIGNOFF ERROR. The CI run of commit 5aeb2eb on a
+clean clone took 1,378 s on 8 cores and 8,222 CPU s, over the 6,000 CPU s
+that we aim at: the power-down made every whole-stage run some 37 % slower
+(main at tt alone, 200 s before and 273 s after, at nearly the same number
+of time points), and the model and pd benches added some 1,400 CPU s.
 
 Tools the project needs, on the machine and not installable from a
 Python registry: Icarus Verilog 12 or later (`iverilog`, `vvp`), `signoff` (the project's sign-off command; `signoff help`),
@@ -246,27 +250,27 @@ release in phase 1 takes 3 ns. ss_cold and ff_hot read within 2 ns of these.
 | scampmeas/ | measurement code (numpy, scipy): settling, common mode, main sequence, noise sum, start-up, coupling; the model's benches (ota, caps, model, spectrum, spice); wake-up |
 | tests/ | pytest tests of scampmeas and layout/rules.py; tests/cases/ inputs; tests/faults/ the planted faults |
 | signoff/ | scamp.toml and a configuration for each drawn cell, scamp.limits.toml (equal copy of the locked limits), pending |
-| doc/ | failures.md (design failures, cause and fix), design_review.rst (every finding of the design reviews with its fix and its test or run), crossings.md (generated by `make crossings`), layout_*.png (generated by tools/cell_png.py) |
-| tools/ | blockbench.sh (a block bench at a corner), crossings.sh, cell_png.py |
+| doc/ | datasheet.md (with ds_*.png, made by tools/datasheet_plots.py, and its results table, written by tools/datasheet_results.py), failures.md (design failures, cause and fix), design_review.rst (every finding of the design reviews with its fix and its test or run), crossings.md (generated by `make crossings`), layout_*.png (generated by tools/cell_png.py) |
+| tools/ | blockbench.sh (a block bench at a corner), crossings.sh, cell_png.py, datasheet_plots.py and datasheet_results.py (the datasheet's plots and table from one sign-off run) |
 
 ## Benches
 
-Run times of one run at tt from the CI run of commit 71c2fb8 (8 cores, every
+Run times of one run at tt from the CI run of commit 5aeb2eb (8 cores, every
 job on one thread, the drawn cells extracted).
 
 | bench | rows | what | time a run |
 |---|---|---|---|
-| main | main_tt, main | 13 samples over +-0.95 FS at gain 8 and 2, GSEL changed mid-phase-2, after the P1E edge and inside a phase 1 | 197 s |
-| settle | settle_g8, settle_g2, ocm, ocm_drift, settle_*_lowv | -FS/+FS alternating, 8 warm-up and 4 measured cycles | 175 s |
-| gain | gain_g8, offset | +-0.8 FS at gain 8, slope and intercept; 10 mismatch samples | 41 s |
-| stab | pm_dm, pm_cm | held in phase 2, loop opened at the OTA outputs, DM and CM | 7 s |
-| noise | noise | held in phase 2, .noise from 0.5 Hz to 100 MHz | 6 s |
-| power | power | three cycles after three warm-up cycles | 86 s |
-| pd | pd_current, wake_up | starts in a long power-down (.ic at the levels leakage leaves), PD falls at 30.5 us, +FS at gain 8, 181 us at steps of at most 50 ns | 144 s (signoff sim) |
-| startup | startup | supply ramp 0 to vdd in 10 us, 400 us | 280 s |
+| main | main_tt, main | 13 samples over +-0.95 FS at gain 8 and 2, GSEL changed mid-phase-2, after the P1E edge and inside a phase 1 | 318 s |
+| settle | settle_g8, settle_g2, ocm, ocm_drift, settle_*_lowv | -FS/+FS alternating, 8 warm-up and 4 measured cycles | 257 s |
+| gain | gain_g8, offset | +-0.8 FS at gain 8, slope and intercept; 10 mismatch samples | 60 s |
+| stab | pm_dm, pm_cm | held in phase 2, loop opened at the OTA outputs, DM and CM | 18 s |
+| noise | noise | held in phase 2, .noise from 0.5 Hz to 100 MHz | 11 s |
+| power | power | three cycles after three warm-up cycles | 116 s |
+| pd | pd_current, wake_up | starts in a long power-down (.ic at the levels leakage leaves), PD falls at 30.5 us, +FS at gain 8, 181 us at steps of at most 50 ns | 140 s |
+| startup | startup | supply ramp 0 to vdd in 10 us, 400 us | 440 s |
 | tg_ron | ron_track, ron_loop | switch on-resistance at 0.3, 0.55, 0.8 V | < 1 s |
-| model | model_agree, thd | the model's parameters, the main sequence on the transistors, the model beside it, a sine on the model | 210 to 240 CPU s at tt (signoff sim, one thread) |
-| ota_model | model_a0, model_gbw | the OTA's DC sweep, AC and step in the gain-8 loop | about 15 s |
+| model | model_agree, thd | the model's parameters, the main sequence on the transistors, the model beside it, a sine on the model | 331 s |
+| ota_model | model_a0, model_gbw | the OTA's DC sweep, AC and step in the gain-8 loop | 10 s |
 
 The transient benches except startup start from a preset of the CMFB (each
 Cc at its DC law, released 1 to 2 ns into the run) and run warm-up cycles.

@@ -229,3 +229,15 @@ are from schematic simulations (ngspice, the kit's models) unless stated.
   through the power-down. Fix: .tran 50n; at tt and ff_hot the figures
   moved by less than 0.01 us and 0.1 nA, and the three corners take some
   440 CPU s together.
+- **CI over its CPU budget after the power-down (8,222 CPU s against about
+  6,000).** Cause: every whole-stage run became some 37 % slower with the
+  same number of time points (main at tt alone: 200 s at 71c2fb8, 273 s at
+  5aeb2eb). Runs of main at tt on copies with one part taken out each read:
+  without the park switches 273 s, without the retiming latches' MOS
+  capacitors 274 s, without bias_gen's clamps 270 s, with the former CMFB
+  preset (no .ic on the wake latch) 260 s, and without the PD retiming logic
+  in phase_gen (OFF and PARK tied to their rails) 206 s. So the retiming
+  flip-flop and wake latch cost some 65 s a run. Not mended yet: we have not
+  found which of its gates costs the time, and a smaller retiming circuit is
+  the next step. The model and pd benches add some 1,400 CPU s
+  of their own.

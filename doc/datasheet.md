@@ -1,0 +1,222 @@
+# scamp datasheet
+
+scamp is a fully differential switched-capacitor gain stage with a gain of 2
+or 8, made to drive the 50 kS/s SAR converter of a wearable EEG acquisition
+chip from its chopper preamplifier. It is built on IHP SG13G2 with sg13_lv
+MOS and cap_cmim capacitors. The stage samples its input in phase 1 and
+amplifies it onto the converter's sampling capacitor in phase 2, with a
+folded-cascode OTA, a switched-capacitor common-mode feedback, a
+common-centroid capacitor array and a phase generator of its own, all at
+transistor level. Nothing is trimmed.
+
+## Pins
+
+| pin | direction | function |
+|---|---|---|
+| VDD, VSS | supply | 1.08 to 1.32 V |
+| INP, INN | input | differential input, common mode 0.55 V |
+| OUTP, OUTN | output | differential output, common mode 0.55 V, 2 pF load each |
+| VCM | input | 0.55 V common-mode reference |
+| IREF | input | 1 uA reference current into the chip |
+| CLK | input | 50 kHz clock; low is phase 1 (sample), high is phase 2 (amplify) |
+| GSEL | input | high selects gain 8, low gain 2 |
+| PD | input | high powers the stage down |
+
+## Operating conditions
+
+| quantity | min | typ | max | unit |
+|---|---|---|---|---|
+| supply VDD | 1.08 | 1.2 | 1.32 | V |
+| temperature | 0 | 27 | 85 | C |
+| clock frequency | | 50 | | kHz |
+| clock duty cycle | | 50 | | % |
+| source impedance per input | | 5 | | kOhm |
+| load per output | | 2 | | pF |
+| input common mode | | 0.55 | | V |
+| full scale, differential output | | 1.0 | | Vpp |
+| full scale, differential input, gain 8 | | +-62.5 | | mV |
+| full scale, differential input, gain 2 | | +-250 | | mV |
+
+## Converter interface
+
+The stage delivers V(OUTP) - V(OUTN) = +G (V(INP) - V(INN)), where the input
+is the one sampled at the end of the preceding phase 1.
+
+| event | time |
+|---|---|
+| input sampled | end of phase 1, as CLK rises |
+| output valid (within 0.05 % of its settled value) | from 8 us after CLK rises until CLK falls |
+| converter's sampling switch open | by the falling edge of CLK, no hold time |
+| GSEL changed in phase 2 | takes effect from the next sample |
+| GSEL changed in phase 1 | takes effect one sample later |
+| PD raised | taken on the next falling CLK edge, so the phase 2 under way ends whole |
+| PD lowered | seen at once in phase 1, on the next falling edge in phase 2; the first valid sample follows within the wake-up time |
+
+Shortly after CLK falls the stage ends phase 2 and shorts OUTP to OUTN for
+the next sample. The phase generator's block bench shows phase 2 ending 35 ns
+(tt) to 47 ns (ss_cold) after the edge; that margin is not part of the
+interface.
+
+## Results
+
+Every row of the sign-off, with its worst value at each corner. The corners
+are tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, 0 C, wcs passives) and ff_hot (ff,
+1.32 V, 85 C, bcs passives). The view says what was simulated: the stage with
+its core (ota_fc, cmfb_sc, cap_array) extracted and bias_gen, phase_gen and
+tg as schematic, a drawn cell extracted on its own, or the model. Rows
+settle_g8_lowv and settle_g2_lowv are at ff_hot with VDD at 1.08 V.
+
+Two rows of cap_array are not met. x_to_out_p_all and x_to_out_n_all sum
+all the extracted capacitance from the X nets to the output-side nets, 3.15
+and 3.13 fF against 1 fF. About 2.1 fF of each is the fringe of each Cf
+unit's top plate onto its own bottom-plate rim, which every unit has alike
+and which leaves Cs/Cf unchanged. What exceeds Cf's share (rows x_to_out_p
+and x_to_out_n) is met, and the model counts the whole coupling into Cf.
+
+<!-- results: written by tools/datasheet_results.py -->
+
+From `.ci/run` on a clean clone of commit 5aeb2eb, 2026-12-24.
+
+| row | limit | tt | ss_cold | ff_hot | worst | view |
+|---|---|---|---|---|---|---|
+| main_tt | <= 1 % FS | 0.0237 |  |  | 0.0237 (tt) | stage, core extracted |
+| main | <= 1 % FS | 0.0237 | 0.0263 | 0.0555 | 0.0555 (ff_hot) | stage, core extracted |
+| settle_g8 | <= 8 us | 2.35 | 2.35 | 2.77 | 2.77 (ff_hot) | stage, core extracted |
+| settle_g2 | <= 8 us | 1.3 | 1.4 | 1.43 | 1.43 (ff_hot) | stage, core extracted |
+| ocm | <= 15 mV | 9.4 | 9.89 | 8.73 | 9.89 (ss_cold) | stage, core extracted |
+| gain_g8 | <= 1 % | 0.122 | 0.123 | 0.184 | 0.184 (ff_hot) | stage, core extracted |
+| pm_dm | >= 60 deg | 86.6 | 91.1 | 86.4 | 86.4 (ff_hot) | stage, core extracted |
+| pm_cm | >= 55 deg | 85.2 | 82.5 | 84.8 | 82.5 (ss_cold) | stage, core extracted |
+| noise | <= 80 uV rms | 68.6 | 65.9 | 71.3 | 71.3 (ff_hot) | stage, core extracted |
+| power | <= 40 uW | 28.5 |  |  | 28.5 (tt) | stage, core extracted |
+| startup | <= 500 us | 8.01 | 40.1 | 20.2 | 40.1 (ss_cold) | stage, core extracted |
+| model_agree | <= 0.1 % FS | 0.0243 | 0.0202 | 0.0408 | 0.0408 (ff_hot) | model |
+| thd (stretch) | <= -70 dBc | -98.5 | -88.3 | -90.2 | -88.3 (ss_cold) | model |
+| ron_track | <= 100k Ohm | 2356 | 26.8k | 813 | 26.8k (ss_cold) | tg schematic |
+| ron_loop | <= 10k Ohm | 589 | 6695 | 203 | 6695 (ss_cold) | tg schematic |
+| ocm_drift | <= 0.2 mV | 0.0441 | 0.0203 | 0.0996 | 0.0996 (ff_hot) | stage, core extracted |
+| settle_g8_lowv | <= 8 us |  |  | 2.79 | 2.79 (ff_hot) | stage, core extracted |
+| settle_g2_lowv | <= 8 us |  |  | 1.44 | 1.44 (ff_hot) | stage, core extracted |
+| offset | <= 20 mV | 10.5 | 10.3 | 11.4 | 11.4 (ff_hot) | stage, core extracted |
+| model_a0 | >= 66 dB | 82 | 82 | 79.9 | 79.9 (ff_hot) | ota_fc extracted |
+| model_gbw | >= 3 MHz | 5.75 | 6.26 | 4.82 | 4.82 (ff_hot) | ota_fc extracted |
+| pd_current | <= 1000 nA | 28.3 | 3.03 | 608 | 608 (ff_hot) | stage, core extracted |
+| wake_up | <= 90 us | 47.5 | 67.5 | 39.6 | 67.5 (ss_cold) | stage, core extracted |
+| a0 | >= 66 dB | 82 | 82 | 79.9 | 79.9 (ff_hot) | ota_fc extracted |
+| out_to_in_p | <= 0.5 fF | 0 | 0 | 0 | 0 (tt) | ota_fc extracted |
+| out_to_in_n | <= 0.5 fF | 0 | 0 | 0 | 0 (tt) | ota_fc extracted |
+| cm_shift | <= 5 mV | 0.0466 | 0.0011 | 0.559 | 0.559 (ff_hot) | cmfb_sc extracted |
+| phase_rtp | <= 0.1 fF | 0.0301 | 0.0301 | 0.0301 | 0.0301 (tt) | cmfb_sc extracted |
+| phase_rtn | <= 0.1 fF | 0.03 | 0.03 | 0.03 | 0.03 (tt) | cmfb_sc extracted |
+| phase_cmc | <= 0.1 fF | 0.0209 | 0.0209 | 0.0209 | 0.0209 (tt) | cmfb_sc extracted |
+| ratio_g8 | <= 0.2 % | 0.00746 | 0.00679 | 0.00828 | 0.00828 (ff_hot) | cap_array extracted |
+| ratio_g2 | <= 0.2 % | 0.00634 | 0.00577 | 0.00704 | 0.00704 (ff_hot) | cap_array extracted |
+| x_to_out_p | -1 to 1 fF | 0.114 | 0.114 | 0.114 | 0.114 (tt) | cap_array extracted |
+| x_to_out_n | -1 to 1 fF | 0.0751 | 0.0751 | 0.0751 | 0.0751 (tt) | cap_array extracted |
+| x_to_out_p_all | <= 1 fF | 3.15 | 3.15 | 3.15 | 3.15 (tt), not met | cap_array extracted |
+| x_to_out_n_all | <= 1 fF | 3.13 | 3.13 | 3.13 | 3.13 (tt), not met | cap_array extracted |
+| centroid | <= 0.5 um | 0 | 0 | 0 | 0 (tt) | cap_array extracted |
+| wide_space | >= 0 um | 0 | 0 | 0 | 0 (tt) | cap_array extracted |
+
+<!-- end of results -->
+
+## Definitions
+
+- **Settling** is the time from the start of phase 2 until the differential
+  output stays within 0.05 % of its value at the end of phase 2, for a
+  full-scale step between consecutive samples.
+- **Output common mode** (row ocm) is the largest departure of
+  (V(OUTP) + V(OUTN))/2 from 0.55 V through a full-scale step, over both
+  phases and their edges.
+- **Gain error** (row gain_g8) is the slope through two levels at +-0.8 of
+  full scale at gain 8, against the drawn ratio of 8, in every sample of a
+  fixed-seed mismatch run.
+- **Output offset** (row offset) is the differential output at zero input,
+  from the line through the same two levels. Its limit of 20 mV is 2 % of the
+  converter's range.
+- **Noise** is an estimate. ngspice has no periodic noise analysis, so we run
+  .noise with the stage held in phase 2, hold each source's noise gain at its
+  1 kHz value below 1 kHz, weight the currents into the summing nodes by
+  their charge over one 10 us phase, and add the sampled kT/C once. The
+  figure is referred to the input at gain 8 and 85 C, from 0.5 Hz to
+  100 MHz.
+- **Power** is the mean power drawn from VDD over whole cycles of steady
+  clocked operation, the phase generator and the 1 uA reference included.
+- **Start-up** is the time from the end of a 10 us supply ramp until the
+  output common mode stays within 15 mV of 0.55 V and a full-scale sample
+  settles.
+
+## Power-down and wake-up
+
+PD high turns the bias off (bias_gen pulls VBP and VBPC to VDD and VBN, VBNC
+and the IREF pin to VSS), holds the phase generator static in phase 1, and
+parks both outputs at VCM with CMC on VBCM. A flip-flop on CLK retimes PD
+ahead of the phase gating. The outputs are parked at VCM so that the
+converter's input sits at its own common mode with no differential signal,
+and so that the output common mode starts at its target when the stage
+wakes. VCM must stay present through a power-down. The reference that feeds
+IREF is expected to stop with PD; one that keeps running sends its 1 uA to
+VSS.
+
+After PD falls the stage stays parked, with its bias on, until the next
+rising CLK edge. The first phase 2 then starts with Cc at the CMFB's DC law,
+but with a common-mode error of some 8 to 21 mV from the OTA's own balance,
+which the CMFB removes by about a third each cycle. The wake-up bench starts
+from the state that a long power-down leaves, with VBCM, CMC and the Cr top
+plates at VSS and VICM and X at 50 mV, the levels at which leakage settles.
+
+| quantity | limit | reason |
+|---|---|---|
+| supply current in power-down (row pd_current) | <= 1 uA | 1.3 uW at 1.32 V, about 3 % of the 40 uW budget, at 85 C where leakage is worst |
+| wake-up (row wake_up) | <= 90 us | four samples: with PD falling at the latest point of a cycle, the fourth sample is read 87.5 us later |
+
+Wake-up is the time from PD falling until the output common mode stays
+within 15 mV of 0.55 V and every later full-scale sample at gain 8 lies
+within 0.05 % of the settled one.
+
+## Model
+
+`model/scamp.sv` is a real-number SystemVerilog model for Icarus Verilog
+(`iverilog -g2012`). Once a phase it solves the stage's charge equation
+
+    vod = ((Cs/Cfb) vin - vos/beta) / (1 + 1/(A(vod) beta)),  beta = Cfb/(Cs + Cfb + Cp)
+
+with Cfb = Cf at gain 8 and Cf + Cg at gain 2, and A(vod) the OTA's
+large-signal gain from its DC sweep. The output follows a single pole with
+the OTA's bandwidth and slew limit, and GSEL passes a flip-flop with the
+stage's latency. Bench model takes every parameter from block simulations
+at the corner (the extracted ota_fc biased by bias_gen, the extracted
+cap_array with its X-to-output coupling counted into Cf), runs the main
+sequence on the transistors and on the model, and compares the settled
+outputs (row model_agree). THD comes from the model alone, with 1024 samples
+of a full-scale sine at gain 8 over 31 periods (row thd, a stretch row).
+
+## Plots
+
+The plots are made by `tools/datasheet_plots.py` from the run folders of the
+same CI run of commit 5aeb2eb: the settling, noise and offset from the
+stage with its core extracted, the transfer curve from the model at each
+corner. The noise plot shows each group's density as the estimate weights
+it, beside the held circuit's unweighted total.
+
+![Full-scale step at gain 8](ds_settle.png)
+
+![Noise by group](ds_noise.png)
+
+![Output offset over the mismatch samples](ds_offset.png)
+
+![The model's transfer curve and its residual](ds_transfer.png)
+
+## Layout
+
+The core is drawn by `layout/draw.py` and extracted (capacitance only) in
+every stage run. The other cells are schematic, and so are the power-down
+devices, which sit in bias_gen, phase_gen and the top level.
+
+| cell | size (um) | matching |
+|---|---|---|
+| ota_fc | 87.9 x 199.7 | input pair interdigitated with dummies, fold sinks and branch sources interdigitated, the two halves mirrored |
+| cmfb_sc | 28.6 x 31.7 | Cc and Cr of both sides mirrored about the CMC line |
+| cap_array | 200.3 x 193.4 | 48 half units in a checkerboard common centroid inside a ring of 32 dummies tied to VSS |
+
+![ota_fc](layout_ota_fc.png) ![cmfb_sc](layout_cmfb_sc.png) ![cap_array](layout_cap_array.png)
