@@ -99,8 +99,9 @@ message on any missing, repeated, unknown or garbled entry.
 
 Bench model then runs the main sequence of `bench/main.sp` on the
 transistors, plays its clock, gain pin and source levels to the model in
-Icarus Verilog, and samples both as `scampmeas.mainseq` does. The model
-reads high against the transistors by 0.007 % of the output at gain 8 and
+Icarus Verilog, and samples both as `scampmeas.mainseq` does. In the
+`signoff sim` runs of bench model before the merge of the model (core extracted), the
+model reads high against the transistors by 0.007 % of the output at gain 8 and
 0.055 % at gain 2 at tt, and by 0.04 % and 0.085 % at ff_hot. The output
 does not drift in phase 2 at tt, so it is no leakage; at gain 2 it is as if
 some 1.7 fF more stood on the feedback side. We have not found its cause.
@@ -228,12 +229,14 @@ VICM and VBCM recharge in that phase 1 from the levels leakage leaves. The
 OTA's common-mode balance sits a fraction of a mV from VBCM, and CMC carries
 some twenty times Cc in gate capacitance, so the first phase 2 still starts
 with a common-mode error of +8 mV (tt), -20 mV (ff_hot) and +21 mV
-(ss_cold) at full-scale output, which the CMFB removes by about a third each
+(ss_cold) at full-scale output (`signoff sim` runs of bench pd before the merge of the power-down,
+core extracted), which the CMFB removes by about a third each
 cycle. Wake-up therefore takes two samples at tt and ff_hot and three at
 ss_cold (rows pd_current and wake_up).
 
 The block bench pd_retime (`make block BENCH=pd_retime CORNER=tt`) changes
-PD in both phases on the schematic phase generator. At tt, OFF rises 7 ns
+PD in both phases on the schematic phase generator. In its runs before the
+merge of the power-down, at tt, OFF rises 7 ns
 after the falling edge, PARK falls 6 ns after the next rising edge and
 0.8 ns before P1E, and P2 stays within 7 uV of VSS while the stage is parked; a
 release in phase 1 takes 3 ns. ss_cold and ff_hot read within 2 ns of these.

@@ -160,7 +160,8 @@ VSS.
 
 After PD falls the stage stays parked, with its bias on, until the next
 rising CLK edge. The first phase 2 then starts with Cc at the CMFB's DC law,
-but with a common-mode error of some 8 to 21 mV from the OTA's own balance,
+but with a common-mode error of some 8 to 21 mV from the OTA's own balance
+(`signoff sim` runs of bench pd with the core extracted, before the CI run),
 which the CMFB removes by about a third each cycle. The wake-up bench starts
 from the state that a long power-down leaves, with VBCM, CMC and the Cr top
 plates at VSS and VICM and X at 50 mV, the levels at which leakage settles.
