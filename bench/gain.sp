@@ -14,7 +14,9 @@ VGSEL gselsrc 0 {gsel*vdd}
 VPD pdsrc 0 0
 VSINP sinp 0 pwl(0 0.55 15u 0.55 15.01u {0.55+vin1/2} 35u {0.55+vin1/2} 35.01u {0.55+vin2/2})
 VSINN sinn 0 pwl(0 0.55 15u 0.55 15.01u {0.55-vin1/2} 35u {0.55-vin1/2} 35.01u {0.55-vin2/2})
-.tran 20n 58.5u
+* Steps of 50 ns at most: 20 ns made some 70% more time points for no change of the
+* figures beyond 0.02 us of settling and 0.002% FS (main and settle at tt, 2026-12-24).
+.tran 20n 58.5u 0 50n
 .control
 save v(outp) v(outn) v(inp) v(inn)
 run

@@ -40,7 +40,9 @@ VSINN sinn 0 pwl(0 0.55 15u 0.55 15.01u {0.55-d1/2} 35u {0.55-d1/2} 35.01u {0.55
 * stopped at 230 us with "timestep too small" at node iref; with 10 pA it runs
 * to the end, and the product's figure at tt moved by less than 1e-6 % FS.
 .option abstol=1e-11
-.tran 20n 279u
+* Steps of 50 ns at most: 20 ns made some 70% more time points for no change of the
+* figures beyond 0.02 us of settling and 0.002% FS (main and settle at tt, 2026-12-24).
+.tran 20n 279u 0 50n
 .control
 save v(clk) v(gsel) v(inp) v(inn) v(outp) v(outn)
 run

@@ -23,12 +23,12 @@ SPCN outn pcn pre 0 swpreset
 SPXP xdut.xp xdut.vicm pre 0 swpreset
 SPXN xdut.xn xdut.vicm pre 0 swpreset
 * The gain flip-flop at the operating point (CLK low: the master holds, the
-* slave follows it): set to gain 8, consistently on the master, the slave and
-* the slave's input gates; the first phase 2 captures GSEL, and the benches
+* slave follows it): set to gain 8, consistently on both latches' nodes and
+* their storage nodes; the first phase 2 captures GSEL, and the benches
 * take their samples after it. Without it the operating point must pick a
 * state of the bistable master and sometimes finds none.
 .nodeset v(xdut.xpg.m)={vdd} v(xdut.xpg.mb)=0 v(xdut.xpg.s)={vdd} v(xdut.xpg.sb)=0
-+ v(xdut.xpg.ssn)=0 v(xdut.xpg.srn)={vdd}
++ v(xdut.xpg.xms.ln)={vdd} v(xdut.xpg.xss.ln)={vdd}
 * The wake latch of the power-down retiming holds while CLK is low: held clear at the
 * operating point by .ic. A .nodeset was not honoured; the latch came up set and parked
 * the stage through the first phase 1, which left the CMFB 16 mV off its steady state

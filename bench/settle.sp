@@ -21,7 +21,9 @@ VGSEL gselsrc 0 {gsel*vdd}
 VPD pdsrc 0 0
 VSINP sinp 0 pulse({0.55-fsin/2} {0.55+fsin/2} 15u 10n 10n 19.99u 40u)
 VSINN sinn 0 pulse({0.55+fsin/2} {0.55-fsin/2} 15u 10n 10n 19.99u 40u)
-.tran 20n 240.5u
+* Steps of 50 ns at most: 20 ns made some 70% more time points for no change of the
+* figures beyond 0.02 us of settling and 0.002% FS (main and settle at tt, 2026-12-24).
+.tran 20n 240.5u 0 50n
 .control
 save v(clk) v(outp) v(outn)
 run

@@ -13,7 +13,9 @@ VGSEL gselsrc 0 {vdd}
 VPD pdsrc 0 0
 VSINP sinp 0 {0.55+0.03125}
 VSINN sinn 0 {0.55-0.03125}
-.tran 20n 400u
+* Steps of 50 ns at most: 20 ns made some 70% more time points for no change of the
+* figures beyond 0.02 us of settling and 0.002% FS (main and settle at tt, 2026-12-24).
+.tran 20n 400u 0 50n
 .control
 save v(clk) v(outp) v(outn)
 run

@@ -28,6 +28,27 @@ xmna y a m vss sg13_lv_nmos w=0.3u l=0.13u     ; 2-stack: twice the inverter wid
 xmnb m b vss vss sg13_lv_nmos w=0.3u l=0.13u   ; 2-stack: twice the inverter width for the same pull-down
 .ends pg_nd2
 
+* small logic OAI21: y = NOT(a AND (b OR c))
+.subckt pg_oai21 a b c y vdd vss
+xmpa y a vdd vdd sg13_lv_pmos w=0.3u l=0.13u  ; single pull-up, as the inverter
+xmpb y b pu vdd sg13_lv_pmos w=0.6u l=0.13u   ; 2-stack: twice the inverter width
+xmpc pu c vdd vdd sg13_lv_pmos w=0.6u l=0.13u ; 2-stack: twice the inverter width
+xmna y a nd vss sg13_lv_nmos w=0.3u l=0.13u   ; 2-stack: twice the inverter width
+xmnb nd b vss vss sg13_lv_nmos w=0.3u l=0.13u ; 2-stack: twice the inverter width
+xmnc nd c vss vss sg13_lv_nmos w=0.3u l=0.13u ; 2-stack: twice the inverter width
+.ends pg_oai21
+
+* static latch, transparent while en is high: d passes to the storage node
+* ln, the feedback gate closes the loop q -> ln while en is low (no fight)
+.subckt pg_lat d q qb en enb vdd vss
+xtin  d en ln vss sg13_lv_nmos w=0.15u l=0.13u    ; input gate: minimum, drives one inverter
+xtip  d enb ln vdd sg13_lv_pmos w=0.3u l=0.13u    ; 2x the NMOS, as the inverter
+xi1   ln qb vdd vss pg_inv
+xi2   qb q  vdd vss pg_inv
+xtfn  q enb ln vss sg13_lv_nmos w=0.15u l=0.13u   ; feedback gate: minimum, holds ln
+xtfp  q en ln vdd sg13_lv_pmos w=0.3u l=0.13u     ; 2x the NMOS, as the inverter
+.ends pg_lat
+
 * slow inverter of the delay line: long-L devices starve the current
 .subckt pg_dinv a y vdd vss
 xmp y a vdd vdd sg13_lv_pmos w=0.15u l=4u    ; long L: two such pull-ups give the line's 31-42 ns falling delay
@@ -40,6 +61,11 @@ xmn y a vss vss sg13_lv_nmos w=0.15u l=10u   ; long L: two such pull-downs give 
 xmn vss a vss vss sg13_lv_nmos w=1u l=1u     ; 1 um2 of gate: main load of the slow node while it is high
 xmp vdd a vdd vdd sg13_lv_pmos w=1u l=1u     ; 1 um2 of gate: main load of the slow node while it is low
 .ends pg_mcap
+
+* latch node capacitor: cap_cmim to VSS, 30 fF with no MOS for ngspice to evaluate
+.subckt pg_lcap a vss
+xc a vss cap_cmim w=4.5u l=4.5u  ; 30 fF: slows the latch node past ngspice's step at a clock edge
+.ends pg_lcap
 
 * delay line, non-inverting: two slow stages, each restored by a small
 * inverter (whose crowbar current is limited by its minimum width)
@@ -93,52 +119,40 @@ xo1g p1i mb   a1g VDD VSS pg_nd2     ; P1G2 = P1 AND master G2
 xd1g a1g P1G2 P1G2B VDD VSS pg_drv
 xo2g p2i sb   a2g VDD VSS pg_nd2     ; P2G2 = P2 AND slave G2 (G8B)
 xd2g a2g P2G2 P2G2B VDD VSS pg_drv
-* gain select: master (transparent while P2 is high)
-xgi  GSEL gselb VDD VSS pg_inv
-xms  GSEL  P2 msn VDD VSS pg_nd2
-xmr  gselb P2 mrn VDD VSS pg_nd2
-xmq  msn mb m  VDD VSS pg_nd2        ; m  = captured GSEL (gain 8)
-xmqb mrn m  mb VDD VSS pg_nd2        ; mb = its complement (gain 2)
-* slave (transparent while P1 is high)
-xss  m  P1 ssn VDD VSS pg_nd2
-xsr  mb P1 srn VDD VSS pg_nd2
-xsq  ssn sb s  VDD VSS pg_nd2        ; s  = applied gain 8
-xsqb srn s  sb VDD VSS pg_nd2        ; sb = applied gain 2
-xdg  sb G8 G8B VDD VSS pg_drv        ; static G8 / G8B levels
-* Each latch node carries 1 um2 of NMOS and PMOS gate. Without it ngspice's default steps
-* flipped the closed slave at a phase edge (settle, ss_cold) and set gain 2 for a phase.
-xcm  m  VDD VSS pg_mcap
-xcmb mb VDD VSS pg_mcap
-xcs  s  VDD VSS pg_mcap
-xcsb sb VDD VSS pg_mcap
+* gain select: master latch (transparent while P2 is high), slave latch (transparent
+* while P1 is high); the phases do not overlap, so the two never pass at once
+xms  GSEL m  mb P2 P2B VDD VSS pg_lat   ; m  = captured GSEL (gain 8), mb its complement (gain 2)
+xss  m    s  sb P1 P1B VDD VSS pg_lat   ; s  = applied gain 8, sb applied gain 2
+xdg  sb G8 G8B VDD VSS pg_drv           ; static G8 / G8B levels
+* Each latch node carries 30 fF. Without it a closed latch flipped in ngspice at a clock
+* edge, all its nodes within one time step (settle at ss_cold with the first cut's NAND
+* latches; pd_retime at ff_hot with these), and set gain 2 or a power-down for a phase.
+xcm  m  VSS pg_lcap
+xcmb mb VSS pg_lcap
+xcs  s  VSS pg_lcap
+xcsb sb VSS pg_lcap
 * POWER-DOWN RETIMING
 xpc  CLK ckb VDD VSS pg_inv
-xpcd ckb ckd VDD VSS pg_inv           ; the master opens only after the slave has closed
-* master: set by PD while CLK is high, cleared while PD is low
-xpms PD  ckd pmsn VDD VSS pg_nd2
-xpmq pmsn pmb pm VDD VSS pg_nd2
-xpmr PD  pm  pmb VDD VSS pg_nd2
+xpcd ckb ckd VDD VSS pg_inv           ; the master opens two gates after CLK rises, once the slave has closed
+* master: set by PD while CLK is high, cleared at once while PD is low: pm = PD AND (ckd OR pm)
+xpm  PD ckd pm pmb VDD VSS pg_oai21
+xpmi pmb pm VDD VSS pg_inv
 * slave: transparent while CLK is low; ps is the retimed PD
-xpss pm  ckb pssn VDD VSS pg_nd2
-xpsr pmb ckb psrn VDD VSS pg_nd2
-xpsq pssn psb ps VDD VSS pg_nd2
-xpsb psrn ps  psb VDD VSS pg_nd2
-* wake latch: set while ps is high, cleared while CLK is high and ps low, so it holds
-* through the phase 1 in which ps falls however short the power-down was
-xpwr psb CLK pwrn VDD VSS pg_nd2
-xpwq psb pwb pw VDD VSS pg_nd2
-xpwb pwrn pw  pwb VDD VSS pg_nd2
-xpcm  pm  VDD VSS pg_mcap
-xpcmb pmb VDD VSS pg_mcap
-xpcs  ps  VDD VSS pg_mcap
-xpcsb psb VDD VSS pg_mcap
-xpcw  pw  VDD VSS pg_mcap
-xpcwb pwb VDD VSS pg_mcap
-* OFF = ps, PARK = ps OR pw
+xps  pm ps psb ckb CLK VDD VSS pg_lat
+* wake latch: pw = ps OR (pw AND NOT CLK): set while ps is high, cleared while CLK is
+* high and ps low, so it holds through the phase 1 in which ps falls however short the
+* power-down was. CLK itself closes its hold before the slave can pass a falling ps.
+* PARK = pw, which covers ps.
+xpw  psb pwb CLK pw VDD VSS pg_oai21
+xpwi pw pwb VDD VSS pg_inv
+xcpm  pm  VSS pg_lcap
+xcpmb pmb VSS pg_lcap
+xcps  ps  VSS pg_lcap
+xcpsb psb VSS pg_lcap
+xcpw  pw  VSS pg_lcap
+xcpwb pwb VSS pg_lcap
 xoff psb OFF VDD VSS pg_inv
-xpk  psb pwb pk VDD VSS pg_nd2
-xpki pk  pkn VDD VSS pg_inv
-xdpk pkn PARK PARKB VDD VSS pg_drv
+xdpk pwb PARK PARKB VDD VSS pg_drv
 * estimated wire loads of the feedback runs from the output drivers back to the core NANDs
 xw1 P1B VSS cparasitic c=5f
 xw2 P2B VSS cparasitic c=5f
