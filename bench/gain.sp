@@ -4,7 +4,7 @@
 * (+-50 mV differential); the slope of the output read 8 us into phase 2
 * against the sampled input, compared with 8 (8 units of Cs over 1 of Cf),
 * and the output offset, the intercept of the line through the two levels.
-* Run time at tt: about 30 s per sample (one thread, drawn blocks extracted).
+* Run time at tt: 28 to 44 s per sample (CI run of 02192a2: one thread, eight jobs on 8 cores, drawn blocks extracted).
 .include bench/scamp_env.sp
 .include bench/preset_tran.sp
 .param vin1 = 0.05 vin2 = -0.05

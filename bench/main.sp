@@ -8,8 +8,7 @@
 * scale input of their gain (+-62.5 mV at gain 8, +-250 mV at gain 2).
 * Timeline: CLK rises at 10 us + 20k us (phase 2 of cycle k), falls at 20k us;
 * the level of sample k is set at 20k - 5 us, mid-phase-2 of cycle k-1.
-* Run time at tt: about 170 s with the drawn blocks extracted (one thread,
-* signoff sim of 2026-12-24).
+* Run time at tt: about 170 s (CI run of 02192a2: one thread, eight jobs on 8 cores, drawn blocks extracted).
 .include bench/scamp_env.sp
 .include bench/preset_tran.sp
 .param fs8 = 0.0625 fs2 = 0.25

@@ -15,7 +15,7 @@
 * the extracted wiring of X in cap_array (0.15 pF to ground and 0.17 pF to
 * the other X, which counts twice) and in ota_fc (0.05 pF), and the switch
 * junctions.
-* Run time at tt: about 4 s (one thread).
+* Run time at tt: about 5 s (CI run of 02192a2: one thread, eight jobs on 8 cores, drawn blocks extracted).
 .include bench/stage_held.sp
 * one Cu is two 16.25 um half units
 .param cu = {2*(cap_carea*264.06 + 40e-18*65.0)}

@@ -9,7 +9,7 @@
 * Wake-up is the time from PD falling until the output common mode stays
 * within 15 mV of 0.55 V and every later sample, read 8 us into phase 2, lies
 * within 0.05% of the last one. The record decides wake-up times up to 99.5 us.
-* Run time at tt: about 145 s (one thread, signoff sim, drawn blocks extracted).
+* Run time at tt: about 100 s (CI run of 02192a2: one thread, eight jobs on 8 cores, drawn blocks extracted).
 .include bench/scamp_env.sp
 VDD vdd 0 {vdd}
 VCLK clksrc 0 pulse(0 {vdd} 10u 10n 10n 9.99u 20u)

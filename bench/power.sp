@@ -3,7 +3,7 @@
 * alternating sign every sample, then the mean power drawn from VDD, which
 * also feeds the 1 uA reference, over three whole cycles (60 us to 120 us).
 * Phase generator, bias, OTA and switch-driving all included.
-* Run time at tt: about 41 s (one thread; signoff run of 2026-12-24).
+* Run time at tt: about 60 s (CI run of 02192a2: one thread, eight jobs on 8 cores, drawn blocks extracted).
 .include bench/scamp_env.sp
 .include bench/preset_tran.sp
 .param fsin = 0.0625

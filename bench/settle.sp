@@ -11,7 +11,7 @@
 * generator's own delay, some 60 ns, counts against the stage); the largest
 * output common-mode departure from 0.55 V over both phases and their edges;
 * the output common mode's drift between successive cycles.
-* Run time at tt: about 66 s per gain (one thread; signoff run of 2026-12-24).
+* Run time at tt: about 140 s per gain (CI run of 02192a2: one thread, eight jobs on 8 cores, drawn blocks extracted).
 .include bench/scamp_env.sp
 .include bench/preset_tran.sp
 .param fsin = {gsel > 0.5 ? 0.0625 : 0.25}

@@ -3,7 +3,7 @@
 * Middlebrook's double injection, T = (Tv Ti - 1)/(Tv + Ti + 2), injected
 * antisymmetrically (differential loop) and symmetrically (common-mode loop
 * through the SC-CMFB). No margin is printed off the clocked operating point.
-* Run time at tt: about 6 s per gain (one thread; signoff run of 2026-12-24).
+* Run time at tt: 7 to 13 s per gain (CI run of 02192a2: one thread, eight jobs on 8 cores, drawn blocks extracted).
 .include bench/stage_held.sp
 .control
 op

@@ -5,7 +5,7 @@
 * scampmeas.startup: the time from the ramp's end until the output common
 * mode stays within 15 mV of 0.55 V and every later full-scale sample, read
 * 8 us into phase 2, lies within 0.05% of the last one.
-* Run time at tt: about 130 s (one thread; signoff run of 2026-12-24).
+* Run time at tt: about 240 s (CI run of 02192a2: one thread, eight jobs on 8 cores, drawn blocks extracted).
 .include bench/scamp_env.sp
 VDD vdd 0 pwl(0 0 10u {vdd})
 VCLK clksrc 0 pulse(0 {vdd} 10u 10n 10n 9.99u 20u)

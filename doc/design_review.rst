@@ -9,7 +9,7 @@ Severity is high where a binding row fails or a figure is measured on a
 circuit that is not the stage. It is medium where a row loses its margin or a
 fault, test or time budget no longer shows what it claims, and low for the
 documents. The figures of a failing case are the review's own. A figure under
-the status comes from ``.ci/run`` on a clean clone of commit 5aeb2eb, with
+the status comes from ``.ci/run`` on a clean clone of commit 02192a2, with
 ota_fc, cmfb_sc and cap_array extracted and the other cells as schematic,
 worst over the corners, unless the cell names another run.
 
@@ -58,8 +58,8 @@ worst over the corners, unless the cell names another run.
      - GSEL changed after Φ1e falls lifts X's common mode to 0.46 V for one
        sample (ss_cold, 1.08 V).
      - High
-     - A NAND master-slave flip-flop captures GSEL in Φ2 and applies it at the
-       start of Φ1.
+     - A master-slave flip-flop of two static latches captures GSEL in Φ2
+       and applies it at the start of Φ1.
      - Bench main changes GSEL mid-Φ2, after a P1E edge and in Φ1.
        tests/test_mainseq.py (latency).
      - Met, all 13 samples.
@@ -78,8 +78,8 @@ worst over the corners, unless the cell names another run.
      - Medium
      - Benches but startup start from a preset CMFB state. Each is timed.
      - The README's bench table, the CI log.
-     - Met for the stage's benches. The whole ``.ci/run`` took 1,378 s on
-       8 cores and 8,222 CPU s, over budget (LR5).
+     - Met. The whole ``.ci/run`` took 844 s on 8 cores and 4,748 CPU s
+       (LR5).
    * - DR8
      - Lost non-overlap shorts nodes only after X is frozen. Main does not
        move.
@@ -97,7 +97,7 @@ worst over the corners, unless the cell names another run.
      - VBCM from a diode, no loop. Settle alternates -FS and +FS from the
        first sample after four warm-up cycles.
      - Project row ocm_drift (bench settle) at both gains.
-     - Met, 0.100 mV at ff_hot, gain 2.
+     - Met, 0.101 mV at ff_hot, gain 8.
    * - Case 2
      - Phase 1 shorts OUTP to OUTN soon after CLK falls. A converter that
        samples later takes a collapsed sample that no bench reads.
@@ -124,7 +124,7 @@ worst over the corners, unless the cell names another run.
        Cg's bottom plate, which S7 ties to X. S6b is now a T whose middle S8
        holds at VICM at gain 8 (doc/failures.md).
      - Project rows settle_g8_lowv and settle_g2_lowv.
-     - Met, 2.79 us and 1.44 us.
+     - Met, 2.78 us and 1.42 us.
    * - RV3
      - Mismatch gives output offsets up to 25.6 mV (main at tt), which no row
        sees, since gain_g8 takes a slope.
@@ -133,7 +133,7 @@ worst over the corners, unless the cell names another run.
        datasheet, lowered with the noise sizing.
      - Project row offset from the gain bench's samples, limit 20 mV (2% of
        the converter's 1.0 Vpp range).
-     - Met, 11.4 mV at ff_hot. The datasheet states the offset and its
+     - Met, 7.55 mV at ss_cold. The datasheet states the offset and its
        limit and plots every sample.
    * - RV4
      - A change of scamp.sp not carried to stab leaves the margins measured
@@ -161,7 +161,7 @@ worst over the corners, unless the cell names another run.
      - Beyond Cf's share met, 0.11 and 0.08 fF (x_to_out_p, _n). The literal
        sums, 3.15 and 3.13 fF (x_to_out_p_all, _n_all), are unmet and in
        signoff/pending. The model counts 1.75 fF a side into Cf, and model_agree
-       reads 0.041 % FS at ff_hot.
+       reads 0.040 % FS at ff_hot.
    * - LR2
      - 1 fF from P2 to a Cr top plate shifts the output common mode by about
        7 mV, and ocm fails.
@@ -189,7 +189,7 @@ worst over the corners, unless the cell names another run.
        the leaked state.
      - Bench pd with rows pd_current and wake_up, and the block bench
        pd_retime, which changes PD in both phases.
-     - Met, 608 nA at ff_hot and 67.5 us (three samples) at ss_cold.
+     - Met, 563 nA at ff_hot and 67.5 us (three samples) at ss_cold.
    * - LR5
      - Extracted fingers take the stage from 257 to about 600 devices, some
        28 minutes on 8 cores.
@@ -197,10 +197,11 @@ worst over the corners, unless the cell names another run.
      - Fewest fingers that matching allows, one extracted settle run timed
        early, F1 and F3 on short checks, ``.ci/run`` within 6,000 CPU s.
      - The timed extracted settle run, the CI log.
-     - Open. With the core extracted the whole ``.ci/run`` took 4,553 CPU s
-       at 71c2fb8. The power-down's retiming logic made every stage run some
-       37 % slower and the model and pd benches came on top, so 5aeb2eb took
-       8,222 CPU s (doc/failures.md).
+     - Met. With the core extracted the whole ``.ci/run`` took 4,553 CPU s
+       at 71c2fb8 and, with the power-down, 8,222 CPU s at 5aeb2eb. The
+       phase generator's flip-flops rebuilt with 60 fewer MOS and a 50 ns
+       maximum step in the transient benches brought it to 844 s on 8 cores
+       and 4,748 CPU s at 02192a2 (doc/failures.md).
 
 Crossings
 ---------

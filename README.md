@@ -35,7 +35,7 @@ held at VICM, so that no leakage reaches X.
 
 The datasheet (`doc/datasheet.md`) holds every row of the sign-off per
 corner, with its view, the definitions and the main curves. Figures from
-`.ci/run` on a clean clone of commit 5aeb2eb (2026-12-24), with ota_fc,
+`.ci/run` on a clean clone of commit 02192a2 (2026-12-24), with ota_fc,
 cmfb_sc and cap_array extracted (capacitance only) and bias_gen, phase_gen
 and tg as schematic (signoff prints "on the schematic" for such a mixed
 stage). Worst value over tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, 0 C, wcs
@@ -43,28 +43,28 @@ passives) and ff_hot (ff, 1.32 V, 85 C, bcs passives).
 
 | row | limit | worst (corner) | state |
 |---|---|---|---|
-| main_tt | <= 1 % FS | 0.024 % FS (tt) | met |
-| main | <= 1 % FS | 0.056 % FS (ff_hot) | 318 s |
-| settle_g8 | <= 8 us | 2.77 us (ff_hot) | met |
-| settle_g2 | <= 8 us | 1.43 us (ff_hot) | met |
+| main_tt | <= 1 % FS | 0.022 % FS (tt) | met |
+| main | <= 1 % FS | 0.055 % FS (ff_hot) | met |
+| settle_g8 | <= 8 us | 2.76 us (ff_hot) | met |
+| settle_g2 | <= 8 us | 1.41 us (ff_hot) | met |
 | ocm | <= 15 mV | 9.89 mV (ss_cold, gain 2) | met |
-| gain_g8 (10 mismatch samples a corner) | <= 1 % | 0.18 % (ff_hot) | met |
+| gain_g8 (10 mismatch samples a corner) | <= 1 % | 0.14 % (ff_hot) | met |
 | pm_dm | >= 60 deg | 86.4 deg (ff_hot, gain 2) | met |
 | pm_cm | >= 55 deg | 82.5 deg (ss_cold, gain 8) | met |
 | noise (estimate, gain 8, 85 C) | <= 80 uV rms | 71.3 uV (ff_hot) | met |
 | power (tt) | <= 40 uW | 28.5 uW | met |
-| startup | <= 500 us | 40.1 us (ss_cold) | 440 s |
-| model_agree (model against transistors) | <= 0.1 % FS | 0.041 % FS (ff_hot) | met |
+| startup | <= 500 us | 40.1 us (ss_cold) | met |
+| model_agree (model against transistors) | <= 0.1 % FS | 0.040 % FS (ff_hot) | met |
 | thd (stretch, model) | <= -70 dBc | -88.3 dBc (ss_cold) | met |
 | model_a0 (own) | >= 66 dB | 79.9 dB (ff_hot) | met |
 | model_gbw (own) | >= 3 MHz | 4.82 MHz (ff_hot) | met |
-| ocm_drift (own) | <= 0.2 mV | 0.100 mV (ff_hot, gain 2) | met |
+| ocm_drift (own) | <= 0.2 mV | 0.101 mV (ff_hot, gain 8) | met |
 | ron_track (own, tg schematic) | <= 100 kOhm | 26.8 kOhm (ss_cold) | met |
 | ron_loop (own, tg schematic) | <= 10 kOhm | 6.7 kOhm (ss_cold) | met |
-| settle_g8_lowv (own, ff_hot at 1.08 V) | <= 8 us | 2.79 us | met |
-| settle_g2_lowv (own) | <= 8 us | 1.44 us | met |
-| offset (own, 10 mismatch samples a corner) | <= 20 mV | 11.4 mV (ff_hot) | met |
-| pd_current (own) | <= 1000 nA | 608 nA (ff_hot) | met |
+| settle_g8_lowv (own, ff_hot at 1.08 V) | <= 8 us | 2.78 us | met |
+| settle_g2_lowv (own) | <= 8 us | 1.42 us | met |
+| offset (own, 10 mismatch samples a corner) | <= 20 mV | 7.55 mV (ss_cold) | met |
+| pd_current (own) | <= 1000 nA | 563 nA (ff_hot) | met |
 | wake_up (own) | <= 90 us | 67.5 us (ss_cold) | met |
 
 The offset limit is 2% of the converter's 1.0 Vpp input range. Start-up
@@ -176,11 +176,12 @@ Also:
 CI is `.ci/run`: `make test`, `make rules`, then `signoff run` on each
 configuration in `signoff/`, then the pending list. It installs Icarus
 Verilog from the distribution where the machine lacks it. It fails on a test
-failure, SIGNOFF FAIL or SIGNOFF ERROR. The CI run of commit 5aeb2eb on a
-clean clone took 1,378 s on 8 cores and 8,222 CPU s, over the 6,000 CPU s
-that we aim at: the power-down made every whole-stage run some 37 % slower
-(main at tt alone, 200 s before and 273 s after, at nearly the same number
-of time points), and the model and pd benches added some 1,400 CPU s.
+failure, SIGNOFF FAIL or SIGNOFF ERROR. The CI run of commit 02192a2 on a
+clean clone took 844 s on 8 cores and 4,748 CPU s (user and system time of
+the whole `.ci/run`, `/usr/bin/time`), within the 6,000 CPU s that we aim
+at. The run of 5aeb2eb had taken 8,222 CPU s; the phase generator's
+smaller flip-flops and a 50 ns maximum step in the transient benches
+brought it down (doc/failures.md).
 
 Tools the project needs, on the machine and not installable from a
 Python registry: Icarus Verilog 12 or later (`iverilog`, `vvp`), `signoff` (the project's sign-off command; `signoff help`),
@@ -235,11 +236,13 @@ cycle. Wake-up therefore takes two samples at tt and ff_hot and three at
 ss_cold (rows pd_current and wake_up).
 
 The block bench pd_retime (`make block BENCH=pd_retime CORNER=tt`) changes
-PD in both phases on the schematic phase generator. In its runs before the
-merge of the power-down, at tt, OFF rises 7 ns
-after the falling edge, PARK falls 6 ns after the next rising edge and
-0.8 ns before P1E, and P2 stays within 7 uV of VSS while the stage is parked; a
-release in phase 1 takes 3 ns. ss_cold and ff_hot read within 2 ns of these.
+PD in both phases on the schematic phase generator. In its runs of 02192a2
+at tt, ss_cold and ff_hot, OFF rises 6 to 8 ns after the falling edge,
+PARK falls 7 to 11 ns after the next rising edge, 0.6 to 1.8 ns after P1E
+(in phase 1 the outputs are shorted by S5 and Cf's output plates sit on VCM,
+so no charge reaches X then), and P2 stays within 7 uV of VSS while the
+stage is parked; a release in phase 1 reaches OFF at once, 4 to 7 ns after
+PD crosses mid-supply.
 
 ## Files
 
@@ -258,22 +261,23 @@ release in phase 1 takes 3 ns. ss_cold and ff_hot read within 2 ns of these.
 
 ## Benches
 
-Run times of one run at tt from the CI run of commit 5aeb2eb (8 cores, every
-job on one thread, the drawn cells extracted).
+Run times of one run at tt in the CI run of commit 02192a2 (8 cores, eight
+jobs at once, each on one thread, the drawn cells extracted), from the
+times of the run folders' files.
 
 | bench | rows | what | time a run |
 |---|---|---|---|
-| main | main_tt, main | 13 samples over +-0.95 FS at gain 8 and 2, GSEL changed mid-phase-2, after the P1E edge and inside a phase 1 | 318 s |
-| settle | settle_g8, settle_g2, ocm, ocm_drift, settle_*_lowv | -FS/+FS alternating, 8 warm-up and 4 measured cycles | 257 s |
-| gain | gain_g8, offset | +-0.8 FS at gain 8, slope and intercept; 10 mismatch samples | 60 s |
-| stab | pm_dm, pm_cm | held in phase 2, loop opened at the OTA outputs, DM and CM | 18 s |
-| noise | noise | held in phase 2, .noise from 0.5 Hz to 100 MHz | 11 s |
-| power | power | three cycles after three warm-up cycles | 116 s |
-| pd | pd_current, wake_up | starts in a long power-down (.ic at the levels leakage leaves), PD falls at 30.5 us, +FS at gain 8, 181 us at steps of at most 50 ns | 140 s |
-| startup | startup | supply ramp 0 to vdd in 10 us, 400 us | 440 s |
+| main | main_tt, main | 13 samples over +-0.95 FS at gain 8 and 2, GSEL changed mid-phase-2, after the P1E edge and inside a phase 1 | 170 s |
+| settle | settle_g8, settle_g2, ocm, ocm_drift, settle_*_lowv | -FS/+FS alternating, 8 warm-up and 4 measured cycles | 137 to 150 s |
+| gain | gain_g8, offset | +-0.8 FS at gain 8, slope and intercept; 10 mismatch samples | 28 to 44 s a sample |
+| stab | pm_dm, pm_cm | held in phase 2, loop opened at the OTA outputs, DM and CM | 7 to 13 s |
+| noise | noise | held in phase 2, .noise from 0.5 Hz to 100 MHz | 5 s |
+| power | power | three cycles after three warm-up cycles | 58 s |
+| pd | pd_current, wake_up | starts in a long power-down (.ic at the levels leakage leaves), PD falls at 30.5 us, +FS at gain 8, 181 us at steps of at most 50 ns | 103 s |
+| startup | startup | supply ramp 0 to vdd in 10 us, 400 us | 240 s |
 | tg_ron | ron_track, ron_loop | switch on-resistance at 0.3, 0.55, 0.8 V | < 1 s |
-| model | model_agree, thd | the model's parameters, the main sequence on the transistors, the model beside it, a sine on the model | 331 s |
-| ota_model | model_a0, model_gbw | the OTA's DC sweep, AC and step in the gain-8 loop | 10 s |
+| model | model_agree, thd | the model's parameters, the main sequence on the transistors, the model beside it, a sine on the model | 165 s |
+| ota_model | model_a0, model_gbw | the OTA's DC sweep, AC and step in the gain-8 loop | 20 s |
 
 The transient benches except startup start from a preset of the CMFB (each
 Cc at its DC law, released 1 to 2 ns into the run) and run warm-up cycles.

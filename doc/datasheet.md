@@ -75,32 +75,32 @@ and x_to_out_n) is met, and the model counts the whole coupling into Cf.
 
 <!-- results: written by tools/datasheet_results.py -->
 
-From `.ci/run` on a clean clone of commit 5aeb2eb, 2026-12-24.
+`.ci/run` on a clean clone of commit 02192a2, 2026-12-24
 
 | row | limit | tt | ss_cold | ff_hot | worst | view |
 |---|---|---|---|---|---|---|
-| main_tt | <= 1 % FS | 0.0237 |  |  | 0.0237 (tt) | stage, core extracted |
-| main | <= 1 % FS | 0.0237 | 0.0263 | 0.0555 | 0.0555 (ff_hot) | stage, core extracted |
-| settle_g8 | <= 8 us | 2.35 | 2.35 | 2.77 | 2.77 (ff_hot) | stage, core extracted |
-| settle_g2 | <= 8 us | 1.3 | 1.4 | 1.43 | 1.43 (ff_hot) | stage, core extracted |
-| ocm | <= 15 mV | 9.4 | 9.89 | 8.73 | 9.89 (ss_cold) | stage, core extracted |
-| gain_g8 | <= 1 % | 0.122 | 0.123 | 0.184 | 0.184 (ff_hot) | stage, core extracted |
+| main_tt | <= 1 % FS | 0.0224 |  |  | 0.0224 (tt) | stage, core extracted |
+| main | <= 1 % FS | 0.0224 | 0.026 | 0.0547 | 0.0547 (ff_hot) | stage, core extracted |
+| settle_g8 | <= 8 us | 2.33 | 2.33 | 2.76 | 2.76 (ff_hot) | stage, core extracted |
+| settle_g2 | <= 8 us | 1.28 | 1.36 | 1.41 | 1.41 (ff_hot) | stage, core extracted |
+| ocm | <= 15 mV | 9.38 | 9.89 | 8.7 | 9.89 (ss_cold) | stage, core extracted |
+| gain_g8 | <= 1 % | 0.0771 | 0.0811 | 0.141 | 0.141 (ff_hot) | stage, core extracted |
 | pm_dm | >= 60 deg | 86.6 | 91.1 | 86.4 | 86.4 (ff_hot) | stage, core extracted |
 | pm_cm | >= 55 deg | 85.2 | 82.5 | 84.8 | 82.5 (ss_cold) | stage, core extracted |
 | noise | <= 80 uV rms | 68.6 | 65.9 | 71.3 | 71.3 (ff_hot) | stage, core extracted |
 | power | <= 40 uW | 28.5 |  |  | 28.5 (tt) | stage, core extracted |
 | startup | <= 500 us | 8.01 | 40.1 | 20.2 | 40.1 (ss_cold) | stage, core extracted |
-| model_agree | <= 0.1 % FS | 0.0243 | 0.0202 | 0.0408 | 0.0408 (ff_hot) | model |
+| model_agree | <= 0.1 % FS | 0.0238 | 0.0201 | 0.0399 | 0.0399 (ff_hot) | model |
 | thd (stretch) | <= -70 dBc | -98.5 | -88.3 | -90.2 | -88.3 (ss_cold) | model |
 | ron_track | <= 100k Ohm | 2356 | 26.8k | 813 | 26.8k (ss_cold) | tg schematic |
 | ron_loop | <= 10k Ohm | 589 | 6695 | 203 | 6695 (ss_cold) | tg schematic |
-| ocm_drift | <= 0.2 mV | 0.0441 | 0.0203 | 0.0996 | 0.0996 (ff_hot) | stage, core extracted |
-| settle_g8_lowv | <= 8 us |  |  | 2.79 | 2.79 (ff_hot) | stage, core extracted |
-| settle_g2_lowv | <= 8 us |  |  | 1.44 | 1.44 (ff_hot) | stage, core extracted |
-| offset | <= 20 mV | 10.5 | 10.3 | 11.4 | 11.4 (ff_hot) | stage, core extracted |
+| ocm_drift | <= 0.2 mV | 0.0444 | 0.0202 | 0.101 | 0.101 (ff_hot) | stage, core extracted |
+| settle_g8_lowv | <= 8 us |  |  | 2.78 | 2.78 (ff_hot) | stage, core extracted |
+| settle_g2_lowv | <= 8 us |  |  | 1.42 | 1.42 (ff_hot) | stage, core extracted |
+| offset | <= 20 mV | 7.36 | 7.55 | 6.9 | 7.55 (ss_cold) | stage, core extracted |
 | model_a0 | >= 66 dB | 82 | 82 | 79.9 | 79.9 (ff_hot) | ota_fc extracted |
 | model_gbw | >= 3 MHz | 5.75 | 6.26 | 4.82 | 4.82 (ff_hot) | ota_fc extracted |
-| pd_current | <= 1000 nA | 28.3 | 3.03 | 608 | 608 (ff_hot) | stage, core extracted |
+| pd_current | <= 1000 nA | 24.5 | 2.32 | 563 | 563 (ff_hot) | stage, core extracted |
 | wake_up | <= 90 us | 47.5 | 67.5 | 39.6 | 67.5 (ss_cold) | stage, core extracted |
 | a0 | >= 66 dB | 82 | 82 | 79.9 | 79.9 (ff_hot) | ota_fc extracted |
 | out_to_in_p | <= 0.5 fF | 0 | 0 | 0 | 0 (tt) | ota_fc extracted |
@@ -195,7 +195,7 @@ of a full-scale sine at gain 8 over 31 periods (row thd, a stretch row).
 ## Plots
 
 The plots are made by `tools/datasheet_plots.py` from the run folders of the
-same CI run of commit 5aeb2eb: the settling, noise and offset from the
+same CI run of commit 02192a2: the settling, noise and offset from the
 stage with its core extracted, the transfer curve from the model at each
 corner. The noise plot shows each group's density as the estimate weights
 it, beside the held circuit's unweighted total.

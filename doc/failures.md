@@ -236,8 +236,22 @@ are from schematic simulations (ngspice, the kit's models) unless stated.
   without the park switches 273 s, without the retiming latches' MOS
   capacitors 274 s, without bias_gen's clamps 270 s, with the former CMFB
   preset (no .ic on the wake latch) 260 s, and without the PD retiming logic
-  in phase_gen (OFF and PARK tied to their rails) 206 s. So the retiming
-  flip-flop and wake latch cost some 65 s a run. Not mended yet: we have not
-  found which of its gates costs the time, and a smaller retiming circuit is
-  the next step. The model and pd benches add some 1,400 CPU s
-  of their own.
+  in phase_gen (OFF and PARK tied to their rails) 206 s. ngspice's own
+  account (`rusage all`, main at tt, 7d41b5f) then showed where the time
+  goes: 89 % of it is matrix load, the evaluation of the MOS models, some
+  3 ms an iteration for the stage's 562 MOS; the retiming's 72 MOS added
+  19 % to it, and phase_gen as a whole held 224 of the 562. Its gates cost
+  the time, not their iterations. The steps also sat at the 20 ns maximum
+  of `.tran 20n` for most of the run: 19,360 accepted points in 279 us.
+  Fix: the gain and power-down flip-flops became static transmission-gate
+  latches, and the retiming's NAND latches one OAI21 each (phase_gen 164
+  MOS); the latch nodes carry cap_cmim instead of MOS capacitors; the
+  transient benches step 50 ns at most (main at tt: 11,131 points, figure
+  0.0224 against 0.0237 % FS; settle at tt: 2.33 against 2.35 us). Main at
+  tt then took 145 s against 235 s, pd 86 s against some 140 s (02192a2).
+- **The new power-down latches flipped at a clock edge (pd_retime, ff_hot).**
+  Cause: with no load on their nodes, the master, the slave and the wake
+  latch all went high within one 1.1 ns time step as CLK rose at 100 us,
+  while PD was high in phase 1 and the master's clock input was still low;
+  OFF rose half a cycle early. Fix: 30 fF of cap_cmim on each latch node,
+  as the first cut's gain latches needed MOS capacitors for the same flip.
