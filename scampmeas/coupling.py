@@ -23,7 +23,7 @@ import argparse
 import re
 import sys
 
-from .wave import MeasError, figure, run_cli
+from .wave import MeasError, figure, read_lines, run_cli
 
 SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "mil": 25.4e-6,
          "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15, "a": 1e-18}
@@ -50,13 +50,7 @@ def spice_value(text):
 def logical_lines(path):
     """(line number, text) of each statement, continuations joined and
     comments dropped."""
-    try:
-        with open(path) as f:
-            raw = f.read().splitlines()
-    except OSError as e:
-        raise MeasError(f"cannot read {path}: {e.strerror or e}") from None
-    except UnicodeDecodeError:
-        raise MeasError(f"{path}: not a text file") from None
+    raw = read_lines(path)
     lines = []
     for n, s in enumerate(raw, 1):
         s = re.split(r";|\s\$\s", s, maxsplit=1)[0].rstrip()

@@ -257,20 +257,32 @@ def split_x(totals, sources, switch_names, pair_names):
     return into_x, rest
 
 
-def measure(noise_path, gain_path, params_path, netlist_paths, groups=GROUPS):
-    """Figure lines in uV rms referred to the input: vin_uv (the estimate),
-    raw_uv (held, unweighted), ktc_uv, one per group, flicker_uv,
-    xcurrent_uv; and noise_gain_1k, ng_excess."""
+def weighted(noise_path, gain_path, params_path, netlist_paths):
+    """The held run's tables with the estimate's weights: a dict of p (the
+    parameters), f, spec (the raw output density), sources, into_x, ng, ng0,
+    wh, wx, and dens, each device's output density as the estimate weights
+    it (its noise into X by the phase weight, the rest by the hold weight)."""
     p = read_params(params_path)
     names, data = read_columns(noise_path)
     f, spec, totals, sources = output_densities(names, data)
     check_sum(f, spec, totals)
     ng, ng0 = read_noise_gain(gain_path, f)
-    gain = int(p["gain"])
-    into_x, rest = split_x(totals, sources, x_switches(netlist_paths, gain), input_pair(netlist_paths))
+    into_x, rest = split_x(totals, sources, x_switches(netlist_paths, int(p["gain"])),
+                           input_pair(netlist_paths))
     wh, wx = hold_weight(ng, ng0), phase_weight(f, p["phase_s"])
-    parts = {dev: trapezoid(rest.get(dev, 0.0 * f) * wh, f) + trapezoid(into_x.get(dev, 0.0 * f) * wx, f)
-             for dev in totals}
+    dens = {dev: rest.get(dev, 0.0 * f) * wh + into_x.get(dev, 0.0 * f) * wx for dev in totals}
+    return {"p": p, "f": f, "spec": spec, "sources": sources, "into_x": into_x,
+            "ng": ng, "ng0": ng0, "wh": wh, "wx": wx, "dens": dens}
+
+
+def measure(noise_path, gain_path, params_path, netlist_paths, groups=GROUPS):
+    """Figure lines in uV rms referred to the input: vin_uv (the estimate),
+    raw_uv (held, unweighted), ktc_uv, one per group, flicker_uv,
+    xcurrent_uv; and noise_gain_1k, ng_excess."""
+    w = weighted(noise_path, gain_path, params_path, netlist_paths)
+    p, f, spec, sources, into_x = w["p"], w["f"], w["spec"], w["sources"], w["into_x"]
+    ng, ng0, wh, wx = w["ng"], w["ng0"], w["wh"], w["wx"]
+    parts = {dev: trapezoid(d2, f) for dev, d2 in w["dens"].items()}
     g2 = p["gain"] ** 2
     ktc = ktc_noise(p["temp_c"], p["cx_f"], p["cs_f"])
     uv = lambda v2: float(np.sqrt(v2)) * 1e6

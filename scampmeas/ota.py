@@ -2,7 +2,7 @@
 the cell that signoff hands over (ota_fc, extracted, biased by bias_gen):
 
 - a DC sweep of the differential output with the output common mode held
-  by a servo with the SC-CMFB's DC law, as bench/blocks/ota_gain.sp does:
+  by a servo with the SC-CMFB's DC law:
   the large-signal gain A(v) = v / (vid(v) - vos) over the output range,
   the input offset vos, the output common mode, and at vod = 0 an AC point
   for the input capacitance;
@@ -10,7 +10,11 @@ the cell that signoff hands over (ota_fc, extracted, biased by bias_gen):
   and loads: the unity-gain frequency of its open-loop gain (AC, loop
   broken at the gates) and the largest slope of a full-scale output step.
 
-    python3 -m scampmeas.ota     (bench ota_model: prints the OTA's figures)
+    python3 -m scampmeas.ota [--schematic NETLIST ...]
+
+prints the OTA's figures (bench ota_model). --schematic includes a project
+netlist for a cell that signoff does not hand over (bias_gen, where a
+configuration lists ota_fc alone).
 """
 import sys
 
@@ -205,18 +209,20 @@ def max_slope(t, v, t0):
     return float(np.max(direction * np.diff(vk) / np.diff(tk)))
 
 
-def measure(folder, header, netlist):
+def measure(folder, header, netlist, extra=()):
     """The OTA's model parameters from its two runs in folder."""
     dc = spice.run(spice.deck("ota_model: DC sweep of ota_fc", dc_body(), header, netlist,
-                              "reltol=1e-6 vntol=1e-10"), folder, "ota_dc")
+                              "reltol=1e-6 vntol=1e-10", extra), folder, "ota_dc")
     tab = spice.read_sweep(folder / "ota_dc.dat", ["vod", "vid", "vocm"])
     v, gain, vos, a0 = gain_table(tab["vod"], tab["vid"])
     vocm = float(np.interp(0.0, tab["vod"], tab["vocm"]))
     cin = spice.echoed(dc, "ota", "cin_ff") * 1e-15
     spice.run(spice.deck("ota_model: ota_fc in the amplification loop, AC",
-                         loop_body(AC_PATH, AC_CONTROL), header, netlist), folder, "ota_ac")
+                         loop_body(AC_PATH, AC_CONTROL), header, netlist, extra=extra),
+              folder, "ota_ac")
     spice.run(spice.deck("ota_model: ota_fc in the amplification loop, step",
-                         loop_body(STEP_PATH, STEP_CONTROL), header, netlist), folder, "ota_step")
+                         loop_body(STEP_PATH, STEP_CONTROL), header, netlist, extra=extra),
+              folder, "ota_step")
     ac = read_table(folder / "ota_ac.dat")
     step = read_table(folder / "ota_step.dat")
     return {"v": v, "gain": gain, "vos": vos, "a0": a0, "vocm": vocm, "cin": cin,
@@ -233,15 +239,26 @@ def figures(p):
             figure("cin_ff", p["cin"] * 1e15)]
 
 
+def parse(argv):
+    """The project netlists named by --schematic, in order."""
+    names, args = [], list(argv)
+    while args:
+        if args[0] == "--schematic" and len(args) > 1:
+            names.append(args[1])
+            args = args[2:]
+        else:
+            raise MeasError(f"unknown argument '{args[0]}' (expected: --schematic NETLIST ...)")
+    return names
+
+
 def _body(argv):
-    if argv:
-        raise MeasError(f"no arguments expected, got {' '.join(argv)}")
+    names = parse(argv)
     header, netlist, folder = spice.environment()
-    return figures(measure(folder, header, netlist))
+    return figures(measure(folder, header, netlist, spice.schematics(names, netlist)))
 
 
 def main(argv=None):
-    return run_cli("scampmeas.ota", _body, argv)
+    return run_cli("scampmeas.ota", _body, sys.argv[1:] if argv is None else argv)
 
 
 if __name__ == "__main__":

@@ -51,6 +51,23 @@ def subckt_names(path):
     return {name.lower() for name in _SUBCKT.findall(text)}
 
 
+def schematics(names, netlist):
+    """Project netlists of cells that signoff does not hand over: the
+    absolute paths, each checked to exist and to define no cell that the
+    netlist from signoff defines already."""
+    given = subckt_names(netlist)
+    out = []
+    for name in names:
+        path = ROOT / name
+        if not path.is_file():
+            raise MeasError(f"netlist {name} not found in the project")
+        twice = subckt_names(path) & given
+        if twice:
+            raise MeasError(f"{name} defines {', '.join(sorted(twice))}, which signoff's netlist holds already")
+        out.append(path)
+    return out
+
+
 def inline(path, skip_cells, seen=()):
     """The lines of a project deck or netlist with its .include lines of
     project files replaced by their text, recursively. A file that defines
@@ -76,9 +93,11 @@ def inline(path, skip_cells, seen=()):
     return out
 
 
-def deck(title, body, header, netlist, options=""):
-    """A deck: title, the corner's header, the cells, bench options, body."""
+def deck(title, body, header, netlist, options="", extra=()):
+    """A deck: title, the corner's header, the cells (and extra netlists),
+    bench options, body."""
     lines = [title, f".include {header}", f".include {netlist}"]
+    lines += [f".include {path}" for path in extra]
     if options:
         lines.append(f".option {options}")
     return "\n".join(lines + [body.rstrip(), ".end", ""])

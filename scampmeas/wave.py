@@ -40,19 +40,25 @@ class Table(dict):
         return dict.__contains__(self, name.lower())
 
 
+def read_lines(path):
+    """The lines of a text file; a missing, unreadable or binary file is a
+    MeasError."""
+    try:
+        with open(path) as f:
+            return f.read().splitlines()
+    except OSError as e:
+        raise MeasError(f"cannot read {path}: {e.strerror or e}") from None
+    except UnicodeDecodeError:
+        raise MeasError(f"{path}: not a text file") from None
+
+
 def read_columns(path):
     """Read a wrdata table. Returns (names, data): names in header order,
     lower-cased, the scale first; data with one column per name. Names other
     than the scale may repeat. Rows whose scale value repeats the previous
     row exactly are dropped; any other non-increase of the scale is an error."""
     path = str(path)
-    try:
-        with open(path) as f:
-            lines = f.read().splitlines()
-    except OSError as e:
-        raise MeasError(f"cannot read {path}: {e.strerror or e}") from None
-    except UnicodeDecodeError:
-        raise MeasError(f"{path}: not a text file") from None
+    lines = read_lines(path)
     numbered = [(i + 1, s) for i, s in enumerate(lines) if s.strip()]
     if not numbered:
         raise MeasError(f"{path}: empty file")

@@ -7,6 +7,7 @@ import pytest
 
 from scampmeas.coupling import main, read_netlist, spice_value
 from scampmeas.wave import MeasError
+from cli import run_main
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -37,9 +38,7 @@ def write(tmp_path, text, name="cap_array.spice"):
 
 
 def run(argv, capsys):
-    rc = main([str(a) for a in argv])
-    out, err = capsys.readouterr()
-    figs = {a: float(b) for a, b in (s.split(" = ") for s in out.splitlines() if " = " in s)}
+    rc, figs, _, err = run_main(main, argv, capsys)
     return rc, figs, err
 
 

@@ -9,6 +9,7 @@ import numpy as np
 import pytest
 
 from scampmeas.mainseq import main
+from cli import run_main
 
 ROOT = Path(__file__).resolve().parent.parent
 T = 20e-6          # clock period; CLK low (phase 1) in [kT, kT + T/2), high in [kT + T/2, (k+1)T)
@@ -59,9 +60,7 @@ def main_record(path, vids, errs, gsel0=1, gsel_changes=(), capture="fall", sign
 
 
 def run(argv, capsys):
-    rc = main([str(a) for a in argv])
-    out, err = capsys.readouterr()
-    figs = {a: float(b) for a, b in (s.split(" = ") for s in out.splitlines() if " = " in s)}
+    rc, figs, out, err = run_main(main, argv, capsys)
     rows = [SAMPLE.fullmatch(s) for s in out.splitlines() if s.startswith("sample")]
     assert all(rows)
     return rc, figs, [(float(m[2]), float(m[3]), float(m[4]), float(m[5])) for m in rows], err

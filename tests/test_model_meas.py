@@ -242,3 +242,29 @@ def test_params_text_lists_every_parameter():
     for line in ("cs_pf = 6.4", "cf_pf = 0.8", "cg_pf = 2.4", "cp_pf = 2", "gbw_hz = 5000000",
                  "slew_v_per_us = 3", "vos_v = 1e-06", "vocm_v = 0.55", "gain = 0.5 10000"):
         assert line in text.splitlines()
+
+
+def test_ota_arguments():
+    assert ota.parse([]) == []
+    assert ota.parse(["--schematic", "a.sp", "--schematic", "b.sp"]) == ["a.sp", "b.sp"]
+    for bad in (["--schematic"], ["--bias", "a.sp"], ["a.sp"]):
+        with pytest.raises(MeasError):
+            ota.parse(bad)
+
+
+def test_schematics_checked(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt ota_fc a b\n.ends ota_fc\n")
+    paths = spice.schematics(["netlist/bias_gen.sp"], netlist)
+    assert paths == [spice.ROOT / "netlist/bias_gen.sp"]
+    with pytest.raises(MeasError, match="not found"):
+        spice.schematics(["netlist/nocell.sp"], netlist)
+    # a cell that signoff hands over already must not be defined twice
+    with pytest.raises(MeasError, match="ota_fc"):
+        spice.schematics(["netlist/ota_fc.sp"], netlist)
+
+
+def test_ota_cli_refuses_unknown_option(capsys, monkeypatch):
+    monkeypatch.setattr("sys.argv", ["scampmeas.ota", "--nokit"])
+    assert ota.main() == 1
+    assert "unknown argument '--nokit'" in capsys.readouterr().err

@@ -11,6 +11,7 @@ import pytest
 from scampmeas.noise import (hold_weight, input_pair, ktc_noise, main, output_densities,
                              phase_weight, read_params, split_x, x_switches)
 from scampmeas.wave import MeasError, read_columns
+from cli import run_main
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).parent / "cases"
@@ -111,9 +112,7 @@ def uv(v2):
 
 
 def run(argv, capsys):
-    rc = main([str(a) for a in argv])
-    out, err = capsys.readouterr()
-    return rc, {a: float(b) for a, b in (s.split(" = ") for s in out.splitlines() if " = " in s)}, out, err
+    return run_main(main, argv, capsys)
 
 
 def flat(*dens):

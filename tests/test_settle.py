@@ -9,6 +9,7 @@ import pytest
 
 from scampmeas.settle import clock_edges, main, settle_time
 from scampmeas.wave import MeasError
+from cli import run_main
 
 ROOT = Path(__file__).resolve().parent.parent
 T = 20e-6          # clock period; CLK low (phase 1) in the first half of each period
@@ -49,10 +50,7 @@ def settle_record(path, taus, finals, voc=lambda t: np.full_like(t, 0.55)):
 
 
 def run(argv, capsys):
-    rc = main([str(a) for a in argv])
-    out, err = capsys.readouterr()
-    figs = {a: float(b) for a, b in (s.split(" = ") for s in out.splitlines() if " = " in s)}
-    return rc, figs, out, err
+    return run_main(main, argv, capsys)
 
 
 # ---- settle_time

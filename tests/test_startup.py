@@ -4,6 +4,7 @@ import pytest
 
 from scampmeas.startup import cm_ready, main, sample_ready
 from scampmeas.wave import MeasError
+from cli import run_main, square_clock
 
 T = 20e-6
 DT = 10e-9
@@ -12,9 +13,7 @@ TRAMP = 10e-6
 
 
 def clock(t):
-    """CLK low in the first half of each period, high in the second (2 ns edges)."""
-    ph = np.mod(t, T)
-    return np.where((ph >= T / 2) & (ph < T - 1e-9), VDD, 0.0)
+    return square_clock(t, T, VDD)
 
 
 def record(tmp_path, n, cm_settle, vod_of_k, cm_sign=+1):
@@ -33,9 +32,7 @@ def record(tmp_path, n, cm_settle, vod_of_k, cm_sign=+1):
 
 
 def run(argv, capsys):
-    rc = main([str(a) for a in argv])
-    out, err = capsys.readouterr()
-    figs = {a: float(b) for a, b in (s.split(" = ") for s in out.splitlines() if " = " in s)}
+    rc, figs, _, err = run_main(main, argv, capsys)
     return rc, figs, err
 
 

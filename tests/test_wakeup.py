@@ -4,6 +4,7 @@ import pytest
 
 from scampmeas.wakeup import main, pd_fall
 from scampmeas.wave import MeasError
+from cli import run_main, square_clock
 
 T = 20e-6
 DT = 10e-9
@@ -12,9 +13,7 @@ TPD = 30.5e-6
 
 
 def clock(t):
-    """CLK low in the first half of each period, high in the second (2 ns edges)."""
-    ph = np.mod(t, T)
-    return np.where((ph >= T / 2) & (ph < T - 1e-9), VDD, 0.0)
+    return square_clock(t, T, VDD)
 
 
 def record(folder, n, vod_of_k, cm_back=None, cm_sign=+1, pd=None):
@@ -38,9 +37,7 @@ def record(folder, n, vod_of_k, cm_back=None, cm_sign=+1, pd=None):
 
 
 def run(argv, capsys):
-    rc = main([str(a) for a in argv])
-    out, err = capsys.readouterr()
-    figs = {a: float(b) for a, b in (s.split(" = ") for s in out.splitlines() if " = " in s)}
+    rc, figs, _, err = run_main(main, argv, capsys)
     return rc, figs, err
 
 

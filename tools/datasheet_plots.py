@@ -17,7 +17,7 @@ from scipy.integrate import trapezoid
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
 from scampmeas import model, noise, settle  # noqa: E402
 from scampmeas.mainseq import samples  # noqa: E402
-from scampmeas.wave import MeasError, read_columns, read_table, value_at  # noqa: E402
+from scampmeas.wave import MeasError, read_table, value_at  # noqa: E402
 
 CORNERS = ("tt", "ss_cold", "ff_hot")
 COLOURS = {"tt": "tab:green", "ss_cold": "tab:blue", "ff_hot": "tab:red"}
@@ -68,20 +68,15 @@ def noise_plot(run, out, corner="ff_hot"):
     """Input-referred density of each group as the estimate weights it, and the
     raw held total."""
     d = folder(run, "noise", f"{corner}_gsel_1_temp_85")
-    p = noise.read_params(os.path.join(d, "noise_params.dat"))
-    names, data = read_columns(os.path.join(d, "noise.dat"))
-    f, spec, totals, sources = noise.output_densities(names, data)
-    ng, ng0 = noise.read_noise_gain(os.path.join(d, "noise_gain.dat"), f)
-    gain = int(p["gain"])
-    paths = (os.path.join(d, "cells.spice"), os.path.join(d, "run.sp"))
-    into_x, rest = noise.split_x(totals, sources, noise.x_switches(paths, gain), noise.input_pair(paths))
-    wh, wx = noise.hold_weight(ng, ng0), noise.phase_weight(f, p["phase_s"])
+    w = noise.weighted(os.path.join(d, "noise.dat"), os.path.join(d, "noise_gain.dat"),
+                       os.path.join(d, "noise_params.dat"),
+                       (os.path.join(d, "cells.spice"), os.path.join(d, "run.sp")))
+    f, spec, gain = w["f"], w["spec"], int(w["p"]["gain"])
     groups = {label: 0.0 * f for label, _ in noise.GROUPS}
-    for dev in totals:
+    for dev, d2 in w["dens"].items():
         label = next((lab for lab, rx in noise.GROUPS if re.search(rx, dev)), None)
-        if label is None:
-            continue
-        groups[label] = groups[label] + rest.get(dev, 0.0 * f) * wh + into_x.get(dev, 0.0 * f) * wx
+        if label is not None:
+            groups[label] = groups[label] + d2
     fig, ax = plt.subplots(figsize=SIZE)
     ax.loglog(f, np.sqrt(spec) / gain * 1e9, color="0.6", label="held, unweighted")
     total = sum(groups.values())
