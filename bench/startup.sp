@@ -1,5 +1,5 @@
 * startup -- from a supply ramp to a settled full-scale sample
-* Row startup. VDD ramps from 0 to vdd in 10 us with the clock and the 1 uA
+* Rows startup and startup_clear. VDD ramps from 0 to vdd in 10 us with the clock and the 1 uA
 * reference present; no preset: every capacitor starts empty and the gain
 * flip-flop starts from the ramp. Gain 8, input held at +FS (62.5 mV).
 * scampmeas.startup: the time from the ramp's end until the output common
@@ -13,6 +13,17 @@ VGSEL gselsrc 0 {vdd}
 VPD pdsrc 0 0
 VSINP sinp 0 {0.55+0.03125}
 VSINN sinn 0 {0.55-0.03125}
+* ---- POWER-UP STATE OF THE WAKE LATCH (bench only)
+* The ramp leaves the power-down's wake latch in whichever state its devices
+* favour; a run at ss_cold found it set, so PARK held the outputs on VCM and
+* CMC on VBCM until the first rising CLK edge. Row startup_clear (wake_clear = 1)
+* holds it clear through the ramp by a switch that opens at 9 us, before
+* that edge, so the stage starts with the CMFB's capacitors as the ramp
+* leaves them.
+.param wake_clear = 0
+.model swclr sw vt=0.5 vh=0.1 ron=1k roff=1e14
+VCLR clr 0 pwl(0 {wake_clear} 9u {wake_clear} 9.01u 0)
+SCLR xdut.xpg.pw 0 clr 0 swclr
 * Steps of 50 ns at most: 20 ns made some 70% more time points for no change of the
 * figures beyond 0.02 us of settling and 0.002% FS (main and settle at tt, 2026-12-24).
 .tran 20n 400u 0 50n

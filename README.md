@@ -54,6 +54,7 @@ passives) and ff_hot (ff, 1.32 V, 85 C, bcs passives).
 | noise (estimate, gain 8, 85 C) | <= 80 uV rms | 71.3 uV (ff_hot) | met |
 | power (tt) | <= 40 uW | 28.5 uW | met |
 | startup | <= 500 us | 40.1 us (ss_cold) | met |
+| startup_clear (own, wake latch held clear in the ramp) | <= 500 us | 220 us (ss_cold, from `signoff sim`) | met |
 | model_agree (model against transistors) | <= 0.1 % FS | 0.040 % FS (ff_hot) | met |
 | thd (stretch, model) | <= -70 dBc | -88.3 dBc (ss_cold) | met |
 | model_a0 (own) | >= 66 dB | 79.9 dB (ff_hot) | met |
@@ -69,7 +70,14 @@ passives) and ff_hot (ff, 1.32 V, 85 C, bcs passives).
 
 The offset limit is 2% of the converter's 1.0 Vpp input range. Start-up
 read 180 to 220 us before the power-down was added (CI run of 71c2fb8) and
-8 to 40 us after it; we have not traced the difference.
+8 to 40 us after it. The cause: the supply ramp leaves the power-down's wake
+latch set, so PARK holds the outputs on VCM and CMC on VBCM until the
+first rising CLK edge, and the CMFB starts at its DC law (a run of bench
+startup at ss_cold with PARK, OFF and CMC saved, on 970c2a2; tt and ff_hot
+were not traced). The latch may power up in either state, so row
+startup_clear holds it clear through the ramp: 220 us at ss_cold in a
+`signoff sim` run of that row before the CI run below. A host that holds PD high through the supply ramp
+gets the defined start of row wake_up.
 
 ## Model
 
@@ -274,7 +282,7 @@ times of the run folders' files.
 | noise | noise | held in phase 2, .noise from 0.5 Hz to 100 MHz | 5 s |
 | power | power | three cycles after three warm-up cycles | 58 s |
 | pd | pd_current, wake_up | starts in a long power-down (.ic at the levels leakage leaves), PD falls at 30.5 us, +FS at gain 8, 181 us at steps of at most 50 ns | 103 s |
-| startup | startup | supply ramp 0 to vdd in 10 us, 400 us | 240 s |
+| startup | startup, startup_clear | supply ramp 0 to vdd in 10 us, 400 us; the wake latch free or held clear in the ramp | 240 s |
 | tg_ron | ron_track, ron_loop | switch on-resistance at 0.3, 0.55, 0.8 V | < 1 s |
 | model | model_agree, thd | the model's parameters, the main sequence on the transistors, the model beside it, a sine on the model | 165 s |
 | ota_model | model_a0, model_gbw | the OTA's DC sweep, AC and step in the gain-8 loop | 20 s |

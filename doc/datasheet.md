@@ -144,7 +144,12 @@ and x_to_out_n) is met, and the model counts the whole coupling into Cf.
   clocked operation, the phase generator and the 1 uA reference included.
 - **Start-up** is the time from the end of a 10 us supply ramp until the
   output common mode stays within 15 mV of 0.55 V and a full-scale sample
-  settles.
+  settles. The ramp may leave the power-down's wake latch set, and PARK
+  then presets the CMFB until the first rising CLK edge (as in the run
+  of row startup at ss_cold that saved PARK), or clear, and the CMFB starts from its capacitors as the ramp
+  leaves them (row startup_clear, the latch held clear by the bench). A
+  host that holds PD high through the ramp gets the defined start of
+  wake-up instead.
 
 ## Power-down and wake-up
 

@@ -255,3 +255,11 @@ are from schematic simulations (ngspice, the kit's models) unless stated.
   while PD was high in phase 1 and the master's clock input was still low;
   OFF rose half a cycle early. Fix: 30 fF of cap_cmim on each latch node,
   as the first cut's gain latches needed MOS capacitors for the same flip.
+- **Start-up read 8 to 40 us after the power-down was added, against 180 to
+  220 us before.** Cause: the supply ramp left the new wake latch set, so
+  PARK preset the CMFB until the first rising CLK edge (bench startup at
+  ss_cold with PARK and CMC saved: PARK high through the ramp, CMC on VBCM
+  at 10 us). The row measured one of the latch's two power-up states. Fix:
+  row startup_clear holds the latch clear through the ramp (220 us at
+  ss_cold, within the 500 us limit); the datasheet tells the host to hold PD
+  high through the ramp for a defined start.
