@@ -9,7 +9,7 @@ Severity is high where a binding row fails or a figure is measured on a
 circuit that is not the stage. It is medium where a row loses its margin or a
 fault, test or time budget no longer shows what it claims, and low for the
 documents. The figures of a failing case are the review's own. A figure under
-the status comes from ``.ci/run`` on a clean clone of commit 02192a2, with
+the status comes from ``.ci/run`` on a clean clone of commit 8674f88, with
 ota_fc, cmfb_sc and cap_array extracted and the other cells as schematic,
 worst over the corners, unless the cell names another run.
 
@@ -78,7 +78,7 @@ worst over the corners, unless the cell names another run.
      - Medium
      - Benches but startup start from a preset CMFB state. Each is timed.
      - The README's bench table, the CI log.
-     - Met. The whole ``.ci/run`` took 844 s on 8 cores and 4,748 CPU s
+     - Met. The whole ``.ci/run`` took 950 s on 8 cores and 5,162 CPU s
        (LR5).
    * - DR8
      - Lost non-overlap shorts nodes only after X is frozen. Main does not
@@ -201,7 +201,8 @@ worst over the corners, unless the cell names another run.
        at 71c2fb8 and, with the power-down, 8,222 CPU s at 5aeb2eb. The
        phase generator's flip-flops rebuilt with 60 fewer MOS and a 50 ns
        maximum step in the transient benches brought it to 844 s on 8 cores
-       and 4,748 CPU s at 02192a2 (doc/failures.md).
+       and 4,748 CPU s at 02192a2, and 950 s and 5,162 CPU s at 8674f88
+       with row startup_clear (doc/failures.md).
 
 Crossings
 ---------

@@ -35,7 +35,7 @@ held at VICM, so that no leakage reaches X.
 
 The datasheet (`doc/datasheet.md`) holds every row of the sign-off per
 corner, with its view, the definitions and the main curves. Figures from
-`.ci/run` on a clean clone of commit 02192a2 (2026-12-24), with ota_fc,
+`.ci/run` on a clean clone of commit 8674f88 (2026-12-24), with ota_fc,
 cmfb_sc and cap_array extracted (capacitance only) and bias_gen, phase_gen
 and tg as schematic (signoff prints "on the schematic" for such a mixed
 stage). Worst value over tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, 0 C, wcs
@@ -54,7 +54,7 @@ passives) and ff_hot (ff, 1.32 V, 85 C, bcs passives).
 | noise (estimate, gain 8, 85 C) | <= 80 uV rms | 71.3 uV (ff_hot) | met |
 | power (tt) | <= 40 uW | 28.5 uW | met |
 | startup | <= 500 us | 40.1 us (ss_cold) | met |
-| startup_clear (own, wake latch held clear in the ramp) | <= 500 us | 220 us (ss_cold, from `signoff sim`) | met |
+| startup_clear (own, wake latch held clear in the ramp) | <= 500 us | 220 us (ss_cold) | met |
 | model_agree (model against transistors) | <= 0.1 % FS | 0.040 % FS (ff_hot) | met |
 | thd (stretch, model) | <= -70 dBc | -88.3 dBc (ss_cold) | met |
 | model_a0 (own) | >= 66 dB | 79.9 dB (ff_hot) | met |
@@ -75,8 +75,8 @@ latch set, so PARK holds the outputs on VCM and CMC on VBCM until the
 first rising CLK edge, and the CMFB starts at its DC law (a run of bench
 startup at ss_cold with PARK, OFF and CMC saved, on 970c2a2; tt and ff_hot
 were not traced). The latch may power up in either state, so row
-startup_clear holds it clear through the ramp: 220 us at ss_cold in a
-`signoff sim` run of that row before the CI run below. A host that holds PD high through the supply ramp
+startup_clear holds it clear through the ramp: 200, 220 and 180 us at tt,
+ss_cold and ff_hot. A host that holds PD high through the supply ramp
 gets the defined start of row wake_up.
 
 ## Model
@@ -184,12 +184,13 @@ Also:
 CI is `.ci/run`: `make test`, `make rules`, then `signoff run` on each
 configuration in `signoff/`, then the pending list. It installs Icarus
 Verilog from the distribution where the machine lacks it. It fails on a test
-failure, SIGNOFF FAIL or SIGNOFF ERROR. The CI run of commit 02192a2 on a
-clean clone took 844 s on 8 cores and 4,748 CPU s (user and system time of
+failure, SIGNOFF FAIL or SIGNOFF ERROR. The CI run of commit 8674f88 on a
+clean clone took 950 s on 8 cores and 5,162 CPU s (user and system time of
 the whole `.ci/run`, `/usr/bin/time`), within the 6,000 CPU s that we aim
 at. The run of 5aeb2eb had taken 8,222 CPU s; the phase generator's
 smaller flip-flops and a 50 ns maximum step in the transient benches
-brought it down (doc/failures.md).
+brought it to 4,748 CPU s at 02192a2, before row startup_clear's three
+runs were added (doc/failures.md).
 
 Tools the project needs, on the machine and not installable from a
 Python registry: Icarus Verilog 12 or later (`iverilog`, `vvp`), `signoff` (the project's sign-off command; `signoff help`),

@@ -75,7 +75,7 @@ and x_to_out_n) is met, and the model counts the whole coupling into Cf.
 
 <!-- results: written by tools/datasheet_results.py -->
 
-`.ci/run` on a clean clone of commit 02192a2, 2026-12-24
+`.ci/run` on a clean clone of commit 8674f88, 2026-12-24
 
 | row | limit | tt | ss_cold | ff_hot | worst | view |
 |---|---|---|---|---|---|---|
@@ -98,6 +98,7 @@ and x_to_out_n) is met, and the model counts the whole coupling into Cf.
 | settle_g8_lowv | <= 8 us |  |  | 2.78 | 2.78 (ff_hot) | stage, core extracted |
 | settle_g2_lowv | <= 8 us |  |  | 1.42 | 1.42 (ff_hot) | stage, core extracted |
 | offset | <= 20 mV | 7.36 | 7.55 | 6.9 | 7.55 (ss_cold) | stage, core extracted |
+| startup_clear | <= 500 us | 200 | 220 | 180 | 220 (ss_cold) | stage, core extracted |
 | model_a0 | >= 66 dB | 82 | 82 | 79.9 | 79.9 (ff_hot) | ota_fc extracted |
 | model_gbw | >= 3 MHz | 5.75 | 6.26 | 4.82 | 4.82 (ff_hot) | ota_fc extracted |
 | pd_current | <= 1000 nA | 24.5 | 2.32 | 563 | 563 (ff_hot) | stage, core extracted |
@@ -200,7 +201,7 @@ of a full-scale sine at gain 8 over 31 periods (row thd, a stretch row).
 ## Plots
 
 The plots are made by `tools/datasheet_plots.py` from the run folders of the
-same CI run of commit 02192a2: the settling, noise and offset from the
+same CI run of commit 8674f88: the settling, noise and offset from the
 stage with its core extracted, the transfer curve from the model at each
 corner. The noise plot shows each group's density as the estimate weights
 it, beside the held circuit's unweighted total.
