@@ -275,6 +275,17 @@ def weighted(noise_path, gain_path, params_path, netlist_paths):
             "ng": ng, "ng0": ng0, "wh": wh, "wx": wx, "dens": dens}
 
 
+def by_group(values, groups=GROUPS, zero=0.0):
+    """Per-device values summed under the label of the first group whose
+    pattern matches the device, the rest under 'other'."""
+    out = {label: zero for label, _ in groups}
+    out["other"] = zero
+    for dev, x in values.items():
+        label = next((lab for lab, rx in groups if re.search(rx, dev)), "other")
+        out[label] = out[label] + x
+    return out
+
+
 def measure(noise_path, gain_path, params_path, netlist_paths, groups=GROUPS):
     """Figure lines in uV rms referred to the input: vin_uv (the estimate),
     raw_uv (held, unweighted), ktc_uv, one per group, flicker_uv,
@@ -286,11 +297,7 @@ def measure(noise_path, gain_path, params_path, netlist_paths, groups=GROUPS):
     g2 = p["gain"] ** 2
     ktc = ktc_noise(p["temp_c"], p["cx_f"], p["cs_f"])
     uv = lambda v2: float(np.sqrt(v2)) * 1e6
-    groups_v2 = {label: 0.0 for label, _ in groups}
-    groups_v2["other"] = 0.0
-    for dev, x in parts.items():
-        label = next((lab for lab, rx in groups if re.search(rx, dev)), "other")
-        groups_v2[label] += x
+    groups_v2 = by_group(parts, groups)
     flicker = sum(trapezoid(x * wh, f) for n, x in sources.items() if n.endswith(FLICKER_SUFFIXES))
     xcurrent = sum(trapezoid(x * wx, f) for x in into_x.values())
     lines = [STATEMENT,

@@ -8,7 +8,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from scampmeas.noise import (hold_weight, input_pair, ktc_noise, main, output_densities,
+from scampmeas.noise import (by_group, hold_weight, input_pair, ktc_noise, main, output_densities,
                              phase_weight, read_params, split_x, x_switches)
 from scampmeas.wave import MeasError, read_columns
 from cli import run_main
@@ -318,3 +318,14 @@ def test_module_entry_point(tmp_path):
     bad = subprocess.run([sys.executable, "-m", "scampmeas.noise", str(tmp_path)],
                          capture_output=True, text=True, env=env, cwd=ROOT)
     assert bad.returncode != 0 and bad.stdout == "" and len(bad.stderr.strip().splitlines()) == 1
+
+
+def test_by_group_sums_each_device_under_its_first_match():
+    groups = (("ota", r"\.xota\."), ("switches", r"\.xsc\."))
+    vals = {"n.xdut.xota.xm1.n": 2.0, "n.xdut.xsc.xs1.n": 3.0, "n.xdut.xota.xm2.n": 5.0,
+            "n.xdut.xpg.xi1.n": 7.0}
+    assert by_group(vals, groups) == {"ota": 7.0, "switches": 3.0, "other": 7.0}
+    f = np.array([1.0, 2.0])
+    out = by_group({"n.xdut.xsc.a": f, "n.xdut.xsc.b": 2 * f}, groups, zero=0.0 * f)
+    assert np.array_equal(out["switches"], 3 * f) and np.array_equal(out["ota"], 0 * f)
+

@@ -72,11 +72,8 @@ def noise_plot(run, out, corner="ff_hot"):
                        os.path.join(d, "noise_params.dat"),
                        (os.path.join(d, "cells.spice"), os.path.join(d, "run.sp")))
     f, spec, gain = w["f"], w["spec"], int(w["p"]["gain"])
-    groups = {label: 0.0 * f for label, _ in noise.GROUPS}
-    for dev, d2 in w["dens"].items():
-        label = next((lab for lab, rx in noise.GROUPS if re.search(rx, dev)), None)
-        if label is not None:
-            groups[label] = groups[label] + d2
+    groups = noise.by_group(w["dens"], zero=0.0 * f)
+    del groups["other"]
     fig, ax = plt.subplots(figsize=SIZE)
     ax.loglog(f, np.sqrt(spec) / gain * 1e9, color="0.6", label="held, unweighted")
     total = sum(groups.values())
