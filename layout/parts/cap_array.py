@@ -20,13 +20,15 @@ BOTTOM = {"S": "BSP", "s": "BSN", "F": "BFP", "f": "BFN", "G": "BGP", "g": "BGN"
 # ---- FLOORPLAN (um)
 UNIT = 16.25            # MIM side of a half unit
 RIM = 0.6               # Metal5 beyond the MIM (MIM.c)
+TOP_INSET = 4.0         # TopMetal1 plate inside the MIM: its edge's fringe onto the own rim is X to B
+VIA = 0.42              # Vmim side, 0.84 apart, 0.42 inside the plate (the kit's cmim)
 COLUMN_GAP = 3.0        # a VSS strip 0.6 clear of both plates (Mn.f)
 TRUNK_GAP = 5.4         # beside the dummy columns, for the X trunks
-CHANNEL = 8.2           # between rows: two X tracks over a VSS shield
+CHANNEL = 12.2          # between rows: two X tracks over a VSS shield
 EDGE = 3.0              # Metal5 frame beyond the dummies
 X_WIDTH = 1.7
-X_CLEAR = 1.5           # X track to MIM, 1.64 to the next top plate (TM1.b)
-TAB = 3.0
+X_CLEAR = 3.5           # X track to MIM: 2.9 clear of every unit's rim, whose net may be BFP or BFN
+TAB = 1.8               # X tab across the own rim, near TM1.a
 TRACK = 1.4             # Metal4 bottom-plate track under a row
 SLOT_PITCH = 2.4
 TRUNK = 1.5             # Metal3 trunks under the dummy columns
@@ -68,19 +70,33 @@ def dummy_tie(top, x, y, outward):
     cx, cy = x + UNIT / 2, y + UNIT / 2
     reach = UNIT / 2 + 2.1
     if dy:
-        y1, y2 = sorted((cy + dy * (UNIT / 2 - 1.0), cy + dy * reach))
+        y1, y2 = sorted((cy + dy * (UNIT / 2 - TOP_INSET - 1.0), cy + dy * reach))
         box(top, TOPMETAL1, cx - TAB / 2, y1, cx + TAB / 2, y2)
         vy = cy + dy * (UNIT / 2 + 1.41)
         cuts(top, TOPVIA1, cx, vy, 3, 1, 0.42, 0.84)
     else:
-        x1, x2 = sorted((cx + dx * (UNIT / 2 - 1.0), cx + dx * reach))
+        x1, x2 = sorted((cx + dx * (UNIT / 2 - TOP_INSET - 1.0), cx + dx * reach))
         box(top, TOPMETAL1, x1, cy - TAB / 2, x2, cy + TAB / 2)
         vx = cx + dx * (UNIT / 2 + 1.41)
         cuts(top, TOPVIA1, vx, cy, 1, 3, 0.42, 0.84)
 
 
+def unit_cell(ly):
+    """A half unit as the kit's cmim draws it (Metal5 plate, MIM, Vmim under
+    a TopMetal1 plate), but with the TopMetal1 plate and its vias TOP_INSET
+    inside the MIM."""
+    cell = ly.create_cell("cap_unit")
+    box(cell, METAL5, -RIM, -RIM, UNIT + RIM, UNIT + RIM)
+    box(cell, MIM, 0, 0, UNIT, UNIT)
+    plate = UNIT - 2 * TOP_INSET
+    n = int((plate - 2 * VIA + 0.84) / (VIA + 0.84) + 1e-6)
+    cuts(cell, VMIM, UNIT / 2, UNIT / 2, n, n, VIA, VIA + 0.84)
+    box(cell, TOPMETAL1, TOP_INSET, TOP_INSET, UNIT - TOP_INSET, UNIT - TOP_INSET)
+    return cell
+
+
 def draw(ly, top, lib):
-    unit = pcell(ly, "cmim", w=f"{UNIT}u", l=f"{UNIT}u")
+    unit = unit_cell(ly)
     rows, xs, ys = grid()
     last_col, last_row = len(xs) - 1, len(ys) - 1
     left, right = xs[0] - EDGE, xs[-1] + UNIT + EDGE
@@ -110,11 +126,11 @@ def draw(ly, top, lib):
             cx = x + UNIT / 2
             if code.isupper():
                 # P units reach down to the XP track of the channel below
-                box(top, TOPMETAL1, cx - TAB / 2, y - X_CLEAR - X_WIDTH, cx + TAB / 2, y + 1.0)
+                box(top, TOPMETAL1, cx - TAB / 2, y - X_CLEAR - X_WIDTH, cx + TAB / 2, y + TOP_INSET + 1.0)
                 xp_reach[j] = max(xp_reach.get(j, cx), cx + TAB / 2)
             else:
                 # N units reach up to the XN track of the channel above
-                box(top, TOPMETAL1, cx - TAB / 2, y + UNIT - 1.0, cx + TAB / 2, y + UNIT + X_CLEAR + X_WIDTH)
+                box(top, TOPMETAL1, cx - TAB / 2, y + UNIT - TOP_INSET - 1.0, cx + TAB / 2, y + UNIT + X_CLEAR + X_WIDTH)
                 xn_reach[j] = min(xn_reach.get(j, cx), cx - TAB / 2)
             net = BOTTOM[code]
             yc = slot_y(j, net)

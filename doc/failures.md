@@ -160,6 +160,17 @@ are from schematic simulations (ngspice, the kit's models) unless stated.
   it scales with every unit and leaves the ratio alone. Fix: VSS Metal5
   strips between the columns; rows x_to_out_p/n count what exceeds Cf's
   share (0.12 fF), and the literal sums stay printed and pending.
+- **cap_array: the literal X-to-output sums at 3.15 and 3.13 fF (limit
+  1 fF).** Cause: the kit's cmim draws its TopMetal1 plate out to the MIM
+  edge, 0.6 um inside the Metal5 rim, and Magic counts that edge's fringe
+  onto the rim (1.05 fF a unit, 2.1 fF for Cf's two halves); the X tracks
+  ran 0.9 um beside the rims of every unit in their row, BFN's and BFP's
+  too (0.7 fF to the other side's Cf). Fix: each half unit drawn as the
+  kit's cmim draws it but with its TopMetal1 plate and Vmim array 4 um
+  inside the MIM, tabs 1.8 um wide, and the X tracks 3.5 um from the MIM
+  (channels of 12.2 um). Swept on the extracted cell (inset 0 to 6 um,
+  track clearance 1.5 to 4.5 um): 0.70 and 0.69 fF at the values taken;
+  the array grew from 193.4 to 221.4 um in height.
 - **Settle's common-mode drift above 0.2 mV with the drawn CMFB.** Cause:
   the extracted CMFB and the resized OTA settle the output common mode from
   the preset more slowly (0.51 mV a cycle at ff, 1.08 V). Fix: eight
