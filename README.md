@@ -139,6 +139,9 @@ the estimate (`raw_uv`); it reads several hundred uV, nearly all of it below
 
 `make layout` runs `layout/draw.py`, one klayout.db script with the kit's
 PCells and a part for each drawn cell, and writes `build/gds/CELL.gds`
+(cap_array draws its MIM units itself, as the kit's cmim does but with the
+TopMetal1 plate 4 um inside the MIM, which keeps that plate's fringe off the
+unit's own Metal5 rim)
 (never committed). Each drawn cell has its own configuration of kind
 analog, with DRC, LVS, the extracted netlist (capacitance only) and rows
 from a block bench of its own.
@@ -147,7 +150,7 @@ from a block bench of its own.
 |---|---|---|---|
 | ota_fc | 87.9 x 199.7 | input pair interdigitated with dummies, fold sinks and branch sources interdigitated, the two halves mirrored | A0 79.9 to 82.0 dB, OUT to IN 0 fF; SIGNOFF PASS |
 | cmfb_sc | 28.6 x 31.7 | Cc and Cr of both sides mirrored about the CMC line | cm_shift 0.56 mV, phases to Cr plates 0.030 fF and to CMC 0.021 fF; SIGNOFF PASS |
-| cap_array | 200.3 x 193.4 | 48 half units in a checkerboard common centroid inside a ring of 32 dummies tied to VSS | ratio errors 0.008 %, X to output nets 0.11 and 0.08 fF beyond Cf's share, centroids 0 um; SIGNOFF OPEN on the literal X-to-output sums, 3.15 and 3.13 fF against 1 fF (signoff/pending) |
+| cap_array | 200.3 x 221.4 | 48 half units in a checkerboard common centroid inside a ring of 32 dummies tied to VSS | ratio errors 0.008 % or less, X to output nets 0.70 and 0.69 fF (0.012 and -0.021 fF beyond Cf's share), centroids 0 um; SIGNOFF PASS |
 
 `layout/rules.py` measures two rules of the kit on each drawn cell: the
 largest distance from an N+ area outside a well to a substrate tie (LU.b,

@@ -66,13 +66,6 @@ its core (ota_fc, cmfb_sc, cap_array) extracted and bias_gen, phase_gen and
 tg as schematic, a drawn cell extracted on its own, or the model. Rows
 settle_g8_lowv and settle_g2_lowv are at ff_hot with VDD at 1.08 V.
 
-Two rows of cap_array are not met. x_to_out_p_all and x_to_out_n_all sum
-all the extracted capacitance from the X nets to the output-side nets, 3.15
-and 3.13 fF against 1 fF. About 2.1 fF of each is the fringe of each Cf
-unit's top plate onto its own bottom-plate rim, which every unit has alike
-and which leaves Cs/Cf unchanged. What exceeds Cf's share (rows x_to_out_p
-and x_to_out_n) is met, and the model counts the whole coupling into Cf.
-
 <!-- results: written by tools/datasheet_results.py -->
 
 `.ci/run` on a clean clone of commit 8674f88, 2026-12-24
@@ -224,6 +217,6 @@ devices, which sit in bias_gen, phase_gen and the top level.
 |---|---|---|
 | ota_fc | 87.9 x 199.7 | input pair interdigitated with dummies, fold sinks and branch sources interdigitated, the two halves mirrored |
 | cmfb_sc | 28.6 x 31.7 | Cc and Cr of both sides mirrored about the CMC line |
-| cap_array | 200.3 x 193.4 | 48 half units in a checkerboard common centroid inside a ring of 32 dummies tied to VSS |
+| cap_array | 200.3 x 221.4 | 48 half units in a checkerboard common centroid inside a ring of 32 dummies tied to VSS |
 
 ![ota_fc](layout_ota_fc.png) ![cmfb_sc](layout_cmfb_sc.png) ![cap_array](layout_cap_array.png)
