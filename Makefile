@@ -56,7 +56,7 @@ layout: setup
 	$(PY) layout/draw.py $(CELLS) --out build/gds
 
 # each block bench at the crossings of the ranges and the whole stage at
-# ff, 1.08 V, 85 C, recorded in doc/crossings.md (outside CI, about 15 min)
+# ff, 1.08 V, 85 C, recorded in doc/crossings.md (outside CI, about 5 min)
 crossings: setup layout
 	bash tools/crossings.sh doc/crossings.md
 

@@ -9,7 +9,7 @@ Severity is high where a binding row fails or a figure is measured on a
 circuit that is not the stage. It is medium where a row loses its margin or a
 fault, test or time budget no longer shows what it claims, and low for the
 documents. The figures of a failing case are the review's own. A figure under
-the status comes from ``.ci/run`` on a clean clone of commit 8674f88, with
+the status comes from ``.ci/run`` on a clean clone of commit 0a2f525, with
 ota_fc, cmfb_sc and cap_array extracted and the other cells as schematic,
 worst over the corners, unless the cell names another run.
 
@@ -30,7 +30,7 @@ worst over the corners, unless the cell names another run.
      - Output branches at 0.6 of the tail or more, the CMFB's share of the
        sinks above the worst imbalance, slew as (I_tail/2)/CL,eff.
      - Row ocm (bench settle) at both gains.
-     - Met, 9.89 mV at ss_cold, gain 2.
+     - Met, 9.81 mV at ss_cold, gain 2.
    * - DR2
      - In-loop switches of 100 kOhm put a pole near the crossover. Row pm_dm
        at gain 2, ss_cold, 1.08 V reads 45 to 50 deg.
@@ -71,7 +71,7 @@ worst over the corners, unless the cell names another run.
        counted once, noiseless bench elements.
      - Bench noise with scampmeas.noise, which prints each part.
        tests/test_noise.py.
-     - Met, 71.3 uV at ff_hot (estimate). See RV1.
+     - Met, 71.2 uV at ff_hot (estimate). See RV1.
    * - DR7
      - About 46 stage transients, each converging the CMFB for 10 to 15
        cycles, take 9 to 18 of the 30 minutes.
@@ -97,7 +97,7 @@ worst over the corners, unless the cell names another run.
      - VBCM from a diode, no loop. Settle alternates -FS and +FS from the
        first sample after four warm-up cycles.
      - Project row ocm_drift (bench settle) at both gains.
-     - Met, 0.101 mV at ff_hot, gain 8.
+     - Met, 0.100 mV at ff_hot, gain 8.
    * - Case 2
      - Phase 1 shorts OUTP to OUTN soon after CLK falls. A converter that
        samples later takes a collapsed sample that no bench reads.
@@ -115,7 +115,7 @@ worst over the corners, unless the cell names another run.
        over one phase, raw figure beside. OTA resized for margin.
      - tests/test_noise.py (a known held excess). Row noise, 72 uV or less
        wanted for 10% margin.
-     - Met, 65.9, 68.6 and 71.3 uV at ss_cold, tt and ff_hot.
+     - Met, 65.7, 68.4 and 71.2 uV at ss_cold, tt and ff_hot.
    * - RV2
      - Settle at gain 8, ff, 85 C, 1.08 V takes 7.31 of 8 us, a slow tail
        peaking at +0.083% at 5 us, as from a booster doublet.
@@ -124,7 +124,7 @@ worst over the corners, unless the cell names another run.
        Cg's bottom plate, which S7 ties to X. S6b is now a T whose middle S8
        holds at VICM at gain 8 (doc/failures.md).
      - Project rows settle_g8_lowv and settle_g2_lowv.
-     - Met, 2.78 us and 1.42 us.
+     - Met, 2.76 us and 1.41 us.
    * - RV3
      - Mismatch gives output offsets up to 25.6 mV (main at tt), which no row
        sees, since gain_g8 takes a slope.
@@ -133,7 +133,7 @@ worst over the corners, unless the cell names another run.
        datasheet, lowered with the noise sizing.
      - Project row offset from the gain bench's samples, limit 20 mV (2% of
        the converter's 1.0 Vpp range).
-     - Met, 7.55 mV at ss_cold. The datasheet states the offset and its
+     - Met, 7.48 mV at ss_cold. The datasheet states the offset and its
        limit and plots every sample.
    * - RV4
      - A change of scamp.sp not carried to stab leaves the margins measured
@@ -169,7 +169,7 @@ worst over the corners, unless the cell names another run.
      - Phases kept away from the Cr top plates and CMC, or shielded.
      - Rows phase_rtp, phase_rtn, phase_cmc and cm_shift of
        signoff/cmfb_sc.toml. Row ocm on the extracted cmfb_sc.
-     - Met, 0.030 fF to each Cr plate and 0.021 fF to CMC, ocm 9.89 mV with
+     - Met, 0.030 fF to each Cr plate and 0.021 fF to CMC, ocm 9.81 mV with
        cmfb_sc extracted. F2, the RT via on the wrong line, fails cm_shift.
    * - LR3
      - A swapped centroid unit passes LVS and moves nothing. An OTA slip fails

@@ -35,7 +35,7 @@ held at VICM, so that no leakage reaches X.
 
 The datasheet (`doc/datasheet.md`) holds every row of the sign-off per
 corner, with its view, the definitions and the main curves. Figures from
-`.ci/run` on a clean clone of commit 8674f88 (2026-12-24), with ota_fc,
+`.ci/run` on a clean clone of commit 0a2f525 (2026-12-24), with ota_fc,
 cmfb_sc and cap_array extracted (capacitance only) and bias_gen, phase_gen
 and tg as schematic (signoff prints "on the schematic" for such a mixed
 stage). Worst value over tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, 0 C, wcs
@@ -43,28 +43,28 @@ passives) and ff_hot (ff, 1.32 V, 85 C, bcs passives).
 
 | row | limit | worst (corner) | state |
 |---|---|---|---|
-| main_tt | <= 1 % FS | 0.022 % FS (tt) | met |
-| main | <= 1 % FS | 0.055 % FS (ff_hot) | met |
-| settle_g8 | <= 8 us | 2.76 us (ff_hot) | met |
-| settle_g2 | <= 8 us | 1.41 us (ff_hot) | met |
-| ocm | <= 15 mV | 9.89 mV (ss_cold, gain 2) | met |
-| gain_g8 (10 mismatch samples a corner) | <= 1 % | 0.14 % (ff_hot) | met |
+| main_tt | <= 1 % FS | 0.026 % FS (tt) | met |
+| main | <= 1 % FS | 0.059 % FS (ff_hot) | met |
+| settle_g8 | <= 8 us | 2.75 us (ff_hot) | met |
+| settle_g2 | <= 8 us | 1.40 us (ff_hot) | met |
+| ocm | <= 15 mV | 9.81 mV (ss_cold, gain 2) | met |
+| gain_g8 (10 mismatch samples a corner) | <= 1 % | 0.18 % (ff_hot) | met |
 | pm_dm | >= 60 deg | 86.4 deg (ff_hot, gain 2) | met |
 | pm_cm | >= 55 deg | 82.5 deg (ss_cold, gain 8) | met |
-| noise (estimate, gain 8, 85 C) | <= 80 uV rms | 71.3 uV (ff_hot) | met |
+| noise (estimate, gain 8, 85 C) | <= 80 uV rms | 71.2 uV (ff_hot) | met |
 | power (tt) | <= 40 uW | 28.5 uW | met |
 | startup | <= 500 us | 40.1 us (ss_cold) | met |
 | startup_clear (own, wake latch held clear in the ramp) | <= 500 us | 220 us (ss_cold) | met |
-| model_agree (model against transistors) | <= 0.1 % FS | 0.040 % FS (ff_hot) | met |
-| thd (stretch, model) | <= -70 dBc | -88.3 dBc (ss_cold) | met |
+| model_agree (model against transistors) | <= 0.1 % FS | 0.038 % FS (ff_hot) | met |
+| thd (stretch, model) | <= -70 dBc | -88.4 dBc (ss_cold) | met |
 | model_a0 (own) | >= 66 dB | 79.9 dB (ff_hot) | met |
 | model_gbw (own) | >= 3 MHz | 4.82 MHz (ff_hot) | met |
-| ocm_drift (own) | <= 0.2 mV | 0.101 mV (ff_hot, gain 8) | met |
+| ocm_drift (own) | <= 0.2 mV | 0.100 mV (ff_hot, gain 8) | met |
 | ron_track (own, tg schematic) | <= 100 kOhm | 26.8 kOhm (ss_cold) | met |
 | ron_loop (own, tg schematic) | <= 10 kOhm | 6.7 kOhm (ss_cold) | met |
-| settle_g8_lowv (own, ff_hot at 1.08 V) | <= 8 us | 2.78 us | met |
-| settle_g2_lowv (own) | <= 8 us | 1.42 us | met |
-| offset (own, 10 mismatch samples a corner) | <= 20 mV | 7.55 mV (ss_cold) | met |
+| settle_g8_lowv (own, ff_hot at 1.08 V) | <= 8 us | 2.76 us | met |
+| settle_g2_lowv (own) | <= 8 us | 1.41 us | met |
+| offset (own, 10 mismatch samples a corner) | <= 20 mV | 7.48 mV (ss_cold) | met |
 | pd_current (own) | <= 1000 nA | 563 nA (ff_hot) | met |
 | wake_up (own) | <= 90 us | 67.5 us (ss_cold) | met |
 
@@ -113,7 +113,8 @@ model reads high against the transistors by 0.007 % of the output at gain 8 and
 0.055 % at gain 2 at tt, and by 0.04 % and 0.085 % at ff_hot. The output
 does not drift in phase 2 at tt, so it is no leakage; at gain 2 it is as if
 some 1.7 fF more stood on the feedback side. We have not found its cause.
-The worst sample is then 0.040 % FS at ff_hot, gain 2, against 0.1 %.
+The worst sample in the CI run of 0a2f525 is 0.038 % FS at ff_hot, gain 2,
+against 0.1 %.
 Row thd takes 1024 samples of a full-scale sine at gain 8, 31 periods, from
 the model alone, and sums harmonics 2 to 10.
 
@@ -182,7 +183,7 @@ Also:
   the transistors at one corner (about 4 minutes).
 - `make crossings` runs each block's shortest bench at the crossings of the
   ranges and the stage's settle and main at ff, 1.08 V, 85 C, and writes
-  `doc/crossings.md` (about 15 minutes).
+  `doc/crossings.md` (about 5 minutes on 8 cores).
 
 CI is `.ci/run`: `make test`, `make rules`, then `signoff run` on each
 configuration in `signoff/`, then the pending list. It installs Icarus

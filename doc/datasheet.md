@@ -68,29 +68,29 @@ settle_g8_lowv and settle_g2_lowv are at ff_hot with VDD at 1.08 V.
 
 <!-- results: written by tools/datasheet_results.py -->
 
-`.ci/run` on a clean clone of commit 8674f88, 2026-12-24
+`.ci/run` on a clean clone of commit 0a2f525, 2026-12-24
 
 | row | limit | tt | ss_cold | ff_hot | worst | view |
 |---|---|---|---|---|---|---|
-| main_tt | <= 1 % FS | 0.0224 |  |  | 0.0224 (tt) | stage, core extracted |
-| main | <= 1 % FS | 0.0224 | 0.026 | 0.0547 | 0.0547 (ff_hot) | stage, core extracted |
-| settle_g8 | <= 8 us | 2.33 | 2.33 | 2.76 | 2.76 (ff_hot) | stage, core extracted |
-| settle_g2 | <= 8 us | 1.28 | 1.36 | 1.41 | 1.41 (ff_hot) | stage, core extracted |
-| ocm | <= 15 mV | 9.38 | 9.89 | 8.7 | 9.89 (ss_cold) | stage, core extracted |
-| gain_g8 | <= 1 % | 0.0771 | 0.0811 | 0.141 | 0.141 (ff_hot) | stage, core extracted |
-| pm_dm | >= 60 deg | 86.6 | 91.1 | 86.4 | 86.4 (ff_hot) | stage, core extracted |
-| pm_cm | >= 55 deg | 85.2 | 82.5 | 84.8 | 82.5 (ss_cold) | stage, core extracted |
-| noise | <= 80 uV rms | 68.6 | 65.9 | 71.3 | 71.3 (ff_hot) | stage, core extracted |
+| main_tt | <= 1 % FS | 0.0257 |  |  | 0.0257 (tt) | stage, core extracted |
+| main | <= 1 % FS | 0.0257 | 0.029 | 0.0587 | 0.0587 (ff_hot) | stage, core extracted |
+| settle_g8 | <= 8 us | 2.31 | 2.31 | 2.75 | 2.75 (ff_hot) | stage, core extracted |
+| settle_g2 | <= 8 us | 1.27 | 1.35 | 1.4 | 1.4 (ff_hot) | stage, core extracted |
+| ocm | <= 15 mV | 9.29 | 9.81 | 8.59 | 9.81 (ss_cold) | stage, core extracted |
+| gain_g8 | <= 1 % | 0.12 | 0.124 | 0.182 | 0.182 (ff_hot) | stage, core extracted |
+| pm_dm | >= 60 deg | 86.6 | 91.2 | 86.4 | 86.4 (ff_hot) | stage, core extracted |
+| pm_cm | >= 55 deg | 85.1 | 82.5 | 84.7 | 82.5 (ss_cold) | stage, core extracted |
+| noise | <= 80 uV rms | 68.4 | 65.7 | 71.2 | 71.2 (ff_hot) | stage, core extracted |
 | power | <= 40 uW | 28.5 |  |  | 28.5 (tt) | stage, core extracted |
 | startup | <= 500 us | 8.01 | 40.1 | 20.2 | 40.1 (ss_cold) | stage, core extracted |
-| model_agree | <= 0.1 % FS | 0.0238 | 0.0201 | 0.0399 | 0.0399 (ff_hot) | model |
-| thd (stretch) | <= -70 dBc | -98.5 | -88.3 | -90.2 | -88.3 (ss_cold) | model |
+| model_agree | <= 0.1 % FS | 0.022 | 0.0188 | 0.0378 | 0.0378 (ff_hot) | model |
+| thd (stretch) | <= -70 dBc | -98.5 | -88.4 | -90.3 | -88.4 (ss_cold) | model |
 | ron_track | <= 100k Ohm | 2356 | 26.8k | 813 | 26.8k (ss_cold) | tg schematic |
 | ron_loop | <= 10k Ohm | 589 | 6695 | 203 | 6695 (ss_cold) | tg schematic |
-| ocm_drift | <= 0.2 mV | 0.0444 | 0.0202 | 0.101 | 0.101 (ff_hot) | stage, core extracted |
-| settle_g8_lowv | <= 8 us |  |  | 2.78 | 2.78 (ff_hot) | stage, core extracted |
-| settle_g2_lowv | <= 8 us |  |  | 1.42 | 1.42 (ff_hot) | stage, core extracted |
-| offset | <= 20 mV | 7.36 | 7.55 | 6.9 | 7.55 (ss_cold) | stage, core extracted |
+| ocm_drift | <= 0.2 mV | 0.0439 | 0.0219 | 0.1 | 0.1 (ff_hot) | stage, core extracted |
+| settle_g8_lowv | <= 8 us |  |  | 2.76 | 2.76 (ff_hot) | stage, core extracted |
+| settle_g2_lowv | <= 8 us |  |  | 1.41 | 1.41 (ff_hot) | stage, core extracted |
+| offset | <= 20 mV | 7.29 | 7.48 | 6.83 | 7.48 (ss_cold) | stage, core extracted |
 | startup_clear | <= 500 us | 200 | 220 | 180 | 220 (ss_cold) | stage, core extracted |
 | model_a0 | >= 66 dB | 82 | 82 | 79.9 | 79.9 (ff_hot) | ota_fc extracted |
 | model_gbw | >= 3 MHz | 5.75 | 6.26 | 4.82 | 4.82 (ff_hot) | ota_fc extracted |
@@ -103,12 +103,12 @@ settle_g8_lowv and settle_g2_lowv are at ff_hot with VDD at 1.08 V.
 | phase_rtp | <= 0.1 fF | 0.0301 | 0.0301 | 0.0301 | 0.0301 (tt) | cmfb_sc extracted |
 | phase_rtn | <= 0.1 fF | 0.03 | 0.03 | 0.03 | 0.03 (tt) | cmfb_sc extracted |
 | phase_cmc | <= 0.1 fF | 0.0209 | 0.0209 | 0.0209 | 0.0209 (tt) | cmfb_sc extracted |
-| ratio_g8 | <= 0.2 % | 0.00746 | 0.00679 | 0.00828 | 0.00828 (ff_hot) | cap_array extracted |
-| ratio_g2 | <= 0.2 % | 0.00634 | 0.00577 | 0.00704 | 0.00704 (ff_hot) | cap_array extracted |
-| x_to_out_p | -1 to 1 fF | 0.114 | 0.114 | 0.114 | 0.114 (tt) | cap_array extracted |
-| x_to_out_n | -1 to 1 fF | 0.0751 | 0.0751 | 0.0751 | 0.0751 (tt) | cap_array extracted |
-| x_to_out_p_all | <= 1 fF | 3.15 | 3.15 | 3.15 | 3.15 (tt), not met | cap_array extracted |
-| x_to_out_n_all | <= 1 fF | 3.13 | 3.13 | 3.13 | 3.13 (tt), not met | cap_array extracted |
+| ratio_g8 | <= 0.2 % | 0.00356 | 0.00324 | 0.00395 | 0.00395 (ff_hot) | cap_array extracted |
+| ratio_g2 | <= 0.2 % | 0.00738 | 0.00671 | 0.00819 | 0.00819 (ff_hot) | cap_array extracted |
+| x_to_out_p | -1 to 1 fF | 0.0117 | 0.0117 | 0.0117 | 0.0117 (tt) | cap_array extracted |
+| x_to_out_n | -1 to 1 fF | -0.0211 | -0.0211 | -0.0211 | -0.0211 (tt) | cap_array extracted |
+| x_to_out_p_all | <= 1 fF | 0.703 | 0.703 | 0.703 | 0.703 (tt) | cap_array extracted |
+| x_to_out_n_all | <= 1 fF | 0.686 | 0.686 | 0.686 | 0.686 (tt) | cap_array extracted |
 | centroid | <= 0.5 um | 0 | 0 | 0 | 0 (tt) | cap_array extracted |
 | wide_space | >= 0 um | 0 | 0 | 0 | 0 (tt) | cap_array extracted |
 
@@ -194,7 +194,7 @@ of a full-scale sine at gain 8 over 31 periods (row thd, a stretch row).
 ## Plots
 
 The plots are made by `tools/datasheet_plots.py` from the run folders of the
-same CI run of commit 8674f88: the settling, noise and offset from the
+same CI run of commit 0a2f525: the settling, noise and offset from the
 stage with its core extracted, the transfer curve from the model at each
 corner. The noise plot shows each group's density as the estimate weights
 it, beside the held circuit's unweighted total.
