@@ -210,6 +210,6 @@ Crossings
 ``make crossings`` runs each block's shortest bench at the crossings of the
 ranges and the whole stage's settle and main at ff, 1.08 V, 85 C, and
 records the figures in ``doc/crossings.md`` with the commit that made them.
-In the run of commit 970c2a2 no block stopped working and no row was
+In the run of commit 6c82571 no block stopped working and no row was
 missed. The slow tail of RV2 showed at ff, 1.08 V, 85 C, and that case is
 kept as rows settle_g8_lowv and settle_g2_lowv.
