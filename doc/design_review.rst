@@ -9,7 +9,7 @@ Severity is high where a binding row fails or a figure is measured on a
 circuit that is not the stage. It is medium where a row loses its margin or a
 fault, test or time budget no longer shows what it claims, and low for the
 documents. The figures of a failing case are the review's own. A figure under
-the status comes from ``.ci/run`` on a clean clone of commit 0a2f525, with
+the status comes from ``.ci/run`` on a clean clone of commit 1957d48, with
 ota_fc, cmfb_sc and cap_array extracted and the other cells as schematic,
 worst over the corners, unless the cell names another run.
 
@@ -78,7 +78,7 @@ worst over the corners, unless the cell names another run.
      - Medium
      - Benches but startup start from a preset CMFB state. Each is timed.
      - The README's bench table, the CI log.
-     - Met. The whole ``.ci/run`` took 950 s on 8 cores and 5,162 CPU s
+     - Met. The whole ``.ci/run`` took 858 s on 8 cores and 4,761 CPU s
        (LR5).
    * - DR8
      - Lost non-overlap shorts nodes only after X is frozen. Main does not
@@ -158,10 +158,10 @@ worst over the corners, unless the cell names another run.
        The model counts it into Cf.
      - scampmeas.coupling (tests/test_coupling.py) as rows of
        signoff/cap_array.toml.
-     - Beyond Cf's share met, 0.11 and 0.08 fF (x_to_out_p, _n). The literal
-       sums, 3.15 and 3.13 fF (x_to_out_p_all, _n_all), are unmet and in
-       signoff/pending. The model counts 1.75 fF a side into Cf, and model_agree
-       reads 0.040 % FS at ff_hot.
+     - Met. The literal sums read 0.70 and 0.69 fF (x_to_out_p_all, _n_all)
+       after the plates were drawn 4 um inside the MIM (doc/failures.md). The
+       model counts 0.33 fF a side into Cf (coupling_ff of bench model), and
+       model_agree reads 0.038 % FS at ff_hot.
    * - LR2
      - 1 fF from P2 to a Cr top plate shifts the output common mode by about
        7 mV, and ocm fails.
@@ -201,8 +201,8 @@ worst over the corners, unless the cell names another run.
        at 71c2fb8 and, with the power-down, 8,222 CPU s at 5aeb2eb. The
        phase generator's flip-flops rebuilt with 60 fewer MOS and a 50 ns
        maximum step in the transient benches brought it to 844 s on 8 cores
-       and 4,748 CPU s at 02192a2, and 950 s and 5,162 CPU s at 8674f88
-       with row startup_clear (doc/failures.md).
+       and 4,748 CPU s at 02192a2, and, with row startup_clear, 858 s and
+       4,761 CPU s at 1957d48 (doc/failures.md).
 
 Crossings
 ---------

@@ -35,7 +35,7 @@ held at VICM, so that no leakage reaches X.
 
 The datasheet (`doc/datasheet.md`) holds every row of the sign-off per
 corner, with its view, the definitions and the main curves. Figures from
-`.ci/run` on a clean clone of commit 0a2f525 (2026-12-24), with ota_fc,
+`.ci/run` on a clean clone of commit 1957d48 (2026-12-24), with ota_fc,
 cmfb_sc and cap_array extracted (capacitance only) and bias_gen, phase_gen
 and tg as schematic (signoff prints "on the schematic" for such a mixed
 stage). Worst value over tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, 0 C, wcs
@@ -113,7 +113,7 @@ model reads high against the transistors by 0.007 % of the output at gain 8 and
 0.055 % at gain 2 at tt, and by 0.04 % and 0.085 % at ff_hot. The output
 does not drift in phase 2 at tt, so it is no leakage; at gain 2 it is as if
 some 1.7 fF more stood on the feedback side. We have not found its cause.
-The worst sample in the CI run of 0a2f525 is 0.038 % FS at ff_hot, gain 2,
+The worst sample in the CI run of 1957d48 is 0.038 % FS at ff_hot, gain 2,
 against 0.1 %.
 Row thd takes 1024 samples of a full-scale sine at gain 8, 31 periods, from
 the model alone, and sums harmonics 2 to 10.
@@ -188,13 +188,13 @@ Also:
 CI is `.ci/run`: `make test`, `make rules`, then `signoff run` on each
 configuration in `signoff/`, then the pending list. It installs Icarus
 Verilog from the distribution where the machine lacks it. It fails on a test
-failure, SIGNOFF FAIL or SIGNOFF ERROR. The CI run of commit 8674f88 on a
-clean clone took 950 s on 8 cores and 5,162 CPU s (user and system time of
-the whole `.ci/run`, `/usr/bin/time`), within the 6,000 CPU s that we aim
-at. The run of 5aeb2eb had taken 8,222 CPU s; the phase generator's
-smaller flip-flops and a 50 ns maximum step in the transient benches
-brought it to 4,748 CPU s at 02192a2, before row startup_clear's three
-runs were added (doc/failures.md).
+failure, SIGNOFF FAIL or SIGNOFF ERROR. The CI run of commit 1957d48 on a
+clean clone, with no other load on the machine, took 858 s on 8 cores and
+4,761 CPU s (user and system time of the whole `.ci/run`, `/usr/bin/time`),
+within the 6,000 CPU s that we aim at. The run of 5aeb2eb had taken
+8,222 CPU s; the phase generator's smaller flip-flops and a 50 ns maximum
+step in the transient benches brought it to 4,748 CPU s at 02192a2, before
+row startup_clear's three runs were added (doc/failures.md).
 
 Tools the project needs, on the machine and not installable from a
 Python registry: Icarus Verilog 12 or later (`iverilog`, `vvp`), `signoff` (the project's sign-off command; `signoff help`),

@@ -68,7 +68,7 @@ settle_g8_lowv and settle_g2_lowv are at ff_hot with VDD at 1.08 V.
 
 <!-- results: written by tools/datasheet_results.py -->
 
-`.ci/run` on a clean clone of commit 0a2f525, 2026-12-24
+`.ci/run` on a clean clone of commit 1957d48, 2026-12-24
 
 | row | limit | tt | ss_cold | ff_hot | worst | view |
 |---|---|---|---|---|---|---|
@@ -194,7 +194,7 @@ of a full-scale sine at gain 8 over 31 periods (row thd, a stretch row).
 ## Plots
 
 The plots are made by `tools/datasheet_plots.py` from the run folders of the
-same CI run of commit 0a2f525: the settling, noise and offset from the
+same CI run of commit 1957d48: the settling, noise and offset from the
 stage with its core extracted, the transfer curve from the model at each
 corner. The noise plot shows each group's density as the estimate weights
 it, beside the held circuit's unweighted total.
