@@ -9,29 +9,7 @@ sys.path += [os.path.join(KLAYOUT, "python"),
 
 import klayout.db as db  # noqa: E402
 
-# ---- LAYERS (GDS layer, datatype)
-ACTIV = (1, 0)
-GATPOLY = (5, 0)
-CONT = (6, 0)
-NSD = (7, 0)
-PSD = (14, 0)
-NWELL = (31, 0)
-METAL1 = (8, 0)
-VIA1 = (19, 0)
-METAL2 = (10, 0)
-VIA2 = (29, 0)
-METAL3 = (30, 0)
-VIA3 = (49, 0)
-METAL4 = (50, 0)
-VIA4 = (66, 0)
-METAL5 = (67, 0)
-TOPVIA1 = (125, 0)
-TOPMETAL1 = (126, 0)
-MIM = (36, 0)
-VMIM = (129, 0)
-# port labels: text on datatype 25 of the port's metal
-LABEL = {METAL1: (8, 25), METAL2: (10, 25), METAL3: (30, 25), METAL4: (50, 25),
-         METAL5: (67, 25), TOPMETAL1: (126, 25)}
+from layers import *  # noqa: E402,F401,F403  the kit's GDS layers
 
 
 def library():

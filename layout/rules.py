@@ -6,28 +6,9 @@ from collections import namedtuple
 
 import klayout.db as db
 
-# ---- LAYERS (GDS layer, datatype)
-ACTIV = (1, 0)
-NSD_BLOCK = (7, 21)
-PSD = (14, 0)
-NWELL = (31, 0)
-PWELL_BLOCK = (46, 21)
-METAL1 = (8, 0)
-VIA1 = (19, 0)
-METAL2 = (10, 0)
-VIA2 = (29, 0)
-METAL3 = (30, 0)
-VIA3 = (49, 0)
-METAL4 = (50, 0)
-VIA4 = (66, 0)
-METAL5 = (67, 0)
-TOPVIA1 = (125, 0)
-TOPMETAL1 = (126, 0)
-TOPVIA2 = (133, 0)
-TOPMETAL2 = (134, 0)
-MIM = (36, 0)
-VMIM = (129, 0)
-LABEL_DATATYPE = 25
+from layers import (ACTIV, MIM, NSD_BLOCK, NWELL, PSD, PWELL_BLOCK, METAL1, METAL2, METAL3,
+                    METAL4, METAL5, TOPMETAL1, TOPMETAL2, VIA1, VIA2, VIA3, VIA4, TOPVIA1,
+                    TOPVIA2, VMIM, LABEL_DATATYPE)
 
 METALS = [("Metal1", METAL1), ("Metal2", METAL2), ("Metal3", METAL3), ("Metal4", METAL4),
           ("Metal5", METAL5), ("TopMetal1", TOPMETAL1), ("TopMetal2", TOPMETAL2)]

@@ -264,7 +264,7 @@ PD crosses mid-supply.
 | netlist/ | one block a file: ota_fc, cmfb_sc, cap_array, tg, phase_gen, bias_gen (the leaf cells), sc_net and scamp (the levels above) |
 | bench/ | the sign-off benches (plain ngspice decks) and their shared surroundings (scamp_env.sp, preset_tran.sp, stage_held.sp) |
 | bench/blocks/ | block benches, run with `make block`; tg_ron, cmfb_shift and cap_ratio are also sign-off benches |
-| layout/ | draw.py with a part for each drawn cell, rules.py (LU.b, wide-line spaces, centroids) |
+| layout/ | draw.py with a part for each drawn cell, rules.py (LU.b, wide-line spaces, centroids), layers.py (the kit's GDS layers both read) |
 | model/ | scamp.sv, the real-number model, and tb_scamp.sv, its testbench, which plays pin events from a file |
 | scampmeas/ | measurement code (numpy, scipy): settling, common mode, main sequence, noise sum, start-up, coupling; the model's benches (ota, caps, model, spectrum, spice); wake-up |
 | tests/ | pytest tests of scampmeas and layout/rules.py; tests/cases/ inputs; tests/faults/ the planted faults |
