@@ -202,7 +202,8 @@ worst over the corners, unless the cell names another run.
        phase generator's flip-flops rebuilt with 60 fewer MOS and a 50 ns
        maximum step in the transient benches brought it to 844 s on 8 cores
        and 4,748 CPU s at 02192a2, and, with row startup_clear, 858 s and
-       4,761 CPU s at 1957d48 (doc/failures.md).
+       4,761 CPU s at 1957d48, and 911 s and 5,068 CPU s at a807d95
+       (doc/failures.md).
 
 Crossings
 ---------

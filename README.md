@@ -191,7 +191,8 @@ Verilog from the distribution where the machine lacks it. It fails on a test
 failure, SIGNOFF FAIL or SIGNOFF ERROR. The CI run of commit 1957d48 on a
 clean clone, with no other load on the machine, took 858 s on 8 cores and
 4,761 CPU s (user and system time of the whole `.ci/run`, `/usr/bin/time`),
-within the 6,000 CPU s that we aim at. The run of 5aeb2eb had taken
+within the 6,000 CPU s that we aim at; the run of a807d95 (the same GDS
+and figures) took 911 s and 5,068 CPU s. The run of 5aeb2eb had taken
 8,222 CPU s; the phase generator's smaller flip-flops and a 50 ns maximum
 step in the transient benches brought it to 4,748 CPU s at 02192a2, before
 row startup_clear's three runs were added (doc/failures.md).
