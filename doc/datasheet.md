@@ -138,12 +138,12 @@ settle_g8_lowv and settle_g2_lowv are at ff_hot with VDD at 1.08 V.
   clocked operation, the phase generator and the 1 uA reference included.
 - **Start-up** is the time from the end of a 10 us supply ramp until the
   output common mode stays within 15 mV of 0.55 V and a full-scale sample
-  settles. The ramp may leave the power-down's wake latch set, and PARK
-  then presets the CMFB until the first rising CLK edge (as in the run
-  of row startup at ss_cold that saved PARK), or clear, and the CMFB starts from its capacitors as the ramp
-  leaves them (row startup_clear, the latch held clear by the bench). A
-  host that holds PD high through the ramp gets the defined start of
-  wake-up instead.
+  settles. The ramp may leave the power-down's wake latch set, and PARK then
+  presets the CMFB until the first rising CLK edge (as in the run of row
+  startup at ss_cold that saved PARK), or clear, and the CMFB starts from
+  its capacitors as the ramp leaves them (row startup_clear, the latch held
+  clear by the bench). A host that holds PD high through the ramp gets the
+  defined start of wake-up instead.
 
 ## Power-down and wake-up
 
