@@ -1,61 +1,52 @@
-* bias_gen -- reference-fed cascode bias generator of scamp (IHP SG13G2, sg13_lv MOS, cap_cmim)
-* Units: q = IREF/6 = 167 nA in 2 um of NMOS at L 4 um (VBN); p = 42 nA in 1 um of PMOS at
-* L 4 um (VBP). Every branch is a mirror of IREF, with no self-biased loop; about 2.8 uA in all.
+* bias_gen -- reference-fed cascode bias generator of scamp
 .subckt bias_gen VDD VSS IREF VBP VBPC VBN VBNC VBCM VICM OFF
 
-* ---- reference stack: IREF -> MA (diode) -> MN0 (diode) ----
-* MN0: 6 q in 2 um fingers carry 1 uA -> VBN (Vds = Vgs, close to the OTA fold-node level)
-XMN0  VBN VBN VSS VSS sg13_lv_nmos w=12u l=4u ng=6
-* MA: 6 fingers 1u/1u, its gate (IREF) is the cascode gate of the NMOS mirrors below, which
-* then see the same Vds as MN0
-XMA   IREF IREF VBN VSS sg13_lv_nmos w=6u l=1u ng=6
+* ---- REFERENCE STACK
+* Every branch is a mirror of IREF, with no self-biased loop. Unit q = IREF/6 = 167 nA in
+* 2 um of NMOS at L 4 um.
+XMN0  VBN VBN VSS VSS sg13_lv_nmos w=12u l=4u ng=6     ; 6 q: VBN, Vds = Vgs near the OTA's fold-node level
+XMA   IREF IREF VBN VSS sg13_lv_nmos w=6u l=1u ng=6    ; cascode gate of the NMOS mirrors, which then see MN0's Vds
 
-* ---- VBP: 8 q (1.33 uA) into 32 p, low-voltage-cascode PMOS diode ----
-XMN1  N1 VBN VSS VSS sg13_lv_nmos w=16u l=4u ng=8
-XMN1C VBP IREF N1 VSS sg13_lv_nmos w=8u l=1u ng=8
-* MP1: 32 um in 8 um fingers like the OTA's sources; Vds held by MP1C as in their branches
-XMP1  A1 VBP VDD VDD sg13_lv_pmos w=32u l=4u ng=4
-XMP1C VBP VBPC A1 VDD sg13_lv_pmos w=12u l=0.5u ng=6
+* ---- VBP
+* 4 q: after a power-down the OTA's 10 pF of source gates slew down from VDD at some
+* 0.07 V/us, half as fast as with the 8 q of the first cut.
+XMN1  N1 VBN VSS VSS sg13_lv_nmos w=8u l=4u ng=4
+XMN1C VBP IREF N1 VSS sg13_lv_nmos w=4u l=1u ng=4
+XMP1  A1 VBP VDD VDD sg13_lv_pmos w=16u l=4u ng=2      ; 8 um fingers at 0.33 uA, the OTA's source density
+XMP1C VBP VBPC A1 VDD sg13_lv_pmos w=6u l=0.5u ng=3    ; holds MP1's Vds as the OTA's cascodes hold theirs
 
-* ---- VBPC: 1 q (0.17 uA) into a narrow long PMOS diode ----
-XMN2  N2 VBN VSS VSS sg13_lv_nmos w=2u l=4u ng=1
+* ---- VBPC
+XMN2  N2 VBN VSS VSS sg13_lv_nmos w=2u l=4u ng=1       ; 1 q
 XMN2C VBPC IREF N2 VSS sg13_lv_nmos w=1u l=1u ng=1
-* MP2: narrow and long so Vsg(MP2) = Vsg(cascode) + about 0.18 V (set by simulation over corners)
-XMP2  VBPC VBPC VDD VDD sg13_lv_pmos w=0.35u l=5.5u
+XMP2  VBPC VBPC VDD VDD sg13_lv_pmos w=0.35u l=5.5u    ; narrow and long: Vsg of a cascode plus about 0.18 V over the corners
 
-* ---- VBNC: difference of two NMOS Vgs (dense diode minus sparse follower), rises with T ----
-* MP3: 2 p (83 nA) into the dense diode MD1
-XMP3  V1 VBP VDD VDD sg13_lv_pmos w=2u l=4u ng=1
+* ---- VBNC
+* The difference of a dense diode's Vgs and a sparse follower's, which rises with temperature.
+XMP3  V1 VBP VDD VDD sg13_lv_pmos w=2u l=4u ng=1       ; 83 nA
 XMD1  V1 V1 VSS VSS sg13_lv_nmos w=0.3u l=8u
-* MD2: wide follower, biased by one q (167 nA)
-XMD2  VDD V1 VBNC VSS sg13_lv_nmos w=20u l=1u ng=4
-XMN3  VBNC VBN VSS VSS sg13_lv_nmos w=2u l=4u ng=1
+XMD2  VDD V1 VBNC VSS sg13_lv_nmos w=20u l=1u ng=4     ; wide follower
+XMN3  VBNC VBN VSS VSS sg13_lv_nmos w=2u l=4u ng=1     ; 1 q
 
-* ---- VICM: 12 p (0.5 uA) into narrow NMOS diode fingers, decoupled ----
-* 12 p rather than 3 p: after a power-down VICM starts near VSS and recharges the summing
-* nodes' 20 pF within about 12 us, where 125 nA took some 100 us and the first samples
-* read up to 0.7 % low at ss_cold. Four fingers of the 0.3 um diode keep its level.
+* ---- VICM
+* 0.5 uA rather than 125 nA: after a power-down VICM starts near VSS and recharges the
+* summing nodes' 20 pF within about 12 us, where 125 nA took some 100 us and the first
+* samples read up to 0.7 % low at ss_cold.
 XMP4  VICM VBP VDD VDD sg13_lv_pmos w=12u l=4u ng=12
-XMV   VICM VICM VSS VSS sg13_lv_nmos w=1.2u l=4u ng=4
-* 40u x 40u cap_cmim, about 2.4 pF: holds VICM through the reset switch's charge kicks
-XCV   VICM VSS cap_cmim w=40u l=40u
+XMV   VICM VICM VSS VSS sg13_lv_nmos w=1.2u l=4u ng=4  ; four fingers of the 0.3 um diode keep its level
+XCV   VICM VSS cap_cmim w=40u l=40u                    ; 2.4 pF: holds VICM through the reset switch's kicks
 
-* ---- VBCM: the Vgs of an OTA fold sink at q per 2 um ----
-* In ota_fc the fold sinks, fixed (VBN) and CMFB (CMC), carry q per 2 um when the common-mode
-* currents balance (sources 128 p + half the tail 96 p = 9.33 uA = 56 q in 112 um a side).
-* VBCM is the Vgs of a sink at that density: 16 p (4 q, cascoded at VBPC like the OTA's
-* sources) into 8 um of diode, whose Vds = Vgs sits near the fold level as MN0's does. A diode has no loop of
-* its own: an earlier servoed replica of the whole branch went into a 4 kHz limit cycle of
-* +-5 mV in the clocked stage, and a diode-connected branch replica erred by 10 to 20 mV at the
-* corners (doc/failures.md).
+* ---- VBCM
+* The Vgs of an OTA fold sink at its density, 0.67 uA in 8 um, cascoded at VBPC like the
+* OTA's sources. Its 8 um finger matches the sinks' fingers: a 4 um finger at the same
+* density read the output common mode 12 mV low in ota_dc at tt. A diode has no loop of its own: an earlier
+* servoed replica of the whole branch went into a 4 kHz limit cycle of +-5 mV in the
+* clocked stage (doc/failures.md).
 XMRT  RS VBP VDD VDD sg13_lv_pmos w=16u l=4u ng=2
 XMRPC VBCM VBPC RS VDD sg13_lv_pmos w=4u l=0.5u ng=1
 XMRC  VBCM VBCM VSS VSS sg13_lv_nmos w=8u l=4u ng=1
-* 40u x 40u cap_cmim, about 2.4 pF: holds VBCM against the CMFB's charge kicks (the diode's
-* 1/gm of some 200 kOhm restores it within about 1 us)
-XCB   VBCM VSS cap_cmim w=40u l=40u
+XCB   VBCM VSS cap_cmim w=40u l=40u                    ; 2.4 pF: holds VBCM against the CMFB's kicks
 
-* ---- POWER-DOWN (OFF high) ----
+* ---- POWER-DOWN (OFF HIGH)
 * Each bias line is pulled to the rail that turns its devices off. VBCM and VICM are left to
 * discharge through their diodes, so no clamp leaks into them in operation.
 XMFP  OFFB OFF VDD VDD sg13_lv_pmos w=0.3u l=0.13u
@@ -67,7 +58,7 @@ XMONC VBNC OFF VSS VSS sg13_lv_nmos w=0.3u l=0.5u
 XMOP  VBP OFFB VDD VDD sg13_lv_pmos w=0.3u l=0.5u
 XMOPC VBPC OFFB VDD VDD sg13_lv_pmos w=0.3u l=0.5u
 
-* ---- estimated wire loads ----
+* ---- ESTIMATED WIRE LOADS
 XCW1  VBP VSS cparasitic c=20f
 XCW2  VBPC VSS cparasitic c=20f
 XCW3  VBN VSS cparasitic c=20f

@@ -235,24 +235,24 @@ def draw(ly, top, lib):
     y = top_y + 0.3
 
     # ---- FOLD SINKS
-    # The CMC sinks in two rows of nine 8 um fingers, the second the first's
-    # mirror image with P and N swapped; the VBN sinks as a common-centroid
-    # checkerboard of finger pairs in four rows.
+    # The CMC sinks in two rows of six 8 um fingers round shared drains, the
+    # second the first's mirror image with P and N swapped; the VBN sinks as
+    # a common-centroid checkerboard of finger pairs in four rows.
     y = sheet.tie("ptap1", "VSS", -tie_length / 2, y + 1.0, tie_length) + ROW_GAP
-    sc = ["FP", "VSS", "FN", "VSS", "FP", "VSS", "FN", "VSS", "FP", "VSS"]
+    sc = ["VSS", "FP", "VSS", "FN", "VSS", "FP", "VSS"]
     cap_y = y
-    for diffs in (sc, [swap(d) for d in sc[::-1]]):
+    for diffs in (sc, [swap(d) for d in sc]):
         y0 = y + GATE_FIRST + 0.5
         order = ["CMC"], ["VSS"] + unique(d for d in diffs if d != "VSS")
-        _, y = sheet.row("nmos", 8.0, 4.0, ["CMC"] * 9, diffs, -(9 * 4.38 + 0.3) / 2, y0, order=order)
+        _, y = sheet.row("nmos", 8.0, 4.0, ["CMC"] * 6, diffs, -(6 * 4.38 + 0.3) / 2, y0, order=order)
     y = sheet.tie("ptap1", "VSS", -tie_length / 2, y + ROW_GAP, tie_length) + ROW_GAP
-    for pattern in ("PNPNP", "NPNPN", "NPNPN", "PNPNP"):
+    for pattern in ("PNP", "NPN", "NPN", "PNP"):
         diffs = ["VSS"]
         for c in pattern:
             diffs += ["FP" if c == "P" else "FN", "VSS"]
         y0 = y + GATE_FIRST + 0.5
         order = ["VBN"], unique(diffs)
-        _, y = sheet.row("nmos", 2.0, 4.0, ["VBN"] * 10, diffs, -(10 * 4.38 + 0.3) / 2, y0, order=order)
+        _, y = sheet.row("nmos", 2.0, 4.0, ["VBN"] * 6, diffs, -(6 * 4.38 + 0.3) / 2, y0, order=order)
     y = sheet.tie("ptap1", "VSS", -tie_length / 2, y + ROW_GAP, tie_length) + ROW_GAP
 
     # ---- BOOSTER AND CASCODE, NMOS
@@ -262,7 +262,7 @@ def draw(ly, top, lib):
         y0 = y + GATE_FIRST + 0.5
         _, y = sheet.half("nmos", 5.0, 10.0, fingers, diffs, y0)
     y0 = y + GATE_FIRST + 0.5
-    _, y = sheet.half("nmos", 10.0, 0.5, ["GP"] * 4, ["FP", "OUTP", "FP", "OUTP", "FP"], y0)
+    _, y = sheet.half("nmos", 6.0, 0.5, ["GP"] * 4, ["FP", "OUTP", "FP", "OUTP", "FP"], y0)
     y = sheet.tie("ptap1", "VSS", -tie_length / 2, y + ROW_GAP, tie_length) + ROW_GAP
 
     # ---- BOOSTER AND CASCODE, PMOS
@@ -273,28 +273,32 @@ def draw(ly, top, lib):
         sheet.line(net, 0, y + 0.45 + LEVEL * k, -1.0, 1.0)
     y += 0.45 + LEVEL + 0.13 + ROW_GAP
     y0 = y + GATE_FIRST + 0.5
-    _, y = sheet.half("pmos", 10.0, 0.5, ["VBPC"] * 4, ["SP", "OUTP", "SP", "OUTP", "SP"], y0)
+    _, y = sheet.half("pmos", 6.0, 0.5, ["VBPC"] * 4, ["SP", "OUTP", "SP", "OUTP", "SP"], y0)
     y = sheet.tie("ntap1", "VDD", -tie_length / 2, y + ROW_GAP, tie_length) + ROW_GAP
     # the booster's input pair cross-coupled in two rows, then its source
     for fingers, diffs in ((["FP", "VBNC"], ["GP", "BSP", "BDP"]),
                            (["VBNC", "FP"], ["BDP", "BSP", "GP"]),
                            (["VBP"], ["VDD", "BSP"])):
         y0 = y + GATE_FIRST + LEVEL * (len(unique(fingers)) - 1) + 0.5
-        _, y = sheet.half("pmos", 8.0, 8.0 if len(fingers) == 2 else 4.0, fingers, diffs, y0)
+        pair = len(fingers) == 2
+        _, y = sheet.half("pmos", 8.0 if pair else 5.0, 8.0 if pair else 4.0, fingers, diffs, y0)
     y = sheet.tie("ntap1", "VDD", -tie_length / 2, y + ROW_GAP, tie_length) + ROW_GAP
 
     # ---- SOURCE ARRAY
     # Tail (T), OUTP-side (P) and OUTN-side (N) sources share one array of
-    # finger pairs round their drains: each row is its mirror image with P
-    # and N swapped, and the rows alternate, so P and N share one centroid.
-    for k, pattern in enumerate(("PTNTPTN", "NTPTNTP", "NTPTNTP", "PTNTPTN")):
+    # finger pairs round their drains, three rows of seven: each row is its
+    # mirror image with P and N swapped, P, N and T share one centroid, and
+    # three dummy pairs (D, every terminal on VDD) fill the middle row.
+    source = {"P": "SP", "N": "SN", "T": "TAIL", "D": "VDD"}
+    for k, pattern in enumerate(("NTNTPTP", "DPTDTND", "PTNTPTN")):
         if k == 2:
             y = sheet.tie("ntap1", "VDD", -tie_length / 2, y + ROW_GAP, tie_length) + ROW_GAP
-        diffs = ["VDD"]
+        fingers, diffs = [], ["VDD"]
         for c in pattern:
-            diffs += [{"P": "SP", "N": "SN", "T": "TAIL"}[c], "VDD"]
-        y0 = y + GATE_FIRST + 0.5
-        _, y = sheet.row("pmos", 8.0, 4.0, ["VBP"] * 14, diffs, -(14 * 4.38 + 0.3) / 2, y0)
+            fingers += ["VDD" if c == "D" else "VBP"] * 2
+            diffs += [source[c], "VDD"]
+        y0 = y + GATE_FIRST + LEVEL * (len(unique(fingers)) - 1) + 0.5
+        _, y = sheet.row("pmos", 8.0, 4.0, fingers, diffs, -(14 * 4.38 + 0.3) / 2, y0)
     y = sheet.tie("ntap1", "VDD", -tie_length / 2, y + ROW_GAP, tie_length)
     box(top, NWELL, -CORE, well_bottom, CORE, y + 0.4)
 
