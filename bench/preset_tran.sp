@@ -29,8 +29,9 @@ SPXN xdut.xn xdut.vicm pre 0 swpreset
 * state of the bistable master and sometimes finds none.
 .nodeset v(xdut.xpg.m)={vdd} v(xdut.xpg.mb)=0 v(xdut.xpg.s)={vdd} v(xdut.xpg.sb)=0
 + v(xdut.xpg.xms.ln)={vdd} v(xdut.xpg.xss.ln)={vdd}
-* The wake latch of the power-down retiming holds while CLK is low: held clear at the
-* operating point by .ic. A .nodeset was not honoured; the latch came up set and parked
-* the stage through the first phase 1, which left the CMFB 16 mV off its steady state
-* (settle at ss_cold, doc/failures.md).
+* The power-down flip-flop's master and the wake latch hold while CLK is low: held clear,
+* with the slave, at the operating point by .ic. A .nodeset was not honoured; the latch
+* came up set and parked the stage through the first phase 1, which left the CMFB 16 mV
+* off its steady state (settle at ss_cold, doc/failures.md).
 .ic v(xdut.xpg.pw)=0 v(xdut.xpg.pwb)={vdd}
++ v(xdut.xpg.pm)=0 v(xdut.xpg.pmb)={vdd} v(xdut.xpg.ps)=0 v(xdut.xpg.psb)={vdd}

@@ -8,10 +8,10 @@
 * only in phase 1; P1G2 is gated by the master, which holds then, so it has no runt pulse.
 * Delay line (stand-alone at tt, ss_cold, ff_hot): 21-24 ns rising (both non-overlaps),
 * 31-42 ns falling (the P1E lead).
-* Power-down: PD is retimed on the falling CLK edge, so a phase 2 under way always ends
-* whole, and PD low clears the master at once, so a release is seen while the phases are
-* frozen. OFF holds the clock in phase 1; PARK stays high until the first rising CLK edge
-* after OFF falls, so the stage keeps its outputs and the CMFB preset through that phase 1.
+* Power-down: a flip-flop takes PD on the falling CLK edge both ways, so a phase 2 under
+* way always ends whole; PD low turns the bias on at once (OFF = retimed PD AND PD). The
+* phases stay in phase 1 and PARK high until the rising edge after the first falling edge
+* with PD low, so the bias runs at least one whole phase 1 before the park ends.
 
 * ---------------------------------------------------------------- gates
 * small logic inverter
@@ -133,16 +133,15 @@ xcs  s  VSS pg_lcap
 xcsb sb VSS pg_lcap
 * POWER-DOWN RETIMING
 xpc  CLK ckb VDD VSS pg_inv
-xpcd ckb ckd VDD VSS pg_inv           ; the master opens two gates after CLK rises, once the slave has closed
-* master: set by PD while CLK is high, cleared at once while PD is low: pm = PD AND (ckd OR pm)
-xpm  PD ckd pm pmb VDD VSS pg_oai21
-xpmi pmb pm VDD VSS pg_inv
-* slave: transparent while CLK is low; ps is the retimed PD
+xpcd ckb ckd VDD VSS pg_inv           ; the master's NMOS pass opens a gate after the slave has closed
+* flip-flop on the falling CLK edge: the master is transparent while CLK is high, the
+* slave while CLK is low; ps, the retimed PD, moves only at falling edges
+xpm  PD pm pmb ckd ckb VDD VSS pg_lat
 xps  pm ps psb ckb CLK VDD VSS pg_lat
 * wake latch: pw = ps OR (pw AND NOT CLK): set while ps is high, cleared while CLK is
-* high and ps low, so it holds through the phase 1 in which ps falls however short the
-* power-down was. CLK itself closes its hold before the slave can pass a falling ps.
-* PARK = pw, which covers ps.
+* high and ps low, so PARK falls at the first rising edge after a falling edge that took
+* PD low, and equals ps through every phase 2. CLK itself closes its hold before the
+* slave can pass a falling ps.
 xpw  psb pwb CLK pw VDD VSS pg_oai21
 xpwi pw pwb VDD VSS pg_inv
 xcpm  pm  VSS pg_lcap
@@ -151,7 +150,9 @@ xcps  ps  VSS pg_lcap
 xcpsb psb VSS pg_lcap
 xcpw  pw  VSS pg_lcap
 xcpwb pwb VSS pg_lcap
-xoff psb OFF VDD VSS pg_inv
+* OFF = ps AND PD: the bias starts as PD falls, in either phase, and stops only with ps
+xoffn ps PD offb VDD VSS pg_nd2
+xoff offb OFF VDD VSS pg_inv
 xdpk pwb PARK PARKB VDD VSS pg_drv
 * estimated wire loads of the feedback runs from the output drivers back to the core NANDs
 xw1 P1B VSS cparasitic c=5f

@@ -214,7 +214,7 @@ under `$PDK_ROOT/ihp-sg13g2`. Only a last line of `SIGNOFF PASS` from
 | IREF | 1 uA into the chip |
 | CLK | 50 kHz; low = phase 1 (sample), high = phase 2 (amplify) |
 | GSEL | high = gain 8; captured during phase 2, applied from the next phase 1: a change in phase 2 takes effect from the next sample, a change in phase 1 one sample later |
-| PD | high = power-down; taken on the falling CLK edge, so the phase 2 under way ends whole; a release is taken at once in phase 1 and on the next falling edge in phase 2 |
+| PD | high = power-down; taken on the falling CLK edge both ways, so the phase 2 under way ends whole; low turns the bias on at once, and the stage runs from the rising edge after the next falling edge |
 
 The output is valid from 8 us after the start of phase 2 until the falling
 edge of CLK. The SAR must have finished opening its sampling switch by the
@@ -226,37 +226,41 @@ is not part of the interface.
 
 ## Power-down and wake-up
 
-A flip-flop on CLK retimes PD ahead of the phase gating. It takes PD high on
-a falling edge, so a sample under way is still delivered whole, and PD low
-clears its master at once, so the release is seen while the phases are
-frozen. Powered down, bias_gen pulls VBP and VBPC to VDD and VBN, VBNC and
-the IREF pin to VSS, the phase generator rests static in phase 1, and four
-switches a side park the outputs at VCM, with CMC on VBCM. We park the
-outputs at VCM because the converter's input then sits at its own common
+A flip-flop on CLK retimes PD ahead of the phase gating. It takes PD on a
+falling edge, high or low, so a sample under way is still delivered whole
+and the phases stop and start only at clock edges; PD low also turns the
+bias on at once. Powered down, bias_gen pulls VBP and VBPC to VDD and VBN,
+VBNC and the IREF pin to VSS, the phase generator rests static in phase 1,
+and four switches a side park the outputs at VCM, with CMC on VBCM. We park
+the outputs at VCM because the converter's input then sits at its own common
 mode with no differential signal, and the output common mode starts at its
 target on wake-up. VCM must therefore stay present through a power-down.
 The reference that feeds IREF is expected to stop with PD; a reference that
 runs on sends its 1 uA to VSS.
 
-After PD falls the stage stays parked, with its bias on, until the next
-rising CLK edge, so the first phase 2 starts with Cc at the CMFB's DC law.
-VICM and VBCM recharge in that phase 1 from the levels leakage leaves. The
-OTA's common-mode balance sits a fraction of a mV from VBCM, and CMC carries
-some twenty times Cc in gate capacitance, so the first phase 2 still starts
-with a common-mode error of +8 mV (tt), -20 mV (ff_hot) and +21 mV
-(ss_cold) at full-scale output (`signoff sim` runs of bench pd before the merge of the power-down,
-core extracted), which the CMFB removes by about a third each
-cycle. Wake-up therefore takes two samples at tt and ff_hot and three at
-ss_cold (rows pd_current and wake_up).
+After PD falls the stage stays parked, with its bias on, until the rising
+CLK edge that follows the next falling edge, so the bias runs through at
+least one whole phase 1 (10 to 30 us by the release time) and the first
+phase 2 starts with Cc at the CMFB's DC law. VICM and VBCM recharge in that
+time from the levels leakage leaves. The first retiming ended the park at
+the first rising edge after the release, which could come a few ns after it
+(doc/failures.md). The OTA's common-mode balance sits a fraction of a mV
+from VBCM, and CMC carries some twenty times Cc in gate capacitance, so the
+first phase 2 still starts with a common-mode error of +7 mV (tt), -20 mV
+(ff_hot) and +20 mV (ss_cold) at full-scale output (`signoff sim` runs of
+bench pd, core extracted, PD released just after or just before a rising
+edge), which the CMFB removes by about a third each cycle. Wake-up
+therefore takes one sample at tt, two at ff_hot and three at ss_cold from
+the first phase 2 (rows pd_current and wake_up).
 
 The block bench pd_retime (`make block BENCH=pd_retime CORNER=tt`) changes
-PD in both phases on the schematic phase generator. In its runs of 02192a2
-at tt, ss_cold and ff_hot, OFF rises 6 to 8 ns after the falling edge,
-PARK falls 7 to 11 ns after the next rising edge, 0.6 to 1.8 ns after P1E
-(in phase 1 the outputs are shorted by S5 and Cf's output plates sit on VCM,
-so no charge reaches X then), and P2 stays within 7 uV of VSS while the
-stage is parked; a release in phase 1 reaches OFF at once, 4 to 7 ns after
-PD crosses mid-supply.
+PD in both phases, once 10 ns before a rising edge, on the schematic phase
+generator. In its runs at tt, ss_cold and ff_hot, OFF rises 7 to 9 ns after
+the falling edge, PARK falls 7 to 11 ns after the rising edge that follows
+the next falling one, 0.6 to 1.8 ns after P1E (in phase 1 the outputs are
+shorted by S5 and Cf's output plates sit on VCM, so no charge reaches X
+then), and P2 stays within 7 uV of VSS while the stage is parked; a release
+reaches OFF 1 to 2 ns after PD crosses mid-supply, in either phase.
 
 ## Files
 
@@ -287,7 +291,7 @@ times of the run folders' files.
 | stab | pm_dm, pm_cm | held in phase 2, loop opened at the OTA outputs, DM and CM | 7 to 13 s |
 | noise | noise | held in phase 2, .noise from 0.5 Hz to 100 MHz | 5 s |
 | power | power | three cycles after three warm-up cycles | 58 s |
-| pd | pd_current, wake_up | starts in a long power-down (.ic at the levels leakage leaves), PD falls at 30.5 us, +FS at gain 8, 181 us at steps of at most 50 ns | 103 s |
+| pd | pd_current, wake_up | starts in a long power-down (.ic at the levels leakage leaves), PD falls at 30.5 or 49.99 us (just after or just before a rising edge), +FS at gain 8, 150.5 us more at steps of at most 50 ns | 103 s |
 | startup | startup, startup_clear | supply ramp 0 to vdd in 10 us, 400 us; the wake latch free or held clear in the ramp | 240 s |
 | tg_ron | ron_track, ron_loop | switch on-resistance at 0.3, 0.55, 0.8 V | < 1 s |
 | model | model_agree, thd | the model's parameters, the main sequence on the transistors, the model beside it, a sine on the model | 165 s |

@@ -67,6 +67,22 @@ are from schematic simulations (ngspice, the kit's models) unless stated.
   four fingers of the same diode, whose level is unchanged to 1 uV at the
   three corners (bias_op). Wake-up at ss_cold is now 67.5 us, the third
   sample after PD falls.
+- **Wake-up depended on when PD fell (phase_gen, RV8).** Cause: the first
+  retiming passed a release in phase 1 to OFF at once and ended the park at
+  the next rising CLK edge, however soon it came. Released 10 ns before a
+  rising edge at ss_cold, PARK fell some 15 ns after PD, while VBCM takes
+  about 5 us to come within 5 mV and VICM 20 us: CMC started near VSS, the
+  outputs clipped at VDD through the first phase 2, and the common mode then
+  fell by about 0.7 a cycle; wake-up 240 us against 90 us (bench pd with PD
+  at 49.99 us). Fix: a flip-flop takes PD on the falling edge both ways, and
+  the park and the frozen phase 1 end at the rising edge after it, so the
+  bias runs at least one whole phase 1 before the first phase 2 (10 to
+  30 us by the release time); PD low turns the bias on at once (OFF = the
+  retimed PD AND PD, 4 MOS more). Row wake_up releases PD just after and
+  just before a rising edge (30.5 and 49.99 us): 27.5 and 28.0 us at tt,
+  59.6 and 60.1 us at ss_cold, 39.6 and 40.1 us at ff_hot. Released just
+  before and just after a falling edge at ss_cold, the shortest bias (10 us)
+  and the latest first phase 2 (30 us): 58.1 and 70.0 us.
 
 ## Benches and measurement
 
