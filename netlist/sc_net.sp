@@ -2,7 +2,8 @@
 * Polarity (DR3): Cs on XP samples INP, Cf joins XP to OUTP in phase 2, and XP drives the
 * OTA's inverting input, so V(OUTP) - V(OUTN) = +(Cs/Cf,total) (V(INP) - V(INN)).
 * Gain 8: S7 holds Cg's bottom plate on X, so Cg holds no charge and does not load X. Each
-* Cg switch has its own gated phase (DR2): never two switches in series.
+* Cg switch has its own gated phase (DR2); in the T of S6b, whose two halves are sized
+* together for the loop's resistance, the inner half follows the gain level.
 * Switch sizes: one tg unit where only settling within the phase counts; four units in
 * parallel (repeated instances, about 7 kOhm at ss_cold mid-rail) inside the amplification
 * loop, under the 10 kOhm of DR2.
@@ -40,7 +41,11 @@ XS6N BGN VCM P1G2 P1G2B VDD VSS tg
 * S6b: Cg output plates to the outputs, phase 2 at gain 2
 * Two halves of eight units in series give the loop the resistance of four units. At
 * gain 8 S8 holds their middle at VICM, because S7 ties BG to X and a plain off switch
-* leaked from OUT into X (0.013% of the step a us at ff, 85 C, 1.08 V).
+* leaked from OUT into X (0.013% of the step a us at ff, 85 C, 1.08 V). The inner half
+* (middle to BG) is on through both phases at gain 2 and only the outer half switches
+* with P2G2, so S6 resets the middle with BG to VCM in every phase 1 at gain 2. With both
+* halves on P2G2 the middle kept S8's VICM through the phase 1 of a change to gain 2 and
+* carried it onto the outputs at the first P2G2: -12 mV of common mode (RV6).
 XS6PA OUTP MGP P2G2 P2G2B VDD VSS tg
 XS6PB OUTP MGP P2G2 P2G2B VDD VSS tg
 XS6PC OUTP MGP P2G2 P2G2B VDD VSS tg
@@ -49,14 +54,14 @@ XS6PE OUTP MGP P2G2 P2G2B VDD VSS tg
 XS6PF OUTP MGP P2G2 P2G2B VDD VSS tg
 XS6PG OUTP MGP P2G2 P2G2B VDD VSS tg
 XS6PH OUTP MGP P2G2 P2G2B VDD VSS tg
-XS6PI MGP BGP P2G2 P2G2B VDD VSS tg
-XS6PJ MGP BGP P2G2 P2G2B VDD VSS tg
-XS6PK MGP BGP P2G2 P2G2B VDD VSS tg
-XS6PL MGP BGP P2G2 P2G2B VDD VSS tg
-XS6PM MGP BGP P2G2 P2G2B VDD VSS tg
-XS6PN MGP BGP P2G2 P2G2B VDD VSS tg
-XS6PO MGP BGP P2G2 P2G2B VDD VSS tg
-XS6PP MGP BGP P2G2 P2G2B VDD VSS tg
+XS6PI MGP BGP G8B G8 VDD VSS tg
+XS6PJ MGP BGP G8B G8 VDD VSS tg
+XS6PK MGP BGP G8B G8 VDD VSS tg
+XS6PL MGP BGP G8B G8 VDD VSS tg
+XS6PM MGP BGP G8B G8 VDD VSS tg
+XS6PN MGP BGP G8B G8 VDD VSS tg
+XS6PO MGP BGP G8B G8 VDD VSS tg
+XS6PP MGP BGP G8B G8 VDD VSS tg
 XS6NA OUTN MGN P2G2 P2G2B VDD VSS tg
 XS6NB OUTN MGN P2G2 P2G2B VDD VSS tg
 XS6NC OUTN MGN P2G2 P2G2B VDD VSS tg
@@ -65,14 +70,14 @@ XS6NE OUTN MGN P2G2 P2G2B VDD VSS tg
 XS6NF OUTN MGN P2G2 P2G2B VDD VSS tg
 XS6NG OUTN MGN P2G2 P2G2B VDD VSS tg
 XS6NH OUTN MGN P2G2 P2G2B VDD VSS tg
-XS6NI MGN BGN P2G2 P2G2B VDD VSS tg
-XS6NJ MGN BGN P2G2 P2G2B VDD VSS tg
-XS6NK MGN BGN P2G2 P2G2B VDD VSS tg
-XS6NL MGN BGN P2G2 P2G2B VDD VSS tg
-XS6NM MGN BGN P2G2 P2G2B VDD VSS tg
-XS6NN MGN BGN P2G2 P2G2B VDD VSS tg
-XS6NO MGN BGN P2G2 P2G2B VDD VSS tg
-XS6NP MGN BGN P2G2 P2G2B VDD VSS tg
+XS6NI MGN BGN G8B G8 VDD VSS tg
+XS6NJ MGN BGN G8B G8 VDD VSS tg
+XS6NK MGN BGN G8B G8 VDD VSS tg
+XS6NL MGN BGN G8B G8 VDD VSS tg
+XS6NM MGN BGN G8B G8 VDD VSS tg
+XS6NN MGN BGN G8B G8 VDD VSS tg
+XS6NO MGN BGN G8B G8 VDD VSS tg
+XS6NP MGN BGN G8B G8 VDD VSS tg
 * S8: the T's middle to VICM at gain 8 (one unit: it carries leakage only)
 XS8P MGP VICM G8 G8B VDD VSS tg
 XS8N MGN VICM G8 G8B VDD VSS tg

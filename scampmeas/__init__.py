@@ -2,7 +2,7 @@
 
 wave      reading wrdata tables, edge crossings, interpolated values
 settle    settling time, output common mode and its cycle drift
-mainseq   sampled-output error of the main level sequence
+mainseq   sampled-output error and output common mode of the main level sequence
 noise     input-referred noise from .noise plus the sampled kT/C
 spice     ngspice runs of a command bench, around signoff's header and cells
 ota       the OTA's parameters for the model (bench ota_model)

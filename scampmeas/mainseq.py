@@ -8,13 +8,18 @@ GSEL level at the falling CLK edge f_k that began the phase 1 just before
 r_k (the flip-flop captures GSEL in phase 2 and applies it in the next
 phase 1). err_k = (vod_k - G_k vid_k) / fs * 100, % of full scale.
 
+ocm_dev_mv is the largest departure of the output common mode,
+(v(outp) + v(outn)) / 2, from 0.55 V over the record from the rising CLK
+edge of the first sample on (the gain changes included), in mV: the same
+measure as row ocm's on the settle bench (scampmeas.settle.ocm_deviation).
+
     python3 -m scampmeas.mainseq [DIR] [--tread S] [--fs V] [--gains GH,GL]
 """
 import sys
 
 import numpy as np
 
-from .settle import clock_edges
+from .settle import clock_edges, ocm_deviation
 from .wave import MeasError, check_record, figure, parser, read_table, run_cli, signoff_dir, value_at
 
 SAMPLE_LEAD = 100e-9   # the input is read this long before the rising CLK edge, s
@@ -63,7 +68,9 @@ def measure(tab, tread=8e-6, fs=1.0, gains=(8.0, 2.0)):
     s = samples(tab, tread, fs, gains)
     lines = [f"sample {k + 1}: gain {g:g} vid {vi:.6g} V vod {vo:.6g} V err {e:+.4f}%"
              for k, (r, g, vi, vo, e) in enumerate(s)]
+    voc = 0.5 * (tab["v(outp)"] + tab["v(outn)"])
     return lines + [figure("err_pct_fs", max(abs(x[4]) for x in s)),
+                    figure("ocm_dev_mv", ocm_deviation(tab["time"], voc, s[0][0]) * 1e3),
                     figure("n_samples", len(s))] + \
         [figure(f"n_g{g:g}", sum(1 for x in s if x[1] == g)) for g in gains]
 

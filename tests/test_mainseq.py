@@ -9,7 +9,7 @@ import numpy as np
 import pytest
 
 from scampmeas.mainseq import main
-from cli import run_main
+from cli import run_main, square_clock
 
 ROOT = Path(__file__).resolve().parent.parent
 T = 20e-6          # clock period; CLK low (phase 1) in [kT, kT + T/2), high in [kT + T/2, (k+1)T)
@@ -34,7 +34,7 @@ def steps(t, level0, changes):
 
 
 def main_record(path, vids, errs, gsel0=1, gsel_changes=(), capture="fall", sign=1.0,
-                gains=(8.0, 2.0), end=None):
+                gains=(8.0, 2.0), end=None, voc=None):
     """main.dat of n = len(vids) cycles. Input vids[k] is applied 60 ns after
     the rising edge of cycle k-1 and held until 60 ns after that of cycle k
     (the stage samples it at the end of phase 1); in phase 2 the output is
@@ -54,8 +54,9 @@ def main_record(path, vids, errs, gsel0=1, gsel_changes=(), capture="fall", sign
         g = gains[0] if np.interp(k * T + at, t, gsel) > VDD / 2 else gains[1]
         on = (t >= k * T + T / 2) & (t < (k + 1) * T + 20e-9)
         vod[on] = sign * g * vids[k] + errs[k] / 100
+    vc = np.full_like(t, 0.55) if voc is None else voc(t)
     write_table(path / "main.dat", ["time", "v(clk)", "v(gsel)", "v(inp)", "v(inn)", "v(outp)", "v(outn)"],
-                [t, clk, gsel, 0.6 + vid / 2, 0.6 - vid / 2, 0.55 + vod / 2, 0.55 - vod / 2])
+                [t, clk, gsel, 0.6 + vid / 2, 0.6 - vid / 2, vc + vod / 2, vc - vod / 2])
     return path
 
 
@@ -124,6 +125,45 @@ def test_other_gains_name_their_counts(tmp_path, capsys):
     assert rc == 0 and f["err_pct_fs"] == pytest.approx(47.8, abs=1e-4)   # (4 - 8) * 0.12 V + 0.2%
 
 
+# ---- output common mode (row ocm_main)
+
+
+def dips(*bumps):
+    """0.55 V plus triangular bumps (centre, height, half width)."""
+    return lambda t: 0.55 + sum(a * np.maximum(0, 1 - np.abs(t - tb) / w) for tb, a, w in bumps)
+
+
+G2_START = 4 * T + T / 2      # the first gain-2 phase 2 after MID2's change (sample 4)
+
+
+@pytest.mark.parametrize("bumps, dev", [
+    ([(G2_START + 100e-9, -12e-3, 100e-9)], 12.0),                           # a dip as bench main's
+    ([(G2_START + 100e-9, 9e-3, 100e-9)], 9.0),                              # the other sign
+    ([(G2_START + 100e-9, -7e-3, 100e-9), (5 * T + 3e-6, 8e-3, 200e-9)], 8.0),   # the larger of two, in phase 1
+    ([(G2_START + 100e-9, 7.5e-3, 100e-9), (6 * T + T / 2, -6e-3, 50e-9)], 7.5),
+    ([], 0.0)])
+def test_ocm_departure(tmp_path, capsys, bumps, dev):
+    rc, f, _, _ = run([main_record(tmp_path, VIDS, [0, 0.1, -0.3, 0.2, 0.5, -0.7, 0.05], 1, MID2, voc=dips(*bumps))], capsys)
+    assert rc == 0 and f["ocm_dev_mv"] == pytest.approx(dev, rel=1e-6, abs=1e-9)
+    assert f["err_pct_fs"] == pytest.approx(0.7, abs=1e-6) and f["n_samples"] == 6   # the differential is untouched
+
+
+@pytest.mark.parametrize("early", [
+    (T / 2 + 1e-6, -30e-3, 200e-9),     # the first phase 2, which is no sample
+    (T + 5e-6, 25e-3, 200e-9),          # the phase 1 before the first sample
+    (T + T / 2 - 300e-9, -20e-3, 200e-9)])   # ends 100 ns before the first sample's phase 2
+def test_ocm_before_the_first_sample_is_not_counted(tmp_path, capsys, early):
+    rec = main_record(tmp_path, VIDS, [0] * 7, 1, MID2, voc=dips(early, (G2_START + 100e-9, -4e-3, 100e-9)))
+    rc, f, rows, _ = run([rec], capsys)
+    assert rc == 0 and f["ocm_dev_mv"] == pytest.approx(4.0, rel=1e-6) and len(rows) == 6
+
+
+def test_ocm_at_the_first_sample_counts(tmp_path, capsys):
+    rec = main_record(tmp_path, VIDS, [0] * 7, 1, MID2, voc=dips((T + T / 2 + 100e-9, 6e-3, 200e-9)))
+    rc, f, _, _ = run([rec], capsys)
+    assert rc == 0 and f["ocm_dev_mv"] == pytest.approx(6.0, rel=1e-6)
+
+
 # ---- failures
 
 
@@ -149,6 +189,26 @@ def test_garbled_and_header_mismatch(tmp_path, capsys):
     check_fails(*run([tmp_path], capsys), "main.dat:301")
     p.write_text("\n".join([lines[0] + " v(extra)"] + lines[1:]) + "\n")
     check_fails(*run([tmp_path], capsys), "header")
+
+
+@pytest.mark.parametrize("col, bad", [(5, "nan"), (6, "0.55x"), (6, "")])
+def test_garbled_or_missing_output_gives_no_figure(tmp_path, capsys, col, bad):
+    """A garbled or missing output value fails the whole run: no ocm_dev_mv
+    (nor any other figure) from a record that cannot be read."""
+    p = main_record(tmp_path, VIDS, [0] * 7, 1, MID2, voc=dips((G2_START + 100e-9, -12e-3, 100e-9))) / "main.dat"
+    lines = p.read_text().splitlines()
+    row = lines[4000].split()
+    row[col] = bad
+    p.write_text("\n".join(lines[:4000] + [" ".join(row)] + lines[4001:]) + "\n")
+    check_fails(*run([tmp_path], capsys), "main.dat:4001")
+
+
+def test_missing_output_column(tmp_path, capsys):
+    t = np.linspace(0, 5 * T, 5001)
+    clk = square_clock(t, T, VDD)
+    write_table(tmp_path / "main.dat", ["time", "v(clk)", "v(gsel)", "v(inp)", "v(inn)", "v(outp)"],
+                [t, clk, clk * 0 + VDD, t * 0 + 0.6, t * 0 + 0.6, t * 0 + 0.55])
+    check_fails(*run([tmp_path], capsys), "v(outn)")
 
 
 def test_read_past_the_window(tmp_path, capsys):

@@ -285,7 +285,7 @@ times of the run folders' files.
 
 | bench | rows | what | time a run |
 |---|---|---|---|
-| main | main_tt, main | 13 samples over +-0.95 FS at gain 8 and 2, GSEL changed mid-phase-2, after the P1E edge and inside a phase 1 | 170 s |
+| main | main_tt, main, ocm_main | 13 samples over +-0.95 FS at gain 8 and 2, GSEL changed mid-phase-2, after the P1E edge and inside a phase 1 | 170 s |
 | settle | settle_g8, settle_g2, ocm, ocm_drift, settle_*_lowv | -FS/+FS alternating, 8 warm-up and 4 measured cycles | 137 to 150 s |
 | gain | gain_g8, offset | +-0.8 FS at gain 8, slope and intercept; 10 mismatch samples | 28 to 44 s a sample |
 | stab | pm_dm, pm_cm | held in phase 2, loop opened at the OTA outputs, DM and CM | 7 to 13 s |

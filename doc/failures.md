@@ -83,6 +83,30 @@ are from schematic simulations (ngspice, the kit's models) unless stated.
   59.6 and 60.1 us at ss_cold, 39.6 and 40.1 us at ff_hot. Released just
   before and just after a falling edge at ss_cold, the shortest bias (10 us)
   and the latest first phase 2 (30 us): 58.1 and 70.0 us.
+- **Output common mode dipped 12 mV at the first gain-2 phase 2 after a
+  gain change (sc_net, RV6).** Cause: both halves of the S6b T switched
+  with P2G2, so the T's middle MGP/MGN floated through the phase 1 in which
+  the gain changes and kept the VICM that S8 holds at gain 8; at the first
+  P2G2 it met the outputs some 0.23 V above it and took its charge from
+  them. A run of bench main at tt with the middles, Cg's plates, X, CMC and
+  the phases saved: 20 ns before that P2G2 the middles sat at 0.326 V (VICM
+  0.307 V), against 0.435 and 0.965 V (the last sample) in the next one;
+  Cg's bottom plates were at VCM and the phases in the same order in both.
+  The common mode fell from +5 to -12.0 mV (-5.0 mV in the next gain-2
+  phase 2); -9.2 mV at ss_cold and -11.3 mV at ff_hot. No row read it:
+  ocm runs the settle bench at one gain. Fix: the inner half (middle to BG)
+  follows the gain level, on through both phases at gain 2, and only the
+  outer half switches with P2G2, so S6 resets the middle with BG to VCM in
+  every phase 1 at gain 2; at gain 8 both halves are off and S8 holds the
+  middle at VICM as before. The first gain-2 phase 2 now dips as the later
+  ones do (-4.5 mV at tt). New row ocm_main (bench main): 12.0, 9.67 and
+  11.3 mV at tt, ss_cold and ff_hot before, 8.59, 9.07 and 7.63 mV after,
+  the worst now in the steady gain-2 phase 1 (signoff sim, core extracted).
+  Tried first: a switch from the middle to VCM on P1G2 (the middle no
+  longer returns P2G2's own charge: the first dip -7.6 mV, the later ones
+  2.7 mV deeper, at tt), and the outer half on the gain level (the middle's
+  charge then reaches the outputs at the start of that phase 1: -10.4 mV at
+  ff_hot).
 
 ## Benches and measurement
 
