@@ -1,25 +1,25 @@
 * gain -- gain at gain 8 against the drawn capacitor ratio
-* Row gain_g8 (fixed-seed mismatch, 10 samples a corner).
-* One warm-up cycle, then samples at +0.8 and -0.8 of the full-scale input
-* (+-50 mV differential); the slope of the output read 8 us into phase 2
-* against the sampled input, compared with 8 (8 units of Cs over 1 of Cf),
-* and the output offset, the intercept of the line through the two levels.
-* Run time at tt: 28 to 44 s per sample (CI run of 02192a2: one thread, eight jobs on 8 cores, drawn blocks extracted).
 .include bench/scamp_env.sp
 .include bench/preset_tran.sp
 .param vin1 = 0.05 vin2 = -0.05
+
+* ---- SUPPLY AND PINS
 VDD vdd 0 {vdd}
 VCLK clksrc 0 pulse(0 {vdd} 10u 10n 10n 9.99u 20u)
 VGSEL gselsrc 0 {gsel*vdd}
 VPD pdsrc 0 0
+
+* ---- INPUT AT +0.8 AND -0.8 FS
 VSINP sinp 0 pwl(0 0.55 15u 0.55 15.01u {0.55+vin1/2} 35u {0.55+vin1/2} 35.01u {0.55+vin2/2})
 VSINN sinn 0 pwl(0 0.55 15u 0.55 15.01u {0.55-vin1/2} 35u {0.55-vin1/2} 35.01u {0.55-vin2/2})
+
 * Steps of 50 ns at most: 20 ns made some 70% more time points for no change of the
 * figures beyond 0.02 us of settling and 0.002% FS (main and settle at tt, 2026-12-24).
 .tran 20n 58.5u 0 50n
 .control
 save v(outp) v(outn) v(inp) v(inn)
 run
+* outputs 8 us into phase 2, inputs 100 ns before its edge
 meas tran vo1p find v(outp) at=38u
 meas tran vo1n find v(outn) at=38u
 meas tran vi1p find v(inp) at=29.9u
@@ -28,6 +28,7 @@ meas tran vo2p find v(outp) at=58u
 meas tran vo2n find v(outn) at=58u
 meas tran vi2p find v(inp) at=49.9u
 meas tran vi2n find v(inn) at=49.9u
+* slope and intercept of the line through both levels
 let slope = ((vo1p-vo1n)-(vo2p-vo2n))/((vi1p-vi1n)-(vi2p-vi2n))
 let err_pct = abs(slope/8-1)*100
 echo "slope = $&slope"

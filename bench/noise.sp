@@ -1,21 +1,4 @@
 * noise -- input-referred noise at {gsel} (row noise: gain 8, 85 C)
-* An estimate: .noise of the stage held in phase 2, with the held circuit's
-* low-frequency excess taken out, plus the sampled kT/C of X. Held, X keeps a
-* DC path only through off switches and junctions, so the noise gain rises
-* below some tens of Hz and currents into X integrate down to 0.5 Hz; the
-* clocked stage resets X every cycle. The deck therefore also measures the
-* noise gain from VBXP, a 0 V source in series with the OTA's inverting
-* input, and scampmeas.noise holds that gain at its 1 kHz value below 1 kHz
-* and weights every current into X (the switches of sc_net on XP or XN, and
-* at gain 8 on BGP or BGN, found in the run's netlist; the input pair's gate
-* sources) by its integral over one 10 us phase. It prints
-* the raw held figure beside the estimate.
-* For kT/C, X carries Cs + Cf (+ Cg at gain 2) and 1.2 pF more, an upper
-* estimate of the input pair's gate (Cgg 0.55 to 0.57 pF by op at 85 C),
-* the extracted wiring of X in cap_array (0.15 pF to ground and 0.17 pF to
-* the other X, which counts twice) and in ota_fc (0.05 pF), and the switch
-* junctions.
-* Run time at tt: about 5 s (CI run of 02192a2: one thread, eight jobs on 8 cores, drawn blocks extracted).
 .include bench/stage_held.sp
 * one Cu is two 16.25 um half units
 .param cu = {2*(cap_carea*264.06 + 40e-18*65.0)}
@@ -25,6 +8,10 @@ BTEMP ntemp 0 V = temper
 RTEMP ntemp 0 1meg noisy=0
 BCS ncs 0 V = {8*cu*1e12}
 RCS ncs 0 1meg noisy=0
+* For kT/C, X carries Cs + Cf (+ Cg at gain 2) and 1.2 pF more, an upper estimate of the
+* input pair's gate (Cgg 0.55 to 0.57 pF by op at 85 C), the extracted wiring of X in
+* cap_array (0.15 pF to ground and 0.17 pF to the other X, which counts twice) and in
+* ota_fc (0.05 pF), and the switch junctions.
 BCX ncx 0 V = {(8*cu + cu + (gsel > 0.5 ? 0 : 3*cu) + 1.2e-12)*1e12}
 RCX ncx 0 1meg noisy=0
 BGAIN ngain 0 V = {gsel > 0.5 ? 8 : 2}
@@ -51,12 +38,14 @@ else
   echo "cx_f $&cxf" >> noise_params.dat
   echo "cs_f $&csf" >> noise_params.dat
   echo "phase_s 10e-6" >> noise_params.dat
+  * output noise of every source
   alter @vsinp[acmag] = 1
   noise v(outp,outn) vsinp dec 20 0.5 100meg 1
   setplot noise1
   set wr_singlescale
   set wr_vecnames
   wrdata noise.dat all
+  * held noise gain, from VBXP in series with the OTA's inverting input
   alter @vsinp[acmag] = 0
   alter @vbxp[acmag] = 1
   ac dec 20 0.5 100meg

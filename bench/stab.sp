@@ -1,9 +1,4 @@
 * stab -- loop stability with the switches held in the amplification phase
-* Rows pm_dm, pm_cm at {gsel}. Loop opened at both OTA outputs by
-* Middlebrook's double injection, T = (Tv Ti - 1)/(Tv + Ti + 2), injected
-* antisymmetrically (differential loop) and symmetrically (common-mode loop
-* through the SC-CMFB). No margin is printed off the clocked operating point.
-* Run time at tt: 7 to 13 s per gain (CI run of 02192a2: one thread, eight jobs on 8 cores, drawn blocks extracted).
 .include bench/stage_held.sp
 .control
 op
@@ -21,6 +16,8 @@ let okop = (abs(vocm-0.55) lt 0.03) & (abs(g8-gwant) lt 0.1)
 if okop lt 0.5
   echo "Error: stab: not the clocked operating point (vocm, G8 above); no margin is given"
 else
+  * Middlebrook's double injection at both OTA outputs, antisymmetric for the
+  * differential loop and symmetric for the common-mode loop (through the CMFB)
   alter @vxp[acmag] = 1
   alter @vxn[acmag] = -1
   ac dec 20 1 1g

@@ -1,9 +1,7 @@
 * stage_held -- the stage held in phase 2, for the benches that hold it
-* Included by stab and noise. The blocks are wired as in netlist/scamp.sp,
-* with bench-only breaks: a 0 V source in series with each OTA input (VBXP,
-* VBXN) and a Middlebrook pair at each OTA output (VXP and IXP, VXN and
-* IXN). All are 0 V, 0 A and AC 0 unless a bench sets an AC magnitude.
 .include netlist/sc_net.sp
+
+* ---- SURROUNDINGS, CLK HELD HIGH
 VDD vdd 0 {vdd}
 IREF vdd iref 1u
 VVCM vcmsrc 0 0.55

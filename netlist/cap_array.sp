@@ -1,12 +1,10 @@
-* cap_array gain capacitors
-* Each Cu (0.8 pF) is two half units of 16.25 um square, one instance each.
-* With a single Cu of Cf per side only halves let every group of both sides
-* share one centroid. Cu was raised from 0.6 pF to bring the sampled kT/C
-* down to 45 uV at 85 C (doc/failures.md). Top plates on X; the bottom
-* plates, with the larger load to the substrate, face the low-impedance nodes.
+* cap_array -- gain capacitors
 .subckt cap_array XP XN BSP BSN BFP BFN BGP BGN VSS
 
-* Cs, P side, 8 Cu
+* ---- CS, P SIDE, 8 CU
+* Cu is 0.8 pF in two half units, raised from 0.6 pF to bring the sampled kT/C
+* down to 45 uV at 85 C (doc/failures.md). Top plates on X, so the bottom plates,
+* with the larger load to the substrate, face the low-impedance nodes.
 XCSP1 XP BSP cap_cmim w=16.25u l=16.25u
 XCSP2 XP BSP cap_cmim w=16.25u l=16.25u
 XCSP3 XP BSP cap_cmim w=16.25u l=16.25u
@@ -24,7 +22,7 @@ XCSP14 XP BSP cap_cmim w=16.25u l=16.25u
 XCSP15 XP BSP cap_cmim w=16.25u l=16.25u
 XCSP16 XP BSP cap_cmim w=16.25u l=16.25u
 
-* Cs, N side, 8 Cu
+* ---- CS, N SIDE, 8 CU
 XCSN1 XN BSN cap_cmim w=16.25u l=16.25u
 XCSN2 XN BSN cap_cmim w=16.25u l=16.25u
 XCSN3 XN BSN cap_cmim w=16.25u l=16.25u
@@ -42,15 +40,17 @@ XCSN14 XN BSN cap_cmim w=16.25u l=16.25u
 XCSN15 XN BSN cap_cmim w=16.25u l=16.25u
 XCSN16 XN BSN cap_cmim w=16.25u l=16.25u
 
-* Cf, P side, 1 Cu
+* ---- CF, P SIDE, 1 CU
+* Half units, since with a single Cu of Cf a side only halves let every group of
+* both sides share one centroid.
 XCFP1 XP BFP cap_cmim w=16.25u l=16.25u
 XCFP2 XP BFP cap_cmim w=16.25u l=16.25u
 
-* Cf, N side, 1 Cu
+* ---- CF, N SIDE, 1 CU
 XCFN1 XN BFN cap_cmim w=16.25u l=16.25u
 XCFN2 XN BFN cap_cmim w=16.25u l=16.25u
 
-* Cg, P side, 3 Cu
+* ---- CG, P SIDE, 3 CU
 XCGP1 XP BGP cap_cmim w=16.25u l=16.25u
 XCGP2 XP BGP cap_cmim w=16.25u l=16.25u
 XCGP3 XP BGP cap_cmim w=16.25u l=16.25u
@@ -58,7 +58,7 @@ XCGP4 XP BGP cap_cmim w=16.25u l=16.25u
 XCGP5 XP BGP cap_cmim w=16.25u l=16.25u
 XCGP6 XP BGP cap_cmim w=16.25u l=16.25u
 
-* Cg, N side, 3 Cu
+* ---- CG, N SIDE, 3 CU
 XCGN1 XN BGN cap_cmim w=16.25u l=16.25u
 XCGN2 XN BGN cap_cmim w=16.25u l=16.25u
 XCGN3 XN BGN cap_cmim w=16.25u l=16.25u

@@ -1,11 +1,10 @@
 * cmfb_sc -- switched-capacitor common-mode feedback of scamp
-* Cr is charged to VCM - VBCM in phase 1 and laid across Cc in phase 2, so
-* the loop settles at CMC - VBCM = Vout,cm - VCM; each cycle removes a third
-* of the error, Cr/(Cc + Cr).
 .subckt cmfb_sc VDD VSS OUTP OUTN CMC VCM VBCM P1 P1B P2 P2B
 
 * ---- SENSE AND REFERENCE CAPACITORS
 * Cc 0.2 pF with its top plate on CMC; Cr 0.1 pF, top plate on the CMC side.
+* The loop settles at CMC - VBCM = Vout,cm - VCM, and each cycle removes a
+* third of the error, Cr/(Cc + Cr).
 XCCP CMC OUTP cap_cmim w=11.5u l=11.5u
 XCCN CMC OUTN cap_cmim w=11.5u l=11.5u
 XCRP RTP RBP cap_cmim w=8.1u l=8.1u

@@ -1,17 +1,4 @@
-* phase_gen -- two-phase non-overlapping clock with early phase 1 and the gain-select
-* flip-flop of scamp (IHP SG13G2, sg13_lv MOS); CLK low = phase 1 (sample).
-* Cross-coupled NAND pair: each branch NAND takes the other phase's complement from the
-* output port, so the non-overlap holds at the ports; a delay line after each branch makes
-* the late phase, and P1E = e1 AND p1i falls a delay line before P1. Every output pair is
-* one NAND2 and one driver (P1, P2 with an input tied high to match the gated phases).
-* Gain select: the master is transparent in phase 2, the slave in phase 1, so G8 moves
-* only in phase 1; P1G2 is gated by the master, which holds then, so it has no runt pulse.
-* Delay line (stand-alone at tt, ss_cold, ff_hot): 21-24 ns rising (both non-overlaps),
-* 31-42 ns falling (the P1E lead).
-* Power-down: a flip-flop takes PD on the falling CLK edge both ways, so a phase 2 under
-* way always ends whole; PD low turns the bias on at once (OFF = retimed PD AND PD). The
-* phases stay in phase 1 and PARK high until the rising edge after the first falling edge
-* with PD low, so the bias runs at least one whole phase 1 before the park ends.
+* phase_gen -- two-phase non-overlapping clock with early phase 1, gain select and PD retiming
 
 * ---------------------------------------------------------------- gates
 * small logic inverter

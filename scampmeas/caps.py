@@ -1,15 +1,3 @@
-"""The capacitors of the model, from an AC run of cap_array as signoff hands
-it over (extracted) beside the drawn units (netlist/cap_array.sp), and the
-OTA's extracted output-to-input coupling.
-
-Each figure is the charge that a differential drive of one group of plates,
-+-0.5 V at 1 kHz, moves into the summing-node group held at AC ground. At
-gain 8 that group is X and Cg's bottom plates (S7 ties them to X); at gain
-2 it is X alone and Cg is driven with Cf. A capacitor from X to the other
-side's plate counts against its own side, as the differential charge
-equation has it. The total on X, its plates all at AC ground and X driven,
-gives what loads X beside Cs and Cf.
-"""
 import re
 
 import numpy as np
@@ -18,7 +6,13 @@ from . import spice
 from .coupling import read_netlist
 from .wave import MeasError
 
-# name of the run: (driven plates, summing-node group); P side +0.5, N side -0.5
+# name of the run: (driven plates, summing-node group); P side +0.5, N side -0.5.
+# Each figure is the charge that the drive moves into the group, held at AC
+# ground. At gain 8 the group is X and Cg's bottom plates (S7 ties them to X),
+# at gain 2 X alone with Cg driven with Cf. A capacitor from X to the other
+# side's plate counts against its own side, as in the differential charge
+# equation. "total" drives X with its other plates at AC ground, which gives
+# what loads X beside Cs and Cf.
 RUNS = {
     "cs": (("bsp", "bsn"), ("x", "bg")),
     "cf": (("bfp", "bfn"), ("x", "bg")),

@@ -1,24 +1,3 @@
-"""Capacitance between two groups of nets, summed from the capacitor
-elements of a SPICE netlist (an extracted one).
-
-Only C elements count: `Cname n1 n2 value`, or the value as c=value, with
-an optional m=. Kit devices such as a cap_cmim are subcircuit instances
-(X lines) and are not counted. Lines starting with + continue the line
-before; * starts a comment line and ; or $ an end-of-line comment. Net
-names match case-insensitively. With --cell only the body of that
-subcircuit is read; otherwise the whole file, which suits the flat
-netlist of one cell.
-
-    python3 -m scampmeas.coupling NETLIST --pair NAME:A1,A2:B1,B2 [--pair ...] [--cell CELL]
-        [--less NAME:C1,C2:D1,D2:FRACTION ...]
-
-prints `NAME_ff = value` for each pair, the sum of every capacitor with
-one end in group A and the other in group B, in fF. --less takes FRACTION
-of the sum between groups C and D off pair NAME: with the ratio of two
-capacitor groups as FRACTION, what the units of the smaller group share
-alike with the larger one is left out. A net of a pair that the netlist
-(or the cell) does not hold is an error.
-"""
 import argparse
 import re
 import sys
@@ -162,12 +141,23 @@ def coupling(caps, group_a, group_b):
 
 
 def _body(argv):
-    p = argparse.ArgumentParser(prog="scampmeas.coupling",
-                                description="Capacitance between groups of nets of a SPICE netlist, in fF.")
-    p.add_argument("netlist")
-    p.add_argument("--pair", action="append", required=True, metavar="NAME:A1,A2:B1,B2")
-    p.add_argument("--cell", help="read only this subcircuit")
-    p.add_argument("--less", action="append", default=[], metavar="NAME:C1,C2:D1,D2:FRACTION")
+    p = argparse.ArgumentParser(
+        prog="scampmeas.coupling",
+        description="Capacitance between groups of nets of a SPICE netlist, in fF.",
+        epilog="Only C elements count (Cname n1 n2 value, or c=value, with an optional m=). "
+               "Kit devices such as a cap_cmim are X lines and do not count. Net names match "
+               "case-insensitively, and a net of a pair that the netlist (or the cell) does not "
+               "hold is an error.")
+    p.add_argument("netlist", help="SPICE netlist, usually an extracted one")
+    p.add_argument("--pair", action="append", required=True, metavar="NAME:A1,A2:B1,B2",
+                   help="prints NAME_ff, the sum of every capacitor with one end in group A and "
+                        "the other in group B")
+    p.add_argument("--cell", help="read only this subcircuit (default: the whole file, which suits "
+                                  "the flat netlist of one cell)")
+    p.add_argument("--less", action="append", default=[], metavar="NAME:C1,C2:D1,D2:FRACTION",
+                   help="take FRACTION of the sum between groups C and D off pair NAME; with the "
+                        "ratio of two capacitor groups as FRACTION, what the units of the smaller "
+                        "group share alike with the larger one is left out")
 
     def fail(msg):
         raise MeasError(msg)

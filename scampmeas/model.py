@@ -1,19 +1,3 @@
-"""Bench model: the real-number model (model/scamp.sv) against the
-transistors at the corner that signoff hands over.
-
-1. The model's parameters from block runs of the extracted cells: the OTA
-   (scampmeas.ota) and the capacitors (scampmeas.caps).
-2. The whole stage runs the main sequence of bench/main.sp, read from that
-   deck with its own recording replaced, so that the source nodes are kept.
-3. The model, in Icarus Verilog, plays the same clock, gain pin and inputs,
-   taken from the source nodes of that run.
-4. Both are sampled as scampmeas.mainseq samples the main bench, and
-   agree_pct_fs is the largest difference of the sampled outputs, % of the
-   1.0 V full scale.
-5. thd_dbc: the model alone at gain 8, a full-scale coherent sine.
-
-    python3 -m scampmeas.model
-"""
 import os
 import re
 import subprocess

@@ -1,40 +1,3 @@
-"""Input-referred noise of the stage: the .noise analysis of the circuit held
-in the amplification phase, with the held circuit's low-frequency excess
-taken out, plus the sampled kT/C.
-
-DIR/noise.dat is the noise1 plot written by wrdata: the frequency scale,
-onoise_spectrum, and per-device output noise densities in V/sqrt(Hz): a
-device's total (onoise_<device path>) and its sources (onoise_<device
-path>_<source>, e.g. _flicker, _idid, _igig). A name that appears twice
-counts once with the squares of its columns added; inoise_* columns are not
-used. DIR/noise_gain.dat holds the frequency and the held circuit's noise
-gain, |V(OUTP) - V(OUTN)| per volt in series with the OTA's input.
-DIR/noise_params.dat holds "key value" lines: gain, temp_c, cx_f (all the
-capacitance on one summing node, F), cs_f (one side's Cs, F) and phase_s
-(the amplification phase, s). DIR/cells.spice and DIR/run.sp are the run's
-netlists: the input pair is every MOS of ota_fc whose gate is INP or INN, so
-that an extracted OTA, with its devices renamed, is read alike, and the
-switches into X are the tg instances of sc_net with a terminal on XP or XN,
-or at gain 8 (Cg's bottom plates tied to X by S7) on BGP or BGN.
-
-Held, the summing nodes X keep a DC path only through off switches and
-junctions, so the noise gain rises below some tens of Hz and noise currents
-into X integrate down to the lowest frequency of the analysis. The clocked
-stage resets X every cycle and keeps its charge for one phase. So:
-
-- every source is weighted by min(1, (NG0 / NG(f))^2), NG0 the noise gain at
-  HOLD_HZ, which holds the noise gain flat below the phase rate;
-- the sources that are currents into X (every source of the switches that
-  are off and touch X in the amplification phase, and the gate sources of
-  the input pair) are instead weighted by 4 sin^2(pi f T), the response of a
-  charge integrated over one phase T relative to the held integrator, and
-  by 1 above f T = 1/6 where that reaches 1.
-
-The raw held figure (every source, unweighted) is printed beside the
-estimate, with the noise gain at HOLD_HZ and its largest excess.
-
-    python3 -m scampmeas.noise [DIR]
-"""
 import re
 import sys
 
@@ -166,12 +129,14 @@ def read_noise_gain(path, f):
 
 
 def hold_weight(ng, ng0):
-    """Weight of a source reaching the output through the noise gain."""
+    """Weight of a source reaching the output through the noise gain,
+    min(1, (ng0 / ng)^2): the noise gain held flat below HOLD_HZ."""
     return np.minimum(1.0, (ng0 / ng) ** 2)
 
 
 def phase_weight(f, phase_s):
-    """Weight of a current into X: 4 sin^2(pi f T), and 1 from f T = 1/6 up."""
+    """Weight of a current into X: 4 sin^2(pi f T), the charge of one phase T
+    against the held integrator, and 1 from f T = 1/6 up, where that reaches 1."""
     ft = f * phase_s
     return np.where(ft < 1 / 6, 4 * np.sin(np.pi * ft) ** 2, 1.0)
 
@@ -313,7 +278,18 @@ def measure(noise_path, gain_path, params_path, netlist_paths, groups=GROUPS):
 
 def _body(argv):
     p = parser("scampmeas.noise", "Input-referred noise from .noise plus the sampled kT/C.",
-               "noise.dat, noise_gain.dat, noise_params.dat, cells.spice and run.sp")
+               "noise.dat, noise_gain.dat, noise_params.dat, cells.spice and run.sp",
+               "noise.dat is the noise1 plot written by wrdata, the frequency, onoise_spectrum and "
+               "each device's output noise density in V/sqrt(Hz), its total (onoise_<device path>) "
+               "and its sources (onoise_<device path>_<source>). A name given twice counts once with "
+               "the squares of its columns added, and inoise_* columns are not used. noise_gain.dat "
+               "holds the frequency and the held circuit's noise gain, |V(OUTP) - V(OUTN)| per volt "
+               "in series with the OTA's input. noise_params.dat holds 'key value' lines: gain, "
+               "temp_c, cx_f (all the capacitance on one summing node, F), cs_f (one side's Cs, F) "
+               "and phase_s (the amplification phase, s). cells.spice and run.sp are the run's "
+               "netlists. The input pair is every MOS of ota_fc with its gate on INP or INN, and "
+               "the switches into X are the tg instances of sc_net with a terminal on XP or XN, or "
+               "at gain 8 on BGP or BGN.")
     d = signoff_dir(p.parse_args(argv).dir)
     return measure(f"{d}/noise.dat", f"{d}/noise_gain.dat", f"{d}/noise_params.dat",
                    (f"{d}/cells.spice", f"{d}/run.sp"))

@@ -1,21 +1,3 @@
-"""The OTA's parameters for the real-number model, from two short runs of
-the cell that signoff hands over (ota_fc, extracted, biased by bias_gen):
-
-- a DC sweep of the differential output with the output common mode held
-  by a servo with the SC-CMFB's DC law:
-  the large-signal gain A(v) = v / (vid(v) - vos) over the output range,
-  the input offset vos, the output common mode, and at vod = 0 an AC point
-  for the input capacitance;
-- the OTA in the amplification loop at gain 8 with the stage's capacitors
-  and loads: the unity-gain frequency of its open-loop gain (AC, loop
-  broken at the gates) and the largest slope of a full-scale output step.
-
-    python3 -m scampmeas.ota [--schematic NETLIST ...]
-
-prints the OTA's figures (bench ota_model). --schematic includes a project
-netlist for a cell that signoff does not hand over (bias_gen, where a
-configuration lists ota_fc alone).
-"""
 import sys
 
 import numpy as np
@@ -240,7 +222,9 @@ def figures(p):
 
 
 def parse(argv):
-    """The project netlists named by --schematic, in order."""
+    """The project netlists named by --schematic, in order: cells that
+    signoff does not hand over (bias_gen, where a configuration lists ota_fc
+    alone)."""
     names, args = [], list(argv)
     while args:
         if args[0] == "--schematic" and len(args) > 1:

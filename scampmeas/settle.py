@@ -1,12 +1,3 @@
-"""Settling of the differential output and behaviour of the output common
-mode, from the settle bench (DIR/settle.dat: time, v(clk), v(outp), v(outn)).
-
-Phase 2 (amplification) is CLK high: a window runs from a rising CLK edge to
-the next falling edge. Phase 1 runs from a falling edge to the next rising
-edge. The CLK threshold is halfway between its minimum and maximum.
-
-    python3 -m scampmeas.settle [DIR] [--tmeas SECONDS]
-"""
 import sys
 
 import numpy as np
@@ -31,7 +22,8 @@ def clock_edges(t, clk):
 
 
 def phase2_windows(rise, fall, tmeas=0.0):
-    """(start, end) of every complete phase-2 window starting at or after tmeas."""
+    """(start, end) of every complete phase-2 window starting at or after
+    tmeas: CLK high, from a rising edge to the next falling edge."""
     out = []
     for r in rise:
         later = fall[fall > r]
@@ -104,7 +96,7 @@ def ocm_drift(t, voc, rise, fall, tmeas=0.0, before=BEFORE_EDGE):
 
 
 def measure(tab, tmeas=0.0):
-    """Figures of a settle table (see the module text) and per-window lines."""
+    """Figures of a settle table and per-window lines."""
     t, clk = tab["time"], tab["v(clk)"]
     outp, outn = tab["v(outp)"], tab["v(outn)"]
     check_record(t, clk)
@@ -125,7 +117,11 @@ def measure(tab, tmeas=0.0):
 
 
 def _body(argv):
-    p = parser("scampmeas.settle", "Settling and output common mode of the settle bench.", "settle.dat")
+    p = parser("scampmeas.settle", "Settling and output common mode of the settle bench.", "settle.dat",
+               "settle.dat is a wrdata table of time, v(clk), v(outp) and v(outn). Phase 2 is CLK "
+               "above half its swing. Settling is the time from the rising CLK edge until the "
+               "differential output stays within 0.05% of its value at the end of phase 2, so the "
+               "phase generator's own delay counts against the stage.")
     p.add_argument("--tmeas", type=float, default=0.0, help="start of the measured part, s (default 0)")
     a = p.parse_args(argv)
     if not np.isfinite(a.tmeas):

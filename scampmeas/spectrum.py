@@ -1,4 +1,3 @@
-"""Harmonic distortion of a coherently sampled sine."""
 import math
 
 import numpy as np

@@ -1,7 +1,3 @@
-"""ngspice runs of a command bench: decks around the header and the cells
-that signoff hands it ($SIGNOFF_HEADER, $SIGNOFF_NETLIST), run in its
-folder ($SIGNOFF_DIR), with every failure raised as a MeasError.
-"""
 import os
 import re
 import subprocess

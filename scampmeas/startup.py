@@ -1,16 +1,3 @@
-"""Start-up of the stage from a supply ramp (DIR/startup.dat: time, v(clk),
-v(outp), v(outn)), with a constant full-scale input.
-
-The stage is ready when both hold from then on:
-  - the output common mode (outp + outn)/2 stays within 15 mV of 0.55 V;
-  - every full-scale sample, read `tread` into its phase-2 window, lies within
-    0.05% of the last sample of the record.
-t_ready is the later of the two instants, counted from the ramp's end. The
-record must carry at least MIN_AFTER complete phase-2 windows after that
-instant, or the result is undecided and an error.
-
-    python3 -m scampmeas.startup [DIR] [--tramp SECONDS] [--tread SECONDS]
-"""
 import sys
 
 import numpy as np
@@ -76,7 +63,13 @@ def measure(tab, tramp, tread=8e-6):
 
 
 def _body(argv):
-    p = parser("scampmeas.startup", "Start-up time of the stage after a supply ramp.", "startup.dat")
+    p = parser("scampmeas.startup", "Start-up time of the stage after a supply ramp.", "startup.dat",
+               f"startup.dat is a wrdata table of time, v(clk), v(outp) and v(outn), with a constant "
+               f"full-scale input. The stage is ready once the output common mode stays within "
+               f"{CM_BAND * 1e3:g} mV of {VOCM} V and every later full-scale sample, read TREAD into "
+               f"phase 2, lies within {TOL * 100:g}% of the record's last sample. t_ready_us counts "
+               f"from the ramp's end, and at least {MIN_AFTER} complete phase-2 windows must follow "
+               f"the ready instant, or the result is undecided and an error.")
     p.add_argument("--tramp", type=float, required=True, help="end of the supply ramp, s")
     p.add_argument("--tread", type=float, default=8e-6, help="read instant into phase 2, s (default 8e-6)")
     a = p.parse_args(argv)

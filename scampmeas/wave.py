@@ -1,12 +1,3 @@
-"""Tables written by ngspice's wrdata, edge crossings and interpolated values.
-
-A table is what ngspice writes with `set wr_singlescale`, `set wr_vecnames`
-and `wrdata FILE v1 v2 ...`: one header line of names, then rows of
-whitespace-separated numbers.  The first name is the scale (time or
-frequency).  The scale name may appear twice at the start of the header
-over one scale column, or once; a scale column written twice in the data
-(as `wrdata FILE all` does) is accepted when both copies are identical.
-"""
 import argparse
 import os
 import re
@@ -53,10 +44,12 @@ def read_lines(path):
 
 
 def read_columns(path):
-    """Read a wrdata table. Returns (names, data): names in header order,
-    lower-cased, the scale first; data with one column per name. Names other
-    than the scale may repeat. Rows whose scale value repeats the previous
-    row exactly are dropped; any other non-increase of the scale is an error."""
+    """Read a table that ngspice's wrdata writes with wr_singlescale and
+    wr_vecnames: a header line of names, then rows of numbers. Returns (names,
+    data): names in header order, lower-cased, the scale (time or frequency)
+    first; data with one column per name. Names other than the scale may
+    repeat. Rows whose scale value repeats the previous row exactly are
+    dropped; any other non-increase of the scale is an error."""
     path = str(path)
     lines = read_lines(path)
     numbered = [(i + 1, s) for i, s in enumerate(lines) if s.strip()]
@@ -81,6 +74,8 @@ def read_columns(path):
     if not np.all(np.isfinite(data)):
         lineno = rows[int(np.nonzero(~np.all(np.isfinite(data), axis=1))[0][0])][0]
         raise MeasError(f"{path}:{lineno}: value out of floating-point range")
+    # the scale may be named twice over one column, or written twice in the
+    # data (as `wrdata FILE all` does) with both copies equal
     if len(names) == ncol + 1 and names[1] == names[0]:
         names = names[1:]
     elif len(names) == ncol and ncol >= 2 and names[1] == names[0]:
@@ -156,10 +151,10 @@ def value_at(t, v, tq):
 # ---- command-line plumbing shared by the measurement modules
 
 
-def parser(prog, description, filename):
+def parser(prog, description, filename, epilog=None):
     """Argument parser with the optional DIR argument (default $SIGNOFF_DIR);
     its usage errors raise MeasError so that they end as one line."""
-    p = argparse.ArgumentParser(prog=prog, description=description)
+    p = argparse.ArgumentParser(prog=prog, description=description, epilog=epilog)
     p.add_argument("dir", nargs="?", default=None,
                    help=f"folder holding {filename} (default: $SIGNOFF_DIR)")
 

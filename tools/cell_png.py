@@ -1,8 +1,3 @@
-"""PNG pictures of the drawn cells, from build/gds/CELL.gds, with the kit's
-layer colours.
-
-    python3 tools/cell_png.py [CELL ...] --gds-dir build/gds --out doc
-"""
 import argparse
 import os
 import sys
@@ -24,10 +19,11 @@ def picture(gds, png, size=480):
 
 
 def main(argv=None):
-    ap = argparse.ArgumentParser(prog="tools/cell_png.py", description="PNG pictures of the drawn cells.")
-    ap.add_argument("cells", nargs="*", default=CELLS)
-    ap.add_argument("--gds-dir", default="build/gds")
-    ap.add_argument("--out", default="doc")
+    ap = argparse.ArgumentParser(prog="tools/cell_png.py",
+                                 description="PNG pictures of the drawn cells, in the kit's layer colours.")
+    ap.add_argument("cells", nargs="*", default=CELLS, help=f"the cells (default {' '.join(CELLS)})")
+    ap.add_argument("--gds-dir", default="build/gds", help="folder of CELL.gds, from make layout (default build/gds)")
+    ap.add_argument("--out", default="doc", help="folder for layout_CELL.png (default doc)")
     a = ap.parse_args(argv)
     if not os.path.isfile(LYP):
         sys.exit(f"cell_png: no layer properties at {LYP} (is PDK_ROOT set?)")

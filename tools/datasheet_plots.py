@@ -1,8 +1,3 @@
-"""The datasheet's plots, from the run folders of one `signoff run
-signoff/scamp.toml` (build/signoff/scamp/spec/BENCH/WHERE/).
-
-    python3 tools/datasheet_plots.py --run build/signoff/scamp --out doc
-"""
 import argparse
 import os
 import re
@@ -148,8 +143,10 @@ PLOTS = {"settle": settle_plot, "noise": noise_plot, "offset": offset_plot, "tra
 def main(argv=None):
     ap = argparse.ArgumentParser(prog="tools/datasheet_plots.py", description="The datasheet's plots.")
     ap.add_argument("plots", nargs="*", default=list(PLOTS), help=", ".join(PLOTS))
-    ap.add_argument("--run", default="build/signoff/scamp", help="signoff's folder of one run of scamp.toml")
-    ap.add_argument("--out", default="doc")
+    ap.add_argument("--run", default="build/signoff/scamp",
+                    help="signoff's folder of one run of signoff/scamp.toml, with its spec/BENCH/WHERE/ "
+                         "run folders (default build/signoff/scamp)")
+    ap.add_argument("--out", default="doc", help="folder for the ds_*.png (default doc)")
     a = ap.parse_args(argv)
     try:
         for name in a.plots:

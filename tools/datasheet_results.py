@@ -1,9 +1,3 @@
-"""The datasheet's table of results per corner, from the values.csv files of
-one sign-off run of every configuration, written between the two marker
-lines of the datasheet.
-
-    python3 tools/datasheet_results.py --run build/signoff --doc doc/datasheet.md --label "..."
-"""
 import argparse
 import csv
 import math
@@ -130,9 +124,12 @@ def write(doc, lines, label):
 
 
 def main(argv=None):
-    ap = argparse.ArgumentParser(prog="tools/datasheet_results.py", description="The datasheet's table of results.")
+    ap = argparse.ArgumentParser(prog="tools/datasheet_results.py",
+                                 description="The datasheet's table of results per corner, from the "
+                                             "values.csv of one sign-off run of each configuration, "
+                                             "written between the datasheet's two marker lines.")
     ap.add_argument("--run", default="build/signoff", help="signoff's folder with one run of each configuration")
-    ap.add_argument("--doc", default="doc/datasheet.md")
+    ap.add_argument("--doc", default="doc/datasheet.md", help="the datasheet (default doc/datasheet.md)")
     ap.add_argument("--label", required=True, help="the sentence that names the run")
     a = ap.parse_args(argv)
     try:

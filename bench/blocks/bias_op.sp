@@ -1,5 +1,4 @@
-* bias_op -- bias_gen alone at its operating point: every output voltage, the reference pin and
-* the total supply current (IREF included, it comes from the same supply).  Run time at tt: about 1 s.
+* bias_op -- bias_gen alone at its operating point
 .include ../../netlist/bias_gen.sp
 VDDB VDDB 0 {vdd}
 Iref VDDB IREF 1u
@@ -9,6 +8,7 @@ XB VDDB 0 IREF VBP VBPC VBN VBNC VBCM VICM 0 bias_gen
 op
 print v(VBP) v(VBPC) v(VBN) v(VBNC) v(VBCM) v(VICM) v(IREF)
 print v(xb.V1) v(xb.A1) v(xb.RS) v(xb.N1) v(xb.N2)
+* total supply current, IREF's 1 uA included
 print i(VDDB)
 .endc
 .end

@@ -1,20 +1,20 @@
-* ota_dc -- ota_fc + bias_gen DC bench: operating point, saturation margin (Vds - Vdsat) of every
-* device (meaningless for diode-connected ones), supply currents, gm of the input pair, replica
-* error, A0 over the output range.  The CM is held by a bench-only ideal servo with the SC-CMFB's
-* DC law CMC = VBCM + (Vocm - 0.55), so vocm_err = Vocm - 0.55 is the replica error; the
-* differential output is forced to a swept target by a bench-only servo on the input (DC only);
-* A0 = dVod/dVid at OUTP = 0.30 / 0.55 / 0.80 V (a0_030, a0_055, a0_080).
-* Run time at tt: about 1 s.
+* ota_dc -- ota_fc + bias_gen DC bench
 .include ../../netlist/ota_fc.sp
 .include ../../netlist/bias_gen.sp
 .param vodt=0
+
+* ---- SUPPLY, BIAS AND CELL
 VDD VDD 0 {vdd}
 VDDB VDDB 0 {vdd}
 VSS VSS 0 0
 Iref VDDB IREF 1u
 XB VDDB VSS IREF VBP VBPC VBN VBNC VBCM VICM VSS bias_gen
 XO VDD VSS INP INN OUTP OUTN CMC VBP VBPC VBN VBNC ota_fc
-* bench-only servos (linear controlled sources)
+
+* ---- BENCH-ONLY SERVOS
+* CMC follows the SC-CMFB's DC law, CMC = VBCM + (Vocm - 0.55), so Vocm - 0.55
+* is the replica error. The input follows a swept target of the differential
+* output (DC only).
 ECA CA VBCM OUTP 0 0.5
 ECB CB CA OUTN 0 0.5
 VCM CB CMC 0.55
@@ -38,6 +38,7 @@ print idd_ota idd_bias
 let gm_in = @n.xo.xm1.nsg13_lv_pmos[gm]
 print gm_in
 print v(xb.V1) v(xb.A1) v(xb.RS) v(xb.N1) v(xb.N2)
+* saturation margin Vds - Vdsat, meaningless for a diode-connected device
 echo "=== margins: device  ids  vds  vdss  vds-vdss ==="
 let m_xmt = abs(@n.xo.xmt.nsg13_lv_pmos[vds]) - abs(@n.xo.xmt.nsg13_lv_pmos[vdss])
 let i_xmt = @n.xo.xmt.nsg13_lv_pmos[ids]
@@ -111,6 +112,7 @@ let m_xmscn = abs(@n.xo.xmscn.nsg13_lv_nmos[vds]) - abs(@n.xo.xmscn.nsg13_lv_nmo
 let i_xmscn = @n.xo.xmscn.nsg13_lv_nmos[ids]
 let v_xmscn = @n.xo.xmscn.nsg13_lv_nmos[vds]
 echo "xmscn ids=$&i_xmscn vds=$&v_xmscn margin=$&m_xmscn"
+* A0 = dVod/dVid at OUTP = 0.30, 0.55 and 0.80 V
 dc Vtgt -0.52 0.52 0.01
 let vod = v(OUTP)-v(OUTN)
 let a = deriv(vod)/deriv(v(VID))

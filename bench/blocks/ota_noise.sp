@@ -1,22 +1,24 @@
-* ota_noise -- .noise of ota_fc + bias_gen closed in the gain-8 loop (Cs 4.8 pF, Cf 0.6 pF, loads
-* 2.3 pF per output, 0.2 pF on each X), referred to the stage input (vd at the Cs plates):
-* densities in_1k and in_100k, rms from 0.5 Hz to 100 MHz (vin_rms_all), its part above 1 kHz
-* (vin_rms_white) and the rest (vin_rms_flicker).  The input pair's gate-current shot noise (PSP
-* igs/igd) is printed apart (vin_rms_gatecur): on a floating X it integrates as 1/f^2 from 0.5 Hz,
-* which the stage's reset of X every cycle does not allow; vin_rms_excl_ig leaves it out.
-* X held at VICM by 1e12 H bench inductors (noiseless); CM by a bench-only ideal noiseless servo.
-* No kT/C, no switch noise: the OTA and its bias only.  Run time at tt: about 1 s.
+* ota_noise -- .noise of ota_fc + bias_gen closed in the gain-8 loop
 .include ../../netlist/ota_fc.sp
 .include ../../netlist/bias_gen.sp
 .param cf=0.6p
+
+* ---- SUPPLY AND BIAS
 VDD VDD 0 {vdd}
 VDDB VDDB 0 {vdd}
 Iref VDDB IREF 1u
 XB VDDB 0 IREF VBP VBPC VBN VBNC VBCM VICM 0 bias_gen
+
+* ---- CELL
 XO VDD 0 GN GP OUTP OUTN CMC VBP VBPC VBN VBNC ota_fc
+
+* ---- COMMON-MODE SERVO
+* CMC = VBCM + (Vocm - 0.55) by a bench-only ideal source, noiseless.
 ECA CA VBCM OUTP 0 0.5
 ECB CB CA OUTN 0 0.5
 VCM CB CMC 0.55
+
+* ---- LOOP
 * Cs bottoms: shorted node at 0.55 V (Phi2), AC input for the closed-loop response
 VB BOT 0 0.55
 EBP BP BOT VIN 0 0.5
@@ -40,6 +42,8 @@ CLN OUTN 0 2.3p
 .option method=gear reltol=1e-5
 .control
 op
+* Referred to the stage input, vd at the Cs plates. The OTA and its bias only,
+* with no kT/C and no switch noise.
 noise v(OUTP,OUTN) VIN dec 20 0.5 1e8 1
 setplot noise1
 let in = inoise_spectrum
@@ -59,6 +63,9 @@ let vin_rms_white = on_w/8
 * white part from 1 kHz up; flicker = the rest
 let vin_rms_flicker = sqrt(on_all^2 - on_w^2)/8
 print vin_rms_all vin_rms_white vin_rms_flicker
+* The input pair's gate-current shot noise (PSP igs, igd) is printed apart. On a
+* floating X it integrates as 1/f^2 from 0.5 Hz, which the stage's reset of X every
+* cycle does not allow, so vin_rms_excl_ig leaves it out.
 setplot noise2
 let ig2 = "onoise_total_n.xo.xm1.nsg13_lv_pmos_igs"^2 + "onoise_total_n.xo.xm1.nsg13_lv_pmos_igd"^2 + "onoise_total_n.xo.xm2.nsg13_lv_pmos_igs"^2 + "onoise_total_n.xo.xm2.nsg13_lv_pmos_igd"^2
 let vin_rms_gatecur = sqrt(ig2)/8

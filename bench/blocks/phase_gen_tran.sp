@@ -1,28 +1,17 @@
 phase_gen_tran: phase generator transient, supply ramp, 5 clock cycles, GSEL changes
-* Measures (figures printed as "name = value"):
-*   non-overlap P1/P2 on every clock edge from 40 us to 110 us (at vdd/2),
-*   non-overlap P1G2/P2G2 at 40 us and 50 us (gain 2 cycles), P1E lead and
-*   P1E-P2 non-overlap, 10-90% edges and complementary crossing skew of every
-*   output pair, rail levels of every output, mean supply power over 4 whole
-*   cycles (30-110 us), G8 at mid phase 1 against the latency rule, G8 span over
-*   every phase 2 (must stay 0), gated phases at gain changes, static power
-*   inside a phase 2, and the flip-flop state after the supply ramp.
-* Stimulus: VDD 0 -> vdd in 10 us; CLK 50 kHz 0/vdd, 10 ns edges, first rise at
-*   20 us; GSEL 0 (gain 2), up at 65 us (mid phase 2), down at 80.02 us (just
-*   after P1E falls, end of phase 1), up at 95 us (mid phase 1).
-*   Expected G8 in phase 1 at 35/55/75/95/115 us: 0 0 1 0 1.
-* Loads: 0.3 pF bench capacitor on every output.
-* Run time at tt: about 20 s (one thread).
-* Use: ngspice with the kit's corner header (.param vdd, .temp) after this title.
 .option method=gear reltol=1e-4
 .include ../../netlist/phase_gen.sp
 
+* ---- SUPPLY RAMP, CLOCK AND GSEL
 vdd vdd 0 pwl(0 0 10u {vdd})
 vclk clk 0 pulse(0 {vdd} 20u 10n 10n 9.99u 20u)
+* GSEL 0 (gain 2), up at 65 us (mid phase 2), down at 80.02 us (just after P1E
+* falls at the end of phase 1), up at 95 us (mid phase 1)
 vgsel gsel 0 pwl(0 0 65u 0 65.01u {vdd} 80.02u {vdd} 80.03u 0 95u 0 95.01u {vdd})
 
 xpg vdd 0 clk gsel 0 p1 p1b p1e p1eb p2 p2b p1g2 p1g2b p2g2 p2g2b g8 g8b off park parkb phase_gen
 
+* ---- OUTPUT LOADS
 cl1   p1    0 0.3p
 cl1b  p1b   0 0.3p
 cl1e  p1e   0 0.3p
@@ -161,7 +150,7 @@ foreach tm 35 55 75 95 115
 end
 * expected gain-8 bits 0 0 1 0 1 (first bit = 35 us) give code 20
 let latency_ok = code eq 20
-* G8 span from each P1 fall to the next P1 rise (phase 2 and both non-overlaps)
+* G8 span from each P1 fall to the next P1 rise (phase 2 and both non-overlaps), to stay 0
 let span2max = 0
 foreach tp 20 40 60 80 100
   let t1 = $tp*1e-6 - 0.1e-6

@@ -1,16 +1,16 @@
 * tg_ron -- on-resistance of the stage's switches (DR2)
-* One tg unit (the tracking switch S1 and the resets) and four units in
-* parallel (the switches inside the amplification loop: S2, Cf and Cg to
-* OUT), at 0.30, 0.55 and 0.80 V, 1 mV across the switch, DC.
-* Figures: ron_track_{lo,mid,hi}, ron_loop_{lo,mid,hi} and their largest,
-* ron_track_max (limit 100 kOhm) and ron_loop_max (limit 10 kOhm), in Ohm.
-* Run time at tt: under 1 s.
 .include netlist/tg.sp
+
+* ---- SWITCHES
+* one unit: the tracking switch S1 and the resets
 XT a1 b1 en enb vdd 0 tg
+* four units: the switches inside the amplification loop (S2, Cf and Cg to OUT)
 XLA a4 b4 en enb vdd 0 tg
 XLB a4 b4 en enb vdd 0 tg
 XLC a4 b4 en enb vdd 0 tg
 XLD a4 b4 en enb vdd 0 tg
+
+* ---- SUPPLY, GATES, 1 MV ACROSS
 VDD vdd 0 {vdd}
 VEN en 0 {vdd}
 VENB enb 0 0

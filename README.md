@@ -301,6 +301,10 @@ The transient benches except startup start from a preset of the CMFB (each
 Cc at its DC law, released 1 to 2 ns into the run) and run warm-up cycles.
 The held-phase benches rebuild the clocked operating point with bench-only
 noiseless elements (DR4).
+Block benches bias_op, bias_startup, ota_ac, ota_dc and ota_noise take about
+1 s a run at tt on one thread, ota_tran 2 s a gain and phase_gen_tran 20 s (as
+the decks noted them, without their run). ota_noise took 0.6 s at tt on this
+branch.
 
 ## Planted faults
 
