@@ -3,20 +3,20 @@
 
 * ---- REFERENCE STACK
 * Every branch is a mirror of IREF, with no self-biased loop. Unit q = IREF/6 = 167 nA in
-* 2 um of NMOS at L 4 um.
-XMN0  VBN VBN VSS VSS sg13_lv_nmos w=12u l=4u ng=6     ; 6 q: VBN, Vds = Vgs near the OTA's fold-node level
+* 4 um of NMOS at L 8 um, the OTA's VBN sink finger.
+XMN0  VBN VBN VSS VSS sg13_lv_nmos w=24u l=8u ng=6     ; 6 q: VBN, Vds = Vgs near the OTA's fold-node level
 XMA   IREF IREF VBN VSS sg13_lv_nmos w=6u l=1u ng=6    ; cascode gate of the NMOS mirrors, which then see MN0's Vds
 
 * ---- VBP
 * 4 q: after a power-down the OTA's 10 pF of source gates slew down from VDD at some
 * 0.07 V/us, half as fast as with the 8 q of the first cut.
-XMN1  N1 VBN VSS VSS sg13_lv_nmos w=8u l=4u ng=4
+XMN1  N1 VBN VSS VSS sg13_lv_nmos w=16u l=8u ng=4
 XMN1C VBP IREF N1 VSS sg13_lv_nmos w=4u l=1u ng=4
 XMP1  A1 VBP VDD VDD sg13_lv_pmos w=16u l=4u ng=2      ; 8 um fingers at 0.33 uA, the OTA's source density
 XMP1C VBP VBPC A1 VDD sg13_lv_pmos w=6u l=0.5u ng=3    ; holds MP1's Vds as the OTA's cascodes hold theirs
 
 * ---- VBPC
-XMN2  N2 VBN VSS VSS sg13_lv_nmos w=2u l=4u ng=1       ; 1 q
+XMN2  N2 VBN VSS VSS sg13_lv_nmos w=4u l=8u ng=1       ; 1 q
 XMN2C VBPC IREF N2 VSS sg13_lv_nmos w=1u l=1u ng=1
 XMP2  VBPC VBPC VDD VDD sg13_lv_pmos w=0.35u l=5.5u    ; narrow and long: Vsg of a cascode plus about 0.18 V over the corners
 
@@ -25,7 +25,7 @@ XMP2  VBPC VBPC VDD VDD sg13_lv_pmos w=0.35u l=5.5u    ; narrow and long: Vsg of
 XMP3  V1 VBP VDD VDD sg13_lv_pmos w=2u l=4u ng=1       ; 83 nA
 XMD1  V1 V1 VSS VSS sg13_lv_nmos w=0.3u l=8u
 XMD2  VDD V1 VBNC VSS sg13_lv_nmos w=20u l=1u ng=4     ; wide follower
-XMN3  VBNC VBN VSS VSS sg13_lv_nmos w=2u l=4u ng=1     ; 1 q
+XMN3  VBNC VBN VSS VSS sg13_lv_nmos w=4u l=8u ng=1     ; 1 q
 
 * ---- VICM
 * 0.5 uA rather than 125 nA: after a power-down VICM starts near VSS and recharges the
@@ -36,14 +36,14 @@ XMV   VICM VICM VSS VSS sg13_lv_nmos w=1.2u l=4u ng=4  ; four fingers of the 0.3
 XCV   VICM VSS cap_cmim w=40u l=40u                    ; 2.4 pF: holds VICM through the reset switch's kicks
 
 * ---- VBCM
-* The Vgs of an OTA fold sink at its density, 0.67 uA in 8 um, cascoded at VBPC like the
-* OTA's sources. Its 8 um finger matches the sinks' fingers: a 4 um finger at the same
-* density read the output common mode 12 mV low in ota_dc at tt. A diode has no loop of its own: an earlier
-* servoed replica of the whole branch went into a 4 kHz limit cycle of +-5 mV in the
-* clocked stage (doc/failures.md).
+* The Vgs of an OTA CMC sink at its density, 0.67 uA in a 10u/5u finger like the sinks',
+* cascoded at VBPC like the OTA's sources. A finger of another shape at the same density
+* moved the output common mode by 12 to 14 mV (ota_dc at tt). A diode has no loop of its
+* own: an earlier servoed replica of the whole branch went into a 4 kHz limit cycle of
+* +-5 mV in the clocked stage (doc/failures.md).
 XMRT  RS VBP VDD VDD sg13_lv_pmos w=16u l=4u ng=2
 XMRPC VBCM VBPC RS VDD sg13_lv_pmos w=4u l=0.5u ng=1
-XMRC  VBCM VBCM VSS VSS sg13_lv_nmos w=8u l=4u ng=1
+XMRC  VBCM VBCM VSS VSS sg13_lv_nmos w=10u l=5u ng=1
 XCB   VBCM VSS cap_cmim w=40u l=40u                    ; 2.4 pF: holds VBCM against the CMFB's kicks
 
 * ---- POWER-DOWN (OFF HIGH)

@@ -14,10 +14,13 @@ XM2   FP INN TAIL TAIL sg13_lv_pmos w=200u l=1u ng=10
 XMTP  SP VBP VDD VDD sg13_lv_pmos w=80u l=4u ng=10        ; 3.3 uA, 0.63 of the tail (DR1)
 XMCPP OUTP VBPC SP VDD sg13_lv_pmos w=24u l=0.5u ng=4     ; wide for a low Vdsat
 XMCNP OUTP GP FP VSS sg13_lv_nmos w=24u l=0.5u ng=4       ; regulated cascode
-* Fold sinks at 0.67 uA per 8 um of width, the density of VBN's diode and of
-* VBCM's replica: 6.0 uA, half the tail and one branch.
-XMSNP FP VBN VSS VSS sg13_lv_nmos w=24u l=4u ng=12        ; 2 um fingers as VBN's diode
-XMSCP FP CMC VSS VSS sg13_lv_nmos w=48u l=4u ng=6         ; 2/3 on CMC: the tail's current error does not move the output common mode
+* Fold sinks: 6.0 uA, half the tail and one branch, at 0.33 uA per square, the density
+* of VBN's diode and of VBCM's replica. In weak inversion they carry twice the pair's
+* current at its gm/Id, so their Vth sets most of the offset: the VBN sinks take four
+* times the area that the current needs. The CMC sinks keep the 300 um2 of the first cut,
+* since their gate leakage at 85 C is what the CMFB must refresh (doc/failures.md).
+XMSNP FP VBN VSS VSS sg13_lv_nmos w=48u l=8u ng=12        ; 4u/8u fingers as VBN's diode
+XMSCP FP CMC VSS VSS sg13_lv_nmos w=60u l=5u ng=6         ; 2/3 on CMC: the tail's current error does not move the output common mode
 * booster: PMOS pair compares FP with VBNC, output GP inverting from FP
 XMBTP BSP VBP VDD VDD sg13_lv_pmos w=5u l=4u ng=1         ; 0.21 uA
 XMBAP GP FP BSP VDD sg13_lv_pmos w=16u l=8u ng=2
@@ -30,8 +33,8 @@ XCBP  GP VSS cap_cmim w=14u l=14u                         ; 0.3 pF: the booster'
 XMTN  SN VBP VDD VDD sg13_lv_pmos w=80u l=4u ng=10
 XMCPN OUTN VBPC SN VDD sg13_lv_pmos w=24u l=0.5u ng=4
 XMCNN OUTN GN FN VSS sg13_lv_nmos w=24u l=0.5u ng=4
-XMSNN FN VBN VSS VSS sg13_lv_nmos w=24u l=4u ng=12
-XMSCN FN CMC VSS VSS sg13_lv_nmos w=48u l=4u ng=6
+XMSNN FN VBN VSS VSS sg13_lv_nmos w=48u l=8u ng=12
+XMSCN FN CMC VSS VSS sg13_lv_nmos w=60u l=5u ng=6
 XMBTN BSN VBP VDD VDD sg13_lv_pmos w=5u l=4u ng=1
 XMBAN GN FN BSN VDD sg13_lv_pmos w=16u l=8u ng=2
 XMBBN BDN VBNC BSN VDD sg13_lv_pmos w=16u l=8u ng=2

@@ -235,7 +235,7 @@ def draw(ly, top, lib):
     y = top_y + 0.3
 
     # ---- FOLD SINKS
-    # The CMC sinks in two rows of six 8 um fingers round shared drains, the
+    # The CMC sinks in two rows of six 10u/5u fingers round shared drains, the
     # second the first's mirror image with P and N swapped; the VBN sinks as
     # a common-centroid checkerboard of finger pairs in four rows.
     y = sheet.tie("ptap1", "VSS", -tie_length / 2, y + 1.0, tie_length) + ROW_GAP
@@ -244,7 +244,7 @@ def draw(ly, top, lib):
     for diffs in (sc, [swap(d) for d in sc]):
         y0 = y + GATE_FIRST + 0.5
         order = ["CMC"], ["VSS"] + unique(d for d in diffs if d != "VSS")
-        _, y = sheet.row("nmos", 8.0, 4.0, ["CMC"] * 6, diffs, -(6 * 4.38 + 0.3) / 2, y0, order=order)
+        _, y = sheet.row("nmos", 10.0, 5.0, ["CMC"] * 6, diffs, -(6 * 5.38 + 0.3) / 2, y0, order=order)
     y = sheet.tie("ptap1", "VSS", -tie_length / 2, y + ROW_GAP, tie_length) + ROW_GAP
     for pattern in ("PNP", "NPN", "NPN", "PNP"):
         diffs = ["VSS"]
@@ -252,7 +252,7 @@ def draw(ly, top, lib):
             diffs += ["FP" if c == "P" else "FN", "VSS"]
         y0 = y + GATE_FIRST + 0.5
         order = ["VBN"], unique(diffs)
-        _, y = sheet.row("nmos", 2.0, 4.0, ["VBN"] * 6, diffs, -(6 * 4.38 + 0.3) / 2, y0, order=order)
+        _, y = sheet.row("nmos", 4.0, 8.0, ["VBN"] * 6, diffs, -(6 * 8.38 + 0.3) / 2, y0, order=order)
     y = sheet.tie("ptap1", "VSS", -tie_length / 2, y + ROW_GAP, tie_length) + ROW_GAP
 
     # ---- BOOSTER AND CASCODE, NMOS
