@@ -107,6 +107,38 @@ are from schematic simulations (ngspice, the kit's models) unless stated.
   2.7 mV deeper, at tt), and the outer half on the gain level (the middle's
   charge then reaches the outputs at the start of that phase 1: -10.4 mV at
   ff_hot).
+- **VBCM's replica moved the output common mode when its finger changed
+  shape (bias_gen, power step).** Cause: cutting VBCM's branch from 4 q to
+  2 q into a 4 um diode finger, at the sinks' density, read the output
+  common mode 12 mV low in ota_dc at tt, and an 8u/8u finger 14 mV high:
+  the kit's narrow-width and length effects move Vth by more than the
+  common-mode budget. Fix: the replica keeps the CMC sinks' own finger
+  shape at their density (10u/5u at 0.67 uA after the sinks grew): 0.8,
+  -4.3 and 2.8 mV at tt, ff, 1.08 V, 85 C and ss_cold.
+- **Output offset under mismatch far above the 10 mV row (ota_fc, power
+  step).** Cause: with the currents cut at constant density the fold sinks
+  lost a third of their area, and in weak inversion they carry twice the
+  pair's current at its gm/Id, so their Vth sets most of the offset. An
+  ota_dc Monte Carlo of the OTA alone (schematic, 100 seeds at tt, a
+  script outside the project) read 0.55 mV rms at the input before the
+  power step and 0.69 mV after; per group the CMC sinks 0.45, the VBN sinks
+  0.30, the pair 0.17 and the sources 0.11 mV (mm_ok set to 0 on the
+  others); the rest of the stage added 0.06 mV at most at the output (gain
+  bench at tt with the OTA's mismatch off). Three attempts, each with the
+  gain bench's 10 samples a corner: (1) the power-step sizes, 21.2 mV at
+  ss_cold; (2) the VBN sinks at four times their area (48u/8u), the CMC
+  sinks at the first cut's 300 um2, 0.54 mV rms at the input, 17.1, 17.5
+  and 18.1 mV at ss_cold, tt and ff_hot (sample 3 at each; sigma 7.8 mV
+  over the ten); (3) the CMC sinks at 1.4 and 2 times that area, which
+  took the settled output common mode at ff_hot from +2.5 mV to +12.5 and
+  about +30 mV (row ocm 15.5 and 30.7 mV, settle at gain 8, schematic):
+  between refreshes CMC is held by Cc and the sinks' gates, whose leakage
+  at 85 C grows with their area, and at four times the area ocm read
+  16.8 mV with a drift of 0.22 mV a cycle. The design keeps (2). With the
+  CMC sinks bound by leakage, 0.45 mV rms of the input offset is left to
+  them and the pair, some 4.4 mV rms at the output, so ten samples a corner
+  cannot be held to 10 mV without storing the OTA's offset in phase 1. Row
+  offset stays in signoff/pending with its best figure.
 
 ## Benches and measurement
 
