@@ -164,6 +164,34 @@ are from schematic simulations (ngspice, the kit's models) unless stated.
   gate capacitance and 20 fF of wiring; some transients stopped there at a
   clock edge (settle and power at tt, start-up at tt). Fix: the bench's
   reference line has 1 pF for its pad and wiring, as a real source has.
+- **No operating point at fs, 1.08 V, 27 C (RV7).** Settle stopped with
+  "Transient op failed, timestep too small, trouble with node iref", every
+  node NaN. Cause: the bench's start, not the circuit. At process fs the
+  Newton solve of the stage's operating point failed in gmin stepping at
+  every point tried (1.08 V at 0, 27 and 85 C; 1.15, 1.2 and 1.32 V at 27
+  C). Source stepping then rescued 1.08 V at 85 C, and ngspice's last
+  fallback, a 10 us transient from rest, rescued 1.15 V and above, but it
+  stopped at 1.08 V, 0 and 27 C. Node iref is only where it broke off. The
+  solve fails in the phase generator: with its outputs replaced by ideal
+  phase-1 levels, or with .nodesets on the six phase lines alone, it
+  converged at fs. Without the clamp XMOI, with the IREF line held below VDD
+  by a diode, or with a .nodeset on iref, it still failed at some fs points.
+  We have not traced why fs alone upsets the solve; at tt, ss, ff and sf it
+  converged. The stage has its operating point there: a transient from rest
+  (uic) at fs, 1.08 V, 27 C brings IREF to 0.43 V within 3 us, bench startup
+  settles from the supply ramp (8.0 us, 220 us with the wake latch clear),
+  and bias_gen alone gives the same bias. Fix: preset_tran.sp starts the
+  phases at phase 1, the state that CLK and PD low set, by .nodeset (P1 and
+  P1E high, P2 low, with their complements). The operating point then
+  converges at all 14 points tried (fs at 1.08 and 1.32 V, each at 0, 27 and
+  85 C; sf at 1.08 V, 0 and 27 C, and at 1.32 V, 27 and 85 C; tt; ss at 1.08
+  V, 0 C; ff at 1.08 and 1.32 V, 85 C; passives typical) to the bias found
+  where it converged before (IREF 0.4739 V at tt both ways). Settle at tt,
+  gain 8, reads 2.309 us and 5.528 mV before and after. Main at fs, 1.08 V,
+  27 C had run on the fallback (0.0333 % FS) and now reads 0.0321 % FS;
+  settle there, gain 8, reads 2.34 us and 6.41 mV (signoff sim on
+  tools/crossings.toml, drawn blocks extracted, this branch before the
+  merge).
 - **Time step too small where the preset switch opens.** Cause: an ideal
   switch of 1 Ohm and 1e16 Ohm; a faulted run (F2) stopped at its node.
   Fix: 1 kOhm and 1e14 Ohm.
