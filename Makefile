@@ -44,7 +44,8 @@ signoff: setup layout
 
 # one block bench at one corner, outside signoff (design work):
 #   make block BENCH=ota_ac CORNER=ss_cold
-# corners: tt ss_cold ff_hot, and the crossings ff_hot_lowv ss_cold_bcs ff_hot_wcs
+# corners: tt ss_cold ff_hot, the crossings ff_hot_lowv ss_cold_bcs ff_hot_wcs,
+# and the MOS skews sf_cold sf_hot fs_cold fs_hot
 BENCH  ?= tg_ron
 CORNER ?= tt
 block: tools
@@ -55,8 +56,9 @@ CELLS ?=
 layout: setup
 	$(PY) layout/draw.py $(CELLS) --out build/gds
 
-# each block bench at the crossings of the ranges and the whole stage at
-# ff, 1.08 V, 85 C, recorded in doc/crossings.md (outside CI, about 5 min)
+# each block bench at the crossings of the ranges and the MOS skews, and the
+# whole stage at ff, 1.08 V, 85 C and at the skews (tools/crossings.toml),
+# recorded in doc/crossings.md (outside CI, two runs at a time)
 crossings: setup layout
 	bash tools/crossings.sh doc/crossings.md
 

@@ -4,8 +4,9 @@
 # at a corner of the kit, in build/blocks/NAME/CORNER/, and prints its figures.
 # It puts the kit's corner libraries, .temp and .param vdd after the title, as
 # signoff does for the sign-off benches; the deck's .include lines of netlist/
-# are made absolute. The corners are the three of signoff/scamp.limits.toml
-# and the two crossings of the ranges that the specification asks for.
+# are made absolute. The corners are the three of signoff/scamp.limits.toml,
+# the crossings of the ranges that the specification asks for, and the MOS
+# skews sf and fs (tools/crossings.toml has the same four).
 set -euo pipefail
 corner=${1:?usage: blockbench.sh CORNER DECK}; deck=${2:?usage: blockbench.sh CORNER DECK}
 root=$(cd "$(dirname "$0")/.." && pwd)
@@ -19,7 +20,11 @@ case $corner in
   ff_hot_lowv) mos=ff; pas=bcs; vdd=1.08; temp=85 ;;   # crossing: fast and hot at low supply
   ss_cold_bcs) mos=ss; pas=bcs; vdd=1.08; temp=0 ;;    # crossing: slow transistors, fast passives
   ff_hot_wcs)  mos=ff; pas=wcs; vdd=1.32; temp=85 ;;   # crossing: fast transistors, slow passives
-  *) echo "blockbench: unknown corner '$corner' (tt ss_cold ff_hot ff_hot_lowv ss_cold_bcs ff_hot_wcs)" >&2; exit 2 ;;
+  sf_cold)     mos=sf; pas=typ; vdd=1.08; temp=0 ;;    # crossings: NMOS and PMOS skewed apart, at
+  sf_hot)      mos=sf; pas=typ; vdd=1.32; temp=85 ;;   # each end of the supply and temperature
+  fs_cold)     mos=fs; pas=typ; vdd=1.08; temp=0 ;;
+  fs_hot)      mos=fs; pas=typ; vdd=1.32; temp=85 ;;
+  *) echo "blockbench: unknown corner '$corner' (tt ss_cold ff_hot ff_hot_lowv ss_cold_bcs ff_hot_wcs sf_cold sf_hot fs_cold fs_hot)" >&2; exit 2 ;;
 esac
 name=$(basename "$deck" .sp)
 out=$root/build/blocks/$name/$corner

@@ -1,13 +1,14 @@
 #!/usr/bin/env bash
 # crossings.sh OUT.md
-# Each block bench once at the crossings of the ranges, then the whole
-# stage's settle and main at ff, 1.08 V, 85 C; writes their figures, and
-# every failure, to OUT.md.
+# Each block bench once at the crossings of the ranges and at the MOS skews,
+# then the whole stage's settle (both gains) and main at ff, 1.08 V, 85 C
+# and at the skews (tools/crossings.toml), two whole-stage runs at a time;
+# writes their figures, and every failure, to OUT.md.
 set -uo pipefail
 out=${1:?usage: crossings.sh OUT.md}
 root=$(cd "$(dirname "$0")/.." && pwd)
 cd "$root"
-corners="ss_cold ff_hot_lowv ss_cold_bcs ff_hot_wcs"
+corners="ss_cold ff_hot_lowv ss_cold_bcs ff_hot_wcs sf_cold sf_hot fs_cold fs_hot"
 benches="tg_ron bias_op phase_gen_tran ota_dc cmfb_shift cap_ratio"
 # the figures recorded for each bench (each bench prints more)
 keep() {
@@ -32,7 +33,9 @@ tmp=$(mktemp)
   echo "stage by \`signoff sim\` with the drawn blocks extracted where"
   echo "signoff/scamp.toml gives their layout. Corners: ss_cold (ss, 1.08 V, 0 C,"
   echo "wcs passives), ff_hot_lowv (ff, 1.08 V, 85 C, bcs), ss_cold_bcs (ss, 1.08 V,"
-  echo "0 C, bcs), ff_hot_wcs (ff, 1.32 V, 85 C, wcs)."
+  echo "0 C, bcs), ff_hot_wcs (ff, 1.32 V, 85 C, wcs), and the MOS skews sf_cold and"
+  echo "fs_cold (1.08 V, 0 C), sf_hot and fs_hot (1.32 V, 85 C), passives typical"
+  echo "(tools/crossings.toml)."
   echo
   echo "| bench | corner | result | figures |"
   echo "|---|---|---|---|"
@@ -50,16 +53,37 @@ for b in $benches; do
     echo "| $b | $c | $r | $figs |" >> "$out"
   done
 done
-for g in 1 0; do
-  for b in settle main; do
-    [ "$b" = main ] && [ "$g" = 0 ] && continue
-    args=(--corner ff_hot --at vdd=1.08 --samples 0 --out "build/crossings_$b")
-    [ "$b" = settle ] && args+=(--at gsel=$g)
-    if signoff sim signoff/scamp.toml "$b" "${args[@]}" > "$tmp" 2>&1; then r=ran; else r="**failed**"; fi
-    line=$(grep -E "^$b ff_hot" "$tmp" | head -1 | cut -d: -f2-)
-    misses=$(grep -E "missed|not measured" "$tmp" | tr '\n' ' ')
-    echo "| $b (whole stage) | ff_hot, vdd 1.08$([ "$b" = settle ] && echo ", gsel $g") | $r | $line ${misses:+misses: $misses} |" >> "$out"
-  done
+# whole stage: CONFIG CORNER VDD BENCH GSEL, one run each, two at a time
+runs="signoff/scamp.toml:ff_hot:1.08
+tools/crossings.toml:sf_cold:1.08
+tools/crossings.toml:fs_cold:1.08
+tools/crossings.toml:sf_hot:1.32
+tools/crossings.toml:fs_hot:1.32"
+jobs=()
+for r in $runs; do
+  IFS=: read -r cfg c v <<< "$r"
+  for bg in settle:1 main:- settle:0; do jobs+=("$cfg $c $v ${bg%:*} ${bg#*:}"); done
 done
+logs=$(mktemp -d)
+whole() {
+  local n=$1 cfg=$2 c=$3 v=$4 b=$5 g=$6
+  local args=(-j 1 --corner "$c" --at vdd="$v" --samples 0 --out "build/crossings/${b}_${c}_$g")
+  [ "$g" = - ] || args+=(--at gsel="$g")
+  if signoff sim "$cfg" "$b" "${args[@]}" > "$logs/$n.log" 2>&1; then echo ran > "$logs/$n.rc"; else echo "**failed**" > "$logs/$n.rc"; fi
+}
+for ((n = 0; n < ${#jobs[@]}; n += 2)); do
+  whole $n ${jobs[n]} &
+  [ $((n + 1)) -lt ${#jobs[@]} ] && whole $((n + 1)) ${jobs[n + 1]} &
+  wait
+done
+for ((n = 0; n < ${#jobs[@]}; n++)); do
+  read -r cfg c v b g <<< "${jobs[n]}"
+  r=$(cat "$logs/$n.rc" 2>/dev/null || echo "**failed**")
+  line=$(grep -E "^$b $c[ :]" "$logs/$n.log" | head -1 | cut -d: -f2-)
+  [ -n "$line" ] || r="**failed**"
+  misses=$(grep -E "missed|not measured" "$logs/$n.log" | tr '\n' ' ')
+  echo "| $b (whole stage) | $c, vdd $v$([ "$g" = - ] || echo ", gsel $g") | $r | $line ${misses:+misses: $misses} |" >> "$out"
+done
+rm -rf "$logs"
 rm -f "$tmp"
 echo "crossings: wrote $out"
