@@ -209,8 +209,11 @@ Crossings
 ---------
 
 ``make crossings`` runs each block's shortest bench at the crossings of the
-ranges and the whole stage's settle and main at ff, 1.08 V, 85 C, and
-records the figures in ``doc/crossings.md`` with the commit that made them.
-In the run of commit 6c82571 no block stopped working and no row was
-missed. The slow tail of RV2 showed at ff, 1.08 V, 85 C, and that case is
+ranges and at the MOS skews, and the whole stage's settle and main at ff,
+1.08 V, 85 C and at sf and fs (1.08 V, 0 C and 1.32 V, 85 C), and records
+the figures in ``doc/crossings.md`` with the commit that made them. In the
+run of commit 2acc501 every entry ran and no row was missed. At the skews
+settling took at most 2.78 us (sf, 1.32 V, 85 C, gain 8), main read at most
+0.047 % FS, and the output common mode moved by up to 11.5 mV (sf, 1.08 V,
+0 C, gain 2), against 9.81 mV at ss_cold in CI. The slow tail of RV2 showed at ff, 1.08 V, 85 C, and that case is
 kept as rows settle_g8_lowv and settle_g2_lowv.
