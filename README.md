@@ -7,9 +7,10 @@ EEG acquisition chip. IHP SG13G2, sg13_lv MOS and cap_cmim, 1.08 to 1.32 V,
 2 pF load per output. Every block is a hand-written SPICE subcircuit on the
 kit's devices, the phase generator included. The core (ota_fc, cmfb_sc,
 cap_array) is drawn, DRC-clean and LVS-matched, and the stage is signed off
-with those three cells extracted. A real-number model in SystemVerilog
-(`model/scamp.sv`) is run beside the transistors at every corner.
-A PD pin powers the stage down, with a defined wake-up. The datasheet is
+with those three cells extracted. It draws about 19 uW at the typical
+corner. A real-number model in SystemVerilog (`model/scamp.sv`) is run
+beside the transistors at every corner. A PD pin powers the stage down,
+with a defined wake-up from any release time. The datasheet is
 `doc/datasheet.md`.
 
 ```
@@ -29,7 +30,8 @@ the preceding phase 1 (CLK low = phase 1, sample; CLK high = phase 2,
 amplify). Cu = 0.8 pF (two 16.25 um cap_cmim half units); gain 8 = Cs/Cf,
 gain 2 = Cs/(Cf + Cg). At gain 8 S7 ties Cg's bottom plate to X, and the
 switch S6b that joins Cg to the output at gain 2 is a T whose middle is
-held at VICM, so that no leakage reaches X.
+held at VICM, so that no leakage reaches X. At gain 2 the T's inner half
+stays on, so its middle is reset with Cg's plate in every phase 1.
 
 ## Results
 
@@ -149,7 +151,7 @@ from a block bench of its own.
 
 | cell | size (um) | matching | own rows (extracted) |
 |---|---|---|---|
-| ota_fc | 87.9 x 199.7 | input pair interdigitated with dummies, fold sinks and branch sources interdigitated, the two halves mirrored | A0 79.9 to 82.0 dB, OUT to IN 0 fF; SIGNOFF PASS |
+| ota_fc | 87.9 x 190.0 | input pair interdigitated with dummies, fold sinks interdigitated, tail and branch sources in one common-centroid array with three dummy pairs, the two halves mirrored | A0 81.0 to 83.4 dB, OUT to IN 0 fF; SIGNOFF PASS |
 | cmfb_sc | 28.6 x 31.7 | Cc and Cr of both sides mirrored about the CMC line | cm_shift 0.56 mV, phases to Cr plates 0.030 fF and to CMC 0.021 fF; SIGNOFF PASS |
 | cap_array | 200.3 x 221.4 | 48 half units in a checkerboard common centroid inside a ring of 32 dummies tied to VSS | ratio errors 0.008 % or less, X to output nets 0.70 and 0.69 fF (0.012 and -0.021 fF beyond Cf's share), centroids 0 um; SIGNOFF PASS |
 
@@ -157,7 +159,9 @@ from a block bench of its own.
 largest distance from an N+ area outside a well to a substrate tie (LU.b,
 20 um) and the spaces beside wide lines on Metal1 to Metal5 and TopMetal2.
 For cap_array it also prints each capacitor group's centroid offset. CI
-runs it as `make rules` (it fails on a violation): LU.b 13.98 um in ota_fc and 1.83 um in cmfb_sc, the smallest wide-line space margin 0.68 um and 0.10 um.
+runs it as `make rules` (it fails on a violation): LU.b 12.91 um in ota_fc
+and 1.83 um in cmfb_sc, the smallest wide-line space margin 0.68 um and
+0.10 um (a run of a9b6736).
 
 ![ota_fc](doc/layout_ota_fc.png) ![cmfb_sc](doc/layout_cmfb_sc.png)
 ![cap_array](doc/layout_cap_array.png)
@@ -255,6 +259,12 @@ edge), which the CMFB removes by about a third each cycle. Wake-up
 therefore takes one sample at tt, two at ff_hot and three at ss_cold from
 the first phase 2 (rows pd_current and wake_up).
 
+Released just before a falling edge, the bias has one phase 1 before the
+park ends, the shortest time of any release. In a run of bench pd at
+ss_cold with the bias of the first cut, VICM was then still 80 mV below its
+level and the first sample read 2.7 % low, so wake-up takes one sample more
+there (row wake_up, PD at 39.9 us).
+
 The block bench pd_retime (`make block BENCH=pd_retime CORNER=tt`) changes
 PD in both phases, once 10 ns before a rising edge, on the schematic phase
 generator. In its runs at tt, ss_cold and ff_hot, OFF rises 7 to 9 ns after
@@ -292,8 +302,8 @@ times of the run folders' files.
 | gain | gain_g8, offset | +-0.8 FS at gain 8, slope and intercept; 10 mismatch samples | 28 to 44 s a sample |
 | stab | pm_dm, pm_cm | held in phase 2, loop opened at the OTA outputs, DM and CM | 7 to 13 s |
 | noise | noise | held in phase 2, .noise from 0.5 Hz to 100 MHz | 5 s |
-| power | power | three cycles after three warm-up cycles | 58 s |
-| pd | pd_current, wake_up | starts in a long power-down (.ic at the levels leakage leaves), PD falls at 30.5 or 49.99 us (just after or just before a rising edge), +FS at gain 8, 150.5 us more at steps of at most 50 ns | 103 s |
+| power | power, power_budget, power_corners | three cycles after three warm-up cycles | 58 s |
+| pd | pd_current, wake_up | starts in a long power-down (.ic at the levels leakage leaves), PD falls at 30.5, 39.9 or 49.99 us (just after a rising edge, just before a falling one, just before a rising one), +FS at gain 8, 150.5 us more at steps of at most 50 ns | 103 s |
 | startup | startup, startup_clear | supply ramp 0 to vdd in 10 us, 400 us; the wake latch free or held clear in the ramp | 240 s |
 | tg_ron | ron_track, ron_loop | switch on-resistance at 0.3, 0.55, 0.8 V | < 1 s |
 | model | model_agree, thd | the model's parameters, the main sequence on the transistors, the model beside it, a sine on the model | 165 s |
@@ -305,8 +315,8 @@ The held-phase benches rebuild the clocked operating point with bench-only
 noiseless elements (DR4).
 Block benches bias_op, bias_startup, ota_ac, ota_dc and ota_noise take about
 1 s a run at tt on one thread, ota_tran 2 s a gain and phase_gen_tran 20 s (as
-the decks noted them, without their run). ota_noise took 0.6 s at tt on this
-branch.
+the decks noted them, without naming their run); ota_noise took 0.6 s at tt
+in a run of 7e385e8.
 
 ## Planted faults
 

@@ -50,7 +50,7 @@ is the one sampled at the end of the preceding phase 1.
 | GSEL changed in phase 2 | takes effect from the next sample |
 | GSEL changed in phase 1 | takes effect one sample later |
 | PD raised | taken on the next falling CLK edge, so the phase 2 under way ends whole |
-| PD lowered | seen at once in phase 1, on the next falling edge in phase 2; the first valid sample follows within the wake-up time |
+| PD lowered | bias on at once; taken on the next falling CLK edge, the first phase 2 starts at the rising edge after it; the first valid sample follows within the wake-up time |
 
 Shortly after CLK falls the stage ends phase 2 and shorts OUTP to OUTN for
 the next sample. The phase generator's block bench shows phase 2 ending 35 ns
@@ -126,8 +126,11 @@ settle_g8_lowv and settle_g2_lowv are at ff_hot with VDD at 1.08 V.
   full scale at gain 8, against the drawn ratio of 8, in every sample of a
   fixed-seed mismatch run.
 - **Output offset** (row offset) is the differential output at zero input,
-  from the line through the same two levels. Its limit of 20 mV is 2 % of the
-  converter's range.
+  from the line through the same two levels. Its limit of 10 mV is the 1 % of
+  the converter's range that row main leaves to the offset under mismatch.
+  The stage misses it: the fold sinks, in weak inversion at twice the input
+  pair's current, set most of the OTA's input offset (see the results and
+  `doc/failures.md`).
 - **Noise** is an estimate. ngspice has no periodic noise analysis, so we run
   .noise with the stage held in phase 2, hold each source's noise gain at its
   1 kHz value below 1 kHz, weight the currents into the summing nodes by
@@ -149,26 +152,28 @@ settle_g8_lowv and settle_g2_lowv are at ff_hot with VDD at 1.08 V.
 
 PD high turns the bias off (bias_gen pulls VBP and VBPC to VDD and VBN, VBNC
 and the IREF pin to VSS), holds the phase generator static in phase 1, and
-parks both outputs at VCM with CMC on VBCM. A flip-flop on CLK retimes PD
-ahead of the phase gating. The outputs are parked at VCM so that the
+parks both outputs at VCM with CMC on VBCM. A flip-flop on CLK takes PD on
+the falling edge, high or low, ahead of the phase gating. The outputs are parked at VCM so that the
 converter's input sits at its own common mode with no differential signal,
 and so that the output common mode starts at its target when the stage
 wakes. VCM must stay present through a power-down. The reference that feeds
 IREF is expected to stop with PD; one that keeps running sends its 1 uA to
 VSS.
 
-After PD falls the stage stays parked, with its bias on, until the next
-rising CLK edge. The first phase 2 then starts with Cc at the CMFB's DC law,
-but with a common-mode error of some 8 to 21 mV from the OTA's own balance
-(`signoff sim` runs of bench pd with the core extracted, before the CI run),
-which the CMFB removes by about a third each cycle. The wake-up bench starts
+PD low turns the bias on at once. The stage stays parked until the rising
+CLK edge that follows the next falling edge, so the bias runs through at
+least one whole phase 1, 10 to 30 us by the release time, and no phase is
+cut short. The first phase 2 then starts with Cc at the CMFB's DC law, but
+with a common-mode error of some 7 to 20 mV from the OTA's own balance
+(`signoff sim` runs of bench pd with the core extracted, before the power
+step), which the CMFB removes by about a third each cycle. The wake-up bench starts
 from the state that a long power-down leaves, with VBCM, CMC and the Cr top
 plates at VSS and VICM and X at 50 mV, the levels at which leakage settles.
 
 | quantity | limit | reason |
 |---|---|---|
 | supply current in power-down (row pd_current) | <= 1 uA | 1.3 uW at 1.32 V, about 3 % of the 40 uW budget, at 85 C where leakage is worst |
-| wake-up (row wake_up) | <= 90 us | four samples: with PD falling at the latest point of a cycle, the fourth sample is read 87.5 us later |
+| wake-up (row wake_up) | <= 90 us | four samples: PD falling just after a rising edge, just before a falling one or just before a rising one, the fourth sample is read 87.5, 78.1 or 88 us later |
 
 Wake-up is the time from PD falling until the output common mode stays
 within 15 mV of 0.55 V and every later full-scale sample at gain 8 lies
@@ -215,7 +220,7 @@ devices, which sit in bias_gen, phase_gen and the top level.
 
 | cell | size (um) | matching |
 |---|---|---|
-| ota_fc | 87.9 x 199.7 | input pair interdigitated with dummies, fold sinks and branch sources interdigitated, the two halves mirrored |
+| ota_fc | 87.9 x 190.0 | input pair interdigitated with dummies, fold sinks interdigitated, tail and branch sources in one common-centroid array with three dummy pairs, the two halves mirrored |
 | cmfb_sc | 28.6 x 31.7 | Cc and Cr of both sides mirrored about the CMC line |
 | cap_array | 200.3 x 221.4 | 48 half units in a checkerboard common centroid inside a ring of 32 dummies tied to VSS |
 
