@@ -1,14 +1,4 @@
 * main -- the whole stage over a level sequence at gain 8 and gain 2
-* Rows main_tt, main: worst sampled output, 8 us into phase 2, against G
-* times its sampled input, % of the 1.0 V full scale (scampmeas.mainseq).
-* 13 samples: gain 8 levels, GSEL low mid-phase-2 (gain 2 from the next
-* sample), gain 2 levels, GSEL high just after the P1E edge that opens the
-* sample (gain 8 from the sample after it), GSEL low inside a phase 1 (gain 2
-* one sample later), gain 2 levels. Input levels up to +-0.95 of the full
-* scale input of their gain (+-62.5 mV at gain 8, +-250 mV at gain 2).
-* Timeline: CLK rises at 10 us + 20k us (phase 2 of cycle k), falls at 20k us;
-* the level of sample k is set at 20k - 5 us, mid-phase-2 of cycle k-1.
-* Run time at tt: about 170 s (CI run of 02192a2: one thread, eight jobs on 8 cores, drawn blocks extracted).
 .include bench/scamp_env.sp
 .include bench/preset_tran.sp
 .param fs8 = 0.0625 fs2 = 0.25
@@ -17,10 +7,13 @@
 .param d9 = {-0.6*fs2} d10 = {-0.8*fs8} d11 = {0.9*fs8} d12 = {-0.9*fs2}
 .param d13 = {0.6*fs2}
 VDD vdd 0 {vdd}
+* ---- CLOCK, GAIN PIN, INPUT LEVELS
 VCLK clksrc 0 pulse(0 {vdd} 10u 10n 10n 9.99u 20u)
+* GSEL low mid-phase-2, high just after the P1E edge that opens a sample, low inside a phase 1
 VGSEL gselsrc 0 pwl(0 {vdd} 114u {vdd} 114.01u 0 190.3u 0 190.31u {vdd}
 + 223u {vdd} 223.01u 0)
 VPD pdsrc 0 0
+* the level of sample k is set at 20k - 5 us, mid-phase-2 of the cycle before
 VSINP sinp 0 pwl(0 0.55 15u 0.55 15.01u {0.55+d1/2} 35u {0.55+d1/2} 35.01u {0.55+d2/2}
 + 55u {0.55+d2/2} 55.01u {0.55+d3/2} 75u {0.55+d3/2} 75.01u {0.55+d4/2}
 + 95u {0.55+d4/2} 95.01u {0.55+d5/2} 115u {0.55+d5/2} 115.01u {0.55+d6/2}

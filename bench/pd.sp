@@ -1,23 +1,12 @@
 * pd -- power-down supply current and the wake-up from a long power-down
-* Rows pd_current and wake_up (scampmeas.wakeup). The run starts in
-* power-down with every node at the level that a long power-down leaves (the
-* operating point with PD high, and the .ic below), the clock running, gain 8,
-* the input at +FS (62.5 mV). The supply current is averaged over the whole
-* cycle 5 to 25 us. PD falls at trel: 30.5 us, just after a rising CLK edge,
-* or 49.99 us, just before one (row wake_up runs both). The bias starts at
-* once; the retiming takes PD low at the next falling edge (40 or 60 us), and
-* the stage spends that whole phase 1 parked before its first phase 2 (50 or
-* 70 us). Wake-up is the time from PD falling until the output common mode
-* stays within 15 mV of 0.55 V and every later sample, read 8 us into phase 2,
-* lies within 0.05% of the last one. The record, 150.5 us past trel, decides
-* wake-up times up to 99.5 us.
-* Run time at tt: about 100 s (CI run of 02192a2: one thread, eight jobs on 8 cores, drawn blocks extracted).
 .include bench/scamp_env.sp
 VDD vdd 0 {vdd}
 VCLK clksrc 0 pulse(0 {vdd} 10u 10n 10n 9.99u 20u)
 VGSEL gselsrc 0 {vdd}
+* PD released at trel, after the current is read over the cycle 5 to 25 us
 .param trel = 30.5u
 VPD pdsrc 0 pwl(0 {vdd} {trel} {vdd} {trel+10n} 0)
+* +FS at gain 8
 VSINP sinp 0 {0.55+0.03125}
 VSINN sinn 0 {0.55-0.03125}
 * The reference that feeds IREF stops with the stage: this source returns
@@ -46,6 +35,7 @@ IREFOFF iref vdd pwl(0 1u {trel} 1u {trel+10n} 0)
 + v(xdut.vicm)=0.05 v(xdut.xp)=0.05 v(xdut.xn)=0.05
 
 * 50 ns steps at most: with 20 ns the run took 510 CPU s at ss_cold (doc/failures.md).
+* the record decides wake-up times up to 99.5 us
 .tran 50n {trel+150.5u}
 .control
 save i(vdd) v(clk) v(pd) v(outp) v(outn)

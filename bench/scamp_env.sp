@@ -1,6 +1,4 @@
 * scamp_env -- the surroundings of scamp shared by the whole-stage benches
-* (included by the decks; not a cell). The deck adds the supply VDD, CLK,
-* GSEL, PD and the input sources VSINP/VSINN at nodes SINP/SINN.
 .include netlist/sc_net.sp
 .include netlist/scamp.sp
 * The 1 uA reference, drawn from the supply (the bench supplies IREF), with

@@ -38,8 +38,8 @@ xtfp  q en ln vdd sg13_lv_pmos w=0.3u l=0.13u     ; 2x the NMOS, as the inverter
 
 * slow inverter of the delay line: long-L devices starve the current
 .subckt pg_dinv a y vdd vss
-xmp y a vdd vdd sg13_lv_pmos w=0.15u l=4u    ; long L: two such pull-ups give the line's 31-42 ns falling delay
-xmn y a vss vss sg13_lv_nmos w=0.15u l=10u   ; long L: two such pull-downs give the line's 21-24 ns rising delay; low leakage
+xmp y a vdd vdd sg13_lv_pmos w=0.15u l=4u    ; long L: two such pull-ups give the line's 31-42 ns falling delay (stand-alone, tt to ff_hot)
+xmn y a vss vss sg13_lv_nmos w=0.15u l=10u   ; long L: two such pull-downs give the line's 21-24 ns rising delay (likewise); low leakage
 .ends pg_dinv
 
 * MOS load capacitor on a delay node (NMOS and PMOS gate caps in parallel so
@@ -87,7 +87,8 @@ xob a1 pb vdd vss pg_oinv
 * clock input: complement for branch 1 (held high, phase 1, while off), buffered true clock for branch 2
 xck1 CLK psb clkb VDD VSS pg_nd2
 xck2 clkb clkd VDD VSS pg_inv
-* branch 1 (phase 1): may start only after P2B is high (P2 off)
+* branch 1 (phase 1): may start only after P2B is high (P2 off); taken from the output
+* port, so the non-overlap holds at the ports
 xn1 clkb P2B x1 VDD VSS pg_nd2
 xe1 x1 e1 VDD VSS pg_inv
 xdl1 e1 p1i VDD VSS pg_dline
@@ -102,7 +103,7 @@ xo1e p1i e1   a1e VDD VSS pg_nd2     ; P1E = p1i AND e1
 xd1e a1e P1E P1EB VDD VSS pg_drv
 xo2  p2i VDD  a2  VDD VSS pg_nd2     ; P2: input b tied high to match the gated paths
 xd2  a2  P2  P2B  VDD VSS pg_drv
-xo1g p1i mb   a1g VDD VSS pg_nd2     ; P1G2 = P1 AND master G2
+xo1g p1i mb   a1g VDD VSS pg_nd2     ; P1G2 = P1 AND master G2: the master holds in phase 1, so no runt pulse
 xd1g a1g P1G2 P1G2B VDD VSS pg_drv
 xo2g p2i sb   a2g VDD VSS pg_nd2     ; P2G2 = P2 AND slave G2 (G8B)
 xd2g a2g P2G2 P2G2B VDD VSS pg_drv

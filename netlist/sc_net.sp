@@ -1,15 +1,13 @@
 * sc_net -- the switched-capacitor network of scamp: cap_array and tg switches
-* Polarity (DR3): Cs on XP samples INP, Cf joins XP to OUTP in phase 2, and XP drives the
-* OTA's inverting input, so V(OUTP) - V(OUTN) = +(Cs/Cf,total) (V(INP) - V(INN)).
-* Gain 8: S7 holds Cg's bottom plate on X, so Cg holds no charge and does not load X. Each
-* Cg switch has its own gated phase (DR2); in the T of S6b, whose two halves are sized
-* together for the loop's resistance, the inner half follows the gain level.
-* Switch sizes: one tg unit where only settling within the phase counts; four units in
-* parallel (repeated instances, about 7 kOhm at ss_cold mid-rail) inside the amplification
-* loop, under the 10 kOhm of DR2.
 .subckt sc_net VDD VSS INP INN XP XN OUTP OUTN VCM VICM P1 P1B P1E P1EB P2 P2B
 + P1G2 P1G2B P2G2 P2G2B G8 G8B
+* Cs on XP samples INP and Cf joins XP to OUTP, and XP drives the OTA's inverting input (DR3)
 XCAP XP XN BSP BSN BFP BFN BGP BGN VSS cap_array
+
+* ---- SWITCHES
+* One tg unit where only settling within the phase counts; four in parallel inside the
+* amplification loop, about 7 kOhm at ss_cold mid-rail, under the 10 kOhm of DR2. Each Cg
+* switch has its own gated phase (DR2).
 * S1: input tracking, phase 1
 XS1P INP BSP P1 P1B VDD VSS tg
 XS1N INN BSN P1 P1B VDD VSS tg
@@ -81,7 +79,7 @@ XS6NP MGN BGN G8B G8 VDD VSS tg
 * S8: the T's middle to VICM at gain 8 (one unit: it carries leakage only)
 XS8P MGP VICM G8 G8B VDD VSS tg
 XS8N MGN VICM G8 G8B VDD VSS tg
-* S7: Cg plates shorted (bottom to X) at gain 8
+* S7: Cg plates shorted (bottom to X) at gain 8, so Cg holds no charge and does not load X
 XS7P BGP XP G8 G8B VDD VSS tg
 XS7N BGN XN G8 G8B VDD VSS tg
 * Estimated wire loads of the outputs' runs to the switches (10 fF each).

@@ -1,20 +1,3 @@
-"""Sampled-output error of the main level sequence, from the main bench
-(DIR/main.dat: time, v(clk), v(gsel), v(inp), v(inn), v(outp), v(outn)).
-
-Sample k is amplified in the phase-2 window that starts at the rising CLK
-edge r_k. Its input vid_k = v(inp) - v(inn) is taken SAMPLE_LEAD before r_k,
-its output vod_k = v(outp) - v(outn) at r_k + tread. The gain is set by the
-GSEL level at the falling CLK edge f_k that began the phase 1 just before
-r_k (the flip-flop captures GSEL in phase 2 and applies it in the next
-phase 1). err_k = (vod_k - G_k vid_k) / fs * 100, % of full scale.
-
-ocm_dev_mv is the largest departure of the output common mode,
-(v(outp) + v(outn)) / 2, from 0.55 V over the record from the rising CLK
-edge of the first sample on (the gain changes included), in mV: the same
-measure as row ocm's on the settle bench (scampmeas.settle.ocm_deviation).
-
-    python3 -m scampmeas.mainseq [DIR] [--tread S] [--fs V] [--gains GH,GL]
-"""
 import sys
 
 import numpy as np
@@ -86,7 +69,14 @@ def parse_gains(text):
 
 
 def _body(argv):
-    p = parser("scampmeas.mainseq", "Sampled-output error of the main level sequence.", "main.dat")
+    p = parser("scampmeas.mainseq", "Sampled-output error of the main level sequence.", "main.dat",
+               "main.dat is a wrdata table of time, v(clk), v(gsel), v(inp), v(inn), v(outp) and "
+               "v(outn). Sample k is amplified in the phase-2 window that starts at rising CLK edge "
+               f"r_k: its input is read {SAMPLE_LEAD * 1e9:g} ns before r_k, its output at r_k + tread, and its gain is "
+               "the GSEL level at the falling edge that began the phase 1 before r_k. err_pct_fs is "
+               "the worst (vod - G vid)/fs in % of full scale. ocm_dev_mv is the largest departure "
+               "of (v(outp) + v(outn))/2 from 0.55 V from the first sample's rising edge on, as row "
+               "ocm measures it on the settle bench.")
     p.add_argument("--tread", type=float, default=8e-6, help="read instant after the rising CLK edge, s (default 8e-6)")
     p.add_argument("--fs", type=float, default=1.0, help="full scale, V (default 1.0)")
     p.add_argument("--gains", default="8,2", help="gains for GSEL high,low (default 8,2)")

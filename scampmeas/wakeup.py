@@ -1,17 +1,3 @@
-"""Wake-up of the stage from power-down (DIR/pd.dat: time, v(clk), v(pd),
-v(outp), v(outn)), with a constant full-scale input.
-
-The record starts in power-down (PD high) and holds one falling PD edge,
-at half PD's swing. The stage is awake when both hold from then on:
-  - the output common mode (outp + outn)/2 stays within 15 mV of 0.55 V;
-  - every full-scale sample of a phase-2 window that starts after PD falls,
-    read `tread` into the window, lies within 0.05% of the last sample of the
-    record.
-t_wake is the later of the two instants, counted from PD falling. As in
-scampmeas.startup, at least MIN_AFTER complete windows must follow it.
-
-    python3 -m scampmeas.wakeup [DIR] [--tread SECONDS]
-"""
 import sys
 
 import numpy as np
@@ -64,7 +50,13 @@ def measure(tab, tread=8e-6):
 
 
 def _body(argv):
-    p = parser("scampmeas.wakeup", "Wake-up time of the stage after power-down.", "pd.dat")
+    p = parser("scampmeas.wakeup", "Wake-up time of the stage after power-down.", "pd.dat",
+               "pd.dat is a wrdata table of time, v(clk), v(pd), v(outp) and v(outn), starting in "
+               "power-down with one falling PD edge. The stage is awake when, from then on, the "
+               "output common mode stays within 15 mV of 0.55 V and every full-scale sample of a "
+               "phase-2 window after PD falls, read tread into the window, lies within 0.05% of the "
+               "record's last sample; t_wake_us counts from PD falling, and at least "
+               f"{MIN_AFTER} complete windows must follow it.")
     p.add_argument("--tread", type=float, default=8e-6, help="read instant into phase 2, s (default 8e-6)")
     a = p.parse_args(argv)
     if not (np.isfinite(a.tread) and a.tread > 0):

@@ -1,21 +1,13 @@
-pd_retime: power-down retiming of phase_gen, PD changed in both phases
-* PD rises at 45 us (phase 2), 95 us (phase 1) and 145 us (phase 2), falls at
-* 65 us (phase 2, frozen), 115 us (phase 1, frozen) and 179.99 us, just before
-* a rising edge. CLK 50 kHz, first rise at 20 us, so phase 2 runs 40-50,
-* 60-70 ... us. Expected: OFF rises at the falling CLK edges of 50, 110 and
-* 150 us, after whole phase 2 windows; OFF falls at once as PD falls; PARK
-* falls and P2 rises at the rising edge after the next falling one, 80, 140
-* and 200 us; no P2 while OFF or PARK is high.
-* Figures in us from the CLK edge named (off_fall_after_pd_*: from PD crossing
-* mid-supply); p2_frozen_max in V.
-* Run time at tt: about 35 s (one thread).
-* Use: ngspice with the kit's corner header (.param vdd, .temp) after this title.
+* pd_retime -- power-down retiming of phase_gen, PD changed in both phases
 .option method=gear reltol=1e-4
 .include ../../netlist/phase_gen.sp
 
 vdd vdd 0 pwl(0 0 10u {vdd})
 vclk clk 0 pulse(0 {vdd} 20u 10n 10n 9.99u 20u)
 vgsel gsel 0 0
+* PD up at 45 (phase 2), 95 (phase 1) and 145 us (phase 2), down at 65 and 115 us (frozen)
+* and at 179.99 us, just before a rising edge. Expected: OFF up at the falling edges of
+* 50, 110 and 150 us, down as PD falls; PARK down and P2 up at 80, 140 and 200 us.
 vpd pd 0 pwl(0 0 45u 0 45.01u {vdd} 65u {vdd} 65.01u 0 95u 0 95.01u {vdd} 115u {vdd} 115.01u 0
 + 145u 0 145.01u {vdd} 179.99u {vdd} 180u 0)
 
