@@ -3,7 +3,11 @@ Design review
 
 The plan of the stage was reviewed before design work (DR1 to DR8) and read
 again for two cases. The first cut on schematic was reviewed (RV1 to RV5), and
-so was the plan for the layout, the model and power-down (LR1 to LR5).
+so was the plan for the layout, the model and power-down (LR1 to LR5). The
+landed stage with its core drawn was run at more corners (RV6 to RV8), and
+the plan beyond the specification was read again (BR1 to BR5). BR1, BR2,
+BR3 and BR5 belong to the modes and to the drawing of the whole stage, which
+come after the power step, and stay open here.
 
 Severity is high where a binding row fails or a figure is measured on a
 circuit that is not the stage. It is medium where a row loses its margin or a
@@ -204,6 +208,94 @@ worst over the corners, unless the cell names another run.
        and 4,748 CPU s at 02192a2, and, with row startup_clear, 858 s and
        4,761 CPU s at 1957d48, and 911 s and 5,068 CPU s at a807d95
        (doc/failures.md).
+   * - RV6
+     - Bench main's record: the output common mode dips to -12.0 mV at tt
+       (-12.8 mV at sf) for some 100 ns at the first gain-2 Φ2 after a gain
+       change. Row ocm runs the settle bench at one gain and misses it.
+     - Medium
+     - The S6b T's middle kept S8's VICM through the Φ1 of the change and met
+       the outputs at the first P2G2. The T's inner half now follows the gain
+       level, so S6 resets the middle with Cg's plate in every gain-2 Φ1.
+     - Project row ocm_main (bench main, every corner, 15 mV).
+       tests/test_mainseq.py (dips of both signs, before the first sample).
+     - {rv6}
+   * - RV7
+     - Process fs, 1.08 V, 27 C: bench settle finds no operating point,
+       "timestep too small, trouble with node iref", every node NaN.
+     - Medium
+     - ngspice's operating point failed at fs, then its fallback. The stage
+       does start there from its supply ramp (bench startup at fs, 1.08 V,
+       27 C: 8.0 us). The transient benches now start the phases at Φ1 by
+       .nodeset, the state that CLK and PD low set (doc/failures.md).
+     - ``make crossings``: sf and fs at 1.08 V, 0 C and 1.32 V, 85 C, block
+       benches and the stage's settle (both gains) and main.
+     - Every entry ran, no row missed (run of fbf7045, below).
+   * - RV8
+     - PD released 0.1 us or 10 ns before a rising edge at ss_cold: PARK
+       falls with the release while the bias needs some 4 us, CMC starts near
+       VSS, the outputs clip, wake-up 240 us against 90.
+     - High
+     - PD taken on the falling edge both ways. The park ends at the rising
+       edge after it, so the bias runs one whole Φ1 or more, and PD low turns
+       the bias on at once.
+     - Row wake_up with PD released at 30.5, 39.9 and 49.99 us (just after a
+       rising edge, just before a falling one, just before a rising one).
+       Block bench pd_retime.
+     - {rv8}
+   * - Offset
+     - Row offset tightened from 20 to 10 mV, the 1 % FS that row main leaves
+       to the offset under mismatch, so that the power step keeps the
+       matching.
+     - Medium
+     - The fold sinks set most of the offset. The VBN sinks took four times
+       their area. The CMC sinks cannot grow, since the output common mode
+       at ff_hot then moved by 10 to 30 mV (doc/failures.md, three
+       attempts).
+     - Project row offset (gain bench, 10 samples a corner).
+     - {offset}
+   * - BR1
+     - In a flat extraction of scamp OUTP is one net, so stab and noise
+       cannot break the loop, and test_stab_wiring would still pass.
+     - High
+     - signoff/scamp.toml lists the drawn leaves so the held-phase benches
+       keep their breaks between them. The drawn top gets its own
+       configuration with closed-loop rows.
+     - The leaf and top configurations, when drawn.
+     - Open, for the drawing of the leaves and of the top cell.
+   * - BR2
+     - Magic extracts every finger: the flat stage near 810 MOS (930 with
+       gain 4) against 500 today, CI some 8,400 to 9,600 CPU s.
+     - Medium
+     - Fewest fingers the kit allows, one flat settle run timed first, mode
+       rows on short benches, CPU budgeted bench by bench.
+     - The README's bench table, the CI log.
+     - Open, for the modes and the drawing. {br2}
+   * - BR3
+     - IREF scaled to 0.5 and 0.25 uA: the branch sources' margin at ff,
+       85 C, 1.08 V falls to 17 and -5 mV, VBPC's narrow diode does not
+       scale.
+     - Medium
+     - VBPC from a device whose margin scales with n UT, and rows of the
+       rate-scaled mode.
+     - Rows of the rate-scaled mode.
+     - Open, for the modes.
+   * - BR4
+     - A VICM wake-up branch enabled by PARK depends on when PD falls;
+       released just before a rising edge at ss_cold it needs some 60 us.
+     - Medium
+     - VICM keeps its 0.5 uA running branch through the power step, and the
+       park holds a whole Φ1 (RV8).
+     - Row wake_up with PD just before a rising edge (49.99 us), at every
+       corner.
+     - {br4}
+   * - BR5
+     - The model reads Cf from the extracted cap_array alone. Runs of X beside
+       OUT in sc_net and the top add capacitance only the transistors see.
+     - Medium
+     - The model reads X-to-output capacitance from the extracted sc_net.
+       x_to_out rows on sc_net and the top, a Cg1-to-Cg2 lead row.
+     - Rows of the drawn sc_net and top.
+     - Open, for the modes and the drawing.
 
 Crossings
 ---------
@@ -212,8 +304,9 @@ Crossings
 ranges and at the MOS skews, and the whole stage's settle and main at ff,
 1.08 V, 85 C and at sf and fs (1.08 V, 0 C and 1.32 V, 85 C), and records
 the figures in ``doc/crossings.md`` with the commit that made them. In the
-run of commit 2acc501 every entry ran and no row was missed. At the skews
-settling took at most 2.78 us (sf, 1.32 V, 85 C, gain 8), main read at most
-0.047 % FS, and the output common mode moved by up to 11.5 mV (sf, 1.08 V,
-0 C, gain 2), against 9.81 mV at ss_cold in CI. The slow tail of RV2 showed at ff, 1.08 V, 85 C, and that case is
-kept as rows settle_g8_lowv and settle_g2_lowv.
+run of commit fbf7045, on the power step's sizes, every entry ran and no row
+was missed. Over those whole-stage runs settling took at most 4.0 us (sf,
+1.32 V, 85 C, gain 8), main read at most 0.069 % FS (ff, 1.08 V, 85 C), and
+the output common mode moved by up to 9.2 mV (sf, 1.08 V, 0 C, gain 2). The
+slow tail of RV2 showed at ff, 1.08 V, 85 C, and that case is kept as rows
+settle_g8_lowv and settle_g2_lowv.
