@@ -64,3 +64,9 @@ VFFSB xpg.sb 0 {(1-gsel)*vdd}
 * The power-down slave holds while CLK is high: forced to its running state the same way.
 VPDS xpg.ps 0 0
 VPDSB xpg.psb 0 {vdd}
+* The phases at the operating point: phase 2, as CLK high and {gsel} set them. Without
+* this start the operating point at ss_cold, gain 2, did not converge and ngspice's
+* fallback stopped at node iref, as in RV7 (doc/failures.md).
+.nodeset v(p1)=0 v(p1b)={vdd} v(p1e)=0 v(p1eb)={vdd} v(p2)={vdd} v(p2b)=0
++ v(p1g2)=0 v(p1g2b)={vdd} v(p2g2)={(1-gsel)*vdd} v(p2g2b)={gsel*vdd}
++ v(g8)={gsel*vdd} v(g8b)={(1-gsel)*vdd} v(off)=0 v(park)=0 v(parkb)={vdd}

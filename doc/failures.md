@@ -190,8 +190,16 @@ are from schematic simulations (ngspice, the kit's models) unless stated.
   gain 8, reads 2.309 us and 5.528 mV before and after. Main at fs, 1.08 V,
   27 C had run on the fallback (0.0333 % FS) and now reads 0.0321 % FS;
   settle there, gain 8, reads 2.34 us and 6.41 mV (signoff sim on
-  tools/crossings.toml, drawn blocks extracted, this branch before the
-  merge).
+  tools/crossings.toml, drawn blocks extracted, before the power step).
+- **The held-phase benches lost their operating point at ss_cold, gain 2,
+  after the power step.** Cause: as in RV7, the solve of the phase
+  generator. Bench stab stopped with "Transient op failed, timestep too
+  small, trouble with node iref" in the CI run of 3d7f7d8. The new phase
+  generator with the old OTA and bias sizes converged, and so did the old
+  phase generator with the new sizes. Fix: stage_held.sp starts the phases
+  at phase 2, the state that CLK high and {gsel} set, by .nodeset. Stab and
+  noise then converge at the three corners and both gains, pm_dm 90.3 deg
+  and pm_cm 82.2 deg at ss_cold, gain 2, as with the old phase generator.
 - **Time step too small where the preset switch opens.** Cause: an ideal
   switch of 1 Ohm and 1e16 Ohm; a faulted run (F2) stopped at its node.
   Fix: 1 kOhm and 1e14 Ohm.
