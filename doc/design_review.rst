@@ -13,7 +13,7 @@ Severity is high where a binding row fails or a figure is measured on a
 circuit that is not the stage. It is medium where a row loses its margin or a
 fault, test or time budget no longer shows what it claims, and low for the
 documents. The figures of a failing case are the review's own. A figure under
-the status comes from ``.ci/run`` on a clean clone of commit 1957d48, with
+the status comes from ``.ci/run`` on a clean clone of commit a457f88, with
 ota_fc, cmfb_sc and cap_array extracted and the other cells as schematic,
 worst over the corners, unless the cell names another run.
 
@@ -34,7 +34,8 @@ worst over the corners, unless the cell names another run.
      - Output branches at 0.6 of the tail or more, the CMFB's share of the
        sinks above the worst imbalance, slew as (I_tail/2)/CL,eff.
      - Row ocm (bench settle) at both gains.
-     - Met, 9.81 mV at ss_cold, gain 2.
+     - Met, 8.10 mV at ss_cold, gain 2, with branches at 0.63 of the tail
+       after the power step.
    * - DR2
      - In-loop switches of 100 kOhm put a pole near the crossover. Row pm_dm
        at gain 2, ss_cold, 1.08 V reads 45 to 50 deg.
@@ -42,7 +43,7 @@ worst over the corners, unless the cell names another run.
      - S2 and the Cf and Cg switches to OUT are four tg units, under 10 kOhm.
        Cg has its own gated phases.
      - Rows ron_track, ron_loop (bench tg_ron) and pm_dm at both gains.
-     - Met, 6.7 kOhm at ss_cold, pm_dm 86.4 deg at ff_hot, gain 2.
+     - Met, 6.7 kOhm at ss_cold, pm_dm 86.9 deg at ff_hot, gain 2.
    * - DR3
      - XP on the non-inverting input with Cf from XP to OUTP latches.
      - High
@@ -75,14 +76,14 @@ worst over the corners, unless the cell names another run.
        counted once, noiseless bench elements.
      - Bench noise with scampmeas.noise, which prints each part.
        tests/test_noise.py.
-     - Met, 71.2 uV at ff_hot (estimate). See RV1.
+     - Met, 69.6 uV at ff_hot (estimate). See RV1.
    * - DR7
      - About 46 stage transients, each converging the CMFB for 10 to 15
        cycles, take 9 to 18 of the 30 minutes.
      - Medium
      - Benches but startup start from a preset CMFB state. Each is timed.
      - The README's bench table, the CI log.
-     - Met. The whole ``.ci/run`` took 858 s on 8 cores and 4,761 CPU s
+     - Met. The whole ``.ci/run`` took 868 s on 8 cores and 5,375 CPU s
        (LR5).
    * - DR8
      - Lost non-overlap shorts nodes only after X is frozen. Main does not
@@ -93,7 +94,7 @@ worst over the corners, unless the cell names another run.
      - Fault tests/faults/f4_p1e_wrong_tap.patch, fails spec:main_tt.
        Bench main runs at abstol 10 pA, since at 1 pA the faulted run
        stopped with a time step too small and gave no figure.
-     - Caught, main_tt 46.9 % FS under the fault.
+     - Caught, main_tt 47.1 % FS under the fault.
    * - Case 1
      - A preset CMFB state hides part of the settled output common mode.
        Settle at tt drifted 0.62 mV a cycle, mostly from VBCM limit-cycling.
@@ -101,7 +102,7 @@ worst over the corners, unless the cell names another run.
      - VBCM from a diode, no loop. Settle alternates -FS and +FS from the
        first sample after four warm-up cycles.
      - Project row ocm_drift (bench settle) at both gains.
-     - Met, 0.100 mV at ff_hot, gain 8.
+     - Met, 0.091 mV at ff_hot, gain 8.
    * - Case 2
      - Phase 1 shorts OUTP to OUTN soon after CLK falls. A converter that
        samples later takes a collapsed sample that no bench reads.
@@ -119,7 +120,8 @@ worst over the corners, unless the cell names another run.
        over one phase, raw figure beside. OTA resized for margin.
      - tests/test_noise.py (a known held excess). Row noise, 72 uV or less
        wanted for 10% margin.
-     - Met, 65.7, 68.4 and 71.2 uV at ss_cold, tt and ff_hot.
+     - Met, 64.1, 66.8 and 69.6 uV at ss_cold, tt and ff_hot, within the
+       72 uV wanted after the power step.
    * - RV2
      - Settle at gain 8, ff, 85 C, 1.08 V takes 7.31 of 8 us, a slow tail
        peaking at +0.083% at 5 us, as from a booster doublet.
@@ -128,7 +130,7 @@ worst over the corners, unless the cell names another run.
        Cg's bottom plate, which S7 ties to X. S6b is now a T whose middle S8
        holds at VICM at gain 8 (doc/failures.md).
      - Project rows settle_g8_lowv and settle_g2_lowv.
-     - Met, 2.76 us and 1.41 us.
+     - Met, 3.95 us and 2.03 us.
    * - RV3
      - Mismatch gives output offsets up to 25.6 mV (main at tt), which no row
        sees, since gain_g8 takes a slope.
@@ -136,9 +138,9 @@ worst over the corners, unless the cell names another run.
      - A project row on output offset at every corner, stated in the
        datasheet, lowered with the noise sizing.
      - Project row offset from the gain bench's samples, limit 20 mV (2% of
-       the converter's 1.0 Vpp range).
-     - Met, 7.48 mV at ss_cold. The datasheet states the offset and its
-       limit and plots every sample.
+       the converter's 1.0 Vpp range), 10 mV since the power step.
+     - Not met at 10 mV, see the row Offset below. The datasheet states the
+       offset and its limit and plots every sample.
    * - RV4
      - A change of scamp.sp not carried to stab leaves the margins measured
        on another circuit.
@@ -165,7 +167,7 @@ worst over the corners, unless the cell names another run.
      - Met. The literal sums read 0.70 and 0.69 fF (x_to_out_p_all, _n_all)
        after the plates were drawn 4 um inside the MIM (doc/failures.md). The
        model counts 0.33 fF a side into Cf (coupling_ff of bench model), and
-       model_agree reads 0.038 % FS at ff_hot.
+       model_agree reads 0.045 % FS at ff_hot.
    * - LR2
      - 1 fF from P2 to a Cr top plate shifts the output common mode by about
        7 mV, and ocm fails.
@@ -173,7 +175,7 @@ worst over the corners, unless the cell names another run.
      - Phases kept away from the Cr top plates and CMC, or shielded.
      - Rows phase_rtp, phase_rtn, phase_cmc and cm_shift of
        signoff/cmfb_sc.toml. Row ocm on the extracted cmfb_sc.
-     - Met, 0.030 fF to each Cr plate and 0.021 fF to CMC, ocm 9.81 mV with
+     - Met, 0.030 fF to each Cr plate and 0.021 fF to CMC, ocm 8.10 mV with
        cmfb_sc extracted. F2, the RT via on the wrong line, fails cm_shift.
    * - LR3
      - A swapped centroid unit passes LVS and moves nothing. An OTA slip fails
@@ -183,8 +185,8 @@ worst over the corners, unless the cell names another run.
        offsets. An A0 row from a short OTA bench, which F1 fails.
      - tests/test_rules.py (centroid cases). F3 and F1 as fault entries.
      - F3 caught by LVS. Centroid row met, 0 um. F1 (the PMOS cascodes'
-       gate line on VBP) caught by model_a0, 59.2 dB at ss_cold under the
-       fault against 79.9 dB or more without it.
+       gate line on VBP) caught by model_a0, 60.1 to 62.7 dB under the
+       fault against 81.0 dB or more without it.
    * - LR4
      - PD retimed by the GSEL flip-flop never passes a frozen generator. A
        wake-up from a short rest reads too few cycles.
@@ -193,7 +195,7 @@ worst over the corners, unless the cell names another run.
        the leaked state.
      - Bench pd with rows pd_current and wake_up, and the block bench
        pd_retime, which changes PD in both phases.
-     - Met, 563 nA at ff_hot and 67.5 us (three samples) at ss_cold.
+     - Met, 548 nA at ff_hot and 58.1 us at ss_cold. See RV8.
    * - LR5
      - Extracted fingers take the stage from 257 to about 600 devices, some
        28 minutes on 8 cores.
@@ -206,8 +208,9 @@ worst over the corners, unless the cell names another run.
        phase generator's flip-flops rebuilt with 60 fewer MOS and a 50 ns
        maximum step in the transient benches brought it to 844 s on 8 cores
        and 4,748 CPU s at 02192a2, and, with row startup_clear, 858 s and
-       4,761 CPU s at 1957d48, and 911 s and 5,068 CPU s at a807d95
-       (doc/failures.md).
+       4,761 CPU s at 1957d48, 911 s and 5,068 CPU s at a807d95, and after
+       the power step, with six more pd runs, 868 s and 5,375 CPU s at
+       a457f88 (doc/failures.md).
    * - RV6
      - Bench main's record: the output common mode dips to -12.0 mV at tt
        (-12.8 mV at sf) for some 100 ns at the first gain-2 Φ2 after a gain
@@ -218,7 +221,8 @@ worst over the corners, unless the cell names another run.
        level, so S6 resets the middle with Cg's plate in every gain-2 Φ1.
      - Project row ocm_main (bench main, every corner, 15 mV).
        tests/test_mainseq.py (dips of both signs, before the first sample).
-     - {rv6}
+     - Met, 7.76, 8.00 and 6.69 mV at tt, ss_cold and ff_hot, the worst now
+       in the steady gain-2 Φ1.
    * - RV7
      - Process fs, 1.08 V, 27 C: bench settle finds no operating point,
        "timestep too small, trouble with node iref", every node NaN.
@@ -241,7 +245,8 @@ worst over the corners, unless the cell names another run.
      - Row wake_up with PD released at 30.5, 39.9 and 49.99 us (just after a
        rising edge, just before a falling one, just before a rising one).
        Block bench pd_retime.
-     - {rv8}
+     - Met, 38.1, 58.1 and 41.7 us at tt, ss_cold and ff_hot, the worst of
+       the three release times at each.
    * - Offset
      - Row offset tightened from 20 to 10 mV, the 1 % FS that row main leaves
        to the offset under mismatch, so that the power step keeps the
@@ -252,7 +257,8 @@ worst over the corners, unless the cell names another run.
        at ff_hot then moved by 10 to 30 mV (doc/failures.md, three
        attempts).
      - Project row offset (gain bench, 10 samples a corner).
-     - {offset}
+     - Not met, 18.1 mV at ff_hot (sample 3 of 10), 6 of 30 samples above
+       10 mV. In signoff/pending with its best figure.
    * - BR1
      - In a flat extraction of scamp OUTP is one net, so stab and noise
        cannot break the loop, and test_stab_wiring would still pass.
@@ -269,7 +275,8 @@ worst over the corners, unless the cell names another run.
      - Fewest fingers the kit allows, one flat settle run timed first, mode
        rows on short benches, CPU budgeted bench by bench.
      - The README's bench table, the CI log.
-     - Open, for the modes and the drawing. {br2}
+     - Open, for the modes and the drawing. This step's ``.ci/run``: 868 s
+       and 5,375 CPU s.
    * - BR3
      - IREF scaled to 0.5 and 0.25 uA: the branch sources' margin at ff,
        85 C, 1.08 V falls to 17 and -5 mV, VBPC's narrow diode does not
@@ -287,7 +294,8 @@ worst over the corners, unless the cell names another run.
        park holds a whole Φ1 (RV8).
      - Row wake_up with PD just before a rising edge (49.99 us), at every
        corner.
-     - {br4}
+     - Met, 48.0 us at ss_cold with PD at 49.99 us, 58.1 us with PD at
+       39.9 us.
    * - BR5
      - The model reads Cf from the extracted cap_array alone. Runs of X beside
        OUT in sc_net and the top add capacitance only the transistors see.

@@ -2,6 +2,8 @@
 import importlib.util
 from pathlib import Path
 
+import pytest
+
 ROOT = Path(__file__).resolve().parent.parent
 spec = importlib.util.spec_from_file_location("datasheet_plots", ROOT / "tools" / "datasheet_plots.py")
 plots = importlib.util.module_from_spec(spec)
@@ -29,3 +31,21 @@ def test_offset_without_its_figure_fails(tmp_path, capsys):
     err = capsys.readouterr().err
     assert "sample_4" in err and "no vos_mv" in err
     assert not (tmp_path / "ds_offset.png").exists()
+
+
+def test_offset_limit_read_from_the_configuration(tmp_path):
+    cfg = tmp_path / "c.toml"
+    cfg.write_text('[[spec]]\nname = "gain_g8"\nfigure = "gain.err_pct"\nmax = 1.0\n'
+                   '[[spec]]\nname = "offset"\nfigure = "gain.vos_abs_mv"\nmax = 10.0\n')
+    assert plots.row_max("offset", str(cfg)) == 10.0
+    assert plots.row_max("gain_g8", str(cfg)) == 1.0
+
+
+def test_offset_limit_missing_or_garbled_fails(tmp_path):
+    cfg = tmp_path / "c.toml"
+    cfg.write_text('[[spec]]\nname = "gain_g8"\nfigure = "gain.err_pct"\nmax = 1.0\n')
+    with pytest.raises(plots.MeasError):
+        plots.row_max("offset", str(cfg))
+    cfg.write_text('[[spec]\nname = "offset"\n')
+    with pytest.raises(plots.MeasError):
+        plots.row_max("offset", str(cfg))

@@ -10,9 +10,11 @@ import numpy as np
 from scipy.integrate import trapezoid
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from scampmeas import model, noise, settle  # noqa: E402
 from scampmeas.mainseq import samples  # noqa: E402
 from scampmeas.wave import MeasError, read_table, value_at  # noqa: E402
+from datasheet_results import ResultError, read_rows  # noqa: E402
 
 CORNERS = ("tt", "ss_cold", "ff_hot")
 COLOURS = {"tt": "tab:green", "ss_cold": "tab:blue", "ff_hot": "tab:red"}
@@ -20,6 +22,7 @@ SIZE = (6.4, 4.0)
 DPI = 90
 TMEAS = 160e-6   # as the settle bench's post script
 FS = 1.0         # differential full scale, V
+CONFIG = "signoff/scamp.toml"
 
 
 def folder(run, bench, where):
@@ -86,8 +89,20 @@ def noise_plot(run, out, corner="ff_hot"):
     plt.close(fig)
 
 
-def offset_plot(run, out):
+def row_max(name, config=CONFIG):
+    """The max of row name in the configuration (and what it includes)."""
+    try:
+        hits = [hi for n, _, _, hi, _, _ in read_rows(config) if n == name]
+    except ResultError as e:
+        raise MeasError(str(e)) from None
+    if len(hits) != 1 or hits[0] is None:
+        raise MeasError(f"{config}: row {name} has no single max")
+    return float(hits[0])
+
+
+def offset_plot(run, out, config=CONFIG):
     """Signed output offset of every mismatch sample of the gain bench."""
+    limit = row_max("offset", config)
     fig, ax = plt.subplots(figsize=SIZE)
     for i, c in enumerate(CORNERS):
         vals = []
@@ -99,12 +114,12 @@ def offset_plot(run, out):
                 raise MeasError(f"{log}: no vos_mv")
             vals.append(float(m[-1]))
         ax.plot(np.arange(1, 11) + (i - 1) * 0.15, vals, "o", color=COLOURS[c], label=c)
-    for y in (-20, 20):
+    for y in (-limit, limit):
         ax.axhline(y, color="k", lw=0.8, ls="--")
     ax.axhline(0, color="0.7", lw=0.6)
     ax.set_xlabel("mismatch sample")
     ax.set_ylabel("output offset at gain 8 (mV)")
-    ax.set_title("Output offset, fixed-seed mismatch (limit +-20 mV)")
+    ax.set_title(f"Output offset, fixed-seed mismatch (limit +-{limit:g} mV)")
     ax.legend()
     fig.tight_layout()
     fig.savefig(os.path.join(out, "ds_offset.png"), dpi=DPI)

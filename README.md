@@ -37,49 +37,74 @@ stays on, so its middle is reset with Cg's plate in every phase 1.
 
 The datasheet (`doc/datasheet.md`) holds every row of the sign-off per
 corner, with its view, the definitions and the main curves. Figures from
-`.ci/run` on a clean clone of commit 1957d48 (2026-12-24), with ota_fc,
+`.ci/run` on a clean clone of commit a457f88 (2026-12-25), with ota_fc,
 cmfb_sc and cap_array extracted (capacitance only) and bias_gen, phase_gen
 and tg as schematic (signoff prints "on the schematic" for such a mixed
 stage). Worst value over tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, 0 C, wcs
-passives) and ff_hot (ff, 1.32 V, 85 C, bcs passives).
+passives) and ff_hot (ff, 1.32 V, 85 C, bcs passives). Where the power step
+set the stage a margin inside the limit, the table gives it.
 
-| row | limit | worst (corner) | state |
-|---|---|---|---|
-| main_tt | <= 1 % FS | 0.026 % FS (tt) | met |
-| main | <= 1 % FS | 0.059 % FS (ff_hot) | met |
-| settle_g8 | <= 8 us | 2.75 us (ff_hot) | met |
-| settle_g2 | <= 8 us | 1.40 us (ff_hot) | met |
-| ocm | <= 15 mV | 9.81 mV (ss_cold, gain 2) | met |
-| gain_g8 (10 mismatch samples a corner) | <= 1 % | 0.18 % (ff_hot) | met |
-| pm_dm | >= 60 deg | 86.4 deg (ff_hot, gain 2) | met |
-| pm_cm | >= 55 deg | 82.5 deg (ss_cold, gain 8) | met |
-| noise (estimate, gain 8, 85 C) | <= 80 uV rms | 71.2 uV (ff_hot) | met |
-| power (tt) | <= 40 uW | 28.5 uW | met |
-| startup | <= 500 us | 40.1 us (ss_cold) | met |
-| startup_clear (own, wake latch held clear in the ramp) | <= 500 us | 220 us (ss_cold) | met |
-| model_agree (model against transistors) | <= 0.1 % FS | 0.038 % FS (ff_hot) | met |
-| thd (stretch, model) | <= -70 dBc | -88.4 dBc (ss_cold) | met |
-| model_a0 (own) | >= 66 dB | 79.9 dB (ff_hot) | met |
-| model_gbw (own) | >= 3 MHz | 4.82 MHz (ff_hot) | met |
-| ocm_drift (own) | <= 0.2 mV | 0.100 mV (ff_hot, gain 8) | met |
-| ron_track (own, tg schematic) | <= 100 kOhm | 26.8 kOhm (ss_cold) | met |
-| ron_loop (own, tg schematic) | <= 10 kOhm | 6.7 kOhm (ss_cold) | met |
-| settle_g8_lowv (own, ff_hot at 1.08 V) | <= 8 us | 2.76 us | met |
-| settle_g2_lowv (own) | <= 8 us | 1.41 us | met |
-| offset (own, 10 mismatch samples a corner) | <= 20 mV | 7.48 mV (ss_cold) | met |
-| pd_current (own) | <= 1000 nA | 563 nA (ff_hot) | met |
-| wake_up (own) | <= 90 us | 67.5 us (ss_cold) | met |
+| row | limit | margin held | worst (corner) | state |
+|---|---|---|---|---|
+| main_tt | <= 1 % FS | | 0.020 % FS (tt) | met |
+| main | <= 1 % FS | | 0.060 % FS (ff_hot) | met |
+| settle_g8 | <= 8 us | 6 us | 3.93 us (ff_hot) | met |
+| settle_g2 | <= 8 us | 6 us | 2.02 us (ff_hot) | met |
+| ocm | <= 15 mV | 12 mV | 8.10 mV (ss_cold, gain 2) | met |
+| gain_g8 (10 mismatch samples a corner) | <= 1 % | | 0.18 % (ff_hot) | met |
+| pm_dm | >= 60 deg | | 86.9 deg (ff_hot, gain 2) | met |
+| pm_cm | >= 55 deg | | 82.0 deg (ss_cold, gain 8) | met |
+| noise (estimate, gain 8, 85 C) | <= 80 uV rms | 72 uV | 69.6 uV (ff_hot) | met |
+| power (tt) | <= 40 uW | | 19.2 uW | met |
+| power_budget (own, tt) | <= 20 uW | | 19.2 uW | met |
+| power_corners (own) | <= 40 uW | | 21.6 uW (ff_hot), 17.1 uW at ss_cold | met |
+| startup | <= 500 us | | 40.1 us (ss_cold) | met |
+| startup_clear (own, wake latch held clear in the ramp) | <= 500 us | | 220 us (ss_cold) | met |
+| model_agree (model against transistors) | <= 0.1 % FS | | 0.045 % FS (ff_hot) | met |
+| thd (stretch, model) | <= -70 dBc | | -89.2 dBc (ss_cold) | met |
+| model_a0 (own) | >= 66 dB | | 81.0 dB (ff_hot) | met |
+| model_gbw (own) | >= 3 MHz | | 3.37 MHz (ff_hot) | met |
+| ocm_drift (own) | <= 0.2 mV | | 0.091 mV (ff_hot, gain 8) | met |
+| ocm_main (own, over bench main) | <= 15 mV | 12 mV | 8.00 mV (ss_cold) | met |
+| ron_track (own, tg schematic) | <= 100 kOhm | | 26.8 kOhm (ss_cold) | met |
+| ron_loop (own, tg schematic) | <= 10 kOhm | | 6.7 kOhm (ss_cold) | met |
+| settle_g8_lowv (own, ff_hot at 1.08 V) | <= 8 us | 6 us | 3.95 us | met |
+| settle_g2_lowv (own) | <= 8 us | 6 us | 2.03 us | met |
+| offset (own, 10 mismatch samples a corner) | <= 10 mV | | 18.1 mV (ff_hot, sample 3) | not met, pending |
+| pd_current (own) | <= 1000 nA | | 548 nA (ff_hot) | met |
+| wake_up (own, three release times) | <= 90 us | | 58.1 us (ss_cold, PD just before a falling edge) | met |
 
-The offset limit is 2% of the converter's 1.0 Vpp input range. Start-up
-read 180 to 220 us before the power-down was added (CI run of 71c2fb8) and
-8 to 40 us after it. The cause: the supply ramp leaves the power-down's wake
-latch set, so PARK holds the outputs on VCM and CMC on VBCM until the
-first rising CLK edge, and the CMFB starts at its DC law (a run of bench
+The offset limit is 1 % of the converter's 1.0 Vpp input range, the share
+of row main's 1 % FS that we leave to the offset under mismatch. The stage
+misses it in 6 of the 30 samples. The fold sinks, in weak inversion at
+twice the input pair's current, set most of the OTA's input offset, and the
+CMC sinks cannot take more area (doc/failures.md, three attempts). The row
+stays in `signoff/pending` until the OTA's offset is stored in phase 1.
+
+Start-up read 180 to 220 us before the power-down was added (CI run of
+71c2fb8) and 8 to 40 us after it. The cause: the supply ramp leaves the
+power-down's retiming set, so PARK holds the outputs on VCM and CMC on VBCM
+until the stage wakes, and the CMFB starts at its DC law (a run of bench
 startup at ss_cold with PARK, OFF and CMC saved, on 970c2a2; tt and ff_hot
-were not traced). The latch may power up in either state, so row
-startup_clear holds it clear through the ramp: 200, 220 and 180 us at tt,
+were not traced). The latches may power up in either state, so row
+startup_clear holds them clear through the ramp: 200, 220 and 180 us at tt,
 ss_cold and ff_hot. A host that holds PD high through the supply ramp
 gets the defined start of row wake_up.
+
+## Power
+
+The power step brought the stage from 28.5 uW (CI run of 1957d48) to
+19.2 uW at tt, with every row but offset met inside the margins above. Bench
+ota_dc at tt reads 12.6 uA in the OTA (tail 5.5 uA, branches 3.4 uA each,
+boosters 0.22 uA each) and bench bias_op 3.39 uA in bias_gen with IREF;
+the phase generator takes the rest, some 0.03 uA (runs of a9b6736). The
+OTA's sources keep their 0.33 uA per 8u/4u finger and their L, so their
+share of gm, and with it the OTA's integrated thermal noise, stays as it
+was. At ff_hot the noise estimate reads 69.6 uV against 71.2 uV before:
+kT/C 47.9 uV, the OTA 50.1 uV (52.2 before) with 19.1 uV of flicker (20.0
+before), the switches 6.6 uV (the CI runs of a457f88 and 1957d48). The
+VBN sinks took four times their area for the offset, which also lowered
+their flicker.
 
 ## Model
 
@@ -115,8 +140,8 @@ model reads high against the transistors by 0.007 % of the output at gain 8 and
 0.055 % at gain 2 at tt, and by 0.04 % and 0.085 % at ff_hot. The output
 does not drift in phase 2 at tt, so it is no leakage; at gain 2 it is as if
 some 1.7 fF more stood on the feedback side. We have not found its cause.
-The worst sample in the CI run of 1957d48 is 0.038 % FS at ff_hot, gain 2,
-against 0.1 %.
+The worst sample in the CI run of a457f88 is 0.045 % FS at ff_hot, against
+0.1 % (0.038 % in the run of 1957d48, before the power step).
 Row thd takes 1024 samples of a full-scale sine at gain 8, 31 periods, from
 the model alone, and sums harmonics 2 to 10.
 
@@ -189,25 +214,29 @@ Also:
   ranges and at the MOS skews, and the stage's settle and main at ff,
   1.08 V, 85 C and at the skews, sf and fs at 1.08 V, 0 C and at 1.32 V,
   85 C (`tools/crossings.toml`, outside `signoff/` so that CI does not run
-  it), and writes `doc/crossings.md`.
+  it), and writes `doc/crossings.md` (about 25 minutes on 8 cores).
 
 CI is `.ci/run`: `make test`, `make rules`, then `signoff run` on each
 configuration in `signoff/`, then the pending list. It installs Icarus
 Verilog from the distribution where the machine lacks it. It fails on a test
-failure, SIGNOFF FAIL or SIGNOFF ERROR. The CI run of commit 1957d48 on a
-clean clone, with no other load on the machine, took 858 s on 8 cores and
-4,761 CPU s (user and system time of the whole `.ci/run`, `/usr/bin/time`),
-within the 6,000 CPU s that we aim at; the run of a807d95 (the same GDS
-and figures) took 911 s and 5,068 CPU s. The run of 5aeb2eb had taken
-8,222 CPU s; the phase generator's smaller flip-flops and a 50 ns maximum
-step in the transient benches brought it to 4,748 CPU s at 02192a2, before
-row startup_clear's three runs were added (doc/failures.md).
+failure, SIGNOFF FAIL or SIGNOFF ERROR. The CI run of commit a457f88 on a
+clean clone (HOME empty, CI=true), with no other load on the machine, took
+868 s on 8 cores and 5,375 CPU s (user and system time of the whole
+`.ci/run`, `/usr/bin/time`), within the 6,000 CPU s that we aim at; the run
+of 1957d48 before the power step had taken 858 s and 4,761 CPU s. Row
+wake_up's two new release times add six pd runs. The run of 5aeb2eb had
+taken 8,222 CPU s; the phase generator's smaller flip-flops and a 50 ns
+maximum step in the transient benches brought it to 4,748 CPU s at 02192a2
+(doc/failures.md).
 
 Tools the project needs, on the machine and not installable from a
 Python registry: Icarus Verilog 12 or later (`iverilog`, `vvp`), `signoff` (the project's sign-off command; `signoff help`),
 ngspice 45, KLayout and Magic as signoff uses them, and the IHP SG13G2 kit
 under `$PDK_ROOT/ihp-sg13g2`. Only a last line of `SIGNOFF PASS` from
-`signoff run` is signed off.
+`signoff run` is signed off. The stage's own configuration,
+`signoff/scamp.toml`, ends in SIGNOFF OPEN while row offset stands in
+`signoff/pending`, so the stage is not signed off; ota_fc, cmfb_sc and
+cap_array end in SIGNOFF PASS.
 
 ## Interface
 
@@ -254,10 +283,10 @@ the first rising edge after the release, which could come a few ns after it
 from VBCM, and CMC carries some twenty times Cc in gate capacitance, so the
 first phase 2 still starts with a common-mode error of +7 mV (tt), -20 mV
 (ff_hot) and +20 mV (ss_cold) at full-scale output (`signoff sim` runs of
-bench pd, core extracted, PD released just after or just before a rising
-edge), which the CMFB removes by about a third each cycle. Wake-up
-therefore takes one sample at tt, two at ff_hot and three at ss_cold from
-the first phase 2 (rows pd_current and wake_up).
+bench pd before the power step, core extracted, PD released just after or
+just before a rising edge), which the CMFB removes by about a third each
+cycle. Wake-up therefore takes one to three samples from the first phase 2
+(rows pd_current and wake_up).
 
 Released just before a falling edge, the bias has one phase 1 before the
 park ends, the shortest time of any release. In a run of bench pd at
@@ -291,23 +320,23 @@ reaches OFF 1 to 2 ns after PD crosses mid-supply, in either phase.
 
 ## Benches
 
-Run times of one run at tt in the CI run of commit 02192a2 (8 cores, eight
+Run times of one run at tt in the CI run of commit a457f88 (8 cores, eight
 jobs at once, each on one thread, the drawn cells extracted), from the
 times of the run folders' files.
 
 | bench | rows | what | time a run |
 |---|---|---|---|
-| main | main_tt, main, ocm_main | 13 samples over +-0.95 FS at gain 8 and 2, GSEL changed mid-phase-2, after the P1E edge and inside a phase 1 | 170 s |
-| settle | settle_g8, settle_g2, ocm, ocm_drift, settle_*_lowv | -FS/+FS alternating, 8 warm-up and 4 measured cycles | 137 to 150 s |
-| gain | gain_g8, offset | +-0.8 FS at gain 8, slope and intercept; 10 mismatch samples | 28 to 44 s a sample |
-| stab | pm_dm, pm_cm | held in phase 2, loop opened at the OTA outputs, DM and CM | 7 to 13 s |
-| noise | noise | held in phase 2, .noise from 0.5 Hz to 100 MHz | 5 s |
-| power | power, power_budget, power_corners | three cycles after three warm-up cycles | 58 s |
-| pd | pd_current, wake_up | starts in a long power-down (.ic at the levels leakage leaves), PD falls at 30.5, 39.9 or 49.99 us (just after a rising edge, just before a falling one, just before a rising one), +FS at gain 8, 150.5 us more at steps of at most 50 ns | 103 s |
-| startup | startup, startup_clear | supply ramp 0 to vdd in 10 us, 400 us; the wake latch free or held clear in the ramp | 240 s |
+| main | main_tt, main, ocm_main | 13 samples over +-0.95 FS at gain 8 and 2, GSEL changed mid-phase-2, after the P1E edge and inside a phase 1 | 131 s |
+| settle | settle_g8, settle_g2, ocm, ocm_drift, settle_*_lowv | -FS/+FS alternating, 8 warm-up and 4 measured cycles | 121 to 134 s |
+| gain | gain_g8, offset | +-0.8 FS at gain 8, slope and intercept; 10 mismatch samples | 27 to 35 s a sample |
+| stab | pm_dm, pm_cm | held in phase 2, loop opened at the OTA outputs, DM and CM | 9 to 14 s |
+| noise | noise | held in phase 2, .noise from 0.5 Hz to 100 MHz | 8 s |
+| power | power, power_budget, power_corners | three cycles after three warm-up cycles | 60 s |
+| pd | pd_current, wake_up | starts in a long power-down (.ic at the levels leakage leaves), PD falls at 30.5, 39.9 or 49.99 us (just after a rising edge, just before a falling one, just before a rising one), +FS at gain 8, 150.5 us more at steps of at most 50 ns | 76 to 86 s |
+| startup | startup, startup_clear | supply ramp 0 to vdd in 10 us, 400 us; the retiming free or held clear in the ramp | 197 to 208 s |
 | tg_ron | ron_track, ron_loop | switch on-resistance at 0.3, 0.55, 0.8 V | < 1 s |
-| model | model_agree, thd | the model's parameters, the main sequence on the transistors, the model beside it, a sine on the model | 165 s |
-| ota_model | model_a0, model_gbw | the OTA's DC sweep, AC and step in the gain-8 loop | 20 s |
+| model | model_agree, thd | the model's parameters, the main sequence on the transistors, the model beside it, a sine on the model | 146 s |
+| ota_model | model_a0, model_gbw | the OTA's DC sweep, AC and step in the gain-8 loop | 7 s |
 
 The transient benches except startup start from a preset of the CMFB (each
 Cc at its DC law, released 1 to 2 ns into the run) and run warm-up cycles.
@@ -327,4 +356,4 @@ Each is a patch in `tests/faults/` that signoff applies to a copy.
 | F2 | the RT switch of cmfb_sc drops its via onto the VCM line instead of VBCM | signoff/cmfb_sc.toml | row cm_shift |
 | F3 | a unit plate of cap_array on the wrong node | signoff/cap_array.toml | LVS |
 | F4 | P1E taken from the wrong output of its driver in phase_gen | signoff/scamp.toml | row main_tt |
-| F1 | the gate line of the OTA's PMOS cascodes drops its via onto the VBP trunk instead of VBPC | signoff/scamp.toml | row model_a0 (61 dB tt, 59 dB ss_cold, 62 dB ff_hot, extracted) |
+| F1 | the gate line of the OTA's PMOS cascodes drops its via onto the VBP trunk instead of VBPC | signoff/scamp.toml | row model_a0 (60.1 to 62.7 dB over the corners, extracted, CI run of a457f88) |

@@ -68,35 +68,38 @@ settle_g8_lowv and settle_g2_lowv are at ff_hot with VDD at 1.08 V.
 
 <!-- results: written by tools/datasheet_results.py -->
 
-`.ci/run` on a clean clone of commit 1957d48, 2026-12-24
+`.ci/run` on a clean clone of commit a457f88, 2026-12-25
 
 | row | limit | tt | ss_cold | ff_hot | worst | view |
 |---|---|---|---|---|---|---|
-| main_tt | <= 1 % FS | 0.0257 |  |  | 0.0257 (tt) | stage, core extracted |
-| main | <= 1 % FS | 0.0257 | 0.029 | 0.0587 | 0.0587 (ff_hot) | stage, core extracted |
-| settle_g8 | <= 8 us | 2.31 | 2.31 | 2.75 | 2.75 (ff_hot) | stage, core extracted |
-| settle_g2 | <= 8 us | 1.27 | 1.35 | 1.4 | 1.4 (ff_hot) | stage, core extracted |
-| ocm | <= 15 mV | 9.29 | 9.81 | 8.59 | 9.81 (ss_cold) | stage, core extracted |
-| gain_g8 | <= 1 % | 0.12 | 0.124 | 0.182 | 0.182 (ff_hot) | stage, core extracted |
-| pm_dm | >= 60 deg | 86.6 | 91.2 | 86.4 | 86.4 (ff_hot) | stage, core extracted |
-| pm_cm | >= 55 deg | 85.1 | 82.5 | 84.7 | 82.5 (ss_cold) | stage, core extracted |
-| noise | <= 80 uV rms | 68.4 | 65.7 | 71.2 | 71.2 (ff_hot) | stage, core extracted |
-| power | <= 40 uW | 28.5 |  |  | 28.5 (tt) | stage, core extracted |
-| startup | <= 500 us | 8.01 | 40.1 | 20.2 | 40.1 (ss_cold) | stage, core extracted |
-| model_agree | <= 0.1 % FS | 0.022 | 0.0188 | 0.0378 | 0.0378 (ff_hot) | model |
-| thd (stretch) | <= -70 dBc | -98.5 | -88.4 | -90.3 | -88.4 (ss_cold) | model |
+| main_tt | <= 1 % FS | 0.0196 |  |  | 0.0196 (tt) | stage, core extracted |
+| main | <= 1 % FS | 0.0196 | 0.0226 | 0.0598 | 0.0598 (ff_hot) | stage, core extracted |
+| settle_g8 | <= 8 us | 3.32 | 3.25 | 3.93 | 3.93 (ff_hot) | stage, core extracted |
+| settle_g2 | <= 8 us | 1.83 | 1.92 | 2.02 | 2.02 (ff_hot) | stage, core extracted |
+| ocm | <= 15 mV | 7.82 | 8.1 | 6.69 | 8.1 (ss_cold) | stage, core extracted |
+| gain_g8 | <= 1 % | 0.097 | 0.101 | 0.176 | 0.176 (ff_hot) | stage, core extracted |
+| pm_dm | >= 60 deg | 87 | 90.3 | 86.9 | 86.9 (ff_hot) | stage, core extracted |
+| pm_cm | >= 55 deg | 83.9 | 82 | 84.2 | 82 (ss_cold) | stage, core extracted |
+| noise | <= 80 uV rms | 66.8 | 64.1 | 69.6 | 69.6 (ff_hot) | stage, core extracted |
+| power | <= 40 uW | 19.2 |  |  | 19.2 (tt) | stage, core extracted |
+| startup | <= 500 us | 28 | 40.1 | 32.5 | 40.1 (ss_cold) | stage, core extracted |
+| model_agree | <= 0.1 % FS | 0.0227 | 0.0182 | 0.0445 | 0.0445 (ff_hot) | model |
+| thd (stretch) | <= -70 dBc | -99.5 | -89.2 | -92.2 | -89.2 (ss_cold) | model |
+| power_budget | <= 20 uW | 19.2 |  |  | 19.2 (tt) | stage, core extracted |
+| power_corners | <= 40 uW | 19.2 | 17.1 | 21.6 | 21.6 (ff_hot) | stage, core extracted |
 | ron_track | <= 100k Ohm | 2356 | 26.8k | 813 | 26.8k (ss_cold) | tg schematic |
 | ron_loop | <= 10k Ohm | 589 | 6695 | 203 | 6695 (ss_cold) | tg schematic |
-| ocm_drift | <= 0.2 mV | 0.0439 | 0.0219 | 0.1 | 0.1 (ff_hot) | stage, core extracted |
-| settle_g8_lowv | <= 8 us |  |  | 2.76 | 2.76 (ff_hot) | stage, core extracted |
-| settle_g2_lowv | <= 8 us |  |  | 1.41 | 1.41 (ff_hot) | stage, core extracted |
-| offset | <= 20 mV | 7.29 | 7.48 | 6.83 | 7.48 (ss_cold) | stage, core extracted |
+| ocm_drift | <= 0.2 mV | 0.0394 | 0.0198 | 0.0907 | 0.0907 (ff_hot) | stage, core extracted |
+| ocm_main | <= 15 mV | 7.76 | 8 | 6.69 | 8 (ss_cold) | stage, core extracted |
+| settle_g8_lowv | <= 8 us |  |  | 3.95 | 3.95 (ff_hot) | stage, core extracted |
+| settle_g2_lowv | <= 8 us |  |  | 2.03 | 2.03 (ff_hot) | stage, core extracted |
+| offset | <= 10 mV | 17.5 | 17.1 | 18.1 | 18.1 (ff_hot), not met | stage, core extracted |
 | startup_clear | <= 500 us | 200 | 220 | 180 | 220 (ss_cold) | stage, core extracted |
-| model_a0 | >= 66 dB | 82 | 82 | 79.9 | 79.9 (ff_hot) | ota_fc extracted |
-| model_gbw | >= 3 MHz | 5.75 | 6.26 | 4.82 | 4.82 (ff_hot) | ota_fc extracted |
-| pd_current | <= 1000 nA | 24.5 | 2.32 | 563 | 563 (ff_hot) | stage, core extracted |
-| wake_up | <= 90 us | 47.5 | 67.5 | 39.6 | 67.5 (ss_cold) | stage, core extracted |
-| a0 | >= 66 dB | 82 | 82 | 79.9 | 79.9 (ff_hot) | ota_fc extracted |
+| model_a0 | >= 66 dB | 83.4 | 83.3 | 81 | 81 (ff_hot) | ota_fc extracted |
+| model_gbw | >= 3 MHz | 4.02 | 4.39 | 3.37 | 3.37 (ff_hot) | ota_fc extracted |
+| pd_current | <= 1000 nA | 24.2 | 2.33 | 548 | 548 (ff_hot) | stage, core extracted |
+| wake_up | <= 90 us | 38.1 | 58.1 | 41.7 | 58.1 (ss_cold) | stage, core extracted |
+| a0 | >= 66 dB | 83.4 | 83.3 | 81 | 81 (ff_hot) | ota_fc extracted |
 | out_to_in_p | <= 0.5 fF | 0 | 0 | 0 | 0 (tt) | ota_fc extracted |
 | out_to_in_n | <= 0.5 fF | 0 | 0 | 0 | 0 (tt) | ota_fc extracted |
 | cm_shift | <= 5 mV | 0.0466 | 0.0011 | 0.559 | 0.559 (ff_hot) | cmfb_sc extracted |
@@ -139,6 +142,9 @@ settle_g8_lowv and settle_g2_lowv are at ff_hot with VDD at 1.08 V.
   100 MHz.
 - **Power** is the mean power drawn from VDD over whole cycles of steady
   clocked operation, the phase generator and the 1 uA reference included.
+  Row power_budget holds it to the stage's design point, 20 uW at tt, and
+  row power_corners gives it at every corner against the 40 uW of row
+  power.
 - **Start-up** is the time from the end of a 10 us supply ramp until the
   output common mode stays within 15 mV of 0.55 V and a full-scale sample
   settles. The ramp may leave the power-down's wake latch set, and PARK then
@@ -199,7 +205,7 @@ of a full-scale sine at gain 8 over 31 periods (row thd, a stretch row).
 ## Plots
 
 The plots are made by `tools/datasheet_plots.py` from the run folders of the
-same CI run of commit 1957d48: the settling, noise and offset from the
+same CI run of commit a457f88: the settling, noise and offset from the
 stage with its core extracted, the transfer curve from the model at each
 corner. The noise plot shows each group's density as the estimate weights
 it, beside the held circuit's unweighted total.
