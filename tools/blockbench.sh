@@ -1,18 +1,12 @@
 #!/usr/bin/env bash
-# blockbench.sh CORNER bench/blocks/NAME.sp
-# Runs one block bench (a plain ngspice deck with a title line and no models)
-# at a corner of the kit, in build/blocks/NAME/CORNER/, and prints its figures.
-# It puts the kit's corner libraries, .temp and .param vdd after the title, as
-# signoff does for the sign-off benches; the deck's .include lines of netlist/
-# are made absolute. The corners are the three of signoff/scamp.limits.toml,
-# the crossings of the ranges that the specification asks for, and the MOS
-# skews sf and fs (tools/crossings.toml has the same four).
 set -euo pipefail
-corner=${1:?usage: blockbench.sh CORNER DECK}; deck=${2:?usage: blockbench.sh CORNER DECK}
+usage="usage: blockbench.sh CORNER bench/blocks/NAME.sp: runs the deck at the corner in build/blocks/NAME/CORNER/ with the kit's corner libraries, .temp and .param vdd after its title, and prints its figures"
+corner=${1:?$usage}; deck=${2:?$usage}
 root=$(cd "$(dirname "$0")/.." && pwd)
 [ -f "$deck" ] || { echo "blockbench: no deck $deck" >&2; exit 2; }
 : "${PDK_ROOT:?blockbench: PDK_ROOT is not set}"
 models=$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models
+# the three corners of signoff/scamp.limits.toml, the crossings of the ranges, the MOS skews
 case $corner in
   tt)          mos=tt; pas=typ; vdd=1.2;  temp=27 ;;
   ss_cold)     mos=ss; pas=wcs; vdd=1.08; temp=0 ;;

@@ -1,11 +1,6 @@
 #!/usr/bin/env bash
-# crossings.sh OUT.md
-# Each block bench once at the crossings of the ranges and at the MOS skews,
-# then the whole stage's settle (both gains) and main at ff, 1.08 V, 85 C
-# and at the skews (tools/crossings.toml), two whole-stage runs at a time;
-# writes their figures, and every failure, to OUT.md.
 set -uo pipefail
-out=${1:?usage: crossings.sh OUT.md}
+out=${1:?usage: crossings.sh OUT.md: each block bench at the crossings of the ranges and the MOS skews, then the whole-stage settle and main there, two runs at a time; writes the figures and every failure to OUT.md}
 root=$(cd "$(dirname "$0")/.." && pwd)
 cd "$root"
 corners="ss_cold ff_hot_lowv ss_cold_bcs ff_hot_wcs sf_cold sf_hot fs_cold fs_hot"
