@@ -253,9 +253,9 @@ worst over the corners, unless the cell names another run.
        matching.
      - Medium
      - The fold sinks set most of the offset. The VBN sinks took four times
-       their area. The CMC sinks cannot grow, since the output common mode
-       at ff_hot then moved by 10 to 30 mV (doc/failures.md, three
-       attempts).
+       their area. The CMC sinks cannot grow, since at twice their area
+       the settled output common mode at ff_hot moved from 2.5 to 10 mV
+       (doc/failures.md, three attempts).
      - Project row offset (gain bench, 10 samples a corner).
      - Not met, 18.1 mV at ff_hot (sample 3 of 10), 6 of 30 samples above
        10 mV. In signoff/pending with its best figure.

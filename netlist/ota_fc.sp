@@ -17,8 +17,8 @@ XMCNP OUTP GP FP VSS sg13_lv_nmos w=24u l=0.5u ng=4       ; regulated cascode
 * Fold sinks: 6.0 uA, half the tail and one branch, at 0.33 uA per square, the density
 * of VBN's diode and of VBCM's replica. In weak inversion they carry twice the pair's
 * current at its gm/Id, so their Vth sets most of the offset: the VBN sinks take four
-* times the area that the current needs. The CMC sinks keep the 300 um2 of the first cut,
-* since their gate leakage at 85 C is what the CMFB must refresh (doc/failures.md).
+* times the area that the current needs. The CMC sinks keep the 300 um2 of the first cut:
+* at twice that area the settled output common mode at ff_hot rose by 7.5 mV (doc/failures.md).
 XMSNP FP VBN VSS VSS sg13_lv_nmos w=48u l=8u ng=12        ; 4u/8u fingers as VBN's diode
 XMSCP FP CMC VSS VSS sg13_lv_nmos w=60u l=5u ng=6         ; 2/3 on CMC: the tail's current error does not move the output common mode
 * booster: PMOS pair compares FP with VBNC, output GP inverting from FP

@@ -129,13 +129,19 @@ are from schematic simulations (ngspice, the kit's models) unless stated.
   ss_cold; (2) the VBN sinks at four times their area (48u/8u), the CMC
   sinks at the first cut's 300 um2, 0.54 mV rms at the input, 17.1, 17.5
   and 18.1 mV at ss_cold, tt and ff_hot (sample 3 at each; sigma 7.8 mV
-  over the ten); (3) the CMC sinks at 1.4 and 2 times that area, which
-  took the settled output common mode at ff_hot from +2.5 mV to +12.5 and
-  about +30 mV (row ocm 15.5 and 30.7 mV, settle at gain 8, schematic):
-  between refreshes CMC is held by Cc and the sinks' gates, whose leakage
-  at 85 C grows with their area, and at four times the area ocm read
-  16.8 mV with a drift of 0.22 mV a cycle. The design keeps (2). With the
-  CMC sinks bound by leakage, 0.45 mV rms of the input offset is left to
+  over the ten); (3) the CMC sinks at more area: 0.49 mV rms at the input
+  at 1.4 times (the Monte Carlo above), but at twice the area (84u/7u,
+  VBCM's replica in the same finger) the output common mode at ff_hot
+  settled 10 mV high against
+  2.5 mV (settle at gain 8, schematic: ocm 13.6 mV, drift 0.18 mV a cycle,
+  against 4.7 and 0.088 mV), while ota_dc's replica error stayed at
+  -3.7 mV. The rise follows the area of the CMC gates, which hold CMC
+  between refreshes, as a leakage of those gates at 85 C would; we have not
+  traced it further. Runs at 1.4 and 2 times the area with the replica in
+  another finger read 15.5 and 30.7 mV, part of it the replica's own error
+  (+2.2 and +11.1 mV in ota_dc at ff_hot), and at four times the area ocm
+  read 16.8 mV with a drift of 0.22 mV a cycle. The design keeps (2). With
+  the CMC sinks bound so, 0.45 mV rms of the input offset is left to
   them and the pair, some 4.4 mV rms at the output, so ten samples a corner
   cannot be held to 10 mV without storing the OTA's offset in phase 1. Row
   offset stays in signoff/pending with its best figure.
