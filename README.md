@@ -223,7 +223,8 @@ failure, SIGNOFF FAIL or SIGNOFF ERROR. The CI run of commit a457f88 on a
 clean clone (HOME empty, CI=true), with no other load on the machine, took
 868 s on 8 cores and 5,375 CPU s (user and system time of the whole
 `.ci/run`, `/usr/bin/time`), within the 6,000 CPU s that we aim at; the run
-of 1957d48 before the power step had taken 858 s and 4,761 CPU s. Row
+of b0a5552, with the same benches and figures, took 807 s and 4,876 CPU s,
+and the run of 1957d48 before the power step 858 s and 4,761 CPU s. Row
 wake_up's two new release times add six pd runs. The run of 5aeb2eb had
 taken 8,222 CPU s; the phase generator's smaller flip-flops and a 50 ns
 maximum step in the transient benches brought it to 4,748 CPU s at 02192a2
