@@ -3,7 +3,7 @@ import sys
 import numpy as np
 
 from .settle import clock_edges, phase2_windows
-from .startup import MIN_AFTER, cm_ready, sample_ready
+from .startup import CM_BAND, MIN_AFTER, TOL, VOCM, cm_ready, sample_ready
 from .wave import MeasError, check_record, crossings, figure, parser, read_table, run_cli, signoff_dir
 
 MIN_PD_SWING = 0.1  # V
@@ -53,9 +53,9 @@ def _body(argv):
     p = parser("scampmeas.wakeup", "Wake-up time of the stage after power-down.", "pd.dat",
                "pd.dat is a wrdata table of time, v(clk), v(pd), v(outp) and v(outn), starting in "
                "power-down with one falling PD edge. The stage is awake when, from then on, the "
-               "output common mode stays within 15 mV of 0.55 V and every full-scale sample of a "
-               "phase-2 window after PD falls, read tread into the window, lies within 0.05% of the "
-               "record's last sample; t_wake_us counts from PD falling, and at least "
+               f"output common mode stays within {CM_BAND * 1e3:g} mV of {VOCM} V and every full-scale "
+               "sample of a phase-2 window after PD falls, read tread into the window, lies within "
+               f"{TOL * 100:g}% of the record's last sample; t_wake_us counts from PD falling, and at least "
                f"{MIN_AFTER} complete windows must follow it.")
     p.add_argument("--tread", type=float, default=8e-6, help="read instant into phase 2, s (default 8e-6)")
     a = p.parse_args(argv)
