@@ -1,17 +1,21 @@
-* main -- the whole stage over a level sequence at gain 8 and gain 2
+* main -- the whole stage over a level sequence at gain 8, 4 and 2
 .include bench/scamp_env.sp
 .include bench/preset_tran.sp
-.param fs8 = 0.0625 fs2 = 0.25
-.param d1 = {0.95*fs8} d2 = {-0.95*fs8} d3 = {0.5*fs8} d4 = {-0.2*fs8}
-.param d5 = {0.8*fs8} d6 = {-0.95*fs2} d7 = {0.95*fs2} d8 = {0.3*fs2}
+.param fs8 = 0.0625 fs4 = 0.125 fs2 = 0.25
+.param d1 = {0.95*fs8} d2 = {-0.95*fs8} d3 = {0.5*fs8} d4 = {-0.7*fs4}
+.param d5 = {0.8*fs8} d6 = {-0.95*fs4} d7 = {0.95*fs4} d8 = {0.3*fs2}
 .param d9 = {-0.6*fs2} d10 = {-0.8*fs8} d11 = {0.9*fs8} d12 = {-0.9*fs2}
 .param d13 = {0.6*fs2}
 VDD vdd 0 {vdd}
-* ---- CLOCK, GAIN PIN, INPUT LEVELS
+* ---- CLOCK, GAIN PINS, INPUT LEVELS
 VCLK clksrc 0 pulse(0 {vdd} 10u 10n 10n 9.99u 20u)
 * GSEL low mid-phase-2, high just after the P1E edge that opens a sample, low inside a phase 1
 VGSEL gselsrc 0 pwl(0 {vdd} 114u {vdd} 114.01u 0 190.3u 0 190.31u {vdd}
 + 223u {vdd} 223.01u 0)
+* G4 high inside a phase 1 and low mid-phase-2 (one gain-4 sample), then high with GSEL's
+* fall at 114 us, so that both land in one sample, and low inside a phase 1
+VG4 g4src 0 pwl(0 0 63u 0 63.01u {vdd} 94u {vdd} 94.01u 0 114u 0 114.01u {vdd}
++ 143u {vdd} 143.01u 0)
 VPD pdsrc 0 0
 * the level of sample k is set at 20k - 5 us, mid-phase-2 of the cycle before
 VSINP sinp 0 pwl(0 0.55 15u 0.55 15.01u {0.55+d1/2} 35u {0.55+d1/2} 35.01u {0.55+d2/2}
@@ -36,9 +40,9 @@ VSINN sinn 0 pwl(0 0.55 15u 0.55 15.01u {0.55-d1/2} 35u {0.55-d1/2} 35.01u {0.55
 * figures beyond 0.02 us of settling and 0.002% FS (main and settle at tt, 2026-12-24).
 .tran 20n 279u 0 50n
 .control
-save v(clk) v(gsel) v(inp) v(inn) v(outp) v(outn)
+save v(clk) v(gsel) v(g4) v(inp) v(inn) v(outp) v(outn)
 run
 set wr_singlescale
 set wr_vecnames
-wrdata main.dat v(clk) v(gsel) v(inp) v(inn) v(outp) v(outn)
+wrdata main.dat v(clk) v(gsel) v(g4) v(inp) v(inn) v(outp) v(outn)
 .endc

@@ -3,6 +3,7 @@
 VDD vdd 0 {vdd}
 VCLK clksrc 0 pulse(0 {vdd} 10u 10n 10n 9.99u 20u)
 VGSEL gselsrc 0 {vdd}
+VG4 g4src 0 0
 * PD released at trel, after the current is read over the cycle 5 to 25 us
 .param trel = 30.5u
 VPD pdsrc 0 pwl(0 {vdd} {trel} {vdd} {trel+10n} 0)

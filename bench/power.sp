@@ -7,6 +7,7 @@
 VDD vdd 0 {vdd}
 VCLK clksrc 0 pulse(0 {vdd} 10u 10n 10n 9.99u 20u)
 VGSEL gselsrc 0 {vdd}
+VG4 g4src 0 0
 VPD pdsrc 0 0
 
 * ---- FULL-SCALE INPUT, SIGN ALTERNATING

@@ -20,10 +20,12 @@ SPXP xdut.xp xdut.vicm pre 0 swpreset
 SPXN xdut.xn xdut.vicm pre 0 swpreset
 
 * ---- LATCHES AND PHASES
-* Gain flip-flop at gain 8 on both latches and their storage nodes: the bistable
+* Gain flip-flops at gain 8 on both latches and their storage nodes: the bistable
 * master otherwise sometimes finds no operating point.
 .nodeset v(xdut.xpg.m)={vdd} v(xdut.xpg.mb)=0 v(xdut.xpg.s)={vdd} v(xdut.xpg.sb)=0
 + v(xdut.xpg.xms.ln)={vdd} v(xdut.xpg.xss.ln)={vdd}
++ v(xdut.xpg.m4)=0 v(xdut.xpg.m4b)={vdd} v(xdut.xpg.s4)=0 v(xdut.xpg.s4b)={vdd}
++ v(xdut.xpg.xms4.ln)=0 v(xdut.xpg.xss4.ln)=0
 * Phases in phase 1, as CLK and PD low set them: without this start the operating
 * point at process fs did not converge, and at 1.08 V ngspice's transient fallback
 * stopped at node iref (doc/failures.md).

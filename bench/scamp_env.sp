@@ -15,8 +15,9 @@ RSINN sinn inn 5k
 * Clock, gain and power-down pins through 200 Ohm (the driving buffers' output resistance).
 RCLK clksrc clk 200
 RGSEL gselsrc gsel 200
+RG4 g4src g4 200
 RPD pdsrc pd 200
 * Loads: 2 pF per output, the converter's sampling capacitor.
 CLP outp 0 2p
 CLN outn 0 2p
-XDUT vdd 0 inp inn outp outn vcm iref clk gsel pd scamp
+XDUT vdd 0 inp inn outp outn vcm iref clk gsel g4 pd scamp

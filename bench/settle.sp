@@ -1,12 +1,14 @@
-* settle -- a full-scale output step between consecutive samples at {gsel}
+* settle -- a full-scale output step between consecutive samples at the gain of {gsel} and {g4}
 .include bench/scamp_env.sp
 .include bench/preset_tran.sp
-.param fsin = {gsel > 0.5 ? 0.0625 : 0.25}
+.param g4 = 0
+.param fsin = {g4 > 0.5 ? 0.125 : (gsel > 0.5 ? 0.0625 : 0.25)}
 
 * ---- SUPPLY AND PINS
 VDD vdd 0 {vdd}
 VCLK clksrc 0 pulse(0 {vdd} 10u 10n 10n 9.99u 20u)
 VGSEL gselsrc 0 {gsel*vdd}
+VG4 g4src 0 {g4*vdd}
 VPD pdsrc 0 0
 
 * ---- INPUT ALTERNATING -FS AND +FS

@@ -5,16 +5,19 @@ op
 let vocm = (v(outp)+v(outn))/2
 let vcmc = v(cmc)
 let vbcm = v(vbcm)
-let g8 = v(g8)/v(vdd)
+let xg1 = v(xcg1)/v(vdd)
+let xg2 = v(xcg2)/v(vdd)
 echo "vocm = $&vocm"
 echo "cmc_v = $&vcmc"
 echo "vbcm_v = $&vbcm"
-echo "g8_level = $&g8"
-* the clocked operating point: outputs near 0.55 V, G8 as {gsel} asks
-let gwant = v(gsel)/v(vdd)
-let okop = (abs(vocm-0.55) lt 0.03) & (abs(g8-gwant) lt 0.1)
+echo "xcg1_level = $&xg1"
+echo "xcg2_level = $&xg2"
+* the clocked operating point: outputs near 0.55 V, the Cg groups as {gsel} and {g4} ask
+let want1 = (v(gsel)/v(vdd))*(1-v(g4)/v(vdd))
+let want2 = 1-(1-v(gsel)/v(vdd))*(1-v(g4)/v(vdd))
+let okop = (abs(vocm-0.55) lt 0.03) & (abs(xg1-want1) lt 0.1) & (abs(xg2-want2) lt 0.1)
 if okop lt 0.5
-  echo "Error: stab: not the clocked operating point (vocm, G8 above); no margin is given"
+  echo "Error: stab: not the clocked operating point (vocm, XCG1 and XCG2 above); no margin is given"
 else
   * Middlebrook's double injection at both OTA outputs, antisymmetric for the
   * differential loop and symmetric for the common-mode loop (through the CMFB)

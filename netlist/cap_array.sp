@@ -1,5 +1,5 @@
 * cap_array -- gain capacitors
-.subckt cap_array XP XN BSP BSN BFP BFN BGP BGN VSS
+.subckt cap_array XP XN BSP BSN BFP BFN BG1P BG1N BG2P BG2N VSS
 
 * ---- CS, P SIDE, 8 CU
 * Cu is 0.8 pF in two half units, raised from 0.6 pF to bring the sampled kT/C
@@ -50,19 +50,24 @@ XCFP2 XP BFP cap_cmim w=16.25u l=16.25u
 XCFN1 XN BFN cap_cmim w=16.25u l=16.25u
 XCFN2 XN BFN cap_cmim w=16.25u l=16.25u
 
-* ---- CG, P SIDE, 3 CU
-XCGP1 XP BGP cap_cmim w=16.25u l=16.25u
-XCGP2 XP BGP cap_cmim w=16.25u l=16.25u
-XCGP3 XP BGP cap_cmim w=16.25u l=16.25u
-XCGP4 XP BGP cap_cmim w=16.25u l=16.25u
-XCGP5 XP BGP cap_cmim w=16.25u l=16.25u
-XCGP6 XP BGP cap_cmim w=16.25u l=16.25u
+* ---- CG1, P SIDE, 1 CU
+* Cg splits into Cg1 and Cg2, so that gain 4 takes Cf + Cg1 into the loop and gain 2 all three.
+XCG1P1 XP BG1P cap_cmim w=16.25u l=16.25u
+XCG1P2 XP BG1P cap_cmim w=16.25u l=16.25u
 
-* ---- CG, N SIDE, 3 CU
-XCGN1 XN BGN cap_cmim w=16.25u l=16.25u
-XCGN2 XN BGN cap_cmim w=16.25u l=16.25u
-XCGN3 XN BGN cap_cmim w=16.25u l=16.25u
-XCGN4 XN BGN cap_cmim w=16.25u l=16.25u
-XCGN5 XN BGN cap_cmim w=16.25u l=16.25u
-XCGN6 XN BGN cap_cmim w=16.25u l=16.25u
+* ---- CG1, N SIDE, 1 CU
+XCG1N1 XN BG1N cap_cmim w=16.25u l=16.25u
+XCG1N2 XN BG1N cap_cmim w=16.25u l=16.25u
+
+* ---- CG2, P SIDE, 2 CU
+XCG2P1 XP BG2P cap_cmim w=16.25u l=16.25u
+XCG2P2 XP BG2P cap_cmim w=16.25u l=16.25u
+XCG2P3 XP BG2P cap_cmim w=16.25u l=16.25u
+XCG2P4 XP BG2P cap_cmim w=16.25u l=16.25u
+
+* ---- CG2, N SIDE, 2 CU
+XCG2N1 XN BG2N cap_cmim w=16.25u l=16.25u
+XCG2N2 XN BG2N cap_cmim w=16.25u l=16.25u
+XCG2N3 XN BG2N cap_cmim w=16.25u l=16.25u
+XCG2N4 XN BG2N cap_cmim w=16.25u l=16.25u
 .ends cap_array

@@ -15,6 +15,14 @@ xmna y a m vss sg13_lv_nmos w=0.3u l=0.13u     ; 2-stack: twice the inverter wid
 xmnb m b vss vss sg13_lv_nmos w=0.3u l=0.13u   ; 2-stack: twice the inverter width for the same pull-down
 .ends pg_nd2
 
+* small logic NOR2
+.subckt pg_nr2 a b y vdd vss
+xmpa y a pu vdd sg13_lv_pmos w=0.6u l=0.13u    ; 2-stack: twice the inverter width
+xmpb pu b vdd vdd sg13_lv_pmos w=0.6u l=0.13u  ; 2-stack: twice the inverter width
+xmna y a vss vss sg13_lv_nmos w=0.15u l=0.13u  ; parallel pull-down, as the inverter
+xmnb y b vss vss sg13_lv_nmos w=0.15u l=0.13u  ; parallel pull-down, as the inverter
+.ends pg_nr2
+
 * small logic OAI21: y = NOT(a AND (b OR c))
 .subckt pg_oai21 a b c y vdd vss
 xmpa y a vdd vdd sg13_lv_pmos w=0.3u l=0.13u  ; single pull-up, as the inverter
@@ -82,8 +90,8 @@ xob a1 pb vdd vss pg_oinv
 .ends pg_drv
 
 * ---------------------------------------------------------------- block
-.subckt phase_gen VDD VSS CLK GSEL PD P1 P1B P1E P1EB P2 P2B P1G2 P1G2B P2G2 P2G2B G8 G8B
-+ OFF PARK PARKB
+.subckt phase_gen VDD VSS CLK GSEL G4 PD P1 P1B P1E P1EB P2 P2B
++ P1CG1 P1CG1B P2CG1 P2CG1B XCG1 XCG1B P1CG2 P1CG2B P2CG2 P2CG2B XCG2 XCG2B OFF PARK PARKB
 * clock input: complement for branch 1 (held high, phase 1, while off), buffered true clock for branch 2
 xck1 CLK psb clkb VDD VSS pg_nd2
 xck2 clkb clkd VDD VSS pg_inv
@@ -103,22 +111,43 @@ xo1e p1i e1   a1e VDD VSS pg_nd2     ; P1E = p1i AND e1
 xd1e a1e P1E P1EB VDD VSS pg_drv
 xo2  p2i VDD  a2  VDD VSS pg_nd2     ; P2: input b tied high to match the gated paths
 xd2  a2  P2  P2B  VDD VSS pg_drv
-xo1g p1i mb   a1g VDD VSS pg_nd2     ; P1G2 = P1 AND master G2: the master holds in phase 1, so no runt pulse
-xd1g a1g P1G2 P1G2B VDD VSS pg_drv
-xo2g p2i sb   a2g VDD VSS pg_nd2     ; P2G2 = P2 AND slave G2 (G8B)
-xd2g a2g P2G2 P2G2B VDD VSS pg_drv
-* gain select: master latch (transparent while P2 is high), slave latch (transparent
-* while P1 is high); the phases do not overlap, so the two never pass at once
-xms  GSEL m  mb P2 P2B VDD VSS pg_lat   ; m  = captured GSEL (gain 8), mb its complement (gain 2)
-xss  m    s  sb P1 P1B VDD VSS pg_lat   ; s  = applied gain 8, sb applied gain 2
-xdg  sb G8 G8B VDD VSS pg_drv           ; static G8 / G8B levels
+* Cg groups: Cg1 is in the loop at gain 4 and 2, Cg2 at gain 2 alone. The phase-1 gates
+* take the masters, which hold in phase 1, so no runt pulse; the phase-2 gates and the
+* static levels take the slaves.
+xo1c1 p1i l1m a1c1 VDD VSS pg_nd2      ; P1CG1 = P1 AND master (gain 4 or 2)
+xd1c1 a1c1 P1CG1 P1CG1B VDD VSS pg_drv
+xo2c1 p2i l1s a2c1 VDD VSS pg_nd2      ; P2CG1 = P2 AND slave (gain 4 or 2)
+xd2c1 a2c1 P2CG1 P2CG1B VDD VSS pg_drv
+xo1c2 p1i l2m a1c2 VDD VSS pg_nd2      ; P1CG2 = P1 AND master gain 2
+xd1c2 a1c2 P1CG2 P1CG2B VDD VSS pg_drv
+xo2c2 p2i l2s a2c2 VDD VSS pg_nd2      ; P2CG2 = P2 AND slave gain 2
+xd2c2 a2c2 P2CG2 P2CG2B VDD VSS pg_drv
+
+* GAIN SELECT
+* Master latches transparent while P2 is high, slaves while P1 is high; the phases do not
+* overlap, so the two never pass at once. GSEL and G4 have a flip-flop each with the same
+* timing, so a change of both in one phase lands in one sample.
+xms  GSEL m  mb  P2 P2B VDD VSS pg_lat  ; m  = captured GSEL (gain 8 unless G4)
+xss  m    s  sb  P1 P1B VDD VSS pg_lat  ; s  = applied GSEL
+xms4 G4   m4 m4b P2 P2B VDD VSS pg_lat  ; m4 = captured G4 (gain 4)
+xss4 m4   s4 s4b P1 P1B VDD VSS pg_lat  ; s4 = applied G4
+xl1m m  m4b l1m VDD VSS pg_nd2          ; Cg1 in the loop: not gain 8
+xl2m m  m4  l2m VDD VSS pg_nr2          ; Cg2 in the loop: gain 2
+xl1s s  s4b l1s VDD VSS pg_nd2
+xl2s s  s4  l2s VDD VSS pg_nr2
+xdx1 l1s XCG1 XCG1B VDD VSS pg_drv      ; static level: Cg1 on X (gain 8)
+xdx2 l2s XCG2 XCG2B VDD VSS pg_drv      ; static level: Cg2 on X (gain 8 or 4)
 * Each latch node carries 30 fF. Without it a closed latch flipped in ngspice at a clock
 * edge, all its nodes within one time step (settle at ss_cold with the first cut's NAND
 * latches; pd_retime at ff_hot with these), and set gain 2 or a power-down for a phase.
-xcm  m  VSS pg_lcap
-xcmb mb VSS pg_lcap
-xcs  s  VSS pg_lcap
-xcsb sb VSS pg_lcap
+xcm   m   VSS pg_lcap
+xcmb  mb  VSS pg_lcap
+xcs   s   VSS pg_lcap
+xcsb  sb  VSS pg_lcap
+xcm4  m4  VSS pg_lcap
+xcm4b m4b VSS pg_lcap
+xcs4  s4  VSS pg_lcap
+xcs4b s4b VSS pg_lcap
 * POWER-DOWN RETIMING
 xpc  CLK ckb VDD VSS pg_inv
 xpcd ckb ckd VDD VSS pg_inv           ; the master's NMOS pass opens a gate after the slave has closed

@@ -1,8 +1,8 @@
 * sc_net -- the switched-capacitor network of scamp: cap_array and tg switches
 .subckt sc_net VDD VSS INP INN XP XN OUTP OUTN VCM VICM P1 P1B P1E P1EB P2 P2B
-+ P1G2 P1G2B P2G2 P2G2B G8 G8B
++ P1CG1 P1CG1B P2CG1 P2CG1B XCG1 XCG1B P1CG2 P1CG2B P2CG2 P2CG2B XCG2 XCG2B
 * Cs on XP samples INP and Cf joins XP to OUTP, and XP drives the OTA's inverting input (DR3)
-XCAP XP XN BSP BSN BFP BFN BGP BGN VSS cap_array
+XCAP XP XN BSP BSN BFP BFN BG1P BG1N BG2P BG2N VSS cap_array
 
 * ---- SWITCHES
 * One tg unit where only settling within the phase counts; four in parallel inside the
@@ -33,55 +33,72 @@ XS4NC BFN OUTN P2 P2B VDD VSS tg
 XS4ND BFN OUTN P2 P2B VDD VSS tg
 * S5: output reset, phase 1
 XS5 OUTP OUTN P1 P1B VDD VSS tg
-* S6: Cg output plates to VCM, phase 1 at gain 2
-XS6P BGP VCM P1G2 P1G2B VDD VSS tg
-XS6N BGN VCM P1G2 P1G2B VDD VSS tg
-* S6b: Cg output plates to the outputs, phase 2 at gain 2
-* Two halves of eight units in series give the loop the resistance of four units. At
-* gain 8 S8 holds their middle at VICM, because S7 ties BG to X and a plain off switch
-* leaked from OUT into X (0.013% of the step a us at ff, 85 C, 1.08 V). The inner half
-* (middle to BG) is on through both phases at gain 2 and only the outer half switches
-* with P2G2, so S6 resets the middle with BG to VCM in every phase 1 at gain 2. With both
-* halves on P2G2 the middle kept S8's VICM through the phase 1 of a change to gain 2 and
-* carried it onto the outputs at the first P2G2: -12 mV of common mode (RV6).
-XS6PA OUTP MGP P2G2 P2G2B VDD VSS tg
-XS6PB OUTP MGP P2G2 P2G2B VDD VSS tg
-XS6PC OUTP MGP P2G2 P2G2B VDD VSS tg
-XS6PD OUTP MGP P2G2 P2G2B VDD VSS tg
-XS6PE OUTP MGP P2G2 P2G2B VDD VSS tg
-XS6PF OUTP MGP P2G2 P2G2B VDD VSS tg
-XS6PG OUTP MGP P2G2 P2G2B VDD VSS tg
-XS6PH OUTP MGP P2G2 P2G2B VDD VSS tg
-XS6PI MGP BGP G8B G8 VDD VSS tg
-XS6PJ MGP BGP G8B G8 VDD VSS tg
-XS6PK MGP BGP G8B G8 VDD VSS tg
-XS6PL MGP BGP G8B G8 VDD VSS tg
-XS6PM MGP BGP G8B G8 VDD VSS tg
-XS6PN MGP BGP G8B G8 VDD VSS tg
-XS6PO MGP BGP G8B G8 VDD VSS tg
-XS6PP MGP BGP G8B G8 VDD VSS tg
-XS6NA OUTN MGN P2G2 P2G2B VDD VSS tg
-XS6NB OUTN MGN P2G2 P2G2B VDD VSS tg
-XS6NC OUTN MGN P2G2 P2G2B VDD VSS tg
-XS6ND OUTN MGN P2G2 P2G2B VDD VSS tg
-XS6NE OUTN MGN P2G2 P2G2B VDD VSS tg
-XS6NF OUTN MGN P2G2 P2G2B VDD VSS tg
-XS6NG OUTN MGN P2G2 P2G2B VDD VSS tg
-XS6NH OUTN MGN P2G2 P2G2B VDD VSS tg
-XS6NI MGN BGN G8B G8 VDD VSS tg
-XS6NJ MGN BGN G8B G8 VDD VSS tg
-XS6NK MGN BGN G8B G8 VDD VSS tg
-XS6NL MGN BGN G8B G8 VDD VSS tg
-XS6NM MGN BGN G8B G8 VDD VSS tg
-XS6NN MGN BGN G8B G8 VDD VSS tg
-XS6NO MGN BGN G8B G8 VDD VSS tg
-XS6NP MGN BGN G8B G8 VDD VSS tg
-* S8: the T's middle to VICM at gain 8 (one unit: it carries leakage only)
-XS8P MGP VICM G8 G8B VDD VSS tg
-XS8N MGN VICM G8 G8B VDD VSS tg
-* S7: Cg plates shorted (bottom to X) at gain 8, so Cg holds no charge and does not load X
-XS7P BGP XP G8 G8B VDD VSS tg
-XS7N BGN XN G8 G8B VDD VSS tg
+* S6: Cg output plates to VCM in phase 1 while each group is in the loop
+XS61P BG1P VCM P1CG1 P1CG1B VDD VSS tg
+XS61N BG1N VCM P1CG1 P1CG1B VDD VSS tg
+XS62P BG2P VCM P1CG2 P1CG2B VDD VSS tg
+XS62N BG2N VCM P1CG2 P1CG2B VDD VSS tg
+* S6b: Cg output plates to the outputs in phase 2 while each group is in the loop
+* Each is a T of two equal halves in series, Cg1's of four units and Cg2's of six: each
+* group's time constant in the loop stays within 2.7 times Cf's, under the 3 times of the
+* undivided Cg, whose halves of eight units put 3 Cu behind four units. While a group sits on X S8 holds the T's middle at VICM, because S7 ties its
+* BG to X and a plain off switch leaked from OUT into X (0.013% of the step a us at ff, 85 C,
+* 1.08 V). The inner half (middle to BG) is on through both phases while the group is in
+* the loop and only the outer half switches with its phase 2, so S6 resets the middle with BG
+* to VCM in every phase 1. With both halves on the phase 2 the middle kept S8's VICM through
+* the phase 1 of a change of gain and carried it onto the outputs at the first phase 2:
+* -12 mV of common mode (RV6).
+XS61PA OUTP MG1P P2CG1 P2CG1B VDD VSS tg
+XS61PB OUTP MG1P P2CG1 P2CG1B VDD VSS tg
+XS61PC OUTP MG1P P2CG1 P2CG1B VDD VSS tg
+XS61PD OUTP MG1P P2CG1 P2CG1B VDD VSS tg
+XS61PE MG1P BG1P XCG1B XCG1 VDD VSS tg
+XS61PF MG1P BG1P XCG1B XCG1 VDD VSS tg
+XS61PG MG1P BG1P XCG1B XCG1 VDD VSS tg
+XS61PH MG1P BG1P XCG1B XCG1 VDD VSS tg
+XS61NA OUTN MG1N P2CG1 P2CG1B VDD VSS tg
+XS61NB OUTN MG1N P2CG1 P2CG1B VDD VSS tg
+XS61NC OUTN MG1N P2CG1 P2CG1B VDD VSS tg
+XS61ND OUTN MG1N P2CG1 P2CG1B VDD VSS tg
+XS61NE MG1N BG1N XCG1B XCG1 VDD VSS tg
+XS61NF MG1N BG1N XCG1B XCG1 VDD VSS tg
+XS61NG MG1N BG1N XCG1B XCG1 VDD VSS tg
+XS61NH MG1N BG1N XCG1B XCG1 VDD VSS tg
+XS62PA OUTP MG2P P2CG2 P2CG2B VDD VSS tg
+XS62PB OUTP MG2P P2CG2 P2CG2B VDD VSS tg
+XS62PC OUTP MG2P P2CG2 P2CG2B VDD VSS tg
+XS62PD OUTP MG2P P2CG2 P2CG2B VDD VSS tg
+XS62PE OUTP MG2P P2CG2 P2CG2B VDD VSS tg
+XS62PF OUTP MG2P P2CG2 P2CG2B VDD VSS tg
+XS62PG MG2P BG2P XCG2B XCG2 VDD VSS tg
+XS62PH MG2P BG2P XCG2B XCG2 VDD VSS tg
+XS62PI MG2P BG2P XCG2B XCG2 VDD VSS tg
+XS62PJ MG2P BG2P XCG2B XCG2 VDD VSS tg
+XS62PK MG2P BG2P XCG2B XCG2 VDD VSS tg
+XS62PL MG2P BG2P XCG2B XCG2 VDD VSS tg
+XS62NA OUTN MG2N P2CG2 P2CG2B VDD VSS tg
+XS62NB OUTN MG2N P2CG2 P2CG2B VDD VSS tg
+XS62NC OUTN MG2N P2CG2 P2CG2B VDD VSS tg
+XS62ND OUTN MG2N P2CG2 P2CG2B VDD VSS tg
+XS62NE OUTN MG2N P2CG2 P2CG2B VDD VSS tg
+XS62NF OUTN MG2N P2CG2 P2CG2B VDD VSS tg
+XS62NG MG2N BG2N XCG2B XCG2 VDD VSS tg
+XS62NH MG2N BG2N XCG2B XCG2 VDD VSS tg
+XS62NI MG2N BG2N XCG2B XCG2 VDD VSS tg
+XS62NJ MG2N BG2N XCG2B XCG2 VDD VSS tg
+XS62NK MG2N BG2N XCG2B XCG2 VDD VSS tg
+XS62NL MG2N BG2N XCG2B XCG2 VDD VSS tg
+* S8: the T's middle to VICM while its group sits on X (one unit: it carries leakage only)
+XS81P MG1P VICM XCG1 XCG1B VDD VSS tg
+XS81N MG1N VICM XCG1 XCG1B VDD VSS tg
+XS82P MG2P VICM XCG2 XCG2B VDD VSS tg
+XS82N MG2N VICM XCG2 XCG2B VDD VSS tg
+* S7: Cg plates shorted (bottom to X) while the group is out of the loop, so it holds no
+* charge and does not load X
+XS71P BG1P XP XCG1 XCG1B VDD VSS tg
+XS71N BG1N XN XCG1 XCG1B VDD VSS tg
+XS72P BG2P XP XCG2 XCG2B VDD VSS tg
+XS72N BG2N XN XCG2 XCG2B VDD VSS tg
 * Estimated wire loads of the outputs' runs to the switches (10 fF each).
 XPOUTP OUTP VSS cparasitic c=10f
 XPOUTN OUTN VSS cparasitic c=10f

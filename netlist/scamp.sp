@@ -1,9 +1,10 @@
-* scamp -- fully differential switched-capacitor gain stage, gain 2 or 8
-.subckt scamp VDD VSS INP INN OUTP OUTN VCM IREF CLK GSEL PD
+* scamp -- fully differential switched-capacitor gain stage, gain 2, 4 or 8
+.subckt scamp VDD VSS INP INN OUTP OUTN VCM IREF CLK GSEL G4 PD
 XBIAS VDD VSS IREF VBP VBPC VBN VBNC VBCM VICM OFF bias_gen
-XPG VDD VSS CLK GSEL PD P1 P1B P1E P1EB P2 P2B P1G2 P1G2B P2G2 P2G2B G8 G8B OFF PARK PARKB phase_gen
+XPG VDD VSS CLK GSEL G4 PD P1 P1B P1E P1EB P2 P2B
++ P1CG1 P1CG1B P2CG1 P2CG1B XCG1 XCG1B P1CG2 P1CG2B P2CG2 P2CG2B XCG2 XCG2B OFF PARK PARKB phase_gen
 XSC VDD VSS INP INN XP XN OUTP OUTN VCM VICM P1 P1B P1E P1EB P2 P2B
-+ P1G2 P1G2B P2G2 P2G2B G8 G8B sc_net
++ P1CG1 P1CG1B P2CG1 P2CG1B XCG1 XCG1B P1CG2 P1CG2B P2CG2 P2CG2B XCG2 XCG2B sc_net
 * XP, with Cs and Cf of the P side, drives the inverting input (DR3)
 XOTA VDD VSS XN XP OUTP OUTN CMC VBP VBPC VBN VBNC ota_fc
 XCMFB VDD VSS OUTP OUTN CMC VCM VBCM P1 P1B P2 P2B cmfb_sc

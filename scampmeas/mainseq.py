@@ -6,20 +6,29 @@ from .settle import clock_edges, ocm_deviation
 from .wave import MeasError, check_record, figure, parser, read_table, run_cli, signoff_dir, value_at
 
 SAMPLE_LEAD = 100e-9   # the input is read this long before the rising CLK edge, s
-GSEL_UNDECIDED = 0.1   # GSEL within this fraction of the clock high level
+PIN_UNDECIDED = 0.1    # a gain pin within this fraction of the clock high level
                        # around its threshold is neither high nor low
+GAINS = (8.0, 2.0, 4.0)   # GSEL high, GSEL low, G4 high (over GSEL)
 
 
-def samples(tab, tread=8e-6, fs=1.0, gains=(8.0, 2.0)):
+def pin_level(t, v, at, name, thr, vhigh):
+    level = float(value_at(t, v, at))
+    if abs(level - thr) < PIN_UNDECIDED * vhigh:
+        raise MeasError(f"{name} is {level:.3g} V at the falling CLK edge {at:.6g} s: "
+                        f"neither high nor low")
+    return level > thr
+
+
+def samples(tab, tread=8e-6, fs=1.0, gains=GAINS):
     """List of (r_k, G_k, vid_k, vod_k, err_k), err in % of fs."""
     if not (tread > 0 and fs > 0):
         raise MeasError(f"tread and fs must be positive, got {tread} and {fs}")
-    if len(gains) != 2 or gains[0] == gains[1]:
-        raise MeasError(f"two different gains are needed (GSEL high, low), got {gains}")
-    t, clk, gsel = tab["time"], tab["v(clk)"], tab["v(gsel)"]
+    if len(gains) != 3 or len(set(gains)) != 3:
+        raise MeasError(f"three different gains are needed (GSEL high, GSEL low, G4 high), got {gains}")
+    t, clk, gsel, g4 = tab["time"], tab["v(clk)"], tab["v(gsel)"], tab["v(g4)"]
     vid = tab["v(inp)"] - tab["v(inn)"]
     vod = tab["v(outp)"] - tab["v(outn)"]
-    for v in (clk, gsel, vid, vod):
+    for v in (clk, gsel, g4, vid, vod):
         check_record(t, v)
     _, rise, fall = clock_edges(t, clk)
     vhigh = clk.max()
@@ -32,11 +41,9 @@ def samples(tab, tread=8e-6, fs=1.0, gains=(8.0, 2.0)):
         if len(after) and r + tread >= after[0]:
             raise MeasError(f"read instant {r + tread:.6g} s is past the end of the phase-2 "
                             f"window at {after[0]:.6g} s")
-        g_level = float(value_at(t, gsel, before[-1]))
-        if abs(g_level - gthr) < GSEL_UNDECIDED * vhigh:
-            raise MeasError(f"GSEL is {g_level:.3g} V at the falling CLK edge {before[-1]:.6g} s: "
-                            f"neither high nor low")
-        g = gains[0] if g_level > gthr else gains[1]
+        high8 = pin_level(t, gsel, before[-1], "GSEL", gthr, vhigh)
+        high4 = pin_level(t, g4, before[-1], "G4", gthr, vhigh)
+        g = gains[2] if high4 else gains[0] if high8 else gains[1]
         vi = float(value_at(t, vid, r - SAMPLE_LEAD))
         vo = float(value_at(t, vod, r + tread))
         out.append((r, g, vi, vo, (vo - g * vi) / fs * 100.0))
@@ -46,7 +53,7 @@ def samples(tab, tread=8e-6, fs=1.0, gains=(8.0, 2.0)):
     return out
 
 
-def measure(tab, tread=8e-6, fs=1.0, gains=(8.0, 2.0)):
+def measure(tab, tread=8e-6, fs=1.0, gains=GAINS):
     """Per-sample lines and figures of a main table."""
     s = samples(tab, tread, fs, gains)
     lines = [f"sample {k + 1}: gain {g:g} vid {vi:.6g} V vod {vo:.6g} V err {e:+.4f}%"
@@ -62,24 +69,25 @@ def parse_gains(text):
     try:
         g = tuple(float(x) for x in text.split(","))
     except ValueError:
-        raise MeasError(f"--gains must be two numbers separated by a comma, got '{text}'") from None
-    if len(g) != 2 or not all(np.isfinite(x) and x > 0 for x in g):
-        raise MeasError(f"--gains must be two positive numbers separated by a comma, got '{text}'")
+        raise MeasError(f"--gains must be three numbers separated by commas, got '{text}'") from None
+    if len(g) != 3 or not all(np.isfinite(x) and x > 0 for x in g):
+        raise MeasError(f"--gains must be three positive numbers separated by commas, got '{text}'")
     return g
 
 
 def _body(argv):
     p = parser("scampmeas.mainseq", "Sampled-output error of the main level sequence.", "main.dat",
-               "main.dat is a wrdata table of time, v(clk), v(gsel), v(inp), v(inn), v(outp) and "
-               "v(outn). Sample k is amplified in the phase-2 window that starts at rising CLK edge "
+               "main.dat is a wrdata table of time, v(clk), v(gsel), v(g4), v(inp), v(inn), v(outp) "
+               "and v(outn). Sample k is amplified in the phase-2 window that starts at rising CLK edge "
                f"r_k: its input is read {SAMPLE_LEAD * 1e9:g} ns before r_k, its output at r_k + tread, and its gain is "
-               "the GSEL level at the falling edge that began the phase 1 before r_k. err_pct_fs is "
+               "set by the GSEL and G4 levels at the falling edge that began the phase 1 before r_k, "
+               "G4 high over GSEL. err_pct_fs is "
                "the worst (vod - G vid)/fs in % of full scale. ocm_dev_mv is the largest departure "
                "of (v(outp) + v(outn))/2 from 0.55 V from the first sample's rising edge on, as row "
                "ocm measures it on the settle bench.")
     p.add_argument("--tread", type=float, default=8e-6, help="read instant after the rising CLK edge, s (default 8e-6)")
     p.add_argument("--fs", type=float, default=1.0, help="full scale, V (default 1.0)")
-    p.add_argument("--gains", default="8,2", help="gains for GSEL high,low (default 8,2)")
+    p.add_argument("--gains", default="8,2,4", help="gains for GSEL high, GSEL low and G4 high (default 8,2,4)")
     a = p.parse_args(argv)
     if not (np.isfinite(a.tread) and np.isfinite(a.fs)):
         raise MeasError("--tread and --fs must be finite numbers")

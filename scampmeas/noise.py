@@ -17,9 +17,11 @@ GROUPS = (("ota", r"\.xota\."),
           ("cmfb", r"\.xcmfb\."),
           ("bias", r"\.xbias\."),
           ("phase_gen", r"\.xpg\."))
-# nets of sc_net that are X in the amplification phase: at gain 8 S7 ties Cg's
-# bottom plates to X, so S6 and the BG half of S6b also carry currents into X
-X_NETS = {8: ("xp", "xn", "bgp", "bgn"), 2: ("xp", "xn")}
+# nets of sc_net that are X in the amplification phase: S7 ties the bottom plates of
+# each Cg group out of the loop to X (both at gain 8, Cg2 at gain 4), so that group's
+# S6 and the BG half of its S6b also carry currents into X
+X_NETS = {8: ("xp", "xn", "bg1p", "bg1n", "bg2p", "bg2n"), 4: ("xp", "xn", "bg2p", "bg2n"),
+          2: ("xp", "xn")}
 OTA_CELL, OTA_INSTANCE, OTA_INPUTS = "ota_fc", "xota", ("inp", "inn")
 SC_CELL, SC_INSTANCE, SWITCH_CELL = "sc_net", "xsc", "tg"
 GATE_SUFFIXES = ("_igs", "_igd", "_igb", "_igig")
@@ -53,7 +55,7 @@ def read_params(path):
     if not all(p[k] > 0 for k in ("gain", "cx_f", "cs_f", "phase_s")) or not p["temp_c"] > -273.15:
         raise MeasError(f"{path}: gain, cx_f, cs_f and phase_s must be positive and temp_c above -273.15")
     if p["gain"] not in X_NETS:
-        raise MeasError(f"{path}: gain {p['gain']:g} is neither 8 nor 2")
+        raise MeasError(f"{path}: gain {p['gain']:g} is not 8, 4 or 2")
     return p
 
 
@@ -288,8 +290,8 @@ def _body(argv):
                "temp_c, cx_f (all the capacitance on one summing node, F), cs_f (one side's Cs, F) "
                "and phase_s (the amplification phase, s). cells.spice and run.sp are the run's "
                "netlists. The input pair is every MOS of ota_fc with its gate on INP or INN, and "
-               "the switches into X are the tg instances of sc_net with a terminal on XP or XN, or "
-               "at gain 8 on BGP or BGN.")
+               "the switches into X are the tg instances of sc_net with a terminal on XP or XN, at "
+               "gain 8 also on BG1P, BG1N, BG2P or BG2N, and at gain 4 on BG2P or BG2N.")
     d = signoff_dir(p.parse_args(argv).dir)
     return measure(f"{d}/noise.dat", f"{d}/noise_gain.dat", f"{d}/noise_params.dat",
                    (f"{d}/cells.spice", f"{d}/run.sp"))

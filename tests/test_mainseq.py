@@ -34,29 +34,34 @@ def steps(t, level0, changes):
 
 
 def main_record(path, vids, errs, gsel0=1, gsel_changes=(), capture="fall", sign=1.0,
-                gains=(8.0, 2.0), end=None, voc=None):
+                gains=(8.0, 2.0, 4.0), end=None, voc=None, g40=0, g4_changes=(), g4_capture="fall"):
     """main.dat of n = len(vids) cycles. Input vids[k] is applied 60 ns after
     the rising edge of cycle k-1 and held until 60 ns after that of cycle k
     (the stage samples it at the end of phase 1); in phase 2 the output is
     sign * G vids[k] + errs[k] % of 1 V, 0 in phase 1. G follows GSEL at
     the falling edge k T ('fall', the stage as designed), at (k-1) T
-    ('late') or at the rising edge k T + T/2 ('early')."""
+    ('late') or at the rising edge k T + T/2 ('early'); G4 likewise, with
+    gains[2] over GSEL's."""
     n = len(vids)
     end = n * T + T / 4 if end is None else end
     t = np.arange(int(round(end / DT)) + 1) * DT
     clk = steps(t, 0, [c for k in range(n) for c in ((k * T + T / 2, 1), ((k + 1) * T, 0))])
     gsel = steps(t, gsel0, gsel_changes)
+    g4 = steps(t, g40, g4_changes)
     vid = np.interp(t, [0] + [k * T - T / 2 + x for k in range(1, n) for x in (59e-9, 61e-9)],
                     [vids[0]] + [v for k in range(1, n) for v in (vids[k - 1], vids[k])])
     vod = np.zeros_like(t)
-    at = {"fall": 0.0, "late": -T, "early": T / 2}[capture]
+    shift = {"fall": 0.0, "late": -T, "early": T / 2}
+    at, at4 = shift[capture], shift[g4_capture]
     for k in range(n):
         g = gains[0] if np.interp(k * T + at, t, gsel) > VDD / 2 else gains[1]
+        if np.interp(k * T + at4, t, g4) > VDD / 2:
+            g = gains[2]
         on = (t >= k * T + T / 2) & (t < (k + 1) * T + 20e-9)
         vod[on] = sign * g * vids[k] + errs[k] / 100
     vc = np.full_like(t, 0.55) if voc is None else voc(t)
-    write_table(path / "main.dat", ["time", "v(clk)", "v(gsel)", "v(inp)", "v(inn)", "v(outp)", "v(outn)"],
-                [t, clk, gsel, 0.6 + vid / 2, 0.6 - vid / 2, vc + vod / 2, vc - vod / 2])
+    write_table(path / "main.dat", ["time", "v(clk)", "v(gsel)", "v(g4)", "v(inp)", "v(inn)", "v(outp)", "v(outn)"],
+                [t, clk, gsel, g4, 0.6 + vid / 2, 0.6 - vid / 2, vc + vod / 2, vc - vod / 2])
     return path
 
 
@@ -77,7 +82,7 @@ MID2 = [(3 * T + T / 2 + 5e-6, 0)]   # GSEL falls in the middle of phase 2 of cy
 def test_known_errors_at_both_gains(tmp_path, capsys, errs, worst):
     rc, f, rows, _ = run([main_record(tmp_path, VIDS, errs, 1, MID2)], capsys)
     assert rc == 0 and f["err_pct_fs"] == pytest.approx(worst, abs=1e-6)
-    assert (f["n_samples"], f["n_g8"], f["n_g2"]) == (6, 3, 3)
+    assert (f["n_samples"], f["n_g8"], f["n_g2"], f["n_g4"]) == (6, 3, 3, 0)
     assert [r[0] for r in rows] == [8, 8, 8, 2, 2, 2]      # cycle 0 has no falling edge before it
     assert [r[1] for r in rows] == pytest.approx(VIDS[1:], abs=1e-9)
     assert [r[3] for r in rows] == pytest.approx(errs[1:], abs=1e-4)
@@ -111,6 +116,30 @@ def test_gain_latency(tmp_path, capsys, change, capture, bad):
         assert [r[0] for r in rows] == [old] * 3 + [new] * 2
 
 
+# ---- gain 4
+
+
+def test_g4_over_gsel_and_its_latency(tmp_path, capsys):
+    # G4 rises inside the phase 1 of cycle 1 (applies to sample 3), falls mid-phase-2 of
+    # cycle 3 (sample 4 back at GSEL's gain), rises with GSEL's fall in the phase 2 of
+    # cycle 4 (both land in sample 5)
+    g4 = [(T + 3e-6, 1), (3 * T + T / 2 + 4e-6, 0), (4 * T + T / 2 + 4e-6, 1)]
+    errs = [0, 0.1, -0.3, 0.2, 0.5, -0.6, 0.05]
+    rec = main_record(tmp_path, VIDS, errs, 1, [(4 * T + T / 2 + 4e-6, 0)], g4_changes=g4)
+    rc, f, rows, _ = run([rec], capsys)
+    assert rc == 0 and [r[0] for r in rows] == [8, 4, 4, 8, 4, 4]
+    assert (f["n_g8"], f["n_g2"], f["n_g4"]) == (2, 0, 4) and f["err_pct_fs"] == pytest.approx(0.6, abs=1e-6)
+    assert [r[3] for r in rows] == pytest.approx(errs[1:], abs=1e-4)
+
+
+@pytest.mark.parametrize("capture, bad", [("fall", False), ("late", True), ("early", True)])
+def test_g4_read_at_the_falling_edge(tmp_path, capsys, capture, bad):
+    # a stage taking G4 a sample late, or at the rising edge, is off by (4 - 8) * 0.1 V
+    rec = main_record(tmp_path, [0.1] * 6, [0] * 6, 1, g4_changes=[(3 * T + 50e-9, 1)], g4_capture=capture)
+    rc, f, _, _ = run([rec], capsys)
+    assert rc == 0 and f["err_pct_fs"] == pytest.approx(40.0 if bad else 0.0, abs=1e-6)
+
+
 def test_windows_that_are_not_samples(tmp_path, capsys):
     rec = main_record(tmp_path, [0.1] * 5, [0, 0.2, 0.3, 0.4, 0.9], end=4 * T + T / 2 + 5e-6)
     rc, f, rows, _ = run([rec], capsys)     # window 0: no falling edge before; window 4: read beyond the record
@@ -118,9 +147,9 @@ def test_windows_that_are_not_samples(tmp_path, capsys):
 
 
 def test_other_gains_name_their_counts(tmp_path, capsys):
-    rec = main_record(tmp_path, VIDS, [0, 0.1, -0.3, 0.2, 0.5, -0.25, 0.05], 1, MID2, gains=(4.0, 1.0))
-    rc, f, _, _ = run([rec, "--gains", "4,1"], capsys)
-    assert rc == 0 and f["err_pct_fs"] == pytest.approx(0.5, abs=1e-6) and (f["n_g4"], f["n_g1"]) == (3, 3)
+    rec = main_record(tmp_path, VIDS, [0, 0.1, -0.3, 0.2, 0.5, -0.25, 0.05], 1, MID2, gains=(4.0, 1.0, 3.0))
+    rc, f, _, _ = run([rec, "--gains", "4,1,3"], capsys)
+    assert rc == 0 and f["err_pct_fs"] == pytest.approx(0.5, abs=1e-6) and (f["n_g4"], f["n_g1"], f["n_g3"]) == (3, 3, 0)
     rc, f, _, _ = run([rec], capsys)      # read with the default gains 8,2 it is far off
     assert rc == 0 and f["err_pct_fs"] == pytest.approx(47.8, abs=1e-4)   # (4 - 8) * 0.12 V + 0.2%
 
@@ -180,6 +209,8 @@ def test_missing_file_and_column(tmp_path, capsys):
     t = np.linspace(0, 1e-5, 11)
     write_table(tmp_path / "main.dat", ["time", "v(clk)", "v(inp)", "v(inn)", "v(outp)", "v(outn)"], [t] * 6)
     check_fails(*run([tmp_path], capsys), "v(gsel)")
+    write_table(tmp_path / "main.dat", ["time", "v(clk)", "v(gsel)", "v(inp)", "v(inn)", "v(outp)", "v(outn)"], [t] * 7)
+    check_fails(*run([tmp_path], capsys), "v(g4)")
 
 
 def test_garbled_and_header_mismatch(tmp_path, capsys):
@@ -206,8 +237,8 @@ def test_garbled_or_missing_output_gives_no_figure(tmp_path, capsys, col, bad):
 def test_missing_output_column(tmp_path, capsys):
     t = np.linspace(0, 5 * T, 5001)
     clk = square_clock(t, T, VDD)
-    write_table(tmp_path / "main.dat", ["time", "v(clk)", "v(gsel)", "v(inp)", "v(inn)", "v(outp)"],
-                [t, clk, clk * 0 + VDD, t * 0 + 0.6, t * 0 + 0.6, t * 0 + 0.55])
+    write_table(tmp_path / "main.dat", ["time", "v(clk)", "v(gsel)", "v(g4)", "v(inp)", "v(inn)", "v(outp)"],
+                [t, clk, clk * 0 + VDD, t * 0, t * 0 + 0.6, t * 0 + 0.6, t * 0 + 0.55])
     check_fails(*run([tmp_path], capsys), "v(outn)")
 
 
@@ -218,9 +249,12 @@ def test_read_past_the_window(tmp_path, capsys):
 def test_undecided_gsel(tmp_path, capsys):
     rec = main_record(tmp_path, VIDS, [0] * 7, 1, [(2 * T - 5e-6, 0.5), (2 * T + 5e-6, 0)])
     check_fails(*run([rec], capsys), "neither high nor low")
+    rec = main_record(tmp_path, VIDS, [0] * 7, 1, g4_changes=[(2 * T - 5e-6, 0.5), (2 * T + 5e-6, 0)])
+    check_fails(*run([rec], capsys), "G4 is")
 
 
-@pytest.mark.parametrize("opt", [["--gains", "8"], ["--gains", "8,x"], ["--gains", "8,8"], ["--fs", "0"], ["--bogus"]])
+@pytest.mark.parametrize("opt", [["--gains", "8,2"], ["--gains", "8,x,4"], ["--gains", "8,8,4"], ["--gains", "8,2,2"],
+                                 ["--gains", "8,2,4,1"], ["--fs", "0"], ["--bogus"]])
 def test_bad_options(tmp_path, capsys, opt):
     rc, f, rows, err = run([main_record(tmp_path, VIDS, [0] * 7)] + opt, capsys)
     assert rc == 1 and not f and not rows and len(err.strip().splitlines()) == 1

@@ -37,7 +37,7 @@ DEVICES = {
     "n.xota.xmtp.nsg13_lv_pmos": {"flicker": 30 * N, "idid": 40 * N, "igig": 10 * N},
     "n.xsc.xs2a.xmn.nsg13_lv_nmos": {"idid": 30 * N, "ibd": 25 * N},
     "n.xsc.xs3p.xmn.nsg13_lv_nmos": {"idid": 50 * N, "ibd": 40 * N},
-    "n.xsc.xs6pi.xmp.nsg13_lv_pmos": {"idid": 35 * N},
+    "n.xsc.xs61pe.xmp.nsg13_lv_pmos": {"idid": 35 * N},
     "n.xcmfb.xn4p.nsg13_lv_nmos": {"flicker": 20 * N},
     "n.xbias.xmn0.nsg13_lv_nmos": {"idid": 10 * N},
     "n.xpg.xo1.xn.nsg13_lv_nmos": {"idid": 5 * N},
@@ -58,16 +58,19 @@ XCWIP INP VSS cparasitic c=3f
 # the rest of the run's deck: the switches into X are found by their nets
 RUN_SP = """* run
 .include cells.spice
-.subckt sc_net VDD VSS INP INN XP XN OUTP OUTN VCM VICM P1 P1B P1E P1EB P2 P2B P1G2 P1G2B P2G2 P2G2B G8 G8B
+.subckt sc_net VDD VSS INP INN XP XN OUTP OUTN VCM VICM P1 P1B P1E P1EB P2 P2B
++ P1CG1 P1CG1B P2CG1 P2CG1B XCG1 XCG1B P1CG2 P1CG2B P2CG2 P2CG2B XCG2 XCG2B
 XS2A BSP BSN P2 P2B VDD VSS tg
 XS3P XP VICM P1E P1EB VDD VSS tg
 XS3N VICM XN
 + P1E P1EB VDD VSS tg
-XS6P BGP VCM P1G2 P1G2B VDD VSS tg
-XS6PA OUTP MGP P2G2 P2G2B VDD VSS tg
-XS6PI MGP BGP P2G2 P2G2B VDD VSS tg
-XS8P MGP VICM G8 G8B VDD VSS tg
-XS7N BGN XN G8 G8B VDD VSS tg
+XS61P BG1P VCM P1CG1 P1CG1B VDD VSS tg
+XS61PA OUTP MG1P P2CG1 P2CG1B VDD VSS tg
+XS61PE MG1P BG1P XCG1B XCG1 VDD VSS tg
+XS81P MG1P VICM XCG1 XCG1B VDD VSS tg
+XS71N BG1N XN XCG1 XCG1B VDD VSS tg
+XS62NG MG2N BG2N XCG2B XCG2 VDD VSS tg
+XS72P BG2P XP XCG2 XCG2B VDD VSS tg
 XPX XP VSS cparasitic c=10f
 .ends sc_net
 """
@@ -185,9 +188,11 @@ def test_x_switches_by_their_nets(tmp_path):
     (tmp_path / "run.sp").write_text(RUN_SP)
     paths = [tmp_path / "cells.spice", tmp_path / "run.sp"]
     # gain 2: S3 on X (either terminal, one on a continuation line) and S7
-    assert x_switches(paths, 2) == {"xs3p", "xs3n", "xs7n"}
-    # gain 8: also S6 and the BG half of S6b; not the OUT half, S8 or S2
-    assert x_switches(paths, 8) == {"xs3p", "xs3n", "xs7n", "xs6p", "xs6pi"}
+    assert x_switches(paths, 2) == {"xs3p", "xs3n", "xs71n", "xs72p"}
+    # gain 4: also the BG half of Cg2's S6b, not Cg1's switches
+    assert x_switches(paths, 4) == {"xs3p", "xs3n", "xs71n", "xs72p", "xs62ng"}
+    # gain 8: also Cg1's S6 and the BG half of its S6b; not the OUT half, S8 or S2
+    assert x_switches(paths, 8) == {"xs3p", "xs3n", "xs71n", "xs72p", "xs62ng", "xs61p", "xs61pe"}
     (tmp_path / "run.sp").write_text(RUN_SP.replace("sc_net", "sc"))
     with pytest.raises(MeasError, match="no subcircuit sc_net"):
         x_switches(paths, 8)
@@ -211,25 +216,25 @@ def test_extracted_pair_names_keep_the_estimate(tmp_path, capsys):
 
 def test_split_x_gate_sources():
     f = np.ones(3)
-    totals = {"n.xota.xm2.nsg13_lv_pmos": 5.0 * f, "n.xsc.xs7n.xmn.nsg13_lv_nmos": 2.0 * f}
+    totals = {"n.xota.xm2.nsg13_lv_pmos": 5.0 * f, "n.xsc.xs71n.xmn.nsg13_lv_nmos": 2.0 * f}
     sources = {"n.xota.xm2.nsg13_lv_pmos_igd": 1.0 * f, "n.xota.xm2.nsg13_lv_pmos_igig": 0.5 * f,
                "n.xota.xm2.nsg13_lv_pmos_idid": 3.5 * f}
-    into_x, rest = split_x(totals, sources, {"xs7n"}, {"xm2"})
+    into_x, rest = split_x(totals, sources, {"xs71n"}, {"xm2"})
     assert list(into_x["n.xota.xm2.nsg13_lv_pmos"]) == [1.5] * 3
     assert list(rest["n.xota.xm2.nsg13_lv_pmos"]) == [3.5] * 3
-    assert list(into_x["n.xsc.xs7n.xmn.nsg13_lv_nmos"]) == [2.0] * 3
-    assert "n.xsc.xs7n.xmn.nsg13_lv_nmos" not in rest
+    assert list(into_x["n.xsc.xs71n.xmn.nsg13_lv_nmos"]) == [2.0] * 3
+    assert "n.xsc.xs71n.xmn.nsg13_lv_nmos" not in rest
     with pytest.raises(MeasError, match="exceed"):
-        split_x(totals, {"n.xota.xm2.nsg13_lv_pmos_igs": 6.0 * f}, {"xs7n"}, {"xm2"})
+        split_x(totals, {"n.xota.xm2.nsg13_lv_pmos_igs": 6.0 * f}, {"xs71n"}, {"xm2"})
 
 
 def test_split_x_t_switch(tmp_path):
     (tmp_path / "run.sp").write_text(CELLS + RUN_SP)
     paths = [tmp_path / "run.sp"]
     f = np.ones(2)
-    names = ("n.xsc.xs6pa.xmn.nsg13_lv_nmos", "n.xsc.xs6ph.xmp.nsg13_lv_pmos",
-             "n.xsc.xs6pi.xmn.nsg13_lv_nmos", "n.xsc.xs6p.xmn.nsg13_lv_nmos",
-             "n.xsc.xs8p.xmn.nsg13_lv_nmos", "n.xsc.xs6pi2.xmn.nsg13_lv_nmos")
+    names = ("n.xsc.xs61pa.xmn.nsg13_lv_nmos", "n.xsc.xs61pa.xmp.nsg13_lv_pmos",
+             "n.xsc.xs61pe.xmn.nsg13_lv_nmos", "n.xsc.xs61p.xmn.nsg13_lv_nmos",
+             "n.xsc.xs81p.xmn.nsg13_lv_nmos", "n.xsc.xs61pe2.xmn.nsg13_lv_nmos")
     totals = {n: 1.0 * f for n in names}
     into_x, rest = split_x(totals, {}, x_switches(paths, 8), {"xm1"})
     # at gain 8 the OUT half of S6b and S8 see no X; the BG half and S6 do,
@@ -286,7 +291,7 @@ def test_bad_noise_gain(tmp_path, capsys, table, what):
     ("gain 8\ntemp_c 85\ncx_f 5.8e-12\ncs_f 4.8e-12\nphase_s 1e-5\ncs 1\n", "cs 1"),
     ("gain 8\ngain 2\ntemp_c 85\ncx_f 5.8e-12\ncs_f 4.8e-12\nphase_s 1e-5\n", "twice"),
     ("gain 0\ntemp_c 85\ncx_f 5.8e-12\ncs_f 4.8e-12\nphase_s 1e-5\n", "positive"),
-    ("gain 4\ntemp_c 85\ncx_f 5.8e-12\ncs_f 4.8e-12\nphase_s 1e-5\n", "neither 8 nor 2"),
+    ("gain 3\ntemp_c 85\ncx_f 5.8e-12\ncs_f 4.8e-12\nphase_s 1e-5\n", "not 8, 4 or 2"),
     ("gain 8\ntemp_c 85\ncx_f 5.8e-12\ncs_f 4.8e-12\nphase_s 0\n", "positive")])
 def test_bad_params(tmp_path, params, what):
     (tmp_path / "p.dat").write_text(params)

@@ -5,13 +5,15 @@
 vdd vdd 0 pwl(0 0 10u {vdd})
 vclk clk 0 pulse(0 {vdd} 20u 10n 10n 9.99u 20u)
 vgsel gsel 0 0
+vg4 g4 0 0
 * PD up at 45 (phase 2), 95 (phase 1) and 145 us (phase 2), down at 65 and 115 us (frozen)
 * and at 179.99 us, just before a rising edge. Expected: OFF up at the falling edges of
 * 50, 110 and 150 us, down as PD falls; PARK down and P2 up at 80, 140 and 200 us.
 vpd pd 0 pwl(0 0 45u 0 45.01u {vdd} 65u {vdd} 65.01u 0 95u 0 95.01u {vdd} 115u {vdd} 115.01u 0
 + 145u 0 145.01u {vdd} 179.99u {vdd} 180u 0)
 
-xpg vdd 0 clk gsel pd p1 p1b p1e p1eb p2 p2b p1g2 p1g2b p2g2 p2g2b g8 g8b off park parkb phase_gen
+xpg vdd 0 clk gsel g4 pd p1 p1b p1e p1eb p2 p2b
++ p1cg1 p1cg1b p2cg1 p2cg1b xcg1 xcg1b p1cg2 p1cg2b p2cg2 p2cg2b xcg2 xcg2b off park parkb phase_gen
 
 cl1   p1    0 0.3p
 cl1b  p1b   0 0.3p
@@ -19,12 +21,18 @@ cl1e  p1e   0 0.3p
 cl1eb p1eb  0 0.3p
 cl2   p2    0 0.3p
 cl2b  p2b   0 0.3p
-cl1g  p1g2  0 0.3p
-cl1gb p1g2b 0 0.3p
-cl2g  p2g2  0 0.3p
-cl2gb p2g2b 0 0.3p
-cl8   g8    0 0.3p
-cl8b  g8b   0 0.3p
+cl11  p1cg1  0 0.3p
+cl11b p1cg1b 0 0.3p
+cl21  p2cg1  0 0.3p
+cl21b p2cg1b 0 0.3p
+clx1  xcg1   0 0.3p
+clx1b xcg1b  0 0.3p
+cl12  p1cg2  0 0.3p
+cl12b p1cg2b 0 0.3p
+cl22  p2cg2  0 0.3p
+cl22b p2cg2b 0 0.3p
+clx2  xcg2   0 0.3p
+clx2b xcg2b  0 0.3p
 clof  off   0 50f
 clpk  park  0 0.1p
 clpkb parkb 0 0.1p
