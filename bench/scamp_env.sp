@@ -1,10 +1,11 @@
 * scamp_env -- the surroundings of scamp shared by the whole-stage benches
 .include netlist/sc_net.sp
 .include netlist/scamp.sp
-* The 1 uA reference, drawn from the supply (the bench supplies IREF), with
-* 1 pF on the line for its pad and wiring: with 20 fF alone the kit's models
-* stopped some transients with a time step too small at node iref.
-IREF vdd iref 1u
+* The reference, 1 uA divided by {rate}, drawn from the supply (the bench supplies
+* IREF), with 1 pF on the line for its pad and wiring: with 20 fF alone the kit's
+* models stopped some transients with a time step too small at node iref.
+.param rate = 1
+IREF vdd iref {1u/rate}
 CIREF iref 0 1p
 * Common-mode reference: 0.55 V through 100 Ohm.
 VVCM vcmsrc 0 0.55

@@ -6,18 +6,19 @@
 
 * ---- SUPPLY AND PINS
 VDD vdd 0 {vdd}
-VCLK clksrc 0 pulse(0 {vdd} 10u 10n 10n 9.99u 20u)
+VCLK clksrc 0 pulse(0 {vdd} {10u*rate} 10n 10n {10u*rate-10n} {20u*rate})
 VGSEL gselsrc 0 {gsel*vdd}
 VG4 g4src 0 {g4*vdd}
 VPD pdsrc 0 0
 
 * ---- INPUT ALTERNATING -FS AND +FS
-VSINP sinp 0 pulse({0.55-fsin/2} {0.55+fsin/2} 15u 10n 10n 19.99u 40u)
-VSINN sinn 0 pulse({0.55+fsin/2} {0.55-fsin/2} 15u 10n 10n 19.99u 40u)
+VSINP sinp 0 pulse({0.55-fsin/2} {0.55+fsin/2} {15u*rate} 10n 10n {20u*rate-10n} {40u*rate})
+VSINN sinn 0 pulse({0.55+fsin/2} {0.55-fsin/2} {15u*rate} 10n 10n {20u*rate-10n} {40u*rate})
 
-* Steps of 50 ns at most: 20 ns made some 70% more time points for no change of the
-* figures beyond 0.02 us of settling and 0.002% FS (main and settle at tt, 2026-12-24).
-.tran 20n 240.5u 0 50n
+* Steps of 50 ns at most at 50 kHz, scaled with the period: 20 ns made some 70% more time
+* points for no change of the figures beyond 0.02 us of settling and 0.002% FS (main and
+* settle at tt, 2026-12-24).
+.tran 20n {240.5u*rate} 0 {50n*rate}
 .control
 save v(clk) v(outp) v(outn)
 run

@@ -2,7 +2,7 @@ import sys
 
 import numpy as np
 
-from .settle import clock_edges, ocm_deviation
+from .settle import clock_edges, clock_period, ocm_deviation
 from .wave import MeasError, check_record, figure, parser, read_table, run_cli, signoff_dir, value_at
 
 SAMPLE_LEAD = 100e-9   # the input is read this long before the rising CLK edge, s
@@ -19,8 +19,11 @@ def pin_level(t, v, at, name, thr, vhigh):
     return level > thr
 
 
-def samples(tab, tread=8e-6, fs=1.0, gains=GAINS):
-    """List of (r_k, G_k, vid_k, vod_k, err_k), err in % of fs."""
+def samples(tab, tread=8e-6, fs=1.0, gains=GAINS, tread_periods=None):
+    """List of (r_k, G_k, vid_k, vod_k, err_k), err in % of fs; tread_periods,
+    if given, sets tread in clock periods."""
+    if tread_periods is not None:
+        tread = tread_periods
     if not (tread > 0 and fs > 0):
         raise MeasError(f"tread and fs must be positive, got {tread} and {fs}")
     if len(gains) != 3 or len(set(gains)) != 3:
@@ -31,6 +34,8 @@ def samples(tab, tread=8e-6, fs=1.0, gains=GAINS):
     for v in (clk, gsel, g4, vid, vod):
         check_record(t, v)
     _, rise, fall = clock_edges(t, clk)
+    if tread_periods is not None:
+        tread = tread_periods * clock_period(rise)
     vhigh = clk.max()
     gthr = 0.5 * vhigh
     out = []
@@ -53,9 +58,9 @@ def samples(tab, tread=8e-6, fs=1.0, gains=GAINS):
     return out
 
 
-def measure(tab, tread=8e-6, fs=1.0, gains=GAINS):
+def measure(tab, tread=8e-6, fs=1.0, gains=GAINS, tread_periods=None):
     """Per-sample lines and figures of a main table."""
-    s = samples(tab, tread, fs, gains)
+    s = samples(tab, tread, fs, gains, tread_periods)
     lines = [f"sample {k + 1}: gain {g:g} vid {vi:.6g} V vod {vo:.6g} V err {e:+.4f}%"
              for k, (r, g, vi, vo, e) in enumerate(s)]
     voc = 0.5 * (tab["v(outp)"] + tab["v(outn)"])
@@ -85,13 +90,19 @@ def _body(argv):
                "the worst (vod - G vid)/fs in % of full scale. ocm_dev_mv is the largest departure "
                "of (v(outp) + v(outn))/2 from 0.55 V from the first sample's rising edge on, as row "
                "ocm measures it on the settle bench.")
-    p.add_argument("--tread", type=float, default=8e-6, help="read instant after the rising CLK edge, s (default 8e-6)")
+    read = p.add_mutually_exclusive_group()
+    read.add_argument("--tread", type=float, default=8e-6, help="read instant after the rising CLK edge, s (default 8e-6)")
+    read.add_argument("--tread-periods", type=float, default=None,
+                      help="read instant after the rising CLK edge in clock periods, the period being the "
+                           "median spacing of the rising CLK edges")
     p.add_argument("--fs", type=float, default=1.0, help="full scale, V (default 1.0)")
     p.add_argument("--gains", default="8,2,4", help="gains for GSEL high, GSEL low and G4 high (default 8,2,4)")
     a = p.parse_args(argv)
-    if not (np.isfinite(a.tread) and np.isfinite(a.fs)):
-        raise MeasError("--tread and --fs must be finite numbers")
-    return measure(read_table(f"{signoff_dir(a.dir)}/main.dat"), a.tread, a.fs, parse_gains(a.gains))
+    if not (np.isfinite(a.tread) and np.isfinite(a.fs)) or \
+            (a.tread_periods is not None and not np.isfinite(a.tread_periods)):
+        raise MeasError("--tread, --tread-periods and --fs must be finite numbers")
+    return measure(read_table(f"{signoff_dir(a.dir)}/main.dat"), a.tread, a.fs, parse_gains(a.gains),
+                   a.tread_periods)
 
 
 def main(argv=None):

@@ -21,6 +21,13 @@ def clock_edges(t, clk):
     return thr, crossings(t, clk, thr, "rise"), crossings(t, clk, thr, "fall")
 
 
+def clock_period(rise):
+    """Clock period from the rising edges, s: their median spacing."""
+    if len(rise) < 2:
+        raise MeasError(f"a clock period needs two rising CLK edges, found {len(rise)}")
+    return float(np.median(np.diff(rise)))
+
+
 def phase2_windows(rise, fall, tmeas=0.0):
     """(start, end) of every complete phase-2 window starting at or after
     tmeas: CLK high, from a rising edge to the next falling edge."""
@@ -95,13 +102,16 @@ def ocm_drift(t, voc, rise, fall, tmeas=0.0, before=BEFORE_EDGE):
                      np.max(np.abs(np.diff(value_at(t, voc, e1))))))
 
 
-def measure(tab, tmeas=0.0):
-    """Figures of a settle table and per-window lines."""
+def measure(tab, tmeas=0.0, tmeas_periods=None):
+    """Figures of a settle table and per-window lines; tmeas_periods, if
+    given, sets tmeas in clock periods from the record's start."""
     t, clk = tab["time"], tab["v(clk)"]
     outp, outn = tab["v(outp)"], tab["v(outn)"]
     check_record(t, clk)
     vod, voc = outp - outn, 0.5 * (outp + outn)
     _, rise, fall = clock_edges(t, clk)
+    if tmeas_periods is not None:
+        tmeas = tmeas_periods * clock_period(rise)
     wins = phase2_windows(rise, fall, tmeas)
     if not wins:
         raise MeasError(f"{tab.path}: no complete phase-2 window starts at or after {tmeas:.6g} s")
@@ -122,11 +132,16 @@ def _body(argv):
                "above half its swing. Settling is the time from the rising CLK edge until the "
                "differential output stays within 0.05% of its value at the end of phase 2, so the "
                "phase generator's own delay counts against the stage.")
-    p.add_argument("--tmeas", type=float, default=0.0, help="start of the measured part, s (default 0)")
+    start = p.add_mutually_exclusive_group()
+    start.add_argument("--tmeas", type=float, default=0.0, help="start of the measured part, s (default 0)")
+    start.add_argument("--tmeas-periods", type=float, default=None,
+                       help="start of the measured part in clock periods from the record's start, the "
+                            "period being the median spacing of the rising CLK edges")
     a = p.parse_args(argv)
-    if not np.isfinite(a.tmeas):
-        raise MeasError("--tmeas must be a finite number")
-    return measure(read_table(f"{signoff_dir(a.dir)}/settle.dat"), a.tmeas)
+    if not np.isfinite(a.tmeas) or (a.tmeas_periods is not None and not
+                                    (np.isfinite(a.tmeas_periods) and a.tmeas_periods >= 0)):
+        raise MeasError("--tmeas must be a finite number and --tmeas-periods a finite number, 0 or more")
+    return measure(read_table(f"{signoff_dir(a.dir)}/settle.dat"), a.tmeas, a.tmeas_periods)
 
 
 def main(argv=None):

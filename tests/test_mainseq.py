@@ -242,6 +242,18 @@ def test_missing_output_column(tmp_path, capsys):
     check_fails(*run([tmp_path], capsys), "v(outn)")
 
 
+def test_read_instant_in_clock_periods(tmp_path, capsys):
+    # 0.4 T is the 8 us of --tread 8e-6; 0.6 T (12 us) lies past the 10 us phase-2 window,
+    # which a period read as T/2 would not
+    rec = main_record(tmp_path, VIDS, [0, 0.1, -0.3, 0.2, 0.5, -0.7, 0.05], 1, MID2)
+    rc, f, _, _ = run([rec, "--tread-periods", 0.4], capsys)
+    rc2, f2, _, _ = run([rec, "--tread", 8e-6], capsys)
+    assert rc == rc2 == 0 and f["err_pct_fs"] == pytest.approx(f2["err_pct_fs"], abs=1e-9)
+    check_fails(*run([rec, "--tread-periods", 0.6], capsys), "past the end")
+    check_fails(*run([rec, "--tread-periods", 0.4, "--tread", 8e-6], capsys), "not allowed")
+    check_fails(*run([rec, "--tread-periods", -0.4], capsys), "positive")
+
+
 def test_read_past_the_window(tmp_path, capsys):
     check_fails(*run([main_record(tmp_path, VIDS, [0] * 7), "--tread", 12e-6], capsys), "past the end")
 

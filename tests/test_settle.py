@@ -131,6 +131,26 @@ def test_ocm_bump_before_tmeas_is_not_counted(tmp_path, capsys):
     assert rc == 0 and f["n_windows"] == 3
 
 
+@pytest.mark.parametrize("periods, windows", [(0.4, 4), (1.0, 3), (1.6, 2)])
+def test_tmeas_in_clock_periods(tmp_path, capsys, periods, windows):
+    # windows start at 10, 30, 50 and 70 us; a period read as T/2 or 2T moves the count
+    rc, f, _, _ = run([settle_record(tmp_path, [0.4e-6] * 4, [0.8] * 4, bump(5e-6, 9e-3)),
+                       "--tmeas-periods", periods], capsys)
+    assert rc == 0 and f["n_windows"] == windows and f["ocm_dev_mv"] == pytest.approx(0, abs=1e-9)
+
+
+def test_tmeas_periods_rejects(tmp_path, capsys):
+    rec = settle_record(tmp_path, [0.4e-6] * 4, [0.8] * 4)
+    for bad in (["--tmeas-periods", "-1"], ["--tmeas-periods", "nan"], ["--tmeas-periods", "1", "--tmeas", "1e-6"]):
+        rc, _, out, err = run([rec] + bad, capsys)
+        assert rc != 0 and not out.strip()
+    t = np.arange(0, 22e-6, 5e-9)
+    write_table(tmp_path / "settle.dat", ["time", "v(clk)", "v(outp)", "v(outn)"],
+                [t, clock(t, 1), t * 0 + 0.95, t * 0 + 0.15])
+    rc, _, out, err = run([tmp_path, "--tmeas-periods", "0"], capsys)
+    check_fails(rc, out, err, "two rising CLK edges")
+
+
 def phases(p1, p2, big0=20e-3):
     """voc = 0.55 + p2[k] in phase 2 of cycle k and + p1[k-1] in phase 1 of
     cycle k >= 1; the phase 1 before the first rising edge (no falling edge
