@@ -26,8 +26,8 @@ SEARCH = 1.0               # um searched beyond each required space
 LUB_RESOLUTION = 0.01      # um, bisection bracket of the tie distance
 DISK_POINTS = 256          # vertices of the growth disk
 
-CAP_GROUPS = {("XP", "BSP"): "cs_p", ("XP", "BFP"): "cf_p", ("XP", "BGP"): "cg_p",
-              ("XN", "BSN"): "cs_n", ("XN", "BFN"): "cf_n", ("XN", "BGN"): "cg_n"}
+CAP_GROUPS = {("XP", "BSP"): "cs_p", ("XP", "BFP"): "cf_p", ("XP", "BG1P"): "cg1_p", ("XP", "BG2P"): "cg2_p",
+              ("XN", "BSN"): "cs_n", ("XN", "BFN"): "cf_n", ("XN", "BG1N"): "cg1_n", ("XN", "BG2N"): "cg2_n"}
 DUMMY = ("VSS", "VSS")
 DEFAULT_CELLS = ["ota_fc", "cmfb_sc", "cap_array"]
 # --check: (figure suffix, bound, "max" or "min")

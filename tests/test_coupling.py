@@ -15,17 +15,17 @@ ROOT = Path(__file__).resolve().parent.parent
 # C5 sits inside one group and the X line is a device, neither counts.
 NETLIST = """\
 * extracted cap_array
-.subckt cap_array XP XN BSP BSN BFP BFN BGP BGN VSS
+.subckt cap_array XP XN BSP BSN BFP BFN BG1P BG1N BG2P BG2N VSS
 XCSP1 XP BSP cap_cmim w=20u l=10u
 XCFP1 xp bfp cap_cmim w=20u l=10u
 C0 XP BFP 0.25f
-C1 bfp BGP 5e-16
+C1 bfp BG1P 5e-16
 C2 xn
 + BFN
 + 1.5fF
 C3 BFN XN c=0.75f
 C4 XP VSS 12f
-C5 XP BGP 9f
+C5 XP BG1P 9f
 C6 BSN VSS 0.1p m=2
 .ends cap_array
 """
@@ -56,7 +56,7 @@ def test_spice_value_garbled(text):
 
 def test_known_sum_any_case_and_continuation(tmp_path, capsys):
     p = write(tmp_path, NETLIST)
-    rc, figs, _ = run([p, "--pair", "xo:xp,XN,bgp,BGN:bfp,bfn", "--pair", "p:XP:BFP"], capsys)
+    rc, figs, _ = run([p, "--pair", "xo:xp,XN,bg1p,BG1N:bfp,bfn", "--pair", "p:XP:BFP"], capsys)
     assert rc == 0
     assert figs["xo_ff"] == pytest.approx(3.0, abs=1e-9)
     assert figs["p_ff"] == pytest.approx(0.25, abs=1e-9)
@@ -71,7 +71,7 @@ def test_groups_in_either_order(tmp_path, capsys):
 
 def test_sides_apart(tmp_path, capsys):
     p = write(tmp_path, NETLIST)
-    rc, figs, _ = run([p, "--pair", "p:XP,BGP:BFP", "--pair", "n:XN,BGN:BFN"], capsys)
+    rc, figs, _ = run([p, "--pair", "p:XP,BG1P:BFP", "--pair", "n:XN,BG1N:BFN"], capsys)
     assert rc == 0
     assert figs["p_ff"] == pytest.approx(0.75, abs=1e-9)
     assert figs["n_ff"] == pytest.approx(2.25, abs=1e-9)
@@ -81,7 +81,7 @@ def test_multiplier_and_devices_left_out(tmp_path):
     caps, nets = read_netlist(write(tmp_path, NETLIST))
     assert len(caps) == 7
     assert caps[-1][:2] == ("bsn", "vss") and caps[-1][2] == pytest.approx(2e-13)
-    assert {"xp", "xn", "bsp", "bgn", "vss"} <= nets
+    assert {"xp", "xn", "bsp", "bg1n", "bg2p", "vss"} <= nets
 
 
 def test_cell_selects_one_subcircuit(tmp_path, capsys):
@@ -178,6 +178,17 @@ def test_less_of_a_small_share(tmp_path, capsys):
     p = write(tmp_path, NETLIST)
     _, figs, _ = run([p, "--pair", "n:XN:BFN", "--less", "n:BSN:VSS:0.25"], capsys)
     assert figs["n_ff"] == pytest.approx(2.25 - 50.0, abs=1e-9)
+
+
+def test_gain4_groups(tmp_path, capsys):
+    # Cg1 on the output side: C5 (XP to BG1P, 9 fF) counts beside C0, less a
+    # quarter of XP to VSS (12 fF): 0.25 + 9 - 3 = 6.25 fF; at gain 8 it is inside X's group
+    p = write(tmp_path, NETLIST)
+    rc, figs, _ = run([p, "--pair", "g4:XP,BG2P:BFP,BFN,BG1P,BG1N", "--less", "g4:XP:VSS:0.25",
+                       "--pair", "g8:XP,BG1P,BG2P:BFP,BFN"], capsys)
+    assert rc == 0
+    assert figs["g4_ff"] == pytest.approx(6.25, abs=1e-9)
+    assert figs["g8_ff"] == pytest.approx(0.75, abs=1e-9)
 
 
 @pytest.mark.parametrize("less, message", [

@@ -186,11 +186,11 @@ def test_wide_space_takes_the_worst_layer(tmp_path, space1, space2):
 
 # ---- COMMON CENTROID
 PITCH = 30.0
-# 4 x 3 units, each group on two places symmetric about the centre
-TOY = {(0, 0): ("XP", "BSP"), (3, 2): ("XP", "BSP"), (1, 0): ("XN", "BSN"), (2, 2): ("XN", "BSN"),
-       (2, 0): ("XP", "BFP"), (1, 2): ("XP", "BFP"), (3, 0): ("XN", "BFN"), (0, 2): ("XN", "BFN"),
-       (0, 1): ("XP", "BGP"), (3, 1): ("XP", "BGP"), (1, 1): ("XN", "BGN"), (2, 1): ("XN", "BGN")}
-
+# 4 x 4 units, each group on two places symmetric about the centre
+TOY = {(0, 0): ("XP", "BSP"), (3, 3): ("XP", "BSP"), (1, 0): ("XN", "BSN"), (2, 3): ("XN", "BSN"),
+       (2, 0): ("XP", "BFP"), (1, 3): ("XP", "BFP"), (3, 0): ("XN", "BFN"), (0, 3): ("XN", "BFN"),
+       (0, 1): ("XP", "BG1P"), (3, 2): ("XP", "BG1P"), (1, 1): ("XN", "BG1N"), (2, 2): ("XN", "BG1N"),
+       (2, 1): ("XP", "BG2P"), (1, 2): ("XP", "BG2P"), (3, 1): ("XN", "BG2N"), (0, 2): ("XN", "BG2N")}
 
 def unit(d, col, row, top, bottom):
     x, y = col * PITCH, row * PITCH
@@ -210,9 +210,9 @@ def toy_array(places=TOY, dummies=True):
         unit(d, col, row, top, bottom)
     if dummies:
         for col in range(-1, 5):
-            for row in (-1, 3):
+            for row in (-1, 4):
                 unit(d, col, row, "VSS", "VSS")
-        for row in range(3):
+        for row in range(4):
             for col in (-1, 4):
                 unit(d, col, row, "VSS", "VSS")
     return d
@@ -221,7 +221,7 @@ def toy_array(places=TOY, dummies=True):
 def test_centroid_exact(tmp_path):
     d = toy_array()
     offsets, dummies = rules.centroid_offsets(*measured(d, tmp_path))
-    assert dummies == 18
+    assert dummies == 20
     assert max(offsets.values()) == pytest.approx(0, abs=1e-3)
 
 
@@ -247,15 +247,33 @@ def test_centroid_group_follows_the_wiring(tmp_path):
     d.box(VIA4, PITCH + 1, 1, PITCH + 2, 2)
     d.box(METAL4, 0.5, 0.5, PITCH + 2.5, 2.5)
     offsets, _ = rules.centroid_offsets(*measured(d, tmp_path))
-    # Cs P on (0, 0), (1, 0) and (3, 2); Cs N keeps (2, 2) alone
-    assert offsets["cs_p"] == pytest.approx(math.hypot(4 / 3 - 1.5, 2 / 3 - 1) * PITCH, abs=1e-3)
-    assert offsets["cs_n"] == pytest.approx(math.hypot(0.5, 1) * PITCH, abs=1e-3)
+    # Cs P on (0, 0), (1, 0) and (3, 3); Cs N keeps (2, 3) alone
+    assert offsets["cs_p"] == pytest.approx(math.hypot(4 / 3 - 1.5, 1 - 1.5) * PITCH, abs=1e-3)
+    assert offsets["cs_n"] == pytest.approx(math.hypot(0.5, 1.5) * PITCH, abs=1e-3)
+
+
+@pytest.mark.parametrize("place, bottom, cg1, cg2", [
+    ((2, 1), "BG1P", math.hypot(1 / 6, 1 / 6), math.hypot(0.5, 0.5)),
+    ((0, 1), "BG2P", math.hypot(1.5, 0.5), math.hypot(0.5, 1 / 6)),
+])
+def test_centroid_cg1_and_cg2_apart(tmp_path, place, bottom, cg1, cg2):
+    # one Cg2 unit wired as Cg1 (Cg1 on three places, Cg2 on one), or the reverse
+    places = dict(TOY)
+    places[place] = ("XP", bottom)
+    counts = {}
+    offsets, _ = rules.centroid_offsets(*measured(toy_array(places), tmp_path), counts)
+    assert counts["cg1_p"] == (3 if bottom == "BG1P" else 1)
+    assert offsets["cg1_p"] == pytest.approx(cg1 * PITCH, abs=1e-3)
+    assert offsets["cg2_p"] == pytest.approx(cg2 * PITCH, abs=1e-3)
+    assert max(offsets.values()) == pytest.approx(max(cg1, cg2) * PITCH, abs=1e-3)
+    assert offsets["cf_p"] == pytest.approx(0, abs=1e-3)
 
 
 @pytest.mark.parametrize("top, bottom, message", [
     ("XP", "BSN", "not a capacitor group"),
     ("XP", None, "no port label"),
     ("VSS", "BSP", "not a capacitor group"),
+    ("XP", "BG2N", "not a capacitor group"),
 ])
 def test_centroid_stray_unit_fails(tmp_path, top, bottom, message):
     places = dict(TOY)
@@ -305,7 +323,8 @@ def test_cli_centroid_figures(tmp_path):
     figs = figures(out.splitlines())
     assert figs["cap_array_centroid_max_um"] == pytest.approx(PITCH / 2, abs=1e-3)
     assert figs["cap_array_centroid_cs_n_um"] == pytest.approx(PITCH / 2, abs=1e-3)
-    assert figs["cap_array_centroid_cg_p_um"] == pytest.approx(0, abs=1e-3)
+    assert figs["cap_array_centroid_cg1_p_um"] == pytest.approx(0, abs=1e-3)
+    assert figs["cap_array_centroid_cg2_n_um"] == pytest.approx(0, abs=1e-3)
 
 
 def test_cli_missing_file_fails(tmp_path):
@@ -342,7 +361,7 @@ def test_cli_cell_without_tie_fails(tmp_path):
 
 # ---- UNITS AGAINST THE NETLIST
 def toy_netlist(tmp_path, places=TOY, extra=""):
-    lines = [".subckt cap_array XP XN BSP BSN BFP BFN BGP BGN VSS"]
+    lines = [".subckt cap_array XP XN BSP BSN BFP BFN BG1P BG1N BG2P BG2N VSS"]
     lines += [f"X{k} {top} {bottom} cap_cmim l=20u w=20u" for k, (top, bottom) in enumerate(places.values())]
     lines += ["X99 VSS VSS cap_cmim l=20u", "+ w=20u", extra, ".ends cap_array"]
     p = tmp_path / "cap_array.spice"

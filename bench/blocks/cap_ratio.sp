@@ -1,4 +1,4 @@
-cap_ratio: Cs/Cf and Cs/(Cf + Cg) of cap_array alone, from the charge into X
+cap_ratio: Cs/Cf, Cs/(Cf + Cg1) and Cs/(Cf + Cg1 + Cg2) of cap_array alone, from the charge into X
 .include netlist/cap_array.sp
 
 * ---- X HELD AT VCM
@@ -8,16 +8,18 @@ VXP xp 0 dc 0.55
 VXN xn 0 dc 0.55
 
 * ---- BOTTOM PLATES
-* Differential drive, P side +0.5 and N side -0.5, one group at a time.
+* Differential drive, P side +0.5 and N side -0.5, one group more each run.
 VBSP bsp 0 dc 0.55 ac 0
 VBSN bsn 0 dc 0.55 ac 0
 VBFP bfp 0 dc 0.55 ac 0
 VBFN bfn 0 dc 0.55 ac 0
-VBGP bgp 0 dc 0.55 ac 0
-VBGN bgn 0 dc 0.55 ac 0
+VBG1P bg1p 0 dc 0.55 ac 0
+VBG1N bg1n 0 dc 0.55 ac 0
+VBG2P bg2p 0 dc 0.55 ac 0
+VBG2N bg2n 0 dc 0.55 ac 0
 
 * ---- CELL
-XDUT xp xn bsp bsn bfp bfn bgp bgn 0 cap_array
+XDUT xp xn bsp bsn bfp bfn bg1p bg1n bg2p bg2n 0 cap_array
 
 .control
 * Cs
@@ -36,32 +38,47 @@ ac lin 1 1k 1k
 let qfp = imag(i(vxp))
 let qfn = imag(i(vxn))
 
-* Cf and Cg together, the feedback at gain 2
-alter vbgp acmag = 0.5
-alter vbgn acmag = -0.5
+* Cf and Cg1, the feedback at gain 4
+alter vbg1p acmag = 0.5
+alter vbg1n acmag = -0.5
 ac lin 1 1k 1k
-let qgp = imag(i(vxp))
-let qgn = imag(i(vxn))
+let qf1p = imag(i(vxp))
+let qf1n = imag(i(vxn))
+
+* Cf, Cg1 and Cg2, the feedback at gain 2
+alter vbg2p acmag = 0.5
+alter vbg2n acmag = -0.5
+ac lin 1 1k 1k
+let qf2p = imag(i(vxp))
+let qf2n = imag(i(vxn))
 
 * each run leaves its figures in a plot of its own
 let cs_p_pf = abs(ac1.qsp)/(2*pi*1k*0.5)*1e12
 let g8_p = ac1.qsp/ac2.qfp
 let g8_n = ac1.qsn/ac2.qfn
-let g2_p = ac1.qsp/ac3.qgp
-let g2_n = ac1.qsn/ac3.qgn
+let g4_p = ac1.qsp/ac3.qf1p
+let g4_n = ac1.qsn/ac3.qf1n
+let g2_p = ac1.qsp/ac4.qf2p
+let g2_n = ac1.qsn/ac4.qf2n
 * the worse side, max(a, b) = (a + b + |a - b|)/2
 let e8p = abs(g8_p/8 - 1)
 let e8n = abs(g8_n/8 - 1)
+let e4p = abs(g4_p/4 - 1)
+let e4n = abs(g4_n/4 - 1)
 let e2p = abs(g2_p/2 - 1)
 let e2n = abs(g2_n/2 - 1)
 let g8_err_pct = 50*(e8p + e8n + abs(e8p - e8n))
+let g4_err_pct = 50*(e4p + e4n + abs(e4p - e4n))
 let g2_err_pct = 50*(e2p + e2n + abs(e2p - e2n))
 echo "cs_p_pf = $&cs_p_pf"
 echo "ratio_g8_p = $&g8_p"
 echo "ratio_g8_n = $&g8_n"
+echo "ratio_g4_p = $&g4_p"
+echo "ratio_g4_n = $&g4_n"
 echo "ratio_g2_p = $&g2_p"
 echo "ratio_g2_n = $&g2_n"
 echo "ratio_g8_err_pct = $&g8_err_pct"
+echo "ratio_g4_err_pct = $&g4_err_pct"
 echo "ratio_g2_err_pct = $&g2_err_pct"
 .endc
 .end

@@ -1,21 +1,26 @@
+import sys
+
 from draw import *  # noqa: F401,F403
 
 # ---- PLACEMENT
 # Top row first. Upper case is the P side (top plate on XP), lower case the
-# N side: S Cs, F Cf, G Cg, D a dummy with both plates on VSS. Each group is
-# point-symmetric about the array's centre, and the sides alternate as on a
-# checkerboard, so the mirror image top to bottom swaps P and N.
+# N side: S Cs, F Cf, G Cg1, H Cg2, D a dummy with both plates on VSS. Each
+# group is point-symmetric about the array's centre, and the sides alternate
+# as on a checkerboard, so the mirror image top to bottom swaps P and N. Cf,
+# Cg1 and Cg2 each have rows of their own, shared only with Cs, so that no
+# bottom-plate track runs under a unit of another of the three.
 MAP = """
 DDDDDDDDDD
-DGsGgGgSgD
-DsSsSsSsSD
+DHsShHsShD
+DsSsGgSsSD
 DSsSfFsSsD
 DsSsFfSsSD
-DSsSsSsSsD
-DgSgGgGsGD
+DSsSgGsSsD
+DhSsHhSsHD
 DDDDDDDDDD
 """
-BOTTOM = {"S": "BSP", "s": "BSN", "F": "BFP", "f": "BFN", "G": "BGP", "g": "BGN"}
+BOTTOM = {"S": "BSP", "s": "BSN", "F": "BFP", "f": "BFN", "G": "BG1P", "g": "BG1N",
+          "H": "BG2P", "h": "BG2N"}
 
 # ---- FLOORPLAN (um)
 UNIT = 16.25            # MIM side of a half unit
@@ -33,15 +38,23 @@ TRACK = 1.4             # Metal4 bottom-plate track under a row
 SLOT_PITCH = 2.4
 TRUNK = 1.5             # Metal3 trunks under the dummy columns
 TRUNK_PITCH = 3.0
+SHIELD_OVER = 2.5       # Metal3 VSS shield beyond the Metal2 trunks under it
+HOLE_CLEAR = 0.6        # shield to a trunk's Metal3 landing
 
 # Each bottom net has a track slot in every row it appears in (the order is
 # its own mirror with P and N swapped) and a trunk under a dummy column,
-# numbered from the array outwards, that leaves at one edge. Cf's trunks
-# are alone on the left, away from Cg's.
-SLOTS = ["BSP", "BGP", "BFP", "BFN", "BGN", "BSN"]
+# numbered from the array outwards, that leaves at one edge. Cf, Cg1 and Cg2
+# share the outer slots, as no row holds two of them. The output-side trunks
+# (Cf, and Cg1 at gains 4 and 2) are on the left, Cg1's a pitch beyond Cf's,
+# and Cg2's, at X at gains 8 and 4, on the right with Cs's.
+SLOTS = {"BFP": 0, "BG1P": 0, "BG2P": 0, "BSP": 1, "BSN": 2, "BFN": 3, "BG1N": 3, "BG2N": 3}
 TRUNKS = {"BFP": ("left", 0, "bottom"), "BFN": ("left", 1, "top"),
+          "BG1P": ("left", 3, "bottom"), "BG1N": ("left", 4, "top"),
           "BSP": ("right", 0, "bottom"), "BSN": ("right", 1, "top"),
-          "BGP": ("right", 2, "bottom"), "BGN": ("right", 3, "top")}
+          "BG2P": ("right", 2, "bottom"), "BG2N": ("right", 3, "top")}
+# Cg1's tracks cross Cf's trunks, which couples them at gain 8, so Cf's
+# trunks drop to Metal2 under a Metal3 shield on VSS.
+SHIELDED = ("BFP", "BFN")
 
 
 def grid():
@@ -103,7 +116,7 @@ def draw(ly, top, lib):
     bottom, top_edge = ys[0] - EDGE, ys[-1] + UNIT + EDGE
 
     def slot_y(j, net):
-        return ys[j] + UNIT / 2 + (SLOTS.index(net) - 2.5) * SLOT_PITCH
+        return ys[j] + UNIT / 2 + (SLOTS[net] - 1.5) * SLOT_PITCH
 
     def trunk_x(net):
         side, k, _ = TRUNKS[net]
@@ -139,6 +152,12 @@ def draw(ly, top, lib):
             span = tracks.setdefault((j, net), [x - 0.65, x + UNIT + 0.65])
             span[0], span[1] = min(span[0], x - 0.65), max(span[1], x + UNIT + 0.65)
 
+    # nets that share a slot would short in a row that holds both
+    for j in range(len(rows)):
+        nets = [net for row, net in tracks if row == j]
+        if len({SLOTS[net] for net in nets}) != len(nets):
+            sys.exit(f"cap_array: MAP row {rows[j]} holds {' and '.join(sorted(nets))}, two in one slot")
+
     # VSS frame and channel shields on Metal5, 0.6 clear of the active plates
     inner_left, inner_right = xs[1] - 2 * RIM, xs[last_col - 1] + UNIT + 2 * RIM
     box(top, METAL5, left, bottom, right, ys[1] - 2 * RIM)
@@ -162,8 +181,8 @@ def draw(ly, top, lib):
     label(top, TOPMETAL1, "XP", sum(xp_trunk) / 2, bottom + 1.0)
     label(top, TOPMETAL1, "XN", sum(xn_trunk) / 2, top_edge - 1.0)
 
-    # bottom-plate tracks on Metal4 to trunks on Metal3
-    ends = {}
+    # bottom-plate tracks on Metal4 to trunks on Metal3, or Metal2 when shielded
+    ends, holes = {}, db.Region()
     for (j, net), (x1, x2) in tracks.items():
         xt = trunk_x(net)
         if TRUNKS[net][0] == "left":
@@ -173,14 +192,32 @@ def draw(ly, top, lib):
         yc = slot_y(j, net)
         box(top, METAL4, x1, yc - TRACK / 2, x2, yc + TRACK / 2)
         cuts(top, VIA3, xt, yc, 2, 2)
+        if net in SHIELDED:
+            box(top, METAL3, xt - TRUNK / 2, yc - TRACK / 2, xt + TRUNK / 2, yc + TRACK / 2)
+            cuts(top, VIA2, xt, yc, 2, 2)
+            holes.insert(db.DBox(xt - TRUNK / 2 - HOLE_CLEAR, yc - TRACK / 2 - HOLE_CLEAR,
+                                 xt + TRUNK / 2 + HOLE_CLEAR, yc + TRACK / 2 + HOLE_CLEAR).to_itype(ly.dbu))
         ends.setdefault(net, []).append(yc)
     for net, levels in ends.items():
         xt = trunk_x(net)
+        metal = METAL2 if net in SHIELDED else METAL3
         if TRUNKS[net][2] == "bottom":
             y1, y2, ylabel = bottom, max(levels) + TRACK / 2, bottom + 1.0
         else:
             y1, y2, ylabel = min(levels) - TRACK / 2, top_edge, top_edge - 1.0
-        box(top, METAL3, xt - TRUNK / 2, y1, xt + TRUNK / 2, y2)
-        label(top, METAL3, net, xt, ylabel)
+        box(top, metal, xt - TRUNK / 2, y1, xt + TRUNK / 2, y2)
+        label(top, metal, net, xt, ylabel)
+
+    # shield over the Metal2 trunks, tied up to the VSS frame in each channel
+    edges = [trunk_x(net) for net in SHIELDED]
+    sx1, sx2 = min(edges) - TRUNK / 2 - SHIELD_OVER, max(edges) + TRUNK / 2 + SHIELD_OVER
+    shield = db.Region(db.DBox(sx1, bottom, sx2, top_edge).to_itype(ly.dbu)) - holes
+    top.shapes(ly.layer(*METAL3)).insert(shield)
+    for j in range(last_row):
+        y1, y2 = ys[j] + UNIT + 1.0, ys[j + 1] - 1.0
+        box(top, METAL4, sx1 + 0.5, y1, sx2 - 0.5, y2)
+        nx, ny = int((sx2 - sx1 - 2.0) / 0.5), int((y2 - y1 - 1.0) / 0.5)
+        cuts(top, VIA3, (sx1 + sx2) / 2, (y1 + y2) / 2, nx, ny)
+        cuts(top, VIA4, (sx1 + sx2) / 2, (y1 + y2) / 2, nx, ny)
 
     label(top, METAL5, "VSS", left + 1.0, (bottom + top_edge) / 2)

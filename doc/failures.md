@@ -285,6 +285,19 @@ are from schematic simulations (ngspice, the kit's models) unless stated.
   (channels of 12.2 um). Swept on the extracted cell (inset 0 to 6 um,
   track clearance 1.5 to 4.5 um): 0.70 and 0.69 fF at the values taken;
   the array grew from 193.4 to 221.4 um in height.
+- **cap_array for gain 4: Cg1's tracks over Cf's trunks (x_to_out_p and
+  x_to_out_n at 1.77 and 1.14 fF, limit 1 fF).** Cause: in the first
+  redraw Cg1's trunks lay a pitch beyond Cf's on the left, so each of Cg1's
+  Metal4 tracks crossed one of Cf's Metal3 trunks. Magic read 0.82 to
+  0.91 fF from BG1P to BFP and BFN, some 0.4 fF a crossing, and at gain 8
+  BG1P is tied to X. Fix: Cf's trunks on Metal2 under a Metal3 shield on
+  VSS. With the shield 1.0 um beyond the trunks the rows read 0.169 and
+  0.072 fF. Cg1's units then moved from the row ends, beside the X
+  trunks, to the middle columns, which took the gain-4 rows from 0.376 and
+  0.289 fF to 0.012 and -0.076 fF and the gain-8 rows to 0.113 and
+  0.034 fF. The shield 2.5 um beyond the trunks took the gain-8 rows to
+  0.091 and 0.012 fF (runs of `signoff run signoff/cap_array.toml` on the
+  extracted cell, this branch before the merge).
 - **Settle's common-mode drift above 0.2 mV with the drawn CMFB.** Cause:
   the extracted CMFB and the resized OTA settle the output common mode from
   the preset more slowly (0.51 mV a cycle at ff, 1.08 V). Fix: eight
