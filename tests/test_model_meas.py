@@ -228,7 +228,7 @@ def test_main_deck_keeps_the_stimulus_and_drops_the_cells(tmp_path):
     cells = tmp_path / "cells.spice"
     cells.write_text(".subckt ota_fc A B\n.ends ota_fc\n.subckt tg A B\n.ends tg\n")
     text = main_deck(cells)
-    assert "VSINP sinp 0 pwl" in text and ".tran 20n 279u" in text
+    assert "VSINP sinp 0 pwl" in text and ".tran 20n {279*tu}" in text
     assert ".subckt sc_net" in text and ".subckt scamp" in text
     assert "wrdata sources.dat v(clksrc) v(gselsrc) v(sinp) v(sinn)" in text
     assert "wrdata main.dat" in text and text.count(".control") == 1
