@@ -7,6 +7,8 @@ module scamp #(
 ) (
   input  logic clk,
   input  logic gsel,
+  input  logic g4,
+  input  logic pd,
   input  real  inp,
   input  real  inn,
   output real  outp,
@@ -19,7 +21,8 @@ module scamp #(
   localparam real PI = 3.14159265358979;
 
   // ---- PARAMETERS
-  real cs, cf, cg, cp;                // F
+  real cs, cf, cg1, cg2, cp;          // F
+  real cs_bg1, cs_bg2;                // Cs bottom plates to BG1, BG2, F
   real gbw;                           // Hz
   real slew;                          // V/s, differential output
   real vos;                           // OTA input offset, V
@@ -29,7 +32,9 @@ module scamp #(
   int  points;
 
   // ---- STATE
-  logic gain8;                        // gain of the sample being taken
+  localparam logic [1:0] GAIN8 = 2'd0, GAIN4 = 2'd1, GAIN2 = 2'd2;
+  logic gsel_held, g4_held;           // gain pins of the sample being taken
+  logic power_down;                   // PD retimed on the falling CLK edge
   real  vod;                          // differential output, V
 
   initial begin
@@ -37,10 +42,30 @@ module scamp #(
     read_params(PARAM_FILE);
   end
 
-  // ---- GAIN FLIP-FLOP
-  // GSEL is captured during phase 2 and applied from the next phase 1, so
-  // a change in phase 1 waits for the end of the following phase 2.
-  always_ff @(negedge clk) gain8 <= gsel;
+  // ---- GAIN FLIP-FLOPS
+  // GSEL and G4 are captured during phase 2 and applied from the next
+  // phase 1, so a change in phase 1 waits for the end of the following
+  // phase 2, and both pins changed in one phase land in one sample. In
+  // power-down the phases rest in phase 1 and the flip-flops hold.
+  always_ff @(negedge clk)
+    if (power_down !== 1'b1) begin
+      gsel_held <= gsel;
+      g4_held <= g4;
+    end
+
+  // G4 selects gain 4 over GSEL.
+  function automatic logic [1:0] gain_code(input logic gsel_pin, input logic g4_pin);
+    return g4_pin ? GAIN4 : gsel_pin ? GAIN8 : GAIN2;
+  endfunction
+
+  // ---- POWER-DOWN
+  // PD is retimed on the falling CLK edge. While it is high the stage is
+  // parked: no phase 2 amplifies and the outputs sit on vocm, which stands
+  // for the VCM pin that the park switches tie them to. The first sample
+  // after the release is the one taken in the phase 1 that follows the
+  // falling edge that took PD low. The model takes the stage as awake for
+  // it; the bias and CMFB recovery of row wake_up is not modelled.
+  always_ff @(negedge clk) power_down <= pd;
 
   // ---- PHASE 1
   // S5 shorts the outputs.
@@ -49,16 +74,17 @@ module scamp #(
   // ---- PHASE 2
   // The sample is the input at the end of phase 1. The output slews and
   // settles from zero towards the charge equation's solution until it is
-  // within SETTLED_V or the phase ends. Until GSEL has been captured once
-  // there is no sample to amplify.
+  // within SETTLED_V or the phase ends. Until the gain pins have been
+  // captured once, and while parked, there is no sample to amplify.
   always @(posedge clk) begin : amplify
     real start, target, tau;
-    logic g8;
-    g8 = gain8;
-    if (!$isunknown(g8)) begin
+    logic [1:0] g;
+    g = gain_code(gsel_held, g4_held);
+    // Icarus 12 reads $isunknown of a concatenation as 1, so each pin is asked alone.
+    if (!$isunknown(gsel_held) && !$isunknown(g4_held) && power_down === 1'b0) begin
       start = $realtime;
-      target = settled(inp - inn, g8);
-      tau = 1.0 / (2.0 * PI * gbw * feedback(g8));
+      target = settled(inp - inn, g);
+      tau = 1.0 / (2.0 * PI * gbw * feedback(g));
       while (clk && magnitude(target - vod) > SETTLED_V) begin
         vod = settling(target, ($realtime - start) * 1e-9, tau);
         fork : next_step
@@ -75,23 +101,37 @@ module scamp #(
   end
 
   // ---- CHARGE EQUATION
-  // Feedback factor: at gain 2 Cg joins Cf.
-  function automatic real feedback(input logic g8);
-    real cfb;
-    cfb = g8 ? cf : cf + cg;
-    return cfb / (cs + cfb + cp);
+  // Cg1 joins Cf at gains 4 and 2, Cg2 at gain 2. A Cg group out of the loop
+  // sits on X, and its bottom plate's coupling to Cs's then counts into Cs.
+  function automatic real sampling(input logic [1:0] g);
+    case (g)
+      GAIN8:   return cs + cs_bg1 + cs_bg2;
+      GAIN4:   return cs + cs_bg2;
+      default: return cs;
+    endcase
   endfunction
 
-  // G = (Cs/Cf) / (1 + 1/(A(v) beta)), with the OTA's large-signal gain at
+  function automatic real feedback_cap(input logic [1:0] g);
+    case (g)
+      GAIN8:   return cf;
+      GAIN4:   return cf + cg1;
+      default: return cf + cg1 + cg2;
+    endcase
+  endfunction
+
+  function automatic real feedback(input logic [1:0] g);
+    return feedback_cap(g) / (sampling(g) + feedback_cap(g) + cp);
+  endfunction
+
+  // G = (Cs/Cfb) / (1 + 1/(A(v) beta)), with the OTA's large-signal gain at
   // the output itself, found by fixed-point steps; the OTA's offset reaches
   // the output as vos / beta.
-  function automatic real settled(input real vin, input logic g8);
-    real cfb, beta, v;
-    cfb = g8 ? cf : cf + cg;
-    beta = feedback(g8);
+  function automatic real settled(input real vin, input logic [1:0] g);
+    real beta, v;
+    beta = feedback(g);
     v = 0.0;
     repeat (FIXED_POINT_STEPS)
-      v = ((cs / cfb) * vin - vos / beta) / (1.0 + 1.0 / (gain_at(v) * beta));
+      v = ((sampling(g) / feedback_cap(g)) * vin - vos / beta) / (1.0 + 1.0 / (gain_at(v) * beta));
     return v;
   endfunction
 
@@ -131,8 +171,10 @@ module scamp #(
     string line, name, eq, word1, word2, extra;
     reg [8*1024-1:0] raw;               // Icarus 12 reads a line into a vector only
     real value;
-    bit seen_cs, seen_cf, seen_cg, seen_cp, seen_gbw, seen_slew, seen_vos, seen_vocm;
-    {seen_cs, seen_cf, seen_cg, seen_cp, seen_gbw, seen_slew, seen_vos, seen_vocm} = '0;
+    bit seen_cs, seen_csbg1, seen_csbg2, seen_cf, seen_cg1, seen_cg2, seen_cp;
+    bit seen_gbw, seen_slew, seen_vos, seen_vocm;
+    {seen_cs, seen_csbg1, seen_csbg2, seen_cf, seen_cg1, seen_cg2, seen_cp} = '0;
+    {seen_gbw, seen_slew, seen_vos, seen_vocm} = '0;
     fd = $fopen(path, "r");
     if (fd == 0) $fatal(1, "scamp: cannot open parameter file '%s'", path);
     points = 0;
@@ -167,10 +209,16 @@ module scamp #(
             $fatal(1, "scamp: %s:%0d: one value expected: %s", path, line_no, line);
           if (name == "cs_pf") begin
             check_once(seen_cs, path, line_no, name); cs = positive(value, name) * 1e-12;
+          end else if (name == "cs_bg1_pf") begin
+            check_once(seen_csbg1, path, line_no, name); cs_bg1 = value * 1e-12;
+          end else if (name == "cs_bg2_pf") begin
+            check_once(seen_csbg2, path, line_no, name); cs_bg2 = value * 1e-12;
           end else if (name == "cf_pf") begin
             check_once(seen_cf, path, line_no, name); cf = positive(value, name) * 1e-12;
-          end else if (name == "cg_pf") begin
-            check_once(seen_cg, path, line_no, name); cg = positive(value, name) * 1e-12;
+          end else if (name == "cg1_pf") begin
+            check_once(seen_cg1, path, line_no, name); cg1 = positive(value, name) * 1e-12;
+          end else if (name == "cg2_pf") begin
+            check_once(seen_cg2, path, line_no, name); cg2 = positive(value, name) * 1e-12;
           end else if (name == "cp_pf") begin
             check_once(seen_cp, path, line_no, name); cp = value * 1e-12;
           end else if (name == "gbw_hz") begin
@@ -188,14 +236,19 @@ module scamp #(
     end
     $fclose(fd);
     if (!seen_cs)   $fatal(1, "scamp: %s: parameter cs_pf missing", path);
+    if (!seen_csbg1) $fatal(1, "scamp: %s: parameter cs_bg1_pf missing", path);
+    if (!seen_csbg2) $fatal(1, "scamp: %s: parameter cs_bg2_pf missing", path);
     if (!seen_cf)   $fatal(1, "scamp: %s: parameter cf_pf missing", path);
-    if (!seen_cg)   $fatal(1, "scamp: %s: parameter cg_pf missing", path);
+    if (!seen_cg1)  $fatal(1, "scamp: %s: parameter cg1_pf missing", path);
+    if (!seen_cg2)  $fatal(1, "scamp: %s: parameter cg2_pf missing", path);
     if (!seen_cp)   $fatal(1, "scamp: %s: parameter cp_pf missing", path);
     if (!seen_gbw)  $fatal(1, "scamp: %s: parameter gbw_hz missing", path);
     if (!seen_slew) $fatal(1, "scamp: %s: parameter slew_v_per_us missing", path);
     if (!seen_vos)  $fatal(1, "scamp: %s: parameter vos_v missing", path);
     if (!seen_vocm) $fatal(1, "scamp: %s: parameter vocm_v missing", path);
     if (cp < 0.0)   $fatal(1, "scamp: %s: cp_pf is negative", path);
+    if (!(cs + cs_bg2 > 0.0 && cs + cs_bg1 + cs_bg2 > 0.0))
+      $fatal(1, "scamp: %s: Cs with its couplings to BG1 and BG2 is not positive", path);
     if (points < 2) $fatal(1, "scamp: %s: fewer than two gain points", path);
   endtask
 

@@ -8,18 +8,24 @@ from .wave import MeasError
 
 # name of the run: (driven plates, summing-node group); P side +0.5, N side -0.5.
 # Each figure is the charge that the drive moves into the group, held at AC
-# ground. At gain 8 the group is X and Cg's bottom plates (S7 ties them to X),
-# at gain 2 X alone with Cg driven with Cf. A capacitor from X to the other
-# side's plate counts against its own side, as in the differential charge
-# equation. "total" drives X with its other plates at AC ground, which gives
-# what loads X beside Cs and Cf.
+# ground. A Cg group out of the loop sits on X (S7), so the summing node is X
+# with BG1 and BG2 at gain 8, X with BG2 at gain 4 and X alone at gain 2, and
+# Cs and the feedback are each read with the group of their gain: a Cs bottom
+# plate's coupling to a Cg bottom plate counts into Cs only while that Cg sits
+# on X. A capacitor from X to the other side's plate counts against its own
+# side, as in the differential charge equation. "total" drives the gain-8
+# group with its other plates at AC ground, which gives what loads X beside
+# Cs and Cf.
 RUNS = {
-    "cs": (("bsp", "bsn"), ("x", "bg")),
-    "cf": (("bfp", "bfn"), ("x", "bg")),
-    "total": (("xp", "xn", "bgp", "bgn"), ("x", "bg")),
-    "cf_cg": (("bfp", "bfn", "bgp", "bgn"), ("x",)),
+    "cs8": (("bsp", "bsn"), ("x", "bg1", "bg2")),
+    "cs4": (("bsp", "bsn"), ("x", "bg2")),
+    "cs2": (("bsp", "bsn"), ("x",)),
+    "cf": (("bfp", "bfn"), ("x", "bg1", "bg2")),
+    "cf_cg1": (("bfp", "bfn", "bg1p", "bg1n"), ("x", "bg2")),
+    "cf_cg1_cg2": (("bfp", "bfn", "bg1p", "bg1n", "bg2p", "bg2n"), ("x",)),
+    "total": (("xp", "xn", "bg1p", "bg1n", "bg2p", "bg2n"), ("x", "bg1", "bg2")),
 }
-PORTS = ["xp", "xn", "bsp", "bsn", "bfp", "bfn", "bgp", "bgn"]
+PORTS = ["xp", "xn", "bsp", "bsn", "bfp", "bfn", "bg1p", "bg1n", "bg2p", "bg2n"]
 
 
 def deck_body():
@@ -77,9 +83,11 @@ def ota_coupling(netlist):
 
 
 def model_caps(values, ota_same, ota_cross, cin):
-    """cs, cf, cg, cp and the coupling into Cf beyond the drawn unit, F, from
-    the AC figures (values: key ARRAY_RUN_SIDE -> F), the OTA's coupling and
-    its input capacitance. Sides are averaged."""
+    """The model's capacitors, F, from the AC figures (values: key
+    ARRAY_RUN_SIDE -> F), the OTA's coupling and its input capacitance:
+    cs (into X alone), cs_bg1 and cs_bg2 (what Cs gains while BG1, BG2 sit
+    on X), cf, cg1, cg2, cp, and the coupling into Cf beyond the drawn unit.
+    Sides are averaged."""
     def mean(name):
         try:
             p, n = values[f"{name}_p"], values[f"{name}_n"]
@@ -89,14 +97,30 @@ def model_caps(values, ota_same, ota_cross, cin):
             raise MeasError(f"capacitance {name} is not positive on both sides: {p:.4g}, {n:.4g} F")
         return 0.5 * (p + n)
 
-    cs = mean("ext_cs")
-    cf = mean("ext_cf") + ota_same - ota_cross
-    cg = mean("ext_cf_cg") - mean("ext_cf")
+    ota = ota_same - ota_cross
+    cs = mean("ext_cs2")
+    cs_bg2 = mean("ext_cs4") - cs
+    cs_bg1 = mean("ext_cs8") - mean("ext_cs4")
+    cf = mean("ext_cf") + ota
+    cg1 = mean("ext_cf_cg1") + ota - cf
+    cg2 = mean("ext_cf_cg1_cg2") + ota - cf - cg1
     total = mean("ext_total") + ota_same + ota_cross + cin
-    cp = total - cs - cf
-    if not (cg > 0 and cp >= 0):
-        raise MeasError(f"Cg {cg:.4g} F or the load on X {cp:.4g} F is negative")
-    return {"cs": cs, "cf": cf, "cg": cg, "cp": cp, "coupling": cf - mean("unit_cf")}
+    cp = total - (cs + cs_bg1 + cs_bg2) - cf
+    if not (cg1 > 0 and cg2 > 0 and cp >= 0):
+        raise MeasError(f"Cg1 {cg1:.4g} F, Cg2 {cg2:.4g} F or the load on X {cp:.4g} F is negative")
+    return {"cs": cs, "cs_bg1": cs_bg1, "cs_bg2": cs_bg2, "cf": cf, "cg1": cg1, "cg2": cg2,
+            "cp": cp, "coupling": cf - mean("unit_cf")}
+
+
+def ratio(c, gain):
+    """Cs/Cfb of the model at gain 8, 4 or 2, from a dict of model_caps."""
+    if gain == 8:
+        return (c["cs"] + c["cs_bg1"] + c["cs_bg2"]) / c["cf"]
+    if gain == 4:
+        return (c["cs"] + c["cs_bg2"]) / (c["cf"] + c["cg1"])
+    if gain == 2:
+        return c["cs"] / (c["cf"] + c["cg1"] + c["cg2"])
+    raise MeasError(f"no gain {gain}: the stage has gains 8, 4 and 2")
 
 
 def measure(folder, header, netlist, cin):

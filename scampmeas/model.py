@@ -23,8 +23,9 @@ STEP_MAIN_NS = 20.0
 STEP_THD_NS = 100.0
 MODEL_LIMIT_S = 600
 EDGE_MATCH = 1e-6       # the two runs' sampling edges agree within this, s
-SOURCES = ["v(clksrc)", "v(gselsrc)", "v(sinp)", "v(sinn)"]
-PINS = ["v(clk)", "v(gsel)", "v(inp)", "v(inn)", "v(outp)", "v(outn)"]
+SOURCES = ["v(clksrc)", "v(gselsrc)", "v(g4src)", "v(pdsrc)", "v(sinp)", "v(sinn)"]
+PINS = ["v(clk)", "v(gsel)", "v(g4)", "v(pd)", "v(inp)", "v(inn)", "v(outp)", "v(outn)"]
+RECORD = ["time_ns", "clk", "gsel", "g4", "pd", "inp", "inn", "outp", "outn"]
 MODEL_DIR = spice.ROOT / "model"
 
 MAIN_CONTROL = """
@@ -47,8 +48,11 @@ def params_text(o, c, corner=""):
     figures (dicts of scampmeas.ota.measure and scampmeas.caps.model_caps)."""
     lines = [f"# scamp model parameters{', corner ' + corner if corner else ''}",
              f"cs_pf = {c['cs'] * 1e12:.10g}",
+             f"cs_bg1_pf = {c['cs_bg1'] * 1e12:.10g}",
+             f"cs_bg2_pf = {c['cs_bg2'] * 1e12:.10g}",
              f"cf_pf = {c['cf'] * 1e12:.10g}",
-             f"cg_pf = {c['cg'] * 1e12:.10g}",
+             f"cg1_pf = {c['cg1'] * 1e12:.10g}",
+             f"cg2_pf = {c['cg2'] * 1e12:.10g}",
              f"cp_pf = {c['cp'] * 1e12:.10g}",
              f"gbw_hz = {o['gbw']:.10g}",
              f"slew_v_per_us = {o['slew'] / 1e6:.10g}",
@@ -62,16 +66,17 @@ def params_text(o, c, corner=""):
 # ---- STIMULUS
 
 
-def events(t, clk, gsel, vinp, vinn, vdd, tol=1e-7):
-    """Pin events 'time clk gsel inp inn' of a recorded stimulus: every
-    crossing of vdd/2 by CLK and GSEL, and every point at which an input
-    moved by more than tol since the one before."""
+def events(t, clk, gsel, g4, pd, vinp, vinn, vdd, tol=1e-7):
+    """Pin events 'time clk gsel g4 pd inp inn' of a recorded stimulus:
+    every crossing of vdd/2 by CLK, GSEL, G4 and PD, and every point at
+    which an input moved by more than tol since the one before."""
     t, clk = check_record(t, clk)
-    for v in (gsel, vinp, vinn):
+    for v in (gsel, g4, pd, vinp, vinn):
         check_record(t, v)
     thr = 0.5 * vdd
+    pins = (clk, gsel, g4, pd)
     times = {float(t[0]), float(t[-1])}
-    for sig in (clk, gsel):
+    for sig in pins:
         for edge in ("rise", "fall"):
             times.update(float(x) for x in crossings(t, sig, thr, edge))
     moved = (np.abs(np.diff(vinp)) > tol) | (np.abs(np.diff(vinn)) > tol)
@@ -79,9 +84,14 @@ def events(t, clk, gsel, vinp, vinn, vdd, tol=1e-7):
     out = []
     for te in sorted(times):
         after = min(te + 1e-12, t[-1])
-        out.append((te, int(np.interp(after, t, clk) > thr), int(np.interp(after, t, gsel) > thr),
+        out.append((te, *(int(np.interp(after, t, sig) > thr) for sig in pins),
                     float(np.interp(te, t, vinp)), float(np.interp(te, t, vinn))))
     return out
+
+
+def source_events(src, vdd):
+    """Pin events of the sources table of bench main (time and SOURCES)."""
+    return events(src["time"], *(src[n] for n in SOURCES), vdd)
 
 
 def sine_events(n, cycles, amplitude, warmup=THD_WARMUP):
@@ -89,22 +99,25 @@ def sine_events(n, cycles, amplitude, warmup=THD_WARMUP):
     phase 2 that starts at k T + T/2) is amplitude sin(2 pi cycles k / n),
     set 5 us before the end of the phase 2 before it, as bench main sets
     its levels. The first measured sample is k = warmup + 1."""
-    out = [(0.0, 0, 1, VICM, VICM)]
+    out = [(0.0, 0, 1, 0, 0, VICM, VICM)]
     vid = 0.0
     for k in range(n + warmup + 2):
         rise, fall = k * PERIOD + PERIOD / 2, (k + 1) * PERIOD
-        out.append((rise, 1, 1, VICM + vid / 2, VICM - vid / 2))
+        out.append((rise, 1, 1, 0, 0, VICM + vid / 2, VICM - vid / 2))
         j = k + 1 - (warmup + 1)
         vid = amplitude * np.sin(2 * np.pi * cycles * j / n)
-        out.append((fall - 5e-6, 1, 1, VICM + vid / 2, VICM - vid / 2))
-        out.append((fall, 0, 1, VICM + vid / 2, VICM - vid / 2))
+        out.append((fall - 5e-6, 1, 1, 0, 0, VICM + vid / 2, VICM - vid / 2))
+        out.append((fall, 0, 1, 0, 0, VICM + vid / 2, VICM - vid / 2))
     return out
 
 
 def write_events(path, rows):
     with open(path, "w") as f:
-        for te, c, g, vp, vn in rows:
-            f.write(f"{te:.12e} {c} {g} {vp:.12e} {vn:.12e}\n")
+        for row in rows:
+            if len(row) != 7:
+                raise MeasError(f"a pin event is (time, clk, gsel, g4, pd, inp, inn), got {row}")
+            te, c, g, g4, pd, vp, vn = row
+            f.write(f"{te:.12e} {c} {g} {g4} {pd} {vp:.12e} {vn:.12e}\n")
 
 
 # ---- MODEL RUN
@@ -150,16 +163,17 @@ def read_model(path):
         raise MeasError(f"cannot read {path}: {e.strerror or e}") from None
     except ValueError:
         raise MeasError(f"{path}: a row that is not all numbers (a pin left unknown?)") from None
-    if head != ["time_ns", "clk", "gsel", "inp", "inn", "outp", "outn"]:
+    if head != RECORD:
         raise MeasError(f"{path}: header is not the testbench's")
-    if data.shape[0] < 2 or data.shape[1] != 7 or not np.all(np.isfinite(data)):
+    width = len(RECORD)
+    if data.shape[0] < 2 or data.shape[1] != width or not np.all(np.isfinite(data)):
         raise MeasError(f"{path}: fewer than two rows, or a value that is not finite")
     t = data[:, 0] * 1e-9
     if np.any(np.diff(t) <= 0):
         raise MeasError(f"{path}: time does not rise")
     held = data[:-1].copy()
     held[:, 0] = t[1:] - 1e-12
-    rows = np.empty((2 * len(data) - 1, 7))
+    rows = np.empty((2 * len(data) - 1, width))
     rows[0::2] = np.column_stack([t, data[:, 1:]])
     rows[1::2] = held
     tab = Table()
@@ -235,7 +249,7 @@ def _body(argv):
     tr_tab = read_table(folder / "main.dat")
     src = read_table(folder / "sources.dat")
     stim = folder / "stim.txt"
-    write_events(stim, events(src["time"], *(src[n] for n in SOURCES), vdd))
+    write_events(stim, source_events(src, vdd))
     md_tab = run_model(folder, params, stim, folder / "model.dat")
     tr, md = samples(tr_tab, TREAD, FS), samples(md_tab, TREAD, FS)
     lines, worst = agreement(tr, md)
@@ -251,8 +265,9 @@ def _body(argv):
         figure("a0_db", 20 * np.log10(o["a0"])),
         figure("gbw_mhz", o["gbw"] / 1e6),
         figure("slew_v_us", o["slew"] / 1e6),
-        figure("ratio_g8", c["cs"] / c["cf"]),
-        figure("ratio_g2", c["cs"] / (c["cf"] + c["cg"])),
+        figure("ratio_g8", caps.ratio(c, 8)),
+        figure("ratio_g4", caps.ratio(c, 4)),
+        figure("ratio_g2", caps.ratio(c, 2)),
         figure("coupling_ff", c["coupling"] * 1e15),
         figure("cp_pf", c["cp"] * 1e12),
     ]

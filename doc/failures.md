@@ -388,3 +388,36 @@ are from schematic simulations (ngspice, the kit's models) unless stated.
   row startup_clear holds the latch clear through the ramp (220 us at
   ss_cold, within the 500 us limit); the datasheet tells the host to hold PD
   high through the ramp for a defined start.
+- **The model read gain 2 some 0.05 % of the output high against the
+  transistors (scampmeas.caps).** Cause: the model took one Cs for both
+  gains, read with the gain-8 summing group, X with Cg's bottom plates. The
+  extracted cap_array couples each Cs bottom plate to both Cg bottom plates
+  by 15 to 19 fF, and the pairs differ (BSN to BGN 19.2 fF, BSP to BGN
+  14.6 fF), so Cs gains 2.7 fF while BG sits on X. At gain 2 BG follows the
+  output, and that coupling moves no charge into X: Cs into X alone is
+  6.3821 pF, the model read 6.3848 pF, 0.042 % more. Trace, all on the
+  extracted cap_array of 7928654 at tt (a capacitance matrix of the cell and
+  sc_net with an ideal OTA, A = 1e7, in a scratch configuration):
+  with ideal switches sc_net's charge gains are 8.00377 and 2.000029, the
+  matrix gives 8.00379 and 2.000030, and the model's ratios read 8.0038 and
+  2.0009. The tg switches take 0.002 % at gain 8 and 0.003 % at gain 2
+  (8.00359 and 1.99998), and the wiring estimates in sc_net load only the
+  outputs. Fix: scampmeas.caps reads Cs and the feedback each with the
+  summing group of its gain (X with BG1 and BG2 at gain 8, X with BG2 at
+  gain 4, X alone at gain 2), and the model counts Cs's coupling to a Cg
+  group into Cs only while that group sits on X. Bench model on the
+  extracted core of 7928654, replayed through the new model with the
+  transistors' record of the same run: at tt agree_pct_fs 0.0227 % FS at
+  gain 2 before, 0.0028 % FS at gain 8 after; at ff_hot 0.0445 % FS at
+  gain 2 before, 0.0306 % FS at gain 8 after. What is left at ff_hot reads
+  at both gains (0.03 % FS at gain 8, 0.022 % FS at gain 2) and is not
+  traced. The tg switches' share, 25 to 33 ppm low at tt on the schematic
+  (bench/blocks/sc_charge.sp), stays out of the model.
+- **Icarus 12 took a garbled stimulus line and a known gain for unknown
+  (model/tb_scamp.sv, model/scamp.sv).** Cause: a number read straight
+  into an integer stops at its point, so a line short of the G4 and PD
+  columns shifted '0.55' into a pin and still counted seven fields, and
+  $isunknown of a concatenation read 1 with both pins known, so no sample
+  was amplified. Fix: the testbench reads words first and checks each pin
+  for 0 or 1 and each number alone, and the model asks $isunknown of each
+  pin.
