@@ -16,16 +16,25 @@ XMP1  A1 VBP VDD VDD sg13_lv_pmos w=16u l=4u ng=2      ; 8 um fingers at 0.33 uA
 XMP1C VBP VBPC A1 VDD sg13_lv_pmos w=6u l=0.5u ng=3    ; holds MP1's Vds as the OTA's cascodes hold theirs
 
 * ---- VBPC
-XMN2  N2 VBN VSS VSS sg13_lv_nmos w=4u l=8u ng=1       ; 1 q
+* A replica of the OTA's branch source and cascode. SR sits below VDD by MP1's Vsg less
+* that of a sparse follower, so the sources' Vds scales with nUT as their Vdsat does and
+* holds at a half and a quarter of IREF; a diode alone lost 55 mV from IREF 1 to 0.25 uA.
+XMPF  SR VBP VDD VDD sg13_lv_pmos w=4u l=4u ng=1       ; 1 q at the OTA's source density
+XMPB  VSS VBP SR SR sg13_lv_pmos w=37u l=1u ng=4       ; 0.25 q at 1/150 of MP1's density, bulk on SR
+XMR2  VBPC VBPC SR VDD sg13_lv_pmos w=0.3u l=0.5u      ; 0.75 q, 3 times the cascodes' density: adds with a lower tempco than MPB
+XMN2  N2 VBN VSS VSS sg13_lv_nmos w=3u l=8u ng=1       ; 0.75 q
 XMN2C VBPC IREF N2 VSS sg13_lv_nmos w=1u l=1u ng=1
-XMP2  VBPC VBPC VDD VDD sg13_lv_pmos w=0.35u l=5.5u    ; narrow and long: Vsg of a cascode plus about 0.18 V over the corners
 
 * ---- VBNC
-* The difference of a dense diode's Vgs and a sparse follower's, which rises with temperature.
+* The difference of a diode's Vgs and a far sparser follower's, which rises with temperature.
+* Both stay near weak inversion, so VBNC scales with UT and not with IREF.
 XMP3  V1 VBP VDD VDD sg13_lv_pmos w=2u l=4u ng=1       ; 83 nA
-XMD1  V1 V1 VSS VSS sg13_lv_nmos w=0.3u l=8u
-XMD2  VDD V1 VBNC VSS sg13_lv_nmos w=20u l=1u ng=4     ; wide follower
-XMN3  VBNC VBN VSS VSS sg13_lv_nmos w=4u l=8u ng=1     ; 1 q
+XMD1  V1 V1 VSS VSS sg13_lv_nmos w=3u l=8u             ; 0.3u/8u sat in strong inversion: VBNC fell 40 mV at a quarter of IREF
+XMD2  D2 V1 VBNC VSS sg13_lv_nmos w=160u l=2u ng=16   ; L 2 um: 19 mV more sink margin at ss_cold than 80u/1u, 10 mV at ff_hot
+* The follower's drain is switched off in a power-down: at ff_hot its 80 squares leaked
+* 1.7 uA into VBNC's clamp with V1 near VSS.
+XMSD  D2 OFF VDD VDD sg13_lv_pmos w=1u l=0.5u
+XMN3  VBNC VBN VSS VSS sg13_lv_nmos w=1u l=8u ng=1     ; 0.25 q keeps the follower four times sparser than 1 q
 
 * ---- VICM
 * 0.5 uA rather than 125 nA: after a power-down VICM starts near VSS and recharges the

@@ -1,7 +1,7 @@
 #!/usr/bin/env bash
 set -euo pipefail
-usage="usage: blockbench.sh CORNER bench/blocks/NAME.sp: runs the deck at the corner in build/blocks/NAME/CORNER/ with the kit's corner libraries, .temp and .param vdd after its title, and prints its figures"
-corner=${1:?$usage}; deck=${2:?$usage}
+usage="usage: blockbench.sh CORNER bench/blocks/NAME.sp [PARAM=VALUE ...]: runs the deck at the corner in build/blocks/NAME/CORNER/ (NAME/CORNER_PARAM_VALUE/ with parameters) with the kit's corner libraries, .temp and .param vdd after its title, each PARAM=VALUE in place of the deck's own .param PARAM line (rate=2 halves IREF where the deck has rate), and prints its figures"
+corner=${1:?$usage}; deck=${2:?$usage}; shift 2
 root=$(cd "$(dirname "$0")/.." && pwd)
 [ -f "$deck" ] || { echo "blockbench: no deck $deck" >&2; exit 2; }
 : "${PDK_ROOT:?blockbench: PDK_ROOT is not set}"
@@ -21,7 +21,16 @@ case $corner in
   *) echo "blockbench: unknown corner '$corner' (tt ss_cold ff_hot ff_hot_lowv ss_cold_bcs ff_hot_wcs sf_cold sf_hot fs_cold fs_hot)" >&2; exit 2 ;;
 esac
 name=$(basename "$deck" .sp)
-out=$root/build/blocks/$name/$corner
+run=$corner
+edits=()
+for a in "$@"; do
+  [[ $a =~ ^([A-Za-z_][A-Za-z0-9_]*)=([-+0-9.eE]+[a-zA-Z]*)$ ]] || { echo "blockbench: '$a' is not PARAM=VALUE" >&2; echo "$usage" >&2; exit 2; }
+  p=${BASH_REMATCH[1]}; v=${BASH_REMATCH[2]}
+  grep -qiE "^\.param +$p *=" "$deck" || { echo "blockbench: $deck has no .param $p" >&2; exit 2; }
+  edits+=(-e "s#^\.param \+$p *=.*#.param $p=$v#I")
+  run=${run}_${p}_$v
+done
+out=$root/build/blocks/$name/$run
 mkdir -p "$out"
 [ "$pas" = typ ] && dio=tt || dio=$mos
 {
@@ -32,7 +41,7 @@ mkdir -p "$out"
   echo ".lib $models/cornerDIO.lib dio_$dio"
   echo ".temp $temp"
   echo ".param vdd=$vdd"
-  tail -n +2 "$deck" | sed "s#^\.include \(\.\./\.\./\)\?netlist/#.include $root/netlist/#"
+  tail -n +2 "$deck" | sed -e "s#^\.include \(\.\./\.\./\)\?netlist/#.include $root/netlist/#" "${edits[@]}"
 } > "$out/run.sp"
 init=$out/init; mkdir -p "$init"
 { echo "set num_threads=1"; for f in "$PDK_ROOT"/ihp-sg13g2/libs.tech/ngspice/osdi/*.osdi; do echo "osdi $f"; done; } > "$init/.spiceinit"

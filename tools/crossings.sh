@@ -4,14 +4,15 @@ out=${1:?usage: crossings.sh OUT.md: each block bench at the crossings of the ra
 root=$(cd "$(dirname "$0")/.." && pwd)
 cd "$root"
 corners="ss_cold ff_hot_lowv ss_cold_bcs ff_hot_wcs sf_cold sf_hot fs_cold fs_hot"
-benches="tg_ron bias_op phase_gen_tran ota_dc cmfb_shift cap_ratio"
+benches="tg_ron bias_op phase_gen_tran ota_dc ota_margin cmfb_shift cap_ratio"
 # the figures recorded for each bench (each bench prints more)
 keep() {
   case "$1" in
     tg_ron) echo "ron_track_max ron_loop_max" ;;
-    bias_op) echo "v(vbp) v(vbpc) v(vbn) v(vbnc) v(vbcm) v(vicm) i(vddb)" ;;
+    bias_op) echo "v(vbp) v(vbpc) v(vbn) v(vbnc) v(vbcm) v(vicm) i(vddb) bias_margin_min_mv" ;;
     phase_gen_tran) echo "nov12min nov21min leadmin code latency_ok span2max g8_p1g2_overlap" ;;
     ota_dc) echo "vocm_err a0_030 a0_055 a0_080 idd_ota" ;;
+    ota_margin) echo "margin_min_mv margin_source_mv margin_sink_mv" ;;
     cmfb_shift) echo "cm_shift_abs_mv" ;;
     cap_ratio) echo "ratio_g8_err_pct ratio_g2_err_pct" ;;
   esac

@@ -1,11 +1,12 @@
 * bias_startup -- bias_gen, loaded by ota_fc, from a supply ramp
 .include ../../netlist/ota_fc.sp
 .include ../../netlist/bias_gen.sp
+.param rate=1   ; 2 and 4: IREF of the 25 and 12.5 kHz modes
 
 * ---- SUPPLY RAMP AND REFERENCE
 VDD VDD 0 PWL(0 0 10u {vdd})
 VDDB VDDB 0 PWL(0 0 10u {vdd})
-Iref VDDB IREF 1u
+Iref VDDB IREF {1u/rate}
 
 * ---- CELLS
 XB VDDB 0 IREF VBP VBPC VBN VBNC VBCM VICM 0 bias_gen

@@ -2,12 +2,13 @@
 .include ../../netlist/ota_fc.sp
 .include ../../netlist/bias_gen.sp
 .param vodt=0
+.param rate=1   ; 2 and 4: IREF of the 25 and 12.5 kHz modes
 
 * ---- SUPPLY, BIAS AND CELL
 VDD VDD 0 {vdd}
 VDDB VDDB 0 {vdd}
 VSS VSS 0 0
-Iref VDDB IREF 1u
+Iref VDDB IREF {1u/rate}
 XB VDDB VSS IREF VBP VBPC VBN VBNC VBCM VICM VSS bias_gen
 XO VDD VSS INP INN OUTP OUTN CMC VBP VBPC VBN VBNC ota_fc
 
@@ -37,7 +38,7 @@ let idd_bias = -i(VDDB)
 print idd_ota idd_bias
 let gm_in = @n.xo.xm1.nsg13_lv_pmos[gm]
 print gm_in
-print v(xb.V1) v(xb.A1) v(xb.RS) v(xb.N1) v(xb.N2)
+print v(xb.V1) v(xb.A1) v(xb.RS) v(xb.N1) v(xb.N2) v(xb.SR)
 * saturation margin Vds - Vdsat, meaningless for a diode-connected device
 echo "=== margins: device  ids  vds  vdss  vds-vdss ==="
 let m_xmt = abs(@n.xo.xmt.nsg13_lv_pmos[vds]) - abs(@n.xo.xmt.nsg13_lv_pmos[vdss])
@@ -113,13 +114,19 @@ let i_xmscn = @n.xo.xmscn.nsg13_lv_nmos[ids]
 let v_xmscn = @n.xo.xmscn.nsg13_lv_nmos[vds]
 echo "xmscn ids=$&i_xmscn vds=$&v_xmscn margin=$&m_xmscn"
 * A0 = dVod/dVid at OUTP = 0.30, 0.55 and 0.80 V
-dc Vtgt -0.52 0.52 0.01
+* Each half sweep starts next to the operating point: a sweep from -0.52 V met a
+* false solution of the servo at ff, 85 C, 1.08 V and rate 4 (VID at -6 V).
+dc Vtgt -0.02 0.52 0.01
+let vod = v(OUTP)-v(OUTN)
+let a = deriv(vod)/deriv(v(VID))
+let adb = db(a)
+meas dc a0_055 find adb when vod=0
+meas dc a0_080 find adb when vod=0.5
+dc Vtgt 0.02 -0.52 -0.01
 let vod = v(OUTP)-v(OUTN)
 let a = deriv(vod)/deriv(v(VID))
 let adb = db(a)
 meas dc a0_030 find adb when vod=-0.5
-meas dc a0_055 find adb when vod=0
-meas dc a0_080 find adb when vod=0.5
 meas dc vocm_lo find v(OUTP) when vod=-0.5
 .endc
 .end

@@ -3,11 +3,12 @@
 .include ../../netlist/bias_gen.sp
 * Cf: 0.6p at gain 8, 2.4p at gain 2
 .param cf=0.6p
+.param rate=1   ; 2 and 4: IREF of the 25 and 12.5 kHz modes
 
 * ---- SUPPLY AND BIAS
 VDD VDD 0 {vdd}
 VDDB VDDB 0 {vdd}
-Iref VDDB IREF 1u
+Iref VDDB IREF {1u/rate}
 XB VDDB 0 IREF VBP VBPC VBN VBNC VBCM VICM 0 bias_gen
 
 * ---- CELL

@@ -10,6 +10,10 @@ wcs passives), ff_hot_lowv (ff, 1.08 V, 85 C, bcs), ss_cold_bcs (ss, 1.08 V,
 fs_cold (1.08 V, 0 C), sf_hot and fs_hot (1.32 V, 85 C), passives typical
 (tools/crossings.toml).
 
+The bias_op rows were rerun alone, by tools/blockbench.sh with the list of
+tools/crossings.sh, after the rate-scaled VBPC and VBNC; the other rows are
+from the commit above.
+
 | bench | corner | result | figures |
 |---|---|---|---|
 | tg_ron | ss_cold | ran |  ron_track_max=26780.3 ron_loop_max=6695.09 |
@@ -20,14 +24,14 @@ fs_cold (1.08 V, 0 C), sf_hot and fs_hot (1.32 V, 85 C), passives typical
 | tg_ron | sf_hot | ran |  ron_track_max=1156.74 ron_loop_max=289.185 |
 | tg_ron | fs_cold | ran |  ron_track_max=6889.12 ron_loop_max=1722.28 |
 | tg_ron | fs_hot | ran |  ron_track_max=1251.23 ron_loop_max=312.807 |
-| bias_op | ss_cold | ran |  v(vbp)=6.440892e-01 v(vbpc)=4.611563e-01 v(vbn)=2.452917e-01 v(vbnc)=1.792527e-01 v(vbcm)=2.358593e-01 v(vicm)=3.732423e-01 i(vddb)=-3.34204e-06 |
-| bias_op | ff_hot_lowv | ran |  v(vbp)=7.941588e-01 v(vbpc)=5.966112e-01 v(vbn)=1.203721e-01 v(vbnc)=2.161215e-01 v(vbcm)=1.101920e-01 v(vicm)=2.252624e-01 i(vddb)=-3.44563e-06 |
-| bias_op | ss_cold_bcs | ran |  v(vbp)=6.440892e-01 v(vbpc)=4.611563e-01 v(vbn)=2.452917e-01 v(vbnc)=1.792527e-01 v(vbcm)=2.358593e-01 v(vicm)=3.732423e-01 i(vddb)=-3.34204e-06 |
-| bias_op | ff_hot_wcs | ran |  v(vbp)=1.033938e+00 v(vbpc)=8.358817e-01 v(vbn)=1.203723e-01 v(vbnc)=2.205407e-01 v(vbcm)=1.103814e-01 v(vicm)=2.258332e-01 i(vddb)=-3.45790e-06 |
-| bias_op | sf_cold | ran |  v(vbp)=7.152965e-01 v(vbpc)=5.488153e-01 v(vbn)=2.292492e-01 v(vbnc)=1.780373e-01 v(vbcm)=2.193312e-01 v(vicm)=3.506954e-01 i(vddb)=-3.40922e-06 |
-| bias_op | sf_hot | ran |  v(vbp)=1.009538e+00 v(vbpc)=8.042357e-01 v(vbn)=1.667156e-01 v(vbnc)=2.337774e-01 v(vbcm)=1.570834e-01 v(vicm)=3.073787e-01 i(vddb)=-3.41350e-06 |
-| bias_op | fs_cold | ran |  v(vbp)=6.674672e-01 v(vbpc)=4.891119e-01 v(vbn)=1.978796e-01 v(vbnc)=1.676848e-01 v(vbcm)=1.870933e-01 v(vicm)=2.899980e-01 i(vddb)=-3.36883e-06 |
-| bias_op | fs_hot | ran |  v(vbp)=9.608264e-01 v(vbpc)=7.424665e-01 v(vbn)=1.355081e-01 v(vbnc)=2.229183e-01 v(vbcm)=1.253187e-01 v(vicm)=2.463337e-01 i(vddb)=-3.38460e-06 |
+| bias_op | ss_cold | ran |  v(vbp)=6.441277e-01 v(vbpc)=4.532405e-01 v(vbn)=2.452917e-01 v(vbnc)=1.781856e-01 v(vbcm)=2.358637e-01 v(vicm)=3.731887e-01 i(vddb)=-3.21126e-06 bias_margin_min_mv=3.247940e+01 |
+| bias_op | ff_hot_lowv | ran |  v(vbp)=7.942723e-01 v(vbpc)=5.651648e-01 v(vbn)=1.203723e-01 v(vbnc)=2.289813e-01 v(vbcm)=1.102308e-01 v(vicm)=2.251006e-01 i(vddb)=-3.31641e-06 bias_margin_min_mv=-2.52445e-01 |
+| bias_op | ss_cold_bcs | ran |  v(vbp)=6.441277e-01 v(vbpc)=4.532405e-01 v(vbn)=2.452917e-01 v(vbnc)=1.781856e-01 v(vbcm)=2.358637e-01 v(vicm)=3.731887e-01 i(vddb)=-3.21126e-06 bias_margin_min_mv=3.247940e+01 |
+| bias_op | ff_hot_wcs | ran |  v(vbp)=1.034047e+00 v(vbpc)=8.046590e-01 v(vbn)=1.203725e-01 v(vbnc)=2.325242e-01 v(vbcm)=1.104220e-01 v(vicm)=2.256785e-01 i(vddb)=-3.32894e-06 bias_margin_min_mv=4.672400e+00 |
+| bias_op | sf_cold | ran |  v(vbp)=7.153518e-01 v(vbpc)=5.386321e-01 v(vbn)=2.292492e-01 v(vbnc)=1.804791e-01 v(vbcm)=2.193407e-01 v(vicm)=3.506178e-01 i(vddb)=-3.28135e-06 bias_margin_min_mv=3.170630e+01 |
+| bias_op | sf_hot | ran |  v(vbp)=1.009640e+00 v(vbpc)=7.758436e-01 v(vbn)=1.667157e-01 v(vbnc)=2.318225e-01 v(vbcm)=1.571114e-01 v(vicm)=3.072312e-01 i(vddb)=-3.27913e-06 bias_margin_min_mv=4.809090e+01 |
+| bias_op | fs_cold | ran |  v(vbp)=6.675242e-01 v(vbpc)=4.776032e-01 v(vbn)=1.978797e-01 v(vbnc)=1.807794e-01 v(vbcm)=1.871003e-01 v(vicm)=2.899201e-01 i(vddb)=-3.24212e-06 bias_margin_min_mv=3.357310e+01 |
+| bias_op | fs_hot | ran |  v(vbp)=9.609308e-01 v(vbpc)=7.128929e-01 v(vbn)=1.355082e-01 v(vbnc)=2.315587e-01 v(vbcm)=1.253353e-01 v(vicm)=2.461870e-01 i(vddb)=-3.25133e-06 bias_margin_min_mv=1.770560e+01 |
 | phase_gen_tran | ss_cold | ran |  nov12min=2.733000e-08 nov21min=2.768000e-08 leadmin=4.310000e-08 code=2.100000e+01 latency_ok=0.000000e+00 span2max=5.793210e-10 g8_p1g2_overlap=3.720000e-09 |
 | phase_gen_tran | ff_hot_lowv | ran |  nov12min=2.737000e-08 nov21min=2.760000e-08 leadmin=4.020000e-08 code=2.000000e+01 latency_ok=1.000000e+00 span2max=8.570000e-10 g8_p1g2_overlap=1.990000e-09 |
 | phase_gen_tran | ss_cold_bcs | ran |  nov12min=2.729000e-08 nov21min=2.770000e-08 leadmin=4.310000e-08 code=2.100000e+01 latency_ok=0.000000e+00 span2max=6.704110e-10 g8_p1g2_overlap=3.600000e-09 |

@@ -146,6 +146,45 @@ are from schematic simulations (ngspice, the kit's models) unless stated.
   cannot be held to 10 mV without storing the OTA's offset in phase 1. Row
   offset stays in signoff/pending with its best figure.
 
+- **Branch sources and fold sinks out of saturation at a half and a quarter
+  of IREF (bias_gen).** Cause: VBPC came from a narrow long diode in strong
+  inversion, whose Vsg falls with its current faster than the weak-inversion
+  cascodes' Vsg, and VBNC from a dense diode in strong inversion. In block
+  bench ota_dc (schematic, this branch before the change) the branch
+  sources' Vds - Vdsat at ff, 85 C, 1.08 V read 49.8, 17.3 and -4.3 mV at
+  IREF 1, 0.5 and 0.25 uA (rate 1, 2, 4), and the fold sinks' 66.5, 41.6 and
+  14.9 mV. Fix: SR, a replica of the sources' drain, sits below VDD by the
+  Vsg of VBP's diode less that of a follower at 1/150 of its density, bulk
+  on its source, and VBPC is a cascode-type diode on SR at three times the
+  cascodes' density; VBNC comes from a diode near weak inversion (3u/8u)
+  and a follower 160u/2u at a quarter of q. The smallest margin of the
+  OTA's sources over tt, ss_cold, ff_hot and ff, 85 C, 1.08 V at rate 1, 2
+  and 4 is now 57.0 mV (fold sinks, ff, 1.08 V, rate 4), against -4.3 mV;
+  bias_gen draws 3.26 uA at tt against 3.39 uA. Each doubling of the
+  follower's width added 20 mV at ss_cold and 26 mV at ff, 85 C, 1.08 V,
+  the nUT ln 2 of weak inversion, too little for the whole margin within a
+  sane area, and a denser VBPC diode scales with the current again:
+  0.2u/0.5u lost 13 mV from rate 1 to 4 at ss_cold where 0.3u/0.5u loses
+  9.5 mV. The price is
+  the A0 at the ends of the swing at ff, 85 C, 1.08 V, where the cascodes
+  have less room: 66.5 dB at 0.3 and 0.8 V against 69.1 dB. The output
+  common mode moves more at ff_hot (ota_dc vocm_err -4.8, -7.9 and -12.8 mV
+  against -4.2, -6.4 and -10.6 mV at rate 1, 2 and 4): the fold sinks now
+  sit 12 mV higher than before at rate 1, while VBCM's diode at ff_hot keeps
+  its Vgs as Vds, 58 mV at rate 4. In a scratch run of ota_dc with VBCM
+  taken from half of its diode's drain by an ideal source, the error at
+  rate 4 read -3.7 mV, so a diode with Vds above Vgs for VBCM (and for
+  VBN, which the mirrors of bias_gen copy at about 0 and -45 mV of margin at
+  ff_hot) is the next step; it is not done.
+
+- **Power-down current of 2.26 uA at ff_hot with the wide VBNC follower
+  (bias_gen).** Cause: powered down, V1 rests near VSS and the clamp holds
+  VBNC at VSS, and at ff, 85 C the follower's 80 squares conducted at that
+  Vgs; the 20u/1u follower before it already leaked most of the stage's
+  pd_current (bias_gen powered down with OFF high: 403 nA at ff_hot). Fix: a
+  PMOS on OFF in the follower's drain; bias_gen then leaks 31.7 nA at ff_hot
+  (same check, schematic).
+
 ## Benches and measurement
 
 - **Held-phase operating point lost through 10 TOhm.** Cause: with CLK
@@ -388,3 +427,10 @@ are from schematic simulations (ngspice, the kit's models) unless stated.
   row startup_clear holds the latch clear through the ramp (220 us at
   ss_cold, within the 500 us limit); the datasheet tells the host to hold PD
   high through the ramp for a defined start.
+- **ota_dc's sweep met a false solution of its servo.** Cause: the DC sweep
+  started at a target of -0.52 V, far from the operating point, and at ff,
+  85 C, 1.08 V on IREF 0.25 uA, with a trial sizing of bias_gen, it
+  converged with VID at -6.3 V and the output off the target, so the A0
+  measures failed. Fix: two half sweeps, each starting 20 mV from the
+  operating point; at rate 1, ss_cold and ff, 85 C, 1.08 V, the figures
+  moved by 0.3 dB or less (a0_030 at ss_cold 77.9 against 77.6 dB).
