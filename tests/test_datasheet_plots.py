@@ -49,3 +49,28 @@ def test_offset_limit_missing_or_garbled_fails(tmp_path):
     cfg.write_text('[[spec]\nname = "offset"\n')
     with pytest.raises(plots.MeasError):
         plots.row_max("offset", str(cfg))
+
+
+def power_runs(root, values):
+    for where, v in values.items():
+        d = root / "spec" / "power" / where
+        d.mkdir(parents=True)
+        (d / "run.log").write_text(f"rt = 1\ntotal_uw = {v}\n" if v is not None else "rt = 1\n")
+
+
+@pytest.mark.parametrize("values", [
+    {"tt": 19.2, "tt_rate_2": 9.7, "tt_rate_4": 4.8},
+    {"tt": 4.8, "tt_rate_2": 9.7, "tt_rate_4": 19.2}])
+def test_power_by_rate_reads_each_rate(tmp_path, values):
+    power_runs(tmp_path, values)
+    got = plots.power_by_rate(str(tmp_path))
+    assert [(r, f) for r, f, _ in got] == [(1, 50.0), (2, 25.0), (4, 12.5)]
+    assert [u for _, _, u in got] == [values["tt"], values["tt_rate_2"], values["tt_rate_4"]]
+
+
+def test_power_rate_without_a_rate_fails(tmp_path, capsys):
+    power_runs(tmp_path, {"tt": 19.2, "tt_rate_2": None, "tt_rate_4": 4.8})
+    with pytest.raises(plots.MeasError, match="tt_rate_2.*no total_uw"):
+        plots.power_by_rate(str(tmp_path))
+    assert plots.main(["power_rate", "--run", str(tmp_path / "none"), "--out", str(tmp_path)]) == 1
+    assert not (tmp_path / "ds_power_rate.png").exists()

@@ -152,7 +152,46 @@ def transfer_plot(run, out):
     plt.close(fig)
 
 
-PLOTS = {"settle": settle_plot, "noise": noise_plot, "offset": offset_plot, "transfer": transfer_plot}
+RATES = (1, 2, 4)
+POWER_ROWS = {1: "power_budget", 2: "power_r2", 4: "power_r4"}
+
+
+def power_by_rate(run, corner="tt"):
+    """[(rate, clock kHz, total uW)] of the power bench at each rate."""
+    out = []
+    for r in RATES:
+        where = corner if r == 1 else f"{corner}_rate_{r}"
+        log = os.path.join(folder(run, "power", where), "run.log")
+        with open(log) as fh:
+            m = re.findall(r"^total_uw = ([-+0-9.eE]+)\s*$", fh.read(), re.M)
+        if not m:
+            raise MeasError(f"{log}: no total_uw")
+        out.append((r, 50.0 / r, float(m[-1])))
+    return out
+
+
+def power_rate_plot(run, out, config=CONFIG):
+    """Total power at tt against the clock rate, with each rate's limit."""
+    pts = power_by_rate(run)
+    fig, ax = plt.subplots(figsize=SIZE)
+    ax.plot([p[1] for p in pts], [p[2] for p in pts], "o-", color=COLOURS["tt"], label="tt, core extracted")
+    ax.plot([p[1] for p in pts], [row_max(POWER_ROWS[p[0]], config) for p in pts], "k_", ms=18,
+            mew=1.5, label="limit of each rate")
+    for r, f, uw in pts:
+        ax.annotate(f"{uw:.2f} uW", (f, uw), textcoords="offset points", xytext=(6, -12), fontsize=8)
+    ax.set_xlabel("clock (kHz), IREF = 1 uA x clock / 50 kHz")
+    ax.set_ylabel("total power (uW)")
+    ax.set_xlim(0, 55)
+    ax.set_ylim(0, 22)
+    ax.set_title("Power against rate, tt")
+    ax.legend(loc="upper left")
+    fig.tight_layout()
+    fig.savefig(os.path.join(out, "ds_power_rate.png"), dpi=DPI)
+    plt.close(fig)
+
+
+PLOTS = {"settle": settle_plot, "noise": noise_plot, "offset": offset_plot, "transfer": transfer_plot,
+         "power_rate": power_rate_plot}
 
 
 def main(argv=None):

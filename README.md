@@ -1,26 +1,28 @@
 # scamp
 
-A fully differential switched-capacitor gain stage, gain 2 or 8: the driver
-between the chopper preamplifier and the 50 kS/s SAR converter of a wearable
-EEG acquisition chip. IHP SG13G2, sg13_lv MOS and cap_cmim, 1.08 to 1.32 V,
-0 to 85 C, 50 kHz clock, 1.0 Vpp differential full scale at the output,
-2 pF load per output. Every block is a hand-written SPICE subcircuit on the
-kit's devices, the phase generator included. The core (ota_fc, cmfb_sc,
-cap_array) is drawn, DRC-clean and LVS-matched, and the stage is signed off
-with those three cells extracted. It draws about 19 uW at the typical
-corner. A real-number model in SystemVerilog (`model/scamp.sv`) is run
-beside the transistors at every corner. A PD pin powers the stage down,
-with a defined wake-up from any release time. The datasheet is
-`doc/datasheet.md`.
+A fully differential switched-capacitor gain stage, gain 2, 4 or 8: the
+driver between the chopper preamplifier and the 50 kS/s SAR converter of a
+wearable EEG acquisition chip. IHP SG13G2, sg13_lv MOS and cap_cmim, 1.08
+to 1.32 V, 0 to 85 C, 50 kHz clock, 1.0 Vpp differential full scale at the
+output, 2 pF load per output. Every block is a hand-written SPICE
+subcircuit on the kit's devices, the phase generator included. The core
+(ota_fc, cmfb_sc, cap_array) is drawn, DRC-clean and LVS-matched, and the
+stage is signed off with those three cells extracted. It draws about 19 uW
+at the typical corner, and runs at a half and a quarter of the clock rate
+on a half and a quarter of IREF at a half and a quarter of the power. A
+real-number model in SystemVerilog (`model/scamp.sv`) is run beside the
+transistors at every corner. A PD pin powers the stage down, with a defined
+wake-up from any release time. The datasheet is `doc/datasheet.md`.
 
 ```
               sc_net (cap_array + tg switches)                     ota_fc
  INP ─5k─ S1 ─┬─ Cs 8Cu ─┬─ XP ──────────────────────── INN (inverting) ┐ folded  ┌ OUTP ─┬─ 2 pF
           S2 (P2) shorts │   S3 (P1E): XP, XN to VICM                   │ cascode │       │
  INN ─5k─ S1 ─┴─ Cs 8Cu ─┼─ XN ──────────────────────── INP             ┘         └ OUTN ─┼─ 2 pF
-                         └─ Cf 1Cu (+ Cg 3Cu at gain 2): XP to OUTP, XN to OUTN in P2 ──┘
- CLK, GSEL, PD ──► phase_gen ──► P1 P1E P2 (+ complements), P1G2 P2G2 G8 ──► switches
-                   phase_gen ──► OFF ──► bias_gen;  PARK ──► OUTP, OUTN to VCM, CMC to VBCM
+                         └─ Cf 1Cu (+ Cg1 1Cu at gain 4, + Cg1 + Cg2 2Cu at gain 2):
+                            XP to OUTP, XN to OUTN in P2 ──────────────────────────────────┘
+ CLK, GSEL, G4, PD ──► phase_gen ──► P1 P1E P2 (+ complements), each Cg group's P1CG P2CG XCG ──► switches
+                       phase_gen ──► OFF ──► bias_gen;  PARK ──► OUTP, OUTN to VCM, CMC to VBCM
  OUTP, OUTN ──► cmfb_sc (Cc 0.2 pF, Cr 0.1 pF; VCM, VBCM) ──► CMC ──► ota_fc
  IREF ──► bias_gen ──► VBP VBPC VBN VBNC ──► ota_fc;  VBCM ──► cmfb_sc;  VICM ──► S3
 ```
@@ -28,10 +30,12 @@ with a defined wake-up from any release time. The datasheet is
 V(OUTP) - V(OUTN) = +G (V(INP) - V(INN)) of the sample taken at the end of
 the preceding phase 1 (CLK low = phase 1, sample; CLK high = phase 2,
 amplify). Cu = 0.8 pF (two 16.25 um cap_cmim half units); gain 8 = Cs/Cf,
-gain 2 = Cs/(Cf + Cg). At gain 8 S7 ties Cg's bottom plate to X, and the
-switch S6b that joins Cg to the output at gain 2 is a T whose middle is
-held at VICM, so that no leakage reaches X. At gain 2 the T's inner half
-stays on, so its middle is reset with Cg's plate in every phase 1.
+gain 4 = Cs/(Cf + Cg1), gain 2 = Cs/(Cf + Cg1 + Cg2). A Cg group out of the
+loop has its bottom plate tied to X by S7, and the switch S6b that joins a
+group to the output is a T whose middle is held at VICM while the group
+sits on X, so that no leakage reaches X. While a group is in the loop the
+T's inner half stays on, so its middle is reset with the group's plate in
+every phase 1.
 
 ## Results
 
@@ -244,16 +248,17 @@ cap_array end in SIGNOFF PASS.
 | pin | function |
 |---|---|
 | VDD, VSS | 1.08 to 1.32 V |
-| INP, INN | inputs, common mode 0.55 V; full scale +-62.5 mV (gain 8), +-250 mV (gain 2) differential |
+| INP, INN | inputs, common mode 0.55 V; full scale +-62.5 mV (gain 8), +-125 mV (gain 4), +-250 mV (gain 2) differential |
 | OUTP, OUTN | outputs, common mode 0.55 V, 1.0 Vpp differential full scale, 2 pF each |
 | VCM | 0.55 V reference (the benches feed it through 100 Ohm) |
-| IREF | 1 uA into the chip |
-| CLK | 50 kHz; low = phase 1 (sample), high = phase 2 (amplify) |
-| GSEL | high = gain 8; captured during phase 2, applied from the next phase 1: a change in phase 2 takes effect from the next sample, a change in phase 1 one sample later |
+| IREF | 1 uA into the chip at 50 kHz; 0.5 uA at 25 kHz, 0.25 uA at 12.5 kHz |
+| CLK | 50 kHz (or 25, 12.5 kHz with IREF scaled alike); low = phase 1 (sample), high = phase 2 (amplify) |
+| GSEL | high = gain 8, low = gain 2, while G4 is low; captured during phase 2, applied from the next phase 1: a change in phase 2 takes effect from the next sample, a change in phase 1 one sample later |
+| G4 | high = gain 4, over GSEL; its own flip-flop with GSEL's timing, so a change of both pins in one phase lands in one sample |
 | PD | high = power-down; taken on the falling CLK edge both ways, so the phase 2 under way ends whole; low turns the bias on at once, and the stage runs from the rising edge after the next falling edge |
 
-The output is valid from 8 us after the start of phase 2 until the falling
-edge of CLK. The SAR must have finished opening its sampling switch by the
+The output is valid from 8 us after the start of phase 2 (16 and 32 us at
+25 and 12.5 kHz) until the falling edge of CLK. The SAR must have finished opening its sampling switch by the
 falling edge of CLK, with no hold time after that edge, since shortly after
 it the stage ends phase 2 and shorts OUTP to OUTN for the next sample. The
 phase generator's block bench shows phase 2 ending 35 ns (tt) and 47 ns

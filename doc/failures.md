@@ -136,15 +136,29 @@ are from schematic simulations (ngspice, the kit's models) unless stated.
   2.5 mV (settle at gain 8, schematic: ocm 13.6 mV, drift 0.18 mV a cycle,
   against 4.7 and 0.088 mV), while ota_dc's replica error stayed at
   -3.7 mV. The rise follows the area of the CMC gates, which hold CMC
-  between refreshes, as a leakage of those gates at 85 C would; we have not
-  traced it further. Runs at 1.4 and 2 times the area with the replica in
+  between refreshes. Traced later (gain-4 and rate step, schematic): it is
+  the gates' own current. One CMC sink, 60u/5u, draws 28.8 pA at ff_hot with
+  its gate at 0.106 V (0.9 pA at tt), rising about 4.4 times for 85 mV more
+  gate voltage, and in the stage held in phase 2 (stage_held, operating
+  point) 44 pA flows out of CMC at ff_hot. On the 0.4 pF of both Cc that is
+  2.2 mV of droop a 20 us cycle, which the CMFB, a third of the error a
+  cycle, balances some 6.6 mV off. Runs at 1.4 and 2 times the area with the replica in
   another finger read 15.5 and 30.7 mV, part of it the replica's own error
   (+2.2 and +11.1 mV in ota_dc at ff_hot), and at four times the area ocm
   read 16.8 mV with a drift of 0.22 mV a cycle. The design keeps (2). With
   the CMC sinks bound so, 0.45 mV rms of the input offset is left to
   them and the pair, some 4.4 mV rms at the output, so ten samples a corner
   cannot be held to 10 mV without storing the OTA's offset in phase 1. Row
-  offset stays in signoff/pending with its best figure.
+  offset stays in signoff/pending with its best figure. A later reading of
+  the same Monte Carlo (60 seeds at tt, schematic, a script outside the
+  project) with the CMC sinks' share cut from 2/3 to 1/3 (30u/5u) and the
+  VBN sinks doubled (96u/8u, the same density) read 0.41 against 0.60 mV
+  rms at the input, and the CMC gates' current fell to 10 from 44 pA
+  (held stage, ff_hot). It also doubles the output common mode's
+  sensitivity to the ratio of the sources and sinks: the held gap CMC -
+  VBCM at ff_hot read -6.5 against -4.8 mV at rate 1 and -20.8 against
+  -12.7 mV at rate 4. It is not taken; it waits for a VBCM that holds at
+  every rate, and for ota_fc's redraw.
 
 - **Branch sources and fold sinks out of saturation at a half and a quarter
   of IREF (bias_gen).** Cause: VBPC came from a narrow long diode in strong
