@@ -13,7 +13,8 @@ END = "<!-- end of results -->"
 VIEW = {"scamp": "stage, core extracted", "ota_fc": "ota_fc extracted",
         "cmfb_sc": "cmfb_sc extracted", "cap_array": "cap_array extracted"}
 # benches whose rows come from another view than their configuration's
-BENCH_VIEW = {"model": "model", "tg_ron": "tg schematic", "ota_model": "ota_fc extracted"}
+BENCH_VIEW = {"model": "model", "tg_ron": "tg schematic", "ota_model": "ota_fc extracted",
+              "ota_margin": "ota_fc extracted"}
 
 
 class ResultError(Exception):

@@ -118,34 +118,40 @@ output settles from zero towards
 
     vod = ((Cs/Cfb) vin - vos/beta) / (1 + 1/(A(vod) beta)),  beta = Cfb/(Cs + Cfb + Cp)
 
-with Cfb = Cf at gain 8 and Cf + Cg at gain 2, and A(vod) the OTA's
-large-signal gain at that output, vod / (vid(vod) - vos), from its DC sweep.
-A few fixed-point steps find vod. The output follows a single pole,
-tau = 1/(2 pi gbw beta), and slews first where the step exceeds slew times
-tau. In phase 1 the outputs are shorted. A negative-edge flip-flop holds
-GSEL, so a change in phase 2 takes effect from the next sample and a change
-in phase 1 one sample later. The outputs sit on vocm.
+with Cfb = Cf at gain 8, Cf + Cg1 at gain 4 and Cf + Cg1 + Cg2 at gain 2,
+and A(vod) the OTA's large-signal gain at that output, vod / (vid(vod) -
+vos), from its DC sweep. Cs counts its coupling to each Cg group that sits
+on X at that gain (both at gain 8, Cg2 at gain 4). A few fixed-point steps
+find vod. The output follows a single pole, tau = 1/(2 pi gbw beta), and
+slews first where the step exceeds slew times tau. In phase 1 the outputs
+are shorted. Negative-edge flip-flops hold GSEL and G4, G4 over GSEL, so a
+change in phase 2 takes effect from the next sample and a change in phase 1
+one sample later. PD is taken on the falling edge too; while it is high no
+phase 2 amplifies and the differential output is zero, and the model takes
+the stage as awake from the first sample after the release, without the
+wake-up's recovery (rows wake_up and pd_current hold that on the
+transistors). The outputs' common mode is vocm throughout.
 
 The model reads a parameter file of `name = value` lines and stops with a
 message on any missing, repeated, unknown or garbled entry.
 
 | parameter | source (bench model, at the corner) |
 |---|---|
-| cs_pf, cf_pf, cg_pf | AC charge of the extracted cap_array; every extracted capacitor from X (and at gain 8 from BG, tied to X) to BF counts into Cf, one to the other side's plate against it, and the OTA's extracted output-to-input capacitance likewise |
+| cs_pf, cs_bg1_pf, cs_bg2_pf | AC charge of the extracted cap_array into X alone for a step on Cs's plates, and what Cs's plates add into BG1 and BG2 |
+| cf_pf, cg1_pf, cg2_pf | AC charge of the extracted cap_array, each feedback with its gain's summing group (X with BG1 and BG2 at gain 8, X with BG2 at gain 4, X alone at gain 2); a capacitor to the other side's plate counts against its own side, and the OTA's extracted output-to-input capacitance counts into Cf |
 | cp_pf | the rest of the capacitance on X, with the OTA's input capacitance |
 | gain (a table over +-0.6 V), vos_v, vocm_v | DC sweep of the extracted ota_fc biased by bias_gen, output common mode held by a servo with the CMFB's DC law |
 | gbw_hz, slew_v_per_us | ota_fc in the gain-8 loop: unity-gain frequency of the open-loop gain (AC), largest slope of a full-scale output step |
 
 Bench model then runs the main sequence of `bench/main.sp` on the
-transistors, plays its clock, gain pin and source levels to the model in
-Icarus Verilog, and samples both as `scampmeas.mainseq` does. In the
-`signoff sim` runs of bench model before the merge of the model (core extracted), the
-model reads high against the transistors by 0.007 % of the output at gain 8 and
-0.055 % at gain 2 at tt, and by 0.04 % and 0.085 % at ff_hot. The output
-does not drift in phase 2 at tt, so it is no leakage; at gain 2 it is as if
-some 1.7 fF more stood on the feedback side. We have not found its cause.
-The worst sample in the CI run of a457f88 is 0.045 % FS at ff_hot, against
-0.1 % (0.038 % in the run of 1957d48, before the power step).
+transistors, plays its clock, gain pins, PD and source levels to the model
+in Icarus Verilog, and samples both as `scampmeas.mainseq` does. Until the
+gain-4 step the model read gain 2 some 0.055 % of the output high at tt and
+0.085 % at ff_hot. The cause was the model's: it read one Cs for both gains
+with gain 8's summing group, so Cs's coupling to Cg's bottom plates (15 to
+19 fF a pair in the extracted cap_array, unequal between the sides) counted
+at gain 2 too, where Cg follows the output (doc/failures.md).
+MODEL_RESULT
 Row thd takes 1024 samples of a full-scale sine at gain 8, 31 periods, from
 the model alone, and sums harmonics 2 to 10.
 

@@ -1,7 +1,7 @@
 # scamp datasheet
 
-scamp is a fully differential switched-capacitor gain stage with a gain of 2
-or 8, made to drive the 50 kS/s SAR converter of a wearable EEG acquisition
+scamp is a fully differential switched-capacitor gain stage with a gain of 2,
+4 or 8, made to drive the 50 kS/s SAR converter of a wearable EEG acquisition
 chip from its chopper preamplifier. It is built on IHP SG13G2 with sg13_lv
 MOS and cap_cmim capacitors. The stage samples its input in phase 1 and
 amplifies it onto the converter's sampling capacitor in phase 2, with a
@@ -17,9 +17,10 @@ transistor level. Nothing is trimmed.
 | INP, INN | input | differential input, common mode 0.55 V |
 | OUTP, OUTN | output | differential output, common mode 0.55 V, 2 pF load each |
 | VCM | input | 0.55 V common-mode reference |
-| IREF | input | 1 uA reference current into the chip |
-| CLK | input | 50 kHz clock; low is phase 1 (sample), high is phase 2 (amplify) |
-| GSEL | input | high selects gain 8, low gain 2 |
+| IREF | input | reference current into the chip, 1 uA at 50 kHz (0.5 and 0.25 uA at 25 and 12.5 kHz) |
+| CLK | input | 50 kHz clock (or 25, 12.5 kHz); low is phase 1 (sample), high is phase 2 (amplify) |
+| GSEL | input | while G4 is low, high selects gain 8, low gain 2 |
+| G4 | input | high selects gain 4, over GSEL |
 | PD | input | high powers the stage down |
 
 ## Operating conditions
@@ -28,13 +29,15 @@ transistor level. Nothing is trimmed.
 |---|---|---|---|---|
 | supply VDD | 1.08 | 1.2 | 1.32 | V |
 | temperature | 0 | 27 | 85 | C |
-| clock frequency | | 50 | | kHz |
+| clock frequency | 12.5 | 50 | 50 | kHz |
+| IREF, in proportion to the clock | 0.25 | 1 | 1 | uA |
 | clock duty cycle | | 50 | | % |
 | source impedance per input | | 5 | | kOhm |
 | load per output | | 2 | | pF |
 | input common mode | | 0.55 | | V |
 | full scale, differential output | | 1.0 | | Vpp |
 | full scale, differential input, gain 8 | | +-62.5 | | mV |
+| full scale, differential input, gain 4 | | +-125 | | mV |
 | full scale, differential input, gain 2 | | +-250 | | mV |
 
 ## Converter interface
@@ -42,13 +45,23 @@ transistor level. Nothing is trimmed.
 The stage delivers V(OUTP) - V(OUTN) = +G (V(INP) - V(INN)), where the input
 is the one sampled at the end of the preceding phase 1.
 
+| G4 | GSEL | gain | feedback |
+|---|---|---|---|
+| low | high | 8 | Cf (1 Cu) |
+| high | either | 4 | Cf + Cg1 (2 Cu) |
+| low | low | 2 | Cf + Cg1 + Cg2 (4 Cu) |
+
+Cs is 8 Cu and Cu is 0.8 pF. A Cg group out of the loop has its plates
+shorted onto the summing node, so it holds no charge.
+
 | event | time |
 |---|---|
 | input sampled | end of phase 1, as CLK rises |
-| output valid (within 0.05 % of its settled value) | from 8 us after CLK rises until CLK falls |
+| output valid (within 0.05 % of its settled value) | from 8 us after CLK rises until CLK falls (16 and 32 us at 25 and 12.5 kHz) |
 | converter's sampling switch open | by the falling edge of CLK, no hold time |
-| GSEL changed in phase 2 | takes effect from the next sample |
-| GSEL changed in phase 1 | takes effect one sample later |
+| GSEL or G4 changed in phase 2 | takes effect from the next sample |
+| GSEL or G4 changed in phase 1 | takes effect one sample later |
+| GSEL and G4 changed in the same phase | both take effect in the same sample |
 | PD raised | taken on the next falling CLK edge, so the phase 2 under way ends whole |
 | PD lowered | bias on at once; taken on the next falling CLK edge, the first phase 2 starts at the rising edge after it; the first valid sample follows within the wake-up time |
 
@@ -125,9 +138,9 @@ settle_g8_lowv and settle_g2_lowv are at ff_hot with VDD at 1.08 V.
 - **Output common mode** (row ocm) is the largest departure of
   (V(OUTP) + V(OUTN))/2 from 0.55 V through a full-scale step, over both
   phases and their edges.
-- **Gain error** (row gain_g8) is the slope through two levels at +-0.8 of
-  full scale at gain 8, against the drawn ratio of 8, in every sample of a
-  fixed-seed mismatch run.
+- **Gain error** (rows gain_g8 and gain_g4) is the slope through two levels
+  at +-0.8 of full scale, against the drawn ratio of 8 or 4, in every sample
+  of a fixed-seed mismatch run.
 - **Output offset** (row offset) is the differential output at zero input,
   from the line through the same two levels. Its limit of 10 mV is the 1 % of
   the converter's range that row main leaves to the offset under mismatch.
@@ -153,6 +166,23 @@ settle_g8_lowv and settle_g2_lowv are at ff_hot with VDD at 1.08 V.
   its capacitors as the ramp leaves them (row startup_clear, the latch held
   clear by the bench). A host that holds PD high through the ramp gets the
   defined start of wake-up instead.
+
+## Operation at a half and a quarter of the rate
+
+Every current of the stage is a mirror of IREF, so the stage runs at 25 kHz
+on 0.5 uA and at 12.5 kHz on 0.25 uA at a half and a quarter of its power.
+The timing scales with the clock: the output is valid 16 or 32 us into the
+20 or 40 us phase 2. The rows of the mode run at the corners of its
+hazards: settling (rows settle_r2 and settle_r4) and the output common mode
+(ocm_r2, ocm_r4) at ss_cold, where the stage slews slowest, and at ff_hot,
+where leakage acts over the longer phases; the main sequence at ff_hot
+(main_r2, main_r4); the OTA's current sources at ff, 85 C, 1.08 V
+(margin_r2, margin_r4), and the OTA's static common-mode error at ff_hot
+(ocm_dc_r2, ocm_dc_r4); power at tt against a half and a quarter of the
+20 uW design point (power_r2, power_r4). Rows model_gbw and model_a0 stay
+at 1 uA.
+
+![Power against rate](ds_power_rate.png)
 
 ## Power-down and wake-up
 
@@ -192,12 +222,14 @@ within 0.05 % of the settled one.
 
     vod = ((Cs/Cfb) vin - vos/beta) / (1 + 1/(A(vod) beta)),  beta = Cfb/(Cs + Cfb + Cp)
 
-with Cfb = Cf at gain 8 and Cf + Cg at gain 2, and A(vod) the OTA's
-large-signal gain from its DC sweep. The output follows a single pole with
-the OTA's bandwidth and slew limit, and GSEL passes a flip-flop with the
-stage's latency. Bench model takes every parameter from block simulations
+with Cfb = Cf at gain 8, Cf + Cg1 at gain 4 and Cf + Cg1 + Cg2 at gain 2,
+and A(vod) the OTA's large-signal gain from its DC sweep. The output
+follows a single pole with the OTA's bandwidth and slew limit, GSEL and G4
+pass flip-flops with the stage's latency, and while PD is high the
+differential output is zero. Bench model takes every parameter from block simulations
 at the corner (the extracted ota_fc biased by bias_gen, the extracted
-cap_array with its X-to-output coupling counted into Cf), runs the main
+cap_array read with each gain's summing group, its X-to-output coupling
+counted into the feedback), runs the main
 sequence on the transistors and on the model, and compares the settled
 outputs (row model_agree). THD comes from the model alone, with 1024 samples
 of a full-scale sine at gain 8 over 31 periods (row thd, a stretch row).
