@@ -35,7 +35,9 @@ X_WIDTH = 1.7
 X_CLEAR = 3.5           # X track to MIM: 2.9 clear of every unit's rim, whose net may be BFP or BFN
 TAB = 1.8               # X tab across the own rim, near TM1.a
 TRACK = 1.4             # Metal4 bottom-plate track under a row
-SLOT_PITCH = 2.4
+SLOT_Y = (-4.8, -1.2, 1.2, 4.8)     # track centres from the row's centre
+GUARD_Y = 3.0           # Metal4 VSS guards between the Cs tracks and the outer ones
+GUARD = 1.0
 TRUNK = 1.5             # Metal3 trunks under the dummy columns
 TRUNK_PITCH = 3.0
 SHIELD_OVER = 2.5       # Metal3 VSS shield beyond the Metal2 trunks under it
@@ -46,15 +48,19 @@ HOLE_CLEAR = 0.6        # shield to a trunk's Metal3 landing
 # numbered from the array outwards, that leaves at one edge. Cf, Cg1 and Cg2
 # share the outer slots, as no row holds two of them. The output-side trunks
 # (Cf, and Cg1 at gains 4 and 2) are on the left, Cg1's a pitch beyond Cf's,
-# and Cg2's, at X at gains 8 and 4, on the right with Cs's.
+# and Cg2's, at X at gains 8 and 4, on the right with Cs's, beyond a VSS trunk.
 SLOTS = {"BFP": 0, "BG1P": 0, "BG2P": 0, "BSP": 1, "BSN": 2, "BFN": 3, "BG1N": 3, "BG2N": 3}
 TRUNKS = {"BFP": ("left", 0, "bottom"), "BFN": ("left", 1, "top"),
           "BG1P": ("left", 3, "bottom"), "BG1N": ("left", 4, "top"),
           "BSP": ("right", 0, "bottom"), "BSN": ("right", 1, "top"),
-          "BG2P": ("right", 2, "bottom"), "BG2N": ("right", 3, "top")}
+          "BG2P": ("right", 3, "bottom"), "BG2N": ("right", 4, "top")}
 # Cg1's tracks cross Cf's trunks, which couples them at gain 8, so Cf's
 # trunks drop to Metal2 under a Metal3 shield on VSS.
 SHIELDED = ("BFP", "BFN")
+# A Cg group at X adds its coupling to BSP less that to BSN to Cs. An outer
+# track beside one Cs track, or Cg2's trunk beside BSN's, couples one side
+# only, so VSS guards part each such pair.
+GUARD_TRUNK = ("right", 2)
 
 
 def grid():
@@ -116,10 +122,10 @@ def draw(ly, top, lib):
     bottom, top_edge = ys[0] - EDGE, ys[-1] + UNIT + EDGE
 
     def slot_y(j, net):
-        return ys[j] + UNIT / 2 + (SLOTS[net] - 1.5) * SLOT_PITCH
+        return ys[j] + UNIT / 2 + SLOT_Y[SLOTS[net]]
 
     def trunk_x(net):
-        side, k, _ = TRUNKS[net]
+        side, k = GUARD_TRUNK if net == "VSS" else TRUNKS[net][:2]
         if side == "left":
             return xs[0] + UNIT - 2.0 - TRUNK_PITCH * k
         return xs[-1] + 2.0 + TRUNK_PITCH * k
@@ -207,6 +213,20 @@ def draw(ly, top, lib):
             y1, y2, ylabel = min(levels) - TRACK / 2, top_edge, top_edge - 1.0
         box(top, metal, xt - TRUNK / 2, y1, xt + TRUNK / 2, y2)
         label(top, metal, net, xt, ylabel)
+
+    # guard tracks along each row, tied to the guard trunk and up to the VSS frame beside the trunk columns
+    gx1 = min(trunk_x(net) for net in TRUNKS) - TRUNK / 2
+    gx2 = max(trunk_x(net) for net in TRUNKS) + TRUNK / 2
+    xg = trunk_x("VSS")
+    ties = ((xs[0] + UNIT + RIM + xs[1] - 2 * RIM) / 2, (xs[-2] + UNIT + 2 * RIM + xs[-1] - RIM) / 2)
+    box(top, METAL3, xg - TRUNK / 2, bottom, xg + TRUNK / 2, top_edge)
+    for j in sorted({row for row, _ in tracks}):
+        for dy in (-GUARD_Y, GUARD_Y):
+            yg = ys[j] + UNIT / 2 + dy
+            box(top, METAL4, gx1, yg - GUARD / 2, gx2, yg + GUARD / 2)
+            cuts(top, VIA3, xg, yg, 2, 1)
+            for vx in ties:
+                cuts(top, VIA4, vx, yg, 3, 1)
 
     # shield over the Metal2 trunks, tied up to the VSS frame in each channel
     edges = [trunk_x(net) for net in SHIELDED]

@@ -280,6 +280,14 @@ are from schematic simulations (ngspice, the kit's models) unless stated.
   `let`.
 - **`>` and `<` inside `let` and `if` are redirections in ngspice.** Fix:
   `gt`, `lt`.
+- **cap_ratio missed Cs's coupling to the Cg plates.** Cause: the deck
+  held BG1 and BG2 at AC ground in every step and counted only X's
+  charge, while the stage ties a Cg group out of the loop to X. It read
+  ratio_g8 and ratio_g4 at 0.0019 % at tt on the extracted cap_array of
+  22573ba, which the stage read as 0.17 and 0.10 % of gain. Fix: each
+  gain's ratio is read from the charge into its summing group (X with BG1
+  and BG2 at gain 8, X with BG2 at gain 4, X alone at gain 2). On the same
+  cell it reads 0.285 and 0.181 % at tt.
 - **Row regex hang (scampmeas.wave).** Cause: the first pattern for a row of
   numbers backtracked exponentially on a garbled line of long integers.
   Fix: a linear pattern, with a regression test.
@@ -351,6 +359,31 @@ are from schematic simulations (ngspice, the kit's models) unless stated.
   0.034 fF. The shield 2.5 um beyond the trunks took the gain-8 rows to
   0.091 and 0.012 fF (runs of `signoff run signoff/cap_array.toml` on the
   extracted cell, this branch before the merge).
+- **cap_array for gain 4: Cs coupled to the Cg plates on one side only
+  (gain 8 0.17 % high and gain 4 0.10 % high in bench main).** Cause: a Cg
+  group out of the loop sits on X, so Cs gains the group's capacitance to
+  BSP less that to BSN. Each outer track (Cf, Cg1 or Cg2) ran beside the
+  Cs track of its own side only, and Cg2's P trunk beside BSN's. Magic
+  read BSP-BG1P 20.97 and BSN-BG1P 14.25 fF, BSP-BG2P 28.21 and BSN-BG2P
+  20.66 fF, BSN-BG2N 28.50 and BSP-BG2N 16.94 fF, so Cs gained 14.3 fF
+  (P) and 18.3 fF (N) at gain 8. Fix: the outer tracks move out to 4.8 um
+  from the row's centre, with a 1.0 um Metal4 guard on VSS between them
+  and the Cs tracks, and Cg2's trunks move a pitch out beyond a Metal3
+  guard trunk on VSS. The pairs then read 12.84 and 12.85 fF (BG1P), 15.99
+  and 15.65 fF (BG2P), 15.95 and 15.66 fF (BG2N). ratio_g8, ratio_g4 and
+  ratio_g2 went from 0.285, 0.181 and 0.0088 % to 0.0047, 0.0019 and
+  0.0108 % at tt (the worst corner, ff_hot, from 0.316, 0.201 and 0.0097 %
+  to 0.0052, 0.0022 and 0.0120 %; ratio_g4 had missed its 0.2 % there). The guard tracks alone left BSN-BG2P at
+  19.24 against 16.34 fF, with ratio_g8 at 0.046 % and ratio_g4 at
+  0.050 % at tt, so the guard trunk stays. The x_to_out rows moved by
+  0.08 fF at most (x_to_out_g4_n -0.076 to -0.151 fF). The cell keeps its
+  size, and the guards add some 140 fF from each Cs bottom plate to VSS
+  (BSP 119 to 258 fF) and 22 to 47 fF to each Cf and Cg plate. Bench main at tt on the
+  extracted core read 0.080 % FS before and 0.040 % FS after. Gain 8 went
+  from 0.17 % high to 0.084 % low and gain 4 from 0.10 % high to 0.046 %
+  low; the low remainder is not traced. Runs of `signoff run
+  signoff/cap_array.toml` and `signoff sim signoff/scamp.toml main --corner
+  tt` on the extracted cell, this branch before the merge.
 - **Settle's common-mode drift above 0.2 mV with the drawn CMFB.** Cause:
   the extracted CMFB and the resized OTA settle the output common mode from
   the preset more slowly (0.51 mV a cycle at ff, 1.08 V). Fix: eight
