@@ -157,8 +157,8 @@ are from schematic simulations (ngspice, the kit's models) unless stated.
   (held stage, ff_hot). It also doubles the output common mode's
   sensitivity to the ratio of the sources and sinks: the held gap CMC -
   VBCM at ff_hot read -6.5 against -4.8 mV at rate 1 and -20.8 against
-  -12.7 mV at rate 4. It is not taken; it waits for a VBCM that holds at
-  every rate, and for ota_fc's redraw.
+  -12.7 mV at rate 4. It is not taken (see the note on the fold sinks with
+  the CMC share cut to 1/3).
 
 - **Branch sources and fold sinks out of saturation at a half and a quarter
   of IREF (bias_gen).** Cause: VBPC came from a narrow long diode in strong
@@ -198,6 +198,47 @@ are from schematic simulations (ngspice, the kit's models) unless stated.
   pd_current (bias_gen powered down with OFF high: 403 nA at ff_hot). Fix: a
   PMOS on OFF in the follower's drain; bias_gen then leaks 31.7 nA at ff_hot
   (same check, schematic).
+
+- **The output common mode at 12.5 kHz, ff_hot, 43.6 mV from 0.55 V
+  against row ocm_r4's 15 mV (bias_gen, cmfb_sc; not met).** Cause, from
+  the stage held in phase 2 (operating point, schematic) and the settle
+  bench at rate 4: VBCM's replica diode XMRC sits at Vds = Vgs, 58 mV at
+  IREF 0.25 uA and 85 C, under 2 UT, so it needs more Vgs than the CMC
+  sinks, whose drains sit at the fold nodes (0.19 V); the VBN diode does
+  the same and the VBN sinks carry 21 % over their ratio. CMC settles
+  12.7 mV below VBCM (4.8 mV at rate 1), the CMFB's DC law makes that a
+  static error of the output common mode, and through the same gap the
+  CMFB's CMC-side NMOS switches and the park NMOS, off, leak some 56 pA
+  from VBCM into CMC, 4 to 6 mV of droop over each 40 us phase, which the
+  CMFB balances some 26 mV off. Longer switches leaked more (L 0.5 um: 10
+  to 30 times, the kit's minimum length has the highest threshold). Three
+  attempts at a VBCM whose replica's drain sits above its gate, none kept:
+  (1) a narrow follower from the replica's drain to VBCM, gap -14 mV at
+  rate 4 at ff_hot, and the drain 0.2 to 0.35 V off the fold nodes' level
+  at tt and ss_cold, since a follower's Vgs does not track; (2) the VBN
+  diode and the replica each held at a cascode on a new line VC (VBNC
+  plus an NMOS Vgs), the excess of their sources reaching VBN and VBCM
+  through a PMOS common gate: ota_margin's error within 1.8 mV at every
+  corner and rate, ocm at rate 4, ff_hot, 10.2 mV, but the settle deck's
+  operating point fell to ngspice's transient fallback, so the stage
+  started off its CMFB preset (drift 0.51 mV a cycle at rate 2, gain 4);
+  (3) the replica alone on VC: held gap within 2.1 mV, ocm at rate 4
+  9.1 mV at gain 8 and 11.1 mV at gain 4, but gmin and source stepping
+  failed in settle at rate 1, 2 and 4 and in stab at tt at gain 4, with a
+  node set on the new nodes too, and with a stronger VC the held stage
+  found no operating point at ff_hot. A VBCM of this kind needs an
+  operating point that the benches reach on their own; row ocm_r4 stays in
+  signoff/pending with the design's figure. Rate 2 meets its row (7.7 mV
+  at ff_hot).
+- **The fold sinks with the CMC share cut to 1/3 (ota_fc; not kept).** The
+  CMC sinks at 30u/5u and the VBN sinks at 96u/8u, the same densities, and
+  ota_fc redrawn (87.9 x 205.4 um): the OTA-only Monte Carlo (200 seeds
+  at tt, schematic) read 0.426 against 0.499 mV rms at the input, A0 and
+  the margins held, but the output common mode's sensitivity to the
+  sources' and sinks' ratio doubled: settle at ff_hot read 6.1, 18.7 and
+  81.9 mV at rate 1, 2 and 4 against 3.5, 7.7 and 43.6 mV (core extracted),
+  and ota_margin's error at rate 4 -20.9 against -12.7 mV. It waits for a
+  VBCM that holds at every rate.
 
 ## Benches and measurement
 
