@@ -5,9 +5,10 @@ The plan of the stage was reviewed before design work (DR1 to DR8) and read
 again for two cases. The first cut on schematic was reviewed (RV1 to RV5), and
 so was the plan for the layout, the model and power-down (LR1 to LR5). The
 landed stage with its core drawn was run at more corners (RV6 to RV8), and
-the plan beyond the specification was read again (BR1 to BR5). BR1, BR2,
-BR3 and BR5 belong to the modes and to the drawing of the whole stage, which
-come after the power step, and stay open here.
+the plan beyond the specification was read again (BR1 to BR5). The modes
+(gain 4 and the rates) brought findings of their own (MD1 to MD4). BR1 and
+BR2 belong to the drawing of the whole stage and stay open here, and so does
+BR5's part on sc_net and the top.
 
 Severity is high where a binding row fails or a figure is measured on a
 circuit that is not the stage. It is medium where a row loses its margin or a
@@ -275,17 +276,20 @@ worst over the corners, unless the cell names another run.
      - Fewest fingers the kit allows, one flat settle run timed first, mode
        rows on short benches, CPU budgeted bench by bench.
      - The README's bench table, the CI log.
-     - Open, for the modes and the drawing. This step's ``.ci/run``: 868 s
-       and 5,375 CPU s.
+     - Open, for the drawing. The modes' rows run at the corners of their
+       hazards and the rate benches' steps scale with the period; gain_g4
+       shares gain_g8's runs. This step's ``.ci/run``: CI_TIME.
    * - BR3
      - IREF scaled to 0.5 and 0.25 uA: the branch sources' margin at ff,
        85 C, 1.08 V falls to 17 and -5 mV, VBPC's narrow diode does not
        scale.
      - Medium
-     - VBPC from a device whose margin scales with n UT, and rows of the
-       rate-scaled mode.
-     - Rows of the rate-scaled mode.
-     - Open, for the modes.
+     - VBPC from a replica of the branch source less a sparse follower's
+       Vsg, VBNC from a diode and a follower near weak inversion, so both
+       scale with n UT (doc/failures.md).
+     - Rows margin_r2 and margin_r4 (ota_margin at ff, 85 C, 1.08 V), and
+       the rate rows of the stage.
+     - Met, MARGIN_FIG. The output common mode at rate 4 is MD4.
    * - BR4
      - A VICM wake-up branch enabled by PARK depends on when PD falls;
        released just before a rising edge at ss_cold it needs some 60 us.
@@ -300,10 +304,55 @@ worst over the corners, unless the cell names another run.
      - The model reads Cf from the extracted cap_array alone. Runs of X beside
        OUT in sc_net and the top add capacitance only the transistors see.
      - Medium
-     - The model reads X-to-output capacitance from the extracted sc_net.
-       x_to_out rows on sc_net and the top, a Cg1-to-Cg2 lead row.
-     - Rows of the drawn sc_net and top.
-     - Open, for the modes and the drawing.
+     - The model reads each gain's feedback with that gain's summing group
+       from the extracted cap_array (MD1). Rows of the Cg1-to-Cg2 leads and
+       of X to the outputs at gain 4 in cap_array; the X-to-output rows of
+       sc_net and the top come with their drawing.
+     - Rows cg1_to_cg2_p, cg1_to_cg2_n, x_to_out_g4_p, x_to_out_g4_n
+       (signoff/cap_array.toml); model_agree.
+     - Met in cap_array, CAP_FIG. Open for sc_net and the top.
+   * - MD1
+     - The model read gain 2 some 0.055 to 0.085 % of the output high: it
+       took one Cs for both gains, read with gain 8's summing group, so Cs's
+       coupling to Cg's plates counted where Cg follows the output.
+     - Medium
+     - scampmeas.caps reads Cs and the feedback with each gain's summing
+       group; the model counts Cs's coupling to a Cg group only while the
+       group sits on X.
+     - Row model_agree over gains 8, 4 and 2 (bench main's sequence), and
+       bench/blocks/sc_charge.sp for the network's own charge gains.
+     - Met, AGREE_FIG.
+   * - MD2
+     - The gain-4 cap_array put 14 to 18 fF of net coupling from Cs's plates
+       onto Cg's at gain 8 (gain 8 0.17 % high in bench main), and rows
+       ratio_g8 and ratio_g4 did not see it: their bench held Cg's plates at
+       AC ground, not on X.
+     - Medium
+     - The ratio bench measures each gain with its summing group; VSS
+       guards between the Cs tracks and the other groups' tracks.
+     - Rows ratio_g8, ratio_g4, ratio_g2 (signoff/cap_array.toml).
+     - Met, RATIO_FIG.
+   * - MD3
+     - G4 must pass a flip-flop with GSEL's latency, and a change of both
+       pins in one phase must land in one sample.
+     - Medium
+     - A master-slave latch pair for G4 beside GSEL's, on the same phases;
+       each Cg group's phases are gated from the latches' combined levels.
+     - Block bench phase_gen_tran (the latency code of both groups' static
+       levels; run by hand and by make crossings, not in CI); bench main's
+       G4 changes in both phases and with GSEL in one phase (rows main_tt,
+       main, ocm_main, model_agree).
+     - Met, MAIN_FIG.
+   * - MD4
+     - At 12.5 kHz, ff_hot, the output common mode departs by 43.6 mV:
+       VBCM's replica diode is out of saturation at Vds = Vgs in weak
+       inversion, and the gap it leaves between VBCM and CMC drives the
+       CMFB's off switches' leakage into CMC over the longer phases.
+     - High
+     - Three attempts at a VBCM with its drain above its gate, none with an
+       operating point the benches reach (doc/failures.md).
+     - Row ocm_r4 (settle at rate 4, ss_cold and ff_hot).
+     - Not met, OCM4_FIG. In signoff/pending.
 
 Crossings
 ---------

@@ -166,7 +166,7 @@ end
 let code1 = 0
 let code2 = 0
 let w = 1
-foreach tm 35 55 75 95 115 135 155 175
+foreach tm 55 75 95 115 135 155 175
   let tq = $tm*1e-6
   meas tran x1m find v(xcg1) at=$&tq
   meas tran x2m find v(xcg2) at=$&tq
@@ -177,11 +177,13 @@ foreach tm 35 55 75 95 115 135 155 175
   let code2 = code2 + b2*w
   let w = w*2
 end
-* Expected, first bit at 35 us: gains 2 2 8 2 8 4 8 4, so XCG1 bits 0 0 1 0 1 0 1 0 (code 84)
-* and XCG2 bits 0 0 1 0 1 1 1 1 (code 244). At 135 us G4's change in phase 2 has landed, at
+* Expected, first bit at 55 us: gains 2 8 2 8 4 8 4, so XCG1 bits 0 1 0 1 0 1 0 (code 42)
+* and XCG2 bits 0 1 0 1 1 1 1 (code 122). At 135 us G4's change in phase 2 has landed, at
 * 155 us its change in phase 1 has not, and at 175 us G4 and GSEL, changed in one phase,
-* land in one sample (gain 2 there would read XCG2 0).
-let latency_ok = (code1 eq 84) & (code2 eq 244)
+* land in one sample (gain 2 there would read XCG2 0). The phase 1 at 35 us is left out:
+* the power-down flip-flop may power up set (PD is tied low here), and the phases then
+* wait for the falling edge at 30 us, so the gain latches still hold their power-up state.
+let latency_ok = (code1 eq 42) & (code2 eq 122)
 * static levels from each P1 fall to the next P1 rise (phase 2 and both non-overlaps), to stay put
 let span2max = 0
 foreach tp 20 40 60 80 100 120 140 160

@@ -568,3 +568,11 @@ are from schematic simulations (ngspice, the kit's models) unless stated.
   measures failed. Fix: two half sweeps, each starting 20 mV from the
   operating point; at rate 1, ss_cold and ff, 85 C, 1.08 V, the figures
   moved by 0.3 dB or less (a0_030 at ss_cold 77.9 against 77.6 dB).
+- **phase_gen_tran's latency code read the latches' power-up state at
+  ss_cold (XCG2 code 245 against 244).** Cause: the bench ties PD low, but
+  the power-down flip-flop may power up set, and at ss_cold it did, so the
+  phases waited for the falling edge at 30 us and the first phase 1 the
+  code read (35 us) still held the gain latches' power-up levels (GSEL's
+  and G4's slaves both high). Fix: the code starts at the phase 1 of 55 us,
+  after the first possible phase 2; latency_ok reads 1 at tt, ss_cold and
+  ff_hot.
