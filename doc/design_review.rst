@@ -259,7 +259,9 @@ worst over the corners, unless the cell names another run.
        (doc/failures.md, three attempts).
      - Project row offset (gain bench, 10 samples a corner).
      - Not met, 18.1 mV at ff_hot (sample 3 of 10), 6 of 30 samples above
-       10 mV. In signoff/pending with its best figure.
+       10 mV; in the CI run of 9a6f327, with the modes' devices drawing other
+       numbers from the same seeds, 10.4 mV (sample 1), 2 of 30 above. In
+       signoff/pending with its figure.
    * - BR1
      - In a flat extraction of scamp OUTP is one net, so stab and noise
        cannot break the loop, and test_stab_wiring would still pass.
@@ -278,7 +280,7 @@ worst over the corners, unless the cell names another run.
      - The README's bench table, the CI log.
      - Open, for the drawing. The modes' rows run at the corners of their
        hazards and the rate benches' steps scale with the period; gain_g4
-       shares gain_g8's runs. This step's ``.ci/run``: CI_TIME.
+       shares gain_g8's runs. This step's ``.ci/run``: 18 min 45 s and 7,153 CPU s (9a6f327).
    * - BR3
      - IREF scaled to 0.5 and 0.25 uA: the branch sources' margin at ff,
        85 C, 1.08 V falls to 17 and -5 mV, VBPC's narrow diode does not
@@ -289,7 +291,7 @@ worst over the corners, unless the cell names another run.
        scale with n UT (doc/failures.md).
      - Rows margin_r2 and margin_r4 (ota_margin at ff, 85 C, 1.08 V), and
        the rate rows of the stage.
-     - Met, MARGIN_FIG. The output common mode at rate 4 is MD4.
+     - Met, 70.6 and 57.0 mV at rate 2 and 4 (CI run of 9a6f327). The output common mode at rate 4 is MD4.
    * - BR4
      - A VICM wake-up branch enabled by PARK depends on when PD falls;
        released just before a rising edge at ss_cold it needs some 60 us.
@@ -310,7 +312,7 @@ worst over the corners, unless the cell names another run.
        sc_net and the top come with their drawing.
      - Rows cg1_to_cg2_p, cg1_to_cg2_n, x_to_out_g4_p, x_to_out_g4_n
        (signoff/cap_array.toml); model_agree.
-     - Met in cap_array, CAP_FIG. Open for sc_net and the top.
+     - Met in cap_array (CI run of 9a6f327): Cg1 to Cg2 0 fF, X to the outputs at gain 4 -0.054 and -0.151 fF. Open for sc_net and the top.
    * - MD1
      - The model read gain 2 some 0.055 to 0.085 % of the output high: it
        took one Cs for both gains, read with gain 8's summing group, so Cs's
@@ -321,7 +323,7 @@ worst over the corners, unless the cell names another run.
        group sits on X.
      - Row model_agree over gains 8, 4 and 2 (bench main's sequence), and
        bench/blocks/sc_charge.sp for the network's own charge gains.
-     - Met, AGREE_FIG.
+     - Met, 0.037 % FS at ff_hot over gains 8, 4 and 2 (CI run of 9a6f327).
    * - MD2
      - The gain-4 cap_array put 14 to 18 fF of net coupling from Cs's plates
        onto Cg's at gain 8 (gain 8 0.17 % high in bench main), and rows
@@ -331,7 +333,7 @@ worst over the corners, unless the cell names another run.
      - The ratio bench measures each gain with its summing group; VSS
        guards between the Cs tracks and the other groups' tracks.
      - Rows ratio_g8, ratio_g4, ratio_g2 (signoff/cap_array.toml).
-     - Met, RATIO_FIG.
+     - Met, 0.012 % or less (CI run of 9a6f327); bench main at tt 0.040 % FS against 0.080 % before the guards.
    * - MD3
      - G4 must pass a flip-flop with GSEL's latency, and a change of both
        pins in one phase must land in one sample.
@@ -342,7 +344,7 @@ worst over the corners, unless the cell names another run.
        levels; run by hand and by make crossings, not in CI); bench main's
        G4 changes in both phases and with GSEL in one phase (rows main_tt,
        main, ocm_main, model_agree).
-     - Met, MAIN_FIG.
+     - Met (CI run of 9a6f327): main 0.089 % FS, ocm_main 8.63 mV; phase_gen_tran's latency code right at tt, ss_cold and ff_hot.
    * - MD4
      - At 12.5 kHz, ff_hot, the output common mode departs by 43.6 mV:
        VBCM's replica diode is out of saturation at Vds = Vgs in weak
@@ -352,7 +354,7 @@ worst over the corners, unless the cell names another run.
      - Three attempts at a VBCM with its drain above its gate, none with an
        operating point the benches reach (doc/failures.md).
      - Row ocm_r4 (settle at rate 4, ss_cold and ff_hot).
-     - Not met, OCM4_FIG. In signoff/pending.
+     - Not met, 43.6 mV at ff_hot, 3.5 mV at ss_cold; at rate 2, 7.71 mV (CI run of 9a6f327). In signoff/pending.
 
 Crossings
 ---------

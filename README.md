@@ -41,49 +41,74 @@ every phase 1.
 
 The datasheet (`doc/datasheet.md`) holds every row of the sign-off per
 corner, with its view, the definitions and the main curves. Figures from
-`.ci/run` on a clean clone of commit a457f88 (2026-12-25), with ota_fc,
+`.ci/run` on a clean clone of commit 9a6f327 (2026-12-25), with ota_fc,
 cmfb_sc and cap_array extracted (capacitance only) and bias_gen, phase_gen
 and tg as schematic (signoff prints "on the schematic" for such a mixed
 stage). Worst value over tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, 0 C, wcs
-passives) and ff_hot (ff, 1.32 V, 85 C, bcs passives). Where the power step
-set the stage a margin inside the limit, the table gives it.
+passives) and ff_hot (ff, 1.32 V, 85 C, bcs passives), or over the corners
+a row names. Where the power step set the stage a margin inside the limit,
+the table gives it.
 
 | row | limit | margin held | worst (corner) | state |
 |---|---|---|---|---|
-| main_tt | <= 1 % FS | | 0.020 % FS (tt) | met |
-| main | <= 1 % FS | | 0.060 % FS (ff_hot) | met |
-| settle_g8 | <= 8 us | 6 us | 3.93 us (ff_hot) | met |
-| settle_g2 | <= 8 us | 6 us | 2.02 us (ff_hot) | met |
-| ocm | <= 15 mV | 12 mV | 8.10 mV (ss_cold, gain 2) | met |
-| gain_g8 (10 mismatch samples a corner) | <= 1 % | | 0.18 % (ff_hot) | met |
-| pm_dm | >= 60 deg | | 86.9 deg (ff_hot, gain 2) | met |
-| pm_cm | >= 55 deg | | 82.0 deg (ss_cold, gain 8) | met |
-| noise (estimate, gain 8, 85 C) | <= 80 uV rms | 72 uV | 69.6 uV (ff_hot) | met |
-| power (tt) | <= 40 uW | | 19.2 uW | met |
-| power_budget (own, tt) | <= 20 uW | | 19.2 uW | met |
-| power_corners (own) | <= 40 uW | | 21.6 uW (ff_hot), 17.1 uW at ss_cold | met |
-| startup | <= 500 us | | 40.1 us (ss_cold) | met |
+| main_tt | <= 1 % FS | | 0.040 % FS (tt) | met |
+| main | <= 1 % FS | | 0.089 % FS (ff_hot) | met |
+| settle_g8 | <= 8 us | 6 us | 4.05 us (ff_hot) | met |
+| settle_g2 | <= 8 us | 6 us | 2.09 us (ff_hot) | met |
+| ocm | <= 15 mV | 12 mV | 8.85 mV (ss_cold, gain 2) | met |
+| gain_g8 (10 mismatch samples a corner) | <= 1 % | | 0.24 % (ff_hot) | met |
+| pm_dm | >= 60 deg | | 87.1 deg (ff_hot, gain 2) | met |
+| pm_cm | >= 55 deg | | 83.3 deg (ss_cold, gain 8) | met |
+| noise (estimate, gain 8, 85 C) | <= 80 uV rms | 72 uV | 69.8 uV (ff_hot) | met |
+| power (tt) | <= 40 uW | | 19.1 uW | met |
+| power_budget (own, tt) | <= 20 uW | | 19.1 uW | met |
+| power_corners (own) | <= 40 uW | | 21.5 uW (ff_hot), 17.0 uW at ss_cold | met |
+| startup | <= 500 us | | 48.0 us (ss_cold) | met |
 | startup_clear (own, wake latch held clear in the ramp) | <= 500 us | | 220 us (ss_cold) | met |
-| model_agree (model against transistors) | <= 0.1 % FS | | 0.045 % FS (ff_hot) | met |
-| thd (stretch, model) | <= -70 dBc | | -89.2 dBc (ss_cold) | met |
-| model_a0 (own) | >= 66 dB | | 81.0 dB (ff_hot) | met |
+| model_agree (model against transistors, gains 8, 4 and 2) | <= 0.1 % FS | | 0.037 % FS (ff_hot) | met |
+| thd (stretch, model) | <= -70 dBc | | -88.5 dBc (ss_cold) | met |
+| model_a0 (own) | >= 66 dB | | 81.5 dB (ff_hot) | met |
 | model_gbw (own) | >= 3 MHz | | 3.37 MHz (ff_hot) | met |
-| ocm_drift (own) | <= 0.2 mV | | 0.091 mV (ff_hot, gain 8) | met |
-| ocm_main (own, over bench main) | <= 15 mV | 12 mV | 8.00 mV (ss_cold) | met |
+| ocm_drift (own) | <= 0.2 mV | | 0.089 mV (ff_hot, gain 8) | met |
+| ocm_main (own, over bench main) | <= 15 mV | 12 mV | 8.63 mV (ss_cold) | met |
 | ron_track (own, tg schematic) | <= 100 kOhm | | 26.8 kOhm (ss_cold) | met |
 | ron_loop (own, tg schematic) | <= 10 kOhm | | 6.7 kOhm (ss_cold) | met |
-| settle_g8_lowv (own, ff_hot at 1.08 V) | <= 8 us | 6 us | 3.95 us | met |
-| settle_g2_lowv (own) | <= 8 us | 6 us | 2.03 us | met |
-| offset (own, 10 mismatch samples a corner) | <= 10 mV | | 18.1 mV (ff_hot, sample 3) | not met, pending |
-| pd_current (own) | <= 1000 nA | | 548 nA (ff_hot) | met |
+| settle_g8_lowv (own, ff_hot at 1.08 V) | <= 8 us | 6 us | 4.06 us | met |
+| settle_g2_lowv (own) | <= 8 us | 6 us | 2.09 us | met |
+| offset (own, 10 mismatch samples a corner) | <= 10 mV | | 10.4 mV (ff_hot, sample 1) | not met, pending |
+| pd_current (own) | <= 1000 nA | | 217 nA (ff_hot) | met |
 | wake_up (own, three release times) | <= 90 us | | 58.1 us (ss_cold, PD just before a falling edge) | met |
+| settle_g4 (own, gain 4) | <= 8 us | 6 us | 2.68 us (ff_hot) | met |
+| ocm_g4 (own) | <= 15 mV | 12 mV | 6.59 mV (ss_cold) | met |
+| ocm_drift_g4 (own) | <= 0.2 mV | | 0.088 mV (ff_hot) | met |
+| gain_g4 (own, 10 mismatch samples a corner) | <= 1 % | | 0.17 % (ff_hot) | met |
+| pm_dm_g4, pm_cm_g4 (own) | >= 60, >= 55 deg | | 88.0 deg (ff_hot), 83.6 deg (ss_cold) | met |
+| settle_r2 (own, 25 kHz, ss_cold and ff_hot) | <= 16 us | | 7.84 us (ff_hot) | met |
+| settle_r4 (own, 12.5 kHz) | <= 32 us | | 19.4 us (ff_hot) | met |
+| ocm_r2 (own) | <= 15 mV | | 7.71 mV (ff_hot) | met |
+| ocm_r4 (own) | <= 15 mV | | 43.6 mV (ff_hot) | not met, pending |
+| main_r2, main_r4 (own, ff_hot) | <= 1 % FS | | 0.155, 0.414 % FS | met |
+| power_r2, power_r4 (own, tt) | <= 10, <= 5 uW | | 9.56, 4.79 uW | met |
+| margin_r2, margin_r4 (own, ota_margin at ff, 85 C, 1.08 V) | >= 50 mV | | 70.6, 57.0 mV | met |
+| ocm_dc_r2, ocm_dc_r4 (own, ota_margin at ff_hot) | <= 15 mV | | 7.89, 12.8 mV | met |
 
 The offset limit is 1 % of the converter's 1.0 Vpp input range, the share
 of row main's 1 % FS that we leave to the offset under mismatch. The stage
-misses it in 6 of the 30 samples. The fold sinks, in weak inversion at
-twice the input pair's current, set most of the OTA's input offset, and the
-CMC sinks cannot take more area (doc/failures.md, three attempts). The row
+misses it in 2 of the 30 samples, sample 1 at tt and ff_hot (10.1 and 10.4
+mV; 9.97 mV at ss_cold). The ten samples spread over some 5 mV rms, and
+ten samples at three corners hold 10 mV only near 3.3 mV. The fold sinks,
+in weak inversion at twice the input pair's current, set most of the OTA's
+input offset (doc/failures.md, three attempts and a later trial). The row
 stays in `signoff/pending` until the OTA's offset is stored in phase 1.
+
+At 12.5 kHz the output common mode leaves its 15 mV at ff_hot (row ocm_r4,
+43.6 mV). VBCM's replica diode, at Vds = Vgs in weak inversion at 85 C,
+sits out of saturation on 0.25 uA, so CMC settles 12.7 mV below VBCM, and
+through that gap the CMFB's off switches leak into CMC over each 40 us
+phase. A VBCM whose replica's drain sits at the fold nodes' level brought
+it to 9.1 mV, but with an operating point that the clocked benches did not
+find (doc/failures.md, three attempts). The row stays in
+`signoff/pending`; at 25 kHz the stage meets it (7.71 mV).
 
 Start-up read 180 to 220 us before the power-down was added (CI run of
 71c2fb8) and 8 to 40 us after it. The cause: the supply ramp leaves the
@@ -109,6 +134,13 @@ kT/C 47.9 uV, the OTA 50.1 uV (52.2 before) with 19.1 uV of flicker (20.0
 before), the switches 6.6 uV (the CI runs of a457f88 and 1957d48). The
 VBN sinks took four times their area for the offset, which also lowered
 their flicker.
+
+With gain 4 and the rate step the stage draws 19.1 uW at tt, 9.56 uW at
+25 kHz on 0.5 uA and 4.79 uW at 12.5 kHz on 0.25 uA (CI run of 9a6f327,
+`doc/ds_power_rate.png`). The new VBPC and VBNC take bias_gen from 3.39 to
+3.26 uA at tt (bench bias_op on the schematic, before and after the
+change), and the phase generator, with its second flip-flop and gated
+phases, draws 0.28 uW at 50 kHz (block bench phase_gen_tran at tt).
 
 ## Model
 
@@ -151,7 +183,11 @@ gain-4 step the model read gain 2 some 0.055 % of the output high at tt and
 with gain 8's summing group, so Cs's coupling to Cg's bottom plates (15 to
 19 fF a pair in the extracted cap_array, unequal between the sides) counted
 at gain 2 too, where Cg follows the output (doc/failures.md).
-MODEL_RESULT
+In the CI run of 9a6f327 the worst sample reads 0.037 % FS at ff_hot
+(0.0031 % FS at tt, 0.0021 % FS at ss_cold) against 0.1 %. At ff_hot the
+model reads high at every gain by about the same share of the output
+(0.037 % at gain 8, 0.031 % at gain 4, 0.025 % at gain 2), an effect that
+we have not traced; tt and ss_cold show none of it.
 Row thd takes 1024 samples of a full-scale sine at gain 8, 31 periods, from
 the model alone, and sums harmonics 2 to 10.
 
@@ -188,7 +224,7 @@ from a block bench of its own.
 |---|---|---|---|
 | ota_fc | 87.9 x 190.0 | input pair interdigitated with dummies, fold sinks interdigitated, tail and branch sources in one common-centroid array with three dummy pairs, the two halves mirrored | A0 81.0 to 83.4 dB, OUT to IN 0 fF; SIGNOFF PASS |
 | cmfb_sc | 28.6 x 31.7 | Cc and Cr of both sides mirrored about the CMC line | cm_shift 0.56 mV, phases to Cr plates 0.030 fF and to CMC 0.021 fF; SIGNOFF PASS |
-| cap_array | 200.3 x 221.4 | 48 half units in a checkerboard common centroid inside a ring of 32 dummies tied to VSS | ratio errors 0.008 % or less, X to output nets 0.70 and 0.69 fF (0.012 and -0.021 fF beyond Cf's share), centroids 0 um; SIGNOFF PASS |
+| cap_array | 200.3 x 221.4 | 48 half units in a checkerboard common centroid inside a ring of 32 dummies tied to VSS, each group of each side (Cs, Cf, Cg1, Cg2) on one centroid, Cf, Cg1 and Cg2 in rows shared only with Cs, their tracks guarded from Cs's by VSS | ratio errors 0.012 % or less at gains 8, 4 and 2, X to output nets 0.76 and 0.69 fF (0.056 and -0.027 fF beyond Cf's share), at gain 4 -0.054 and -0.151 fF beyond Cf and Cg1's, Cg1 to Cg2 0 fF, centroids 0 um; SIGNOFF PASS (CI run of 9a6f327) |
 
 `layout/rules.py` measures two rules of the kit on each drawn cell: the
 largest distance from an N+ area outside a well to a substrate tie (LU.b,
@@ -229,24 +265,25 @@ Also:
 CI is `.ci/run`: `make test`, `make rules`, then `signoff run` on each
 configuration in `signoff/`, then the pending list. It installs Icarus
 Verilog from the distribution where the machine lacks it. It fails on a test
-failure, SIGNOFF FAIL or SIGNOFF ERROR. The CI run of commit a457f88 on a
+failure, SIGNOFF FAIL or SIGNOFF ERROR. The CI run of commit 9a6f327 on a
 clean clone (HOME empty, CI=true), with no other load on the machine, took
-868 s on 8 cores and 5,375 CPU s (user and system time of the whole
-`.ci/run`, `/usr/bin/time`), within the 6,000 CPU s that we aim at; the run
-of b0a5552, with the same benches and figures, took 807 s and 4,876 CPU s,
-and the run of 1957d48 before the power step 858 s and 4,761 CPU s. Row
-wake_up's two new release times add six pd runs. The run of 5aeb2eb had
-taken 8,222 CPU s; the phase generator's smaller flip-flops and a 50 ns
-maximum step in the transient benches brought it to 4,748 CPU s at 02192a2
-(doc/failures.md).
+18 min 45 s on 8 cores and 7,153 CPU s (user and system time of the whole
+`.ci/run`, `/usr/bin/time`), about the 7,000 CPU s that we aim at with the
+modes' rows; the run of a457f88 before them took 868 s and 5,375 CPU s. The
+modes add three settle and three stab runs at gain 4, four settle, two main
+and two power runs at the rates, and gain 4's two levels in each of the gain
+bench's 30 runs, which share gain 8's mismatch runs instead of 30 of their
+own. The run of 5aeb2eb had taken 8,222 CPU s; the phase generator's
+smaller flip-flops and a 50 ns maximum step in the transient benches brought
+it to 4,748 CPU s at 02192a2 (doc/failures.md).
 
 Tools the project needs, on the machine and not installable from a
 Python registry: Icarus Verilog 12 or later (`iverilog`, `vvp`), `signoff` (the project's sign-off command; `signoff help`),
 ngspice 45, KLayout and Magic as signoff uses them, and the IHP SG13G2 kit
 under `$PDK_ROOT/ihp-sg13g2`. Only a last line of `SIGNOFF PASS` from
 `signoff run` is signed off. The stage's own configuration,
-`signoff/scamp.toml`, ends in SIGNOFF OPEN while row offset stands in
-`signoff/pending`, so the stage is not signed off; ota_fc, cmfb_sc and
+`signoff/scamp.toml`, ends in SIGNOFF OPEN while rows offset and ocm_r4
+stand in `signoff/pending`, so the stage is not signed off; ota_fc, cmfb_sc and
 cap_array end in SIGNOFF PASS.
 
 ## Interface
@@ -321,7 +358,7 @@ reaches OFF 1 to 2 ns after PD crosses mid-supply, in either phase.
 |---|---|
 | netlist/ | one block a file: ota_fc, cmfb_sc, cap_array, tg, phase_gen, bias_gen (the leaf cells), sc_net and scamp (the levels above) |
 | bench/ | the sign-off benches (plain ngspice decks) and their shared surroundings (scamp_env.sp, preset_tran.sp, stage_held.sp) |
-| bench/blocks/ | block benches, run with `make block`; tg_ron, cmfb_shift and cap_ratio are also sign-off benches |
+| bench/blocks/ | block benches, run with `make block` (or `tools/blockbench.sh CORNER DECK rate=4`); tg_ron, cmfb_shift, cap_ratio and ota_margin are also sign-off benches |
 | layout/ | draw.py with a part for each drawn cell, rules.py (LU.b, wide-line spaces, centroids), layers.py (the kit's GDS layers both read) |
 | model/ | scamp.sv, the real-number model, and tb_scamp.sv, its testbench, which plays pin events from a file |
 | scampmeas/ | measurement code (numpy, scipy): settling, common mode, main sequence, noise sum, start-up, coupling; the model's benches (ota, caps, model, spectrum, spice); wake-up |
@@ -332,22 +369,24 @@ reaches OFF 1 to 2 ns after PD crosses mid-supply, in either phase.
 
 ## Benches
 
-Run times of one run at tt in the CI run of commit a457f88 (8 cores, eight
-jobs at once, each on one thread, the drawn cells extracted), from the
-times of the run folders' files.
+Run times of one run in the CI run of commit 9a6f327 (8 cores, eight jobs
+at once, each on one thread, the drawn cells extracted), from the times of
+the run folders' files. The whole `.ci/run` took 18 min 45 s and 7,153 CPU
+s (user and system time, `/usr/bin/time`).
 
 | bench | rows | what | time a run |
 |---|---|---|---|
-| main | main_tt, main, ocm_main | 13 samples over +-0.95 FS at gain 8 and 2, GSEL changed mid-phase-2, after the P1E edge and inside a phase 1 | 131 s |
-| settle | settle_g8, settle_g2, ocm, ocm_drift, settle_*_lowv | -FS/+FS alternating, 8 warm-up and 4 measured cycles | 121 to 134 s |
-| gain | gain_g8, offset | +-0.8 FS at gain 8, slope and intercept; 10 mismatch samples | 27 to 35 s a sample |
-| stab | pm_dm, pm_cm | held in phase 2, loop opened at the OTA outputs, DM and CM | 9 to 14 s |
-| noise | noise | held in phase 2, .noise from 0.5 Hz to 100 MHz | 8 s |
-| power | power, power_budget, power_corners | three cycles after three warm-up cycles | 60 s |
-| pd | pd_current, wake_up | starts in a long power-down (.ic at the levels leakage leaves), PD falls at 30.5, 39.9 or 49.99 us (just after a rising edge, just before a falling one, just before a rising one), +FS at gain 8, 150.5 us more at steps of at most 50 ns | 76 to 86 s |
-| startup | startup, startup_clear | supply ramp 0 to vdd in 10 us, 400 us; the retiming free or held clear in the ramp | 197 to 208 s |
+| main | main_tt, main, ocm_main, main_r2, main_r4 | 13 samples over +-0.95 FS at gains 8, 4 and 2, GSEL changed mid-phase-2, after the P1E edge and inside a phase 1, G4 changed inside a phase 1, mid-phase-2 and with GSEL; at rate 2 and 4 every time and the maximum step scale with the period | 133 to 158 s |
+| settle | settle_g8, settle_g2, settle_g4, ocm, ocm_g4, ocm_drift, ocm_drift_g4, settle_*_lowv, settle_r2, settle_r4, ocm_r2, ocm_r4 | -FS/+FS alternating, 8 warm-up and 4 measured cycles | 108 to 154 s |
+| gain | gain_g8, gain_g4, offset | +-0.8 FS at gain 8, then at gain 4, slope and intercept of each; 10 mismatch samples | 49 to 69 s a sample |
+| stab | pm_dm, pm_cm, pm_dm_g4, pm_cm_g4 | held in phase 2, loop opened at the OTA outputs, DM and CM | 7 to 18 s |
+| noise | noise | held in phase 2, .noise from 0.5 Hz to 100 MHz | 6 to 9 s |
+| power | power, power_budget, power_corners, power_r2, power_r4 | three cycles after three warm-up cycles | 52 to 59 s |
+| pd | pd_current, wake_up | starts in a long power-down (.ic at the levels leakage leaves), PD falls at 30.5, 39.9 or 49.99 us (just after a rising edge, just before a falling one, just before a rising one), +FS at gain 8, 150.5 us more at steps of at most 50 ns | 79 to 92 s |
+| startup | startup, startup_clear | supply ramp 0 to vdd in 10 us, 400 us; the retiming free or held clear in the ramp | 167 to 203 s |
 | tg_ron | ron_track, ron_loop | switch on-resistance at 0.3, 0.55, 0.8 V | < 1 s |
-| model | model_agree, thd | the model's parameters, the main sequence on the transistors, the model beside it, a sine on the model | 146 s |
+| ota_margin | margin_r2, margin_r4, ocm_dc_r2, ocm_dc_r4 | the OTA biased by bias_gen on IREF / rate, each kind of current source's Vds - Vdsat on a bench-only copy | < 1 s |
+| model | model_agree, thd | the model's parameters, the main sequence on the transistors, the model beside it, a sine on the model | 146 to 153 s |
 | ota_model | model_a0, model_gbw | the OTA's DC sweep, AC and step in the gain-8 loop | 7 s |
 
 The transient benches except startup start from a preset of the CMFB (each
@@ -368,4 +407,4 @@ Each is a patch in `tests/faults/` that signoff applies to a copy.
 | F2 | the RT switch of cmfb_sc drops its via onto the VCM line instead of VBCM | signoff/cmfb_sc.toml | row cm_shift |
 | F3 | a unit plate of cap_array on the wrong node | signoff/cap_array.toml | LVS |
 | F4 | P1E taken from the wrong output of its driver in phase_gen | signoff/scamp.toml | row main_tt |
-| F1 | the gate line of the OTA's PMOS cascodes drops its via onto the VBP trunk instead of VBPC | signoff/scamp.toml | row model_a0 (60.1 to 62.7 dB over the corners, extracted, CI run of a457f88) |
+| F1 | the gate line of the OTA's PMOS cascodes drops its via onto the VBP trunk instead of VBPC | signoff/scamp.toml | row model_a0 (60.1 to 62.7 dB over the corners, extracted, CI run of 9a6f327) |

@@ -77,54 +77,80 @@ are tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, 0 C, wcs passives) and ff_hot (ff,
 1.32 V, 85 C, bcs passives). The view says what was simulated: the stage with
 its core (ota_fc, cmfb_sc, cap_array) extracted and bias_gen, phase_gen and
 tg as schematic, a drawn cell extracted on its own, or the model. Rows
-settle_g8_lowv and settle_g2_lowv are at ff_hot with VDD at 1.08 V.
+settle_g8_lowv and settle_g2_lowv are at ff_hot with VDD at 1.08 V, and the
+rate rows (suffix _r2 and _r4) run at the corners of their hazards, rows
+margin_r2 and margin_r4 at ff, 85 C and 1.08 V. Rows offset and ocm_r4 are
+not met; `signoff/pending` holds them with their cause.
 
 <!-- results: written by tools/datasheet_results.py -->
 
-`.ci/run` on a clean clone of commit a457f88, 2026-12-25
+Figures of the CI run of commit 9a6f327 on a clean clone (2026-12-25).
 
 | row | limit | tt | ss_cold | ff_hot | worst | view |
 |---|---|---|---|---|---|---|
-| main_tt | <= 1 % FS | 0.0196 |  |  | 0.0196 (tt) | stage, core extracted |
-| main | <= 1 % FS | 0.0196 | 0.0226 | 0.0598 | 0.0598 (ff_hot) | stage, core extracted |
-| settle_g8 | <= 8 us | 3.32 | 3.25 | 3.93 | 3.93 (ff_hot) | stage, core extracted |
-| settle_g2 | <= 8 us | 1.83 | 1.92 | 2.02 | 2.02 (ff_hot) | stage, core extracted |
-| ocm | <= 15 mV | 7.82 | 8.1 | 6.69 | 8.1 (ss_cold) | stage, core extracted |
-| gain_g8 | <= 1 % | 0.097 | 0.101 | 0.176 | 0.176 (ff_hot) | stage, core extracted |
-| pm_dm | >= 60 deg | 87 | 90.3 | 86.9 | 86.9 (ff_hot) | stage, core extracted |
-| pm_cm | >= 55 deg | 83.9 | 82 | 84.2 | 82 (ss_cold) | stage, core extracted |
-| noise | <= 80 uV rms | 66.8 | 64.1 | 69.6 | 69.6 (ff_hot) | stage, core extracted |
-| power | <= 40 uW | 19.2 |  |  | 19.2 (tt) | stage, core extracted |
-| startup | <= 500 us | 28 | 40.1 | 32.5 | 40.1 (ss_cold) | stage, core extracted |
-| model_agree | <= 0.1 % FS | 0.0227 | 0.0182 | 0.0445 | 0.0445 (ff_hot) | model |
-| thd (stretch) | <= -70 dBc | -99.5 | -89.2 | -92.2 | -89.2 (ss_cold) | model |
-| power_budget | <= 20 uW | 19.2 |  |  | 19.2 (tt) | stage, core extracted |
-| power_corners | <= 40 uW | 19.2 | 17.1 | 21.6 | 21.6 (ff_hot) | stage, core extracted |
+| main_tt | <= 1 % FS | 0.0401 |  |  | 0.0401 (tt) | stage, core extracted |
+| main | <= 1 % FS | 0.0401 | 0.0419 | 0.089 | 0.089 (ff_hot) | stage, core extracted |
+| settle_g8 | <= 8 us | 3.4 | 3.32 | 4.05 | 4.05 (ff_hot) | stage, core extracted |
+| settle_g2 | <= 8 us | 1.9 | 1.98 | 2.09 | 2.09 (ff_hot) | stage, core extracted |
+| ocm | <= 15 mV | 8.14 | 8.85 | 6.63 | 8.85 (ss_cold) | stage, core extracted |
+| gain_g8 | <= 1 % | 0.148 | 0.148 | 0.244 | 0.244 (ff_hot) | stage, core extracted |
+| pm_dm | >= 60 deg | 87.2 | 90.5 | 87.1 | 87.1 (ff_hot) | stage, core extracted |
+| pm_cm | >= 55 deg | 85.3 | 83.3 | 85.5 | 83.3 (ss_cold) | stage, core extracted |
+| noise | <= 80 uV rms | 66.8 | 64.3 | 69.8 | 69.8 (ff_hot) | stage, core extracted |
+| power | <= 40 uW | 19.1 |  |  | 19.1 (tt) | stage, core extracted |
+| startup | <= 500 us | 28 | 48 | 8.01 | 48 (ss_cold) | stage, core extracted |
+| model_agree | <= 0.1 % FS | 0.00309 | 0.00211 | 0.0371 | 0.0371 (ff_hot) | model |
+| thd (stretch) | <= -70 dBc | -99.4 | -88.5 | -88.9 | -88.5 (ss_cold) | model |
+| settle_g4 | <= 8 us | 2.34 | 2.36 | 2.68 | 2.68 (ff_hot) | stage, core extracted |
+| ocm_g4 | <= 15 mV | 5.85 | 6.59 | 4.21 | 6.59 (ss_cold) | stage, core extracted |
+| ocm_drift_g4 | <= 0.2 mV | 0.038 | 0.0185 | 0.0877 | 0.0877 (ff_hot) | stage, core extracted |
+| gain_g4 | <= 1 % | 0.0963 | 0.0925 | 0.17 | 0.17 (ff_hot) | stage, core extracted |
+| pm_dm_g4 | >= 60 deg | 88.1 | 90.6 | 88 | 88 (ff_hot) | stage, core extracted |
+| pm_cm_g4 | >= 55 deg | 85.4 | 83.6 | 85.6 | 83.6 (ss_cold) | stage, core extracted |
+| power_budget | <= 20 uW | 19.1 |  |  | 19.1 (tt) | stage, core extracted |
+| power_corners | <= 40 uW | 19.1 | 17 | 21.5 | 21.5 (ff_hot) | stage, core extracted |
 | ron_track | <= 100k Ohm | 2356 | 26.8k | 813 | 26.8k (ss_cold) | tg schematic |
 | ron_loop | <= 10k Ohm | 589 | 6695 | 203 | 6695 (ss_cold) | tg schematic |
-| ocm_drift | <= 0.2 mV | 0.0394 | 0.0198 | 0.0907 | 0.0907 (ff_hot) | stage, core extracted |
-| ocm_main | <= 15 mV | 7.76 | 8 | 6.69 | 8 (ss_cold) | stage, core extracted |
-| settle_g8_lowv | <= 8 us |  |  | 3.95 | 3.95 (ff_hot) | stage, core extracted |
-| settle_g2_lowv | <= 8 us |  |  | 2.03 | 2.03 (ff_hot) | stage, core extracted |
-| offset | <= 10 mV | 17.5 | 17.1 | 18.1 | 18.1 (ff_hot), not met | stage, core extracted |
+| ocm_drift | <= 0.2 mV | 0.0412 | 0.0196 | 0.0887 | 0.0887 (ff_hot) | stage, core extracted |
+| ocm_main | <= 15 mV | 8.11 | 8.63 | 6.66 | 8.63 (ss_cold) | stage, core extracted |
+| settle_g8_lowv | <= 8 us |  |  | 4.06 | 4.06 (ff_hot) | stage, core extracted |
+| settle_g2_lowv | <= 8 us |  |  | 2.09 | 2.09 (ff_hot) | stage, core extracted |
+| offset | <= 10 mV | 10.1 | 9.97 | 10.4 | 10.4 (ff_hot), not met | stage, core extracted |
 | startup_clear | <= 500 us | 200 | 220 | 180 | 220 (ss_cold) | stage, core extracted |
-| model_a0 | >= 66 dB | 83.4 | 83.3 | 81 | 81 (ff_hot) | ota_fc extracted |
+| model_a0 | >= 66 dB | 83.8 | 83.5 | 81.5 | 81.5 (ff_hot) | ota_fc extracted |
 | model_gbw | >= 3 MHz | 4.02 | 4.39 | 3.37 | 3.37 (ff_hot) | ota_fc extracted |
-| pd_current | <= 1000 nA | 24.2 | 2.33 | 548 | 548 (ff_hot) | stage, core extracted |
-| wake_up | <= 90 us | 38.1 | 58.1 | 41.7 | 58.1 (ss_cold) | stage, core extracted |
-| a0 | >= 66 dB | 83.4 | 83.3 | 81 | 81 (ff_hot) | ota_fc extracted |
+| pd_current | <= 1000 nA | 8.7 | 0.988 | 217 | 217 (ff_hot) | stage, core extracted |
+| wake_up | <= 90 us | 38.1 | 58.1 | 56.8 | 58.1 (ss_cold) | stage, core extracted |
+| settle_r2 | <= 16 us |  | 6.19 | 7.84 | 7.84 (ff_hot) | stage, core extracted |
+| settle_r4 | <= 32 us |  | 12 | 19.4 | 19.4 (ff_hot) | stage, core extracted |
+| ocm_r2 | <= 15 mV |  | 4.3 | 7.71 | 7.71 (ff_hot) | stage, core extracted |
+| ocm_r4 | <= 15 mV |  | 3.5 | 43.6 | 43.6 (ff_hot), not met | stage, core extracted |
+| main_r2 | <= 1 % FS |  |  | 0.155 | 0.155 (ff_hot) | stage, core extracted |
+| main_r4 | <= 1 % FS |  |  | 0.414 | 0.414 (ff_hot) | stage, core extracted |
+| power_r2 | <= 10 uW | 9.56 |  |  | 9.56 (tt) | stage, core extracted |
+| power_r4 | <= 5 uW | 4.79 |  |  | 4.79 (tt) | stage, core extracted |
+| margin_r2 | >= 50 mV |  |  | 70.6 | 70.6 (ff_hot) | ota_fc extracted |
+| margin_r4 | >= 50 mV |  |  | 57 | 57 (ff_hot) | ota_fc extracted |
+| ocm_dc_r2 | <= 15 mV |  |  | 7.89 | 7.89 (ff_hot) | ota_fc extracted |
+| ocm_dc_r4 | <= 15 mV |  |  | 12.8 | 12.8 (ff_hot) | ota_fc extracted |
+| a0 | >= 66 dB | 83.8 | 83.5 | 81.5 | 81.5 (ff_hot) | ota_fc extracted |
 | out_to_in_p | <= 0.5 fF | 0 | 0 | 0 | 0 (tt) | ota_fc extracted |
 | out_to_in_n | <= 0.5 fF | 0 | 0 | 0 | 0 (tt) | ota_fc extracted |
 | cm_shift | <= 5 mV | 0.0466 | 0.0011 | 0.559 | 0.559 (ff_hot) | cmfb_sc extracted |
 | phase_rtp | <= 0.1 fF | 0.0301 | 0.0301 | 0.0301 | 0.0301 (tt) | cmfb_sc extracted |
 | phase_rtn | <= 0.1 fF | 0.03 | 0.03 | 0.03 | 0.03 (tt) | cmfb_sc extracted |
 | phase_cmc | <= 0.1 fF | 0.0209 | 0.0209 | 0.0209 | 0.0209 (tt) | cmfb_sc extracted |
-| ratio_g8 | <= 0.2 % | 0.00356 | 0.00324 | 0.00395 | 0.00395 (ff_hot) | cap_array extracted |
-| ratio_g2 | <= 0.2 % | 0.00738 | 0.00671 | 0.00819 | 0.00819 (ff_hot) | cap_array extracted |
-| x_to_out_p | -1 to 1 fF | 0.0117 | 0.0117 | 0.0117 | 0.0117 (tt) | cap_array extracted |
-| x_to_out_n | -1 to 1 fF | -0.0211 | -0.0211 | -0.0211 | -0.0211 (tt) | cap_array extracted |
-| x_to_out_p_all | <= 1 fF | 0.703 | 0.703 | 0.703 | 0.703 (tt) | cap_array extracted |
-| x_to_out_n_all | <= 1 fF | 0.686 | 0.686 | 0.686 | 0.686 (tt) | cap_array extracted |
+| ratio_g8 | <= 0.2 % | 0.00467 | 0.00425 | 0.00519 | 0.00519 (ff_hot) | cap_array extracted |
+| ratio_g4 | <= 0.2 % | 0.00195 | 0.00177 | 0.00216 | 0.00216 (ff_hot) | cap_array extracted |
+| ratio_g2 | <= 0.2 % | 0.0108 | 0.0098 | 0.012 | 0.012 (ff_hot) | cap_array extracted |
+| x_to_out_p | -1 to 1 fF | 0.0564 | 0.0564 | 0.0564 | 0.0564 (tt) | cap_array extracted |
+| x_to_out_n | -1 to 1 fF | -0.0266 | -0.0266 | -0.0266 | -0.0266 (tt) | cap_array extracted |
+| x_to_out_p_all | <= 1 fF | 0.762 | 0.762 | 0.762 | 0.762 (tt) | cap_array extracted |
+| x_to_out_n_all | <= 1 fF | 0.692 | 0.692 | 0.692 | 0.692 (tt) | cap_array extracted |
+| x_to_out_g4_p | -1 to 1 fF | -0.0537 | -0.0537 | -0.0537 | -0.0537 (tt) | cap_array extracted |
+| x_to_out_g4_n | -1 to 1 fF | -0.151 | -0.151 | -0.151 | -0.151 (tt) | cap_array extracted |
+| cg1_to_cg2_p | <= 0.1 fF | 0 | 0 | 0 | 0 (tt) | cap_array extracted |
+| cg1_to_cg2_n | <= 0.1 fF | 0 | 0 | 0 | 0 (tt) | cap_array extracted |
 | centroid | <= 0.5 um | 0 | 0 | 0 | 0 (tt) | cap_array extracted |
 | wide_space | >= 0 um | 0 | 0 | 0 | 0 (tt) | cap_array extracted |
 
@@ -237,7 +263,7 @@ of a full-scale sine at gain 8 over 31 periods (row thd, a stretch row).
 ## Plots
 
 The plots are made by `tools/datasheet_plots.py` from the run folders of the
-same CI run of commit a457f88: the settling, noise and offset from the
+same CI run of commit 9a6f327: the settling, noise, offset and power against rate from the
 stage with its core extracted, the transfer curve from the model at each
 corner. The noise plot shows each group's density as the estimate weights
 it, beside the held circuit's unweighted total.
@@ -260,6 +286,6 @@ devices, which sit in bias_gen, phase_gen and the top level.
 |---|---|---|
 | ota_fc | 87.9 x 190.0 | input pair interdigitated with dummies, fold sinks interdigitated, tail and branch sources in one common-centroid array with three dummy pairs, the two halves mirrored |
 | cmfb_sc | 28.6 x 31.7 | Cc and Cr of both sides mirrored about the CMC line |
-| cap_array | 200.3 x 221.4 | 48 half units in a checkerboard common centroid inside a ring of 32 dummies tied to VSS |
+| cap_array | 200.3 x 221.4 | 48 half units in a checkerboard common centroid inside a ring of 32 dummies tied to VSS, each group of each side (Cs, Cf, Cg1, Cg2) on one centroid, the other groups' tracks guarded from Cs's by VSS |
 
 ![ota_fc](layout_ota_fc.png) ![cmfb_sc](layout_cmfb_sc.png) ![cap_array](layout_cap_array.png)

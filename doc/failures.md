@@ -149,7 +149,10 @@ are from schematic simulations (ngspice, the kit's models) unless stated.
   the CMC sinks bound so, 0.45 mV rms of the input offset is left to
   them and the pair, some 4.4 mV rms at the output, so ten samples a corner
   cannot be held to 10 mV without storing the OTA's offset in phase 1. Row
-  offset stays in signoff/pending with its best figure. A later reading of
+  offset stays in signoff/pending with its best figure. With the modes'
+  devices the same seeds draw other numbers: in the CI run of 9a6f327 it
+  reads 10.4 mV at worst (sample 1 at each corner, 10.1 mV at tt), some
+  5 mV rms over the ten samples. A later reading of
   the same Monte Carlo (60 seeds at tt, schematic, a script outside the
   project) with the CMC sinks' share cut from 2/3 to 1/3 (30u/5u) and the
   VBN sinks doubled (96u/8u, the same density) read 0.41 against 0.60 mV
