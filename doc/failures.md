@@ -229,7 +229,13 @@ are from schematic simulations (ngspice, the kit's models) unless stated.
   9.1 mV at gain 8 and 11.1 mV at gain 4, but gmin and source stepping
   failed in settle at rate 1, 2 and 4 and in stab at tt at gain 4, with a
   node set on the new nodes too, and with a stronger VC the held stage
-  found no operating point at ff_hot. A VBCM of this kind needs an
+  found no operating point at ff_hot. A fourth try, without VC, put a
+  diode from the replica's drain to VBCM and a small diode under VBCM (5 %
+  of the current): the held gap read -2.6 mV at rate 4 at ff_hot, but +7.5
+  and +9.7 mV at rate 1 at tt and ss_cold, since the drain then sits near
+  twice VBCM (0.41 and 0.52 V against the fold nodes' 0.19 and 0.17 V) and
+  the replica's drain-induced lowering of its threshold no longer matches
+  the sinks'. A VBCM of this kind needs an
   operating point that the benches reach on their own; row ocm_r4 stays in
   signoff/pending with the design's figure. Rate 2 meets its row (7.7 mV
   at ff_hot).
