@@ -111,9 +111,11 @@ xo1e p1i e1   a1e VDD VSS pg_nd2     ; P1E = p1i AND e1
 xd1e a1e P1E P1EB VDD VSS pg_drv
 xo2  p2i VDD  a2  VDD VSS pg_nd2     ; P2: input b tied high to match the gated paths
 xd2  a2  P2  P2B  VDD VSS pg_drv
-* Cg groups: Cg1 is in the loop at gain 4 and 2, Cg2 at gain 2 alone. The phase-1 gates
-* take the masters, which hold in phase 1, so no runt pulse; the phase-2 gates and the
-* static levels take the slaves.
+
+* CG GROUP PHASES
+* Cg1 is in the loop at gain 4 and 2, Cg2 at gain 2 alone. The phase-1 gates take the
+* masters, which hold in phase 1, so no runt pulse; the phase-2 gates and the static
+* levels take the slaves.
 xo1c1 p1i l1m a1c1 VDD VSS pg_nd2      ; P1CG1 = P1 AND master (gain 4 or 2)
 xd1c1 a1c1 P1CG1 P1CG1B VDD VSS pg_drv
 xo2c1 p2i l1s a2c1 VDD VSS pg_nd2      ; P2CG1 = P2 AND slave (gain 4 or 2)
@@ -148,6 +150,7 @@ xcm4  m4  VSS pg_lcap
 xcm4b m4b VSS pg_lcap
 xcs4  s4  VSS pg_lcap
 xcs4b s4b VSS pg_lcap
+
 * POWER-DOWN RETIMING
 xpc  CLK ckb VDD VSS pg_inv
 xpcd ckb ckd VDD VSS pg_inv           ; the master's NMOS pass opens a gate after the slave has closed
