@@ -269,7 +269,9 @@ failure, SIGNOFF FAIL or SIGNOFF ERROR. The CI run of commit 9a6f327 on a
 clean clone (HOME empty, CI=true), with no other load on the machine, took
 18 min 45 s on 8 cores and 7,153 CPU s (user and system time of the whole
 `.ci/run`, `/usr/bin/time`), about the 7,000 CPU s that we aim at with the
-modes' rows; the run of a457f88 before them took 868 s and 5,375 CPU s. The
+modes' rows; the run of b0ea1d3, with the same benches and figures, took
+18 min 4 s and 7,021 CPU s, and the run of a457f88 before the modes 868 s
+and 5,375 CPU s. The
 modes add three settle and three stab runs at gain 4, four settle, two main
 and two power runs at the rates, and gain 4's two levels in each of the gain
 bench's 30 runs, which share gain 8's mismatch runs instead of 30 of their
