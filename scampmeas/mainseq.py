@@ -22,10 +22,9 @@ def pin_level(t, v, at, name, thr, vhigh):
 def samples(tab, tread=8e-6, fs=1.0, gains=GAINS, tread_periods=None):
     """List of (r_k, G_k, vid_k, vod_k, err_k), err in % of fs; tread_periods,
     if given, sets tread in clock periods."""
-    if tread_periods is not None:
-        tread = tread_periods
-    if not (tread > 0 and fs > 0):
-        raise MeasError(f"tread and fs must be positive, got {tread} and {fs}")
+    read = tread if tread_periods is None else tread_periods
+    if not (read > 0 and fs > 0):
+        raise MeasError(f"tread and fs must be positive, got {read} and {fs}")
     if len(gains) != 3 or len(set(gains)) != 3:
         raise MeasError(f"three different gains are needed (GSEL high, GSEL low, G4 high), got {gains}")
     t, clk, gsel, g4 = tab["time"], tab["v(clk)"], tab["v(gsel)"], tab["v(g4)"]

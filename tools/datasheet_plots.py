@@ -20,7 +20,7 @@ CORNERS = ("tt", "ss_cold", "ff_hot")
 COLOURS = {"tt": "tab:green", "ss_cold": "tab:blue", "ff_hot": "tab:red"}
 SIZE = (6.4, 4.0)
 DPI = 90
-TMEAS = 160e-6   # as the settle bench's post script
+TMEAS = 160e-6   # 8 periods of 20 us, as the settle bench's post script
 FS = 1.0         # differential full scale, V
 CONFIG = "signoff/scamp.toml"
 
