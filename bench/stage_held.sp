@@ -16,6 +16,9 @@ RSINN sinn inn 5k
 VCLK clk 0 {vdd}
 VGSEL gsel 0 {gsel*vdd}
 VG4 g4 0 {g4*vdd}
+* x1 and x2 as node voltages, for the operating-point checks of the benches that hold the stage
+VX1 nx1 0 {x1}
+VX2 nx2 0 {x2}
 VPD pdsrc 0 0
 RPD pdsrc pd 200
 CLP outp 0 2p
