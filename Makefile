@@ -63,7 +63,8 @@ crossings: setup layout
 	bash tools/crossings.sh doc/crossings.md
 
 # the project's own layout rules on the drawn cells: LU.b strictly, the
-# spaces beside wide lines, the capacitor groups' centroids
+# spaces beside wide lines, vias wholly inside their metals, the capacitor
+# groups' centroids
 rules: layout
 	$(PY) layout/rules.py --check --gds-dir build/gds
 

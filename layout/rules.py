@@ -32,7 +32,7 @@ DUMMY = ("VSS", "VSS")
 DEFAULT_CELLS = ["ota_fc", "cmfb_sc", "cap_array"]
 # --check: (figure suffix, bound, "max" or "min")
 LIMITS = (("_lub_um", 20.0, "max"), ("_wide_space_margin_um", 0.0, "min"),
-          ("_centroid_max_um", 0.5, "max"))
+          ("_centroid_max_um", 0.5, "max"), ("_vias_outside", 0, "max"))
 
 
 class RuleError(Exception):
@@ -169,6 +169,37 @@ def wide_space(ly, cell):
                     margin = found - rule.space
                     worst = (name, found, run, rule, c.x * dbu, c.y * dbu)
     return margin, worst
+
+
+# ---- VIAS WHOLLY INSIDE THEIR METALS
+# The kit deck's enclosure rules (V1.c, Vn.c, TV1.c, TV1.d, TV2.c, TV2.d)
+# measure a via's edges against the metal's edges around it, and pass a via
+# that stands partly outside its metal. Each via here must lie wholly inside
+# the layer below it and the layer above it.
+VIAS = (("Via1", VIA1, "Metal1", "Metal2"), ("Via2", VIA2, "Metal2", "Metal3"),
+        ("Via3", VIA3, "Metal3", "Metal4"), ("Via4", VIA4, "Metal4", "Metal5"),
+        ("TopVia1", TOPVIA1, "Metal5", "TopMetal1"), ("TopVia2", TOPVIA2, "TopMetal1", "TopMetal2"),
+        ("Vmim", VMIM, "MIM", "TopMetal1"))
+PLATES = dict(METALS + [("MIM", MIM)])
+
+
+def vias_outside(ly, cell):
+    """[(via, metal, count, [(x, y) um, ...])] for each via layer and each
+    of its two metals that some via does not lie wholly inside, in VIAS
+    order; the points are the centres of the first three such vias."""
+    dbu = ly.dbu
+    found = []
+    for via_name, via, below, above in VIAS:
+        cuts = region(cell, via)
+        if cuts.is_empty():
+            continue
+        for metal in (below, above):
+            out = cuts.not_inside(region(cell, PLATES[metal]))
+            if out.is_empty():
+                continue
+            centres = sorted((p.bbox().center().x * dbu, p.bbox().center().y * dbu) for p in out.each())
+            found.append((via_name, metal, out.count(), centres[:3]))
+    return found
 
 
 # ---- COMMON CENTROID OF THE CAPACITOR ARRAY
@@ -320,6 +351,13 @@ def measure(path, name, netlist=None):
                      f"{run:.2f} um run, {rule.space:g} um required (wider than {rule.width:g} um, "
                      f"run above {rule.run:g} um), at ({x:.2f}, {y:.2f}) um")
 
+    outside = vias_outside(ly, cell)
+    lines.append(f"{name}_vias_outside = {sum(n for _, _, n, _ in outside)}")
+    for via, metal, n, where in outside:
+        at = ", ".join(f"({x:.2f}, {y:.2f})" for x, y in where)
+        lines.append(f"note: {name}: {n} {via} not wholly inside {metal}, at {at} um"
+                     + (f" and {n - len(where)} more" if n > len(where) else ""))
+
     if name == "cap_array":
         drawn = {}
         offsets, dummies = centroid_offsets(ly, cell, drawn)
@@ -351,15 +389,16 @@ def over_limits(name, lines):
 
 def main(argv=None):
     ap = argparse.ArgumentParser(prog="layout/rules.py",
-                                 description="LU.b tie distance, wide-line spacing and the capacitor "
-                                             "array's common centroid of drawn cells.")
+                                 description="LU.b tie distance, wide-line spacing, vias wholly inside "
+                                             "their metals and the capacitor array's common centroid "
+                                             "of drawn cells.")
     ap.add_argument("cells", nargs="*", default=DEFAULT_CELLS,
                     help=f"cells to measure (default: {' '.join(DEFAULT_CELLS)})")
     ap.add_argument("--gds-dir", default="build/gds", help="folder of CELL.gds")
     ap.add_argument("--netlist", help="extracted netlist whose cap_cmim units the array's groups must match")
     ap.add_argument("--check", action="store_true",
-                    help="exit 1 when LU.b exceeds 20 um, a wide-line space margin is negative "
-                         "or a centroid is off by more than 0.5 um")
+                    help="exit 1 when LU.b exceeds 20 um, a wide-line space margin is negative, "
+                         "a via is not wholly inside its metals or a centroid is off by more than 0.5 um")
     a = ap.parse_args(argv)
 
     failed = []

@@ -13,6 +13,7 @@ import rules  # noqa: E402
 ACTIV, PSD, NWELL = (1, 0), (14, 0), (31, 0)
 METAL1, METAL2, METAL3, METAL4, METAL5 = (8, 0), (10, 0), (30, 0), (50, 0), (67, 0)
 VIA4, TOPMETAL1, TOPMETAL2, MIM, VMIM = (66, 0), (126, 0), (134, 0), (36, 0), (129, 0)
+VIA1, TOPVIA1 = (19, 0), (125, 0)
 
 
 class Drawing:
@@ -182,6 +183,59 @@ def test_wide_space_takes_the_worst_layer(tmp_path, space1, space2):
     expected = min(space1 - 0.22, space2 - 0.24)
     assert found == pytest.approx(expected, abs=1e-6)
     assert worst[0] == ("Metal1" if space1 - 0.22 < space2 - 0.24 else "Metal2")
+
+
+# ---- VIAS WHOLLY INSIDE THEIR METALS
+def via_pair(d, spec, below, above, x, shift_below=0.0, shift_above=0.0, side=0.42):
+    """A via of `side` um at x on its two metals, each 0.42 beyond it on
+    every side, the metal below moved right by shift_below, the one above
+    by shift_above."""
+    d.box(spec, x, 0, x + side, side)
+    d.box(below, x - 0.42 + shift_below, -0.42, x + side + 0.42 + shift_below, side + 0.42)
+    d.box(above, x - 0.42 + shift_above, -0.42, x + side + 0.42 + shift_above, side + 0.42)
+
+
+def test_vias_inside_pass(tmp_path):
+    d = Drawing()
+    via_pair(d, TOPVIA1, METAL5, TOPMETAL1, 0)
+    via_pair(d, VIA1, METAL1, METAL2, 10, side=0.19)
+    assert rules.vias_outside(*measured(d, tmp_path)) == []
+
+
+@pytest.mark.parametrize("below, above, metal", [(0.0, 0.5, "TopMetal1"), (0.5, 0.0, "Metal5")])
+def test_via_partly_outside_either_metal(tmp_path, below, above, metal):
+    # 0.08 um of the via beyond the metal's edge; a via just inside passes
+    d = Drawing()
+    via_pair(d, TOPVIA1, METAL5, TOPMETAL1, 0, shift_below=below, shift_above=above)
+    via_pair(d, TOPVIA1, METAL5, TOPMETAL1, 10, shift_below=below * 0.8, shift_above=above * 0.8)
+    found = rules.vias_outside(*measured(d, tmp_path))
+    assert [(v, m, n) for v, m, n, _ in found] == [("TopVia1", metal, 1)]
+    assert found[0][3][0] == pytest.approx((0.21, 0.21), abs=1e-6)
+
+
+def test_via_wholly_outside_and_vmim(tmp_path):
+    # a Via1 with no Metal2 at all, and a Vmim off its MIM: each counted once
+    d = Drawing()
+    d.box(VIA1, 0, 0, 0.19, 0.19)
+    d.box(METAL1, -0.1, -0.1, 0.29, 0.29)
+    d.box(MIM, 10, 0, 12, 2)
+    d.box(TOPMETAL1, 9, -1, 13, 3)
+    d.box(VMIM, 11.9, 1, 12.3, 1.4)
+    found = rules.vias_outside(*measured(d, tmp_path))
+    assert [(v, m, n) for v, m, n, _ in found] == [("Via1", "Metal2", 1), ("Vmim", "MIM", 1)]
+
+
+def test_cli_check_gates_vias(tmp_path):
+    d = Drawing("cmfb_sc")
+    d.tie(0, 0, 1, 10)
+    for k in range(5):
+        via_pair(d, TOPVIA1, METAL5, TOPMETAL1, 10 + 3 * k, shift_above=0.5 if k % 2 else 0.0)
+    d.write(tmp_path)
+    code, out, err = run("--gds-dir", tmp_path, "--check", "cmfb_sc")
+    assert code == 1
+    assert figures(out.splitlines())["cmfb_sc_vias_outside"] == 2
+    assert "2 TopVia1 not wholly inside TopMetal1, at (13.21, 0.21), (19.21, 0.21) um" in out
+    assert "cmfb_sc_vias_outside = 2, max 0" in err
 
 
 # ---- COMMON CENTROID

@@ -34,6 +34,9 @@ EDGE = 3.0              # Metal5 frame beyond the dummies
 X_WIDTH = 1.7
 X_CLEAR = 3.5           # X track to MIM: 2.9 clear of every unit's rim, whose net may be BFP or BFN
 TAB = 1.8               # X tab across the own rim, near TM1.a
+TV1 = 0.42              # TopVia1 side, and the space between (TV1.a, TV1.b)
+TV1_ENC = 0.42          # TopMetal1 beyond a TopVia1 (TV1.d)
+TIE_TAB = 5 * TV1 + 2 * TV1_ENC     # dummy tie tab across three TopVia1, 2.94
 TRACK = 1.4             # Metal4 bottom-plate track under a row
 SLOT_Y = (-4.8, -1.2, 1.2, 4.8)     # track centres from the row's centre
 GUARD_Y = 3.0           # Metal4 VSS guards between the Cs tracks and the outer ones
@@ -83,21 +86,21 @@ def cuts(cell, spec, xc, yc, nx, ny, size=0.19, pitch=0.5):
 
 
 def dummy_tie(top, x, y, outward):
-    """Top plate to the VSS frame: a TopMetal1 tab out of the MIM and three
-    TopVia1 on the frame's Metal5 beyond it."""
+    """Top plate to the VSS frame: a TopMetal1 tab out of the MIM, wide
+    enough to enclose three TopVia1 on the frame's Metal5 beyond it."""
     dx, dy = outward
     cx, cy = x + UNIT / 2, y + UNIT / 2
     reach = UNIT / 2 + 2.1
     if dy:
         y1, y2 = sorted((cy + dy * (UNIT / 2 - TOP_INSET - 1.0), cy + dy * reach))
-        box(top, TOPMETAL1, cx - TAB / 2, y1, cx + TAB / 2, y2)
+        box(top, TOPMETAL1, cx - TIE_TAB / 2, y1, cx + TIE_TAB / 2, y2)
         vy = cy + dy * (UNIT / 2 + 1.41)
-        cuts(top, TOPVIA1, cx, vy, 3, 1, 0.42, 0.84)
+        cuts(top, TOPVIA1, cx, vy, 3, 1, TV1, 2 * TV1)
     else:
         x1, x2 = sorted((cx + dx * (UNIT / 2 - TOP_INSET - 1.0), cx + dx * reach))
-        box(top, TOPMETAL1, x1, cy - TAB / 2, x2, cy + TAB / 2)
+        box(top, TOPMETAL1, x1, cy - TIE_TAB / 2, x2, cy + TIE_TAB / 2)
         vx = cx + dx * (UNIT / 2 + 1.41)
-        cuts(top, TOPVIA1, vx, cy, 1, 3, 0.42, 0.84)
+        cuts(top, TOPVIA1, vx, cy, 1, 3, TV1, 2 * TV1)
 
 
 def unit_cell(ly):

@@ -224,15 +224,21 @@ from a block bench of its own.
 |---|---|---|---|
 | ota_fc | 87.9 x 190.0 | input pair interdigitated with dummies, fold sinks interdigitated, tail and branch sources in one common-centroid array with three dummy pairs, the two halves mirrored | A0 81.0 to 83.4 dB, OUT to IN 0 fF; SIGNOFF PASS |
 | cmfb_sc | 28.6 x 31.7 | Cc and Cr of both sides mirrored about the CMC line | cm_shift 0.56 mV, phases to Cr plates 0.030 fF and to CMC 0.021 fF; SIGNOFF PASS |
-| cap_array | 200.3 x 221.4 | 48 half units in a checkerboard common centroid inside a ring of 32 dummies tied to VSS, each group of each side (Cs, Cf, Cg1, Cg2) on one centroid, Cf, Cg1 and Cg2 in rows shared only with Cs, their tracks guarded from Cs's by VSS | ratio errors 0.012 % or less at gains 8, 4 and 2, X to output nets 0.76 and 0.69 fF (0.056 and -0.027 fF beyond Cf's share), at gain 4 -0.054 and -0.151 fF beyond Cf and Cg1's, Cg1 to Cg2 0 fF, centroids 0 um; SIGNOFF PASS (CI run of 9a6f327) |
+| cap_array | 200.3 x 221.4 | 48 half units in a checkerboard common centroid inside a ring of 32 dummies tied to VSS, each group of each side (Cs, Cf, Cg1, Cg2) on one centroid, Cf, Cg1 and Cg2 in rows shared only with Cs, their tracks guarded from Cs's by VSS | ratio errors 0.012 % or less at gains 8, 4 and 2, X to output nets 0.76 and 0.69 fF (0.056 and -0.027 fF beyond Cf's share), at gain 4 -0.054 and -0.151 fF beyond Cf and Cg1's, Cg1 to Cg2 0 fF, centroids 0 um (CI run of 9a6f327); no via outside its metals; SIGNOFF PASS |
 
-`layout/rules.py` measures two rules of the kit on each drawn cell: the
+`layout/rules.py` measures three rules of the kit on each drawn cell: the
 largest distance from an N+ area outside a well to a substrate tie (LU.b,
-20 um) and the spaces beside wide lines on Metal1 to Metal5 and TopMetal2.
-For cap_array it also prints each capacitor group's centroid offset. CI
-runs it as `make rules` (it fails on a violation): LU.b 12.91 um in ota_fc
-and 1.83 um in cmfb_sc, the smallest wide-line space margin 0.68 um and
-0.10 um (a run of a9b6736).
+20 um), the spaces beside wide lines on Metal1 to Metal5 and TopMetal2, and
+the count of vias (Via1 to TopVia2, Vmim) that do not lie wholly inside the
+metal below and the metal above them. The kit deck's enclosure rules (V1.c,
+Vn.c, TV1.c, TV1.d, TV2.c, TV2.d) measure a via's edges against its metal's
+and pass a via that stands partly outside that metal, and so does
+signoff's DRC, which runs that deck. For cap_array it also prints each capacitor group's centroid
+offset. CI runs it as `make rules` (it fails on a violation): LU.b 12.91 um
+in ota_fc and 1.83 um in cmfb_sc, the smallest wide-line space margin
+0.68 um and 0.10 um (a run of a9b6736), and no via outside its metals in
+any of the three cells (cap_array's count is also row vias_outside of
+`signoff/cap_array.toml`).
 
 ![ota_fc](doc/layout_ota_fc.png) ![cmfb_sc](doc/layout_cmfb_sc.png)
 ![cap_array](doc/layout_cap_array.png)
@@ -361,7 +367,7 @@ reaches OFF 1 to 2 ns after PD crosses mid-supply, in either phase.
 | netlist/ | one block a file: ota_fc, cmfb_sc, cap_array, tg, phase_gen, bias_gen (the leaf cells), sc_net and scamp (the levels above) |
 | bench/ | the sign-off benches (plain ngspice decks) and their shared surroundings (scamp_env.sp, preset_tran.sp, stage_held.sp) |
 | bench/blocks/ | block benches, run with `make block` (or `tools/blockbench.sh CORNER DECK rate=4`); tg_ron, cmfb_shift, cap_ratio and ota_margin are also sign-off benches |
-| layout/ | draw.py with a part for each drawn cell, rules.py (LU.b, wide-line spaces, centroids), layers.py (the kit's GDS layers both read) |
+| layout/ | draw.py with a part for each drawn cell, rules.py (LU.b, wide-line spaces, vias inside their metals, centroids), layers.py (the kit's GDS layers both read) |
 | model/ | scamp.sv, the real-number model, and tb_scamp.sv, its testbench, which plays pin events from a file |
 | scampmeas/ | measurement code (numpy, scipy): settling, common mode, main sequence, noise sum, start-up, coupling; the model's benches (ota, caps, model, spectrum, spice); wake-up |
 | tests/ | pytest tests of scampmeas and layout/rules.py; tests/cases/ inputs; tests/faults/ the planted faults |
@@ -409,4 +415,5 @@ Each is a patch in `tests/faults/` that signoff applies to a copy.
 | F2 | the RT switch of cmfb_sc drops its via onto the VCM line instead of VBCM | signoff/cmfb_sc.toml | row cm_shift |
 | F3 | a unit plate of cap_array on the wrong node | signoff/cap_array.toml | LVS |
 | F4 | P1E taken from the wrong output of its driver in phase_gen | signoff/scamp.toml | row main_tt |
+| F5 | the top and bottom dummy ties of cap_array drawn with a TopMetal1 tab too narrow for their three TopVia1 | signoff/cap_array.toml | row vias_outside |
 | F1 | the gate line of the OTA's PMOS cascodes drops its via onto the VBP trunk instead of VBPC | signoff/scamp.toml | row model_a0 (60.1 to 62.7 dB over the corners, extracted, CI run of 9a6f327) |

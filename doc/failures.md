@@ -444,6 +444,15 @@ are from schematic simulations (ngspice, the kit's models) unless stated.
   NMOS areas farther from a substrate tie than LU.a allows. Fixes: Metal2
   lines join both halves' VBPC and VBNC straps; the lines extend past the
   vias; ntap and ptap strips between the device rows.
+- **cap_array: TopVia1 partly outside TopMetal1 on the dummy ties.**
+  Cause: each dummy's tie tab was drawn 1.8 um wide, as an X tab, under
+  three TopVia1 that span 2.1 um, so the outer two of each stood 0.15 um
+  outside TopMetal1 (64 vias); the kit deck's TV1.d measures edge
+  distances and passed them, and so did signoff's DRC. Fix: the tie tab is
+  2.94 um wide, 0.42 um beyond the outer vias (TV1.d); layout/rules.py
+  counts the vias not wholly inside their metals (row vias_outside, planted
+  fault F5). The cell's size and every other row of signoff/cap_array.toml
+  read as before (`signoff run signoff/cap_array.toml`, before and after).
 - **Noise found no input pair in the extracted stage.** Cause: the bench's
   post script took the pair by its schematic instance names (XM1, XM2);
   extraction names devices x82 and so on. Fix: scampmeas.noise finds the
