@@ -224,7 +224,7 @@ from a block bench of its own.
 |---|---|---|---|
 | ota_fc | 87.9 x 190.0 | input pair interdigitated with dummies, fold sinks interdigitated, tail and branch sources in one common-centroid array with three dummy pairs, the two halves mirrored | A0 81.0 to 83.4 dB, OUT to IN 0 fF; SIGNOFF PASS |
 | cmfb_sc | 28.6 x 31.7 | Cc and Cr of both sides mirrored about the CMC line | cm_shift 0.56 mV, phases to Cr plates 0.030 fF and to CMC 0.021 fF; SIGNOFF PASS |
-| cap_array | 200.3 x 221.4 | 48 half units in a checkerboard common centroid inside a ring of 32 dummies tied to VSS, each group of each side (Cs, Cf, Cg1, Cg2) on one centroid, Cf, Cg1 and Cg2 in rows shared only with Cs, their tracks guarded from Cs's by VSS | ratio errors 0.012 % or less at gains 8, 4 and 2, X to output nets 0.76 and 0.69 fF (0.056 and -0.027 fF beyond Cf's share), at gain 4 -0.054 and -0.151 fF beyond Cf and Cg1's, Cg1 to Cg2 0 fF, centroids 0 um (CI run of 9a6f327); no via outside its metals; SIGNOFF PASS |
+| cap_array | 200.3 x 221.4 | 48 half units in a checkerboard common centroid inside a ring of 32 dummies tied to VSS, each group of each side (Cs, Cf, Cg1, Cg2) on one centroid, Cf, Cg1 and Cg2 in rows shared only with Cs, their tracks guarded from Cs's by VSS | ratio errors 0.012 % or less at gains 8, 4 and 2, X to output nets 0.76 and 0.69 fF (0.056 and -0.027 fF beyond Cf's share), at gain 4 -0.054 and -0.151 fF beyond Cf and Cg1's, Cg1 to Cg2 0 fF, centroids 0 um (CI run of 9a6f327, the same in that of 06bc423); no via outside its metals (CI run of 06bc423); SIGNOFF PASS |
 
 `layout/rules.py` measures three rules of the kit on each drawn cell: the
 largest distance from an N+ area outside a well to a substrate tie (LU.b,
@@ -237,7 +237,7 @@ signoff's DRC, which runs that deck. For cap_array it also prints each capacitor
 offset. CI runs it as `make rules` (it fails on a violation): LU.b 12.91 um
 in ota_fc and 1.83 um in cmfb_sc, the smallest wide-line space margin
 0.68 um and 0.10 um (a run of a9b6736), and no via outside its metals in
-any of the three cells (cap_array's count is also row vias_outside of
+any of the three cells (CI run of 06bc423) (cap_array's count is also row vias_outside of
 `signoff/cap_array.toml`).
 
 ![ota_fc](doc/layout_ota_fc.png) ![cmfb_sc](doc/layout_cmfb_sc.png)
@@ -277,7 +277,10 @@ clean clone (HOME empty, CI=true), with no other load on the machine, took
 `.ci/run`, `/usr/bin/time`), about the 7,000 CPU s that we aim at with the
 modes' rows; the run of b0ea1d3, with the same benches and figures, took
 18 min 4 s and 7,021 CPU s, and the run of a457f88 before the modes 868 s
-and 5,375 CPU s. The
+and 5,375 CPU s. The run of 06bc423, which adds cap_array's via count and
+fault F5 (some 5 s of the cell's sign-off) and gave the same figures
+otherwise, took 27 min 48 s and 10,806 CPU s on 8 cores with no other load;
+the cause of that rise has not been traced. The
 modes add three settle and three stab runs at gain 4, four settle, two main
 and two power runs at the rates, and gain 4's two levels in each of the gain
 bench's 30 runs, which share gain 8's mismatch runs instead of 30 of their
