@@ -186,7 +186,8 @@ PLATES = dict(METALS + [("MIM", MIM)])
 def vias_outside(ly, cell):
     """[(via, metal, count, [(x, y) um, ...])] for each via layer and each
     of its two metals that some via does not lie wholly inside, in VIAS
-    order; the points are the centres of the first three such vias."""
+    order; the points are the centres of up to three such vias, lowest x
+    first."""
     dbu = ly.dbu
     found = []
     for via_name, via, below, above in VIAS:

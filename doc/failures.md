@@ -452,7 +452,8 @@ are from schematic simulations (ngspice, the kit's models) unless stated.
   2.94 um wide, 0.42 um beyond the outer vias (TV1.d); layout/rules.py
   counts the vias not wholly inside their metals (row vias_outside, planted
   fault F5). The cell's size and every other row of signoff/cap_array.toml
-  read as before (`signoff run signoff/cap_array.toml`, before and after).
+  read as in the CI run of 9a6f327 (`signoff run signoff/cap_array.toml`
+  after the change, and the CI run of 06bc423).
 - **Noise found no input pair in the extracted stage.** Cause: the bench's
   post script took the pair by its schematic instance names (XM1, XM2);
   extraction names devices x82 and so on. Fix: scampmeas.noise finds the
