@@ -176,11 +176,8 @@ def wide_space(ly, cell):
 # measure a via's edges against the metal's edges around it, and pass a via
 # that stands partly outside its metal. Each via here must lie wholly inside
 # the layer below it and the layer above it.
-VIAS = (("Via1", VIA1, "Metal1", "Metal2"), ("Via2", VIA2, "Metal2", "Metal3"),
-        ("Via3", VIA3, "Metal3", "Metal4"), ("Via4", VIA4, "Metal4", "Metal5"),
-        ("TopVia1", TOPVIA1, "Metal5", "TopMetal1"), ("TopVia2", TOPVIA2, "TopMetal1", "TopMetal2"),
-        ("Vmim", VMIM, "MIM", "TopMetal1"))
-PLATES = dict(METALS + [("MIM", MIM)])
+VIAS = list(zip(("Via1", "Via2", "Via3", "Via4", "TopVia1", "TopVia2"), STACK)) + [("Vmim", (MIM, VMIM, TOPMETAL1))]
+LAYER_NAMES = {spec: name for name, spec in METALS + [("MIM", MIM)]}
 
 
 def vias_outside(ly, cell):
@@ -189,17 +186,18 @@ def vias_outside(ly, cell):
     order; the points are the centres of up to three such vias, lowest x
     first."""
     dbu = ly.dbu
+    metals = {spec: region(cell, spec) for _, (below, _, above) in VIAS for spec in (below, above)}
     found = []
-    for via_name, via, below, above in VIAS:
+    for via_name, (below, via, above) in VIAS:
         cuts = region(cell, via)
         if cuts.is_empty():
             continue
         for metal in (below, above):
-            out = cuts.not_inside(region(cell, PLATES[metal]))
+            out = cuts.not_inside(metals[metal])
             if out.is_empty():
                 continue
             centres = sorted((p.bbox().center().x * dbu, p.bbox().center().y * dbu) for p in out.each())
-            found.append((via_name, metal, out.count(), centres[:3]))
+            found.append((via_name, LAYER_NAMES[metal], out.count(), centres[:3]))
     return found
 
 
